@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Figures of the function bench from its waveforms and the decision schedule."""
+
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vmps import bench, measure                              # noqa: E402
+from vmps.measure import MeasureError                        # noqa: E402
+
+SCHEDULE = Path(__file__).resolve().parent / "function_schedule.csv"
+COLUMNS = ("rfin_p", "rfin_n", "rfout_p", "rfout_n", "cmp_out", "vdd", "i_vdd")
+
+
+def read_waveforms(path):
+    """wrdata output: a time column before every value column."""
+    data = {name: [] for name in COLUMNS}
+    times = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or not fields[0][0].isdigit() and fields[0][0] not in "+-.":
+            continue
+        if len(fields) != 2 * len(COLUMNS):
+            raise MeasureError(f"{path}:{number}: expected {2 * len(COLUMNS)} columns")
+        try:
+            values = [float(v) for v in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: cannot read {line[:60]!r}") from None
+        times.append(values[0])
+        for k, name in enumerate(COLUMNS):
+            data[name].append(values[2 * k + 1])
+    if len(times) < 100:
+        raise MeasureError(f"{path}: waveform has {len(times)} points")
+    return times, data
+
+
+def read_schedule(path=SCHEDULE):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if not line or line.startswith("#") or line.startswith("kind,"):
+            continue
+        kind, name, start, stop, expect = line.split(",")
+        rows.append((kind, name, float(start), float(stop), expect))
+    return rows
+
+
+def value_at(times, values, time):
+    for k in range(1, len(times)):
+        if times[k] >= time:
+            t0, t1 = times[k - 1], times[k]
+            share = (time - t0) / (t1 - t0) if t1 > t0 else 0.0
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    raise MeasureError(f"waveform ends before {time} s")
+
+
+def average(times, values, start, stop):
+    total = 0.0
+    for k in range(1, len(times)):
+        t0, t1 = times[k - 1], times[k]
+        a, b = max(t0, start), min(t1, stop)
+        if b <= a:
+            continue
+        slope = (values[k] - values[k - 1]) / (t1 - t0)
+        va = values[k - 1] + slope * (a - t0)
+        vb = values[k - 1] + slope * (b - t0)
+        total += 0.5 * (va + vb) * (b - a)
+    return total / (stop - start)
+
+
+def figures(times, data, schedule):
+    pins = [p - n for p, n in zip(data["rfin_p"], data["rfin_n"])]
+    out = [p - n for p, n in zip(data["rfout_p"], data["rfout_n"])]
+    transfers = []
+    errors_out = []
+    for kind, name, start, stop, expect in schedule:
+        if kind == "state":
+            h_in = measure.tone_phasor(times, pins, bench.FREQUENCY, start, stop)
+            h_out = measure.tone_phasor(times, out, bench.FREQUENCY, start, stop)
+            transfers.append(h_out / h_in)
+    states_ok = measure.states_within(transfers)
+    _, _, errors = measure.rms_errors(transfers)
+    mean = sum(errors) / len(errors)
+
+    decisions = 0
+    wrong = 0
+    for kind, name, start, stop, expect in schedule:
+        if kind != "decision":
+            continue
+        level = value_at(times, data["cmp_out"], start)
+        supply = value_at(times, data["vdd"], start)
+        if 0.2 * supply < level < 0.8 * supply:
+            decided = None
+        else:
+            decided = "1" if level > supply / 2 else "0"
+        decisions += 1
+        if decided != expect:
+            wrong += 1
+        errors_out.append(f"decision {name}: expected {expect}, read {decided} ({level:.3f} V)")
+
+    power = None
+    for kind, name, start, stop, expect in schedule:
+        if kind == "power":
+            product = [v * -i for v, i in zip(data["vdd"], data["i_vdd"])]
+            power = average(times, product, start, stop)
+    if power is None or decisions != 4:
+        raise MeasureError("schedule lacks the power window or the four decisions")
+
+    for k, (h, e) in enumerate(zip(transfers, errors)):
+        print(f"state {k:2d}: {20 * math.log10(abs(h)):+7.2f} dB "
+              f"{math.degrees(cmath.phase(h)):+8.2f} deg error {e - mean:+6.2f} deg")
+    for line in errors_out:
+        print(line)
+    print(f"states_ok = {states_ok}")
+    print(f"decision_errors = {wrong}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"transient_rms_phase_deg = {measure.rms_errors(transfers)[0]:.3f}")
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        times, data = read_waveforms(workdir / "function.txt")
+        figures(times, data, read_schedule())
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

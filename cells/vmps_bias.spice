@@ -1,0 +1,35 @@
+.subckt vmps_bias iref vcm vsteer vbuf vdet vdd vss
+
+* REFERENCE
+XN0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1 pref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 20 uA, 5 uA per finger
+
+* PFET SOURCES
+* Every 6 um finger carries 5 uA, close to weak inversion, so the vsteer source holds
+* its current with about 0.25 V across it at ss_cold and 1.7 V.
+XPCM vcm pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ 50 uA
+XPST vsteer pref vdd vdd sky130_fd_pr__pfet_01v8 w=78 l=0.5 nf=13 ad=12.18 as=12.18 pd=88.06 ps=88.06 $ 65 uA
+XPBF vbuf pref vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ 60 uA
+XPDT vdet pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 10 uA
+
+* VCM REPLICA STACK
+* The gm replica sits under a switch and a steering device like the real cells, because
+* at L = 0.15 um a plain diode at Vds = vcm would set the gm cells about 30% low.
+* The stack's top drain is tied to vcm, which closes a local loop at the vcm decap.
+XCM cm_d vcm vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 3 of 30 gm fingers at 50 uA
+XCSW cm_x vdd cm_d vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ a tenth of a gm switch
+XCSTR vcm vsteer cm_x vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.25 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ unit density at 50 uA
+XCCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* STEERING REPLICA
+XST vsteer vsteer xrep vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one steering device at the unit current
+XRX xrep vss vss sky130_fd_pr__res_high_po_1p41 l=29.5 $ 7 kohm, puts x near 0.4 V
+XCST vsteer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* BUFFER AND DETECTOR REFERENCES
+XBF vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 uA/um
+XDT vdet vdet vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA/um
+XCBF vbuf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCDT vdet vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The architecture was reviewed once before design work, by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and reported the faults
+below. Each was fixed in the plan before the first circuit, and no limit was eased.
+The last column names the bench, test or run that covers the finding. Where that part
+is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The coil branch gives the QAF a DC path to the 50 ohm source at 0 V, so the gm
+       gates sit near 0.33 V, under threshold, and the shifter has no gain.
+     - serious
+     - 10 pF or larger cap_mim_m3_1 DC blocks at both inputs; vcm decoupled and
+       carrying no DC.
+     - Function bench (source at 0 V DC), which prints the gm gate level
+       (``gm_gate_v``); rows function_tt and function.
+   * - R2
+     - A bare diode rectifier at 60 to 100 mV a side gives about 1 mV per 0.1 dB at
+       ss_hot, so a 2 mV comparator offset leaves 0.3 to 0.5 dB and 2 to 4 deg.
+     - serious
+     - Detector specified by slope (30 mV/dB or more at ss_hot) with an RF gain stage;
+       comparator offset under 1 mV; droop counted in the band.
+     - Block benches det_slope (tt and ss_hot) and cmp_offset (seeded samples);
+       the function bench's swapped decisions (row function_decisions). The model rows
+       cal_gain and cal_phase are not built yet.
+   * - R3
+     - Trims of series segments shorted by switches: the LSB switch's capacitance
+       exceeds Cc at 2.45 GHz and its Ron doubles at ss_cold, so the span shrinks to
+       about 60%.
+     - serious
+     - Binary parallel legs of res_high_po, each with its switch at the AC-quiet end,
+       Ron under 0.2 of the leg at ss_cold, switch capacitance booked in the QAF.
+     - Block bench qaf_trim: I/Q gain and phase against code, monotonic and within the
+       step budget, at tt and at the locked corners.
+   * - R4
+     - The I-only and Q-only codes leak 0.5 of the other path, so a perfect QAF reads
+       88.15 deg, a false 1.85 deg against the 2 deg row.
+     - serious
+     - The imbalance is solved from both transfers with the known leak weights
+       (31 and 0.5).
+     - ``tests/test_measure.py`` (31+0.5j and 0.5+31j read 0 deg); the phase bench
+       prints ``iq_gain_db`` and ``iq_phase_deg`` after its trim search.
+   * - R5
+     - Units sized by the rule with Avt alone come out at the minimum device, where
+       the kit's geometry factor gives 28% per unit, and the back-off row reaches
+       3 to 6 deg.
+     - serious
+     - Units sized for 0.06 LSB in the kit's own draws; the back-off table uses b0 = 0
+       codes only.
+     - Block bench unit_sigma (seeded samples at tt); row rms_phase_mismatch;
+       ``tests/test_codes.py`` (back-off table on b0 = 0). Rows backoff_rms_phase
+       (model) and the drawn array's DNL are not built yet.
+   * - R6
+     - +G and -G used different units, so the I+Q against I-Q step trims array
+       mismatch into the QAF, 0.85 deg at one sigma.
+     - moderate
+     - Sign applied by swapping s and sb on every unit.
+     - ``tests/test_codes.py`` (the same units for both signs). The logic bench is not
+       built yet.
+   * - R7
+     - The RC trim needs +29% at ff_cold and -22% at high passives and 125 C; a
+       second pass from code 15 wraps to codes 0 and 1.
+     - moderate
+     - RC spans -26% to +33%; the second-pass window is clamped to 0..15; a trim
+       ending at a limit raises cal_error.
+     - Block bench qaf_trim at ff_cold and ss_cold; the phase bench's search clamps
+       its window. The logic bench cases are not built yet.
+   * - R8
+     - The steering device's margin goes negative at fast and hot with 1.7 V and
+       high passives, and the calibration tone takes it to triode.
+     - moderate
+     - vsteer from a replica in vmps_bias keeps 0.1 V of margin.
+     - Block bench vga at the ff_hot_lowv crossing; the function bench prints the
+       smallest steering margin.
+   * - R9
+     - With no tone every compare returns offset and noise, the trims wander and
+       cal_done is still asserted.
+     - moderate
+     - A tone check starts the sequence; on failure cal_error is asserted and the
+       trims stay at centre.
+     - Logic bench, not built yet.
+   * - R10
+     - The gain line assumed a gm/Id it never stated, and 400 fF on the output costs
+       1.2 to 1.7 dB at ss_hot.
+     - moderate
+     - gm/Id 13 or more; output node under 280 fF; buffer at +3 dB.
+     - Row gain at ss_hot; the phase bench prints the gain of each block.
+   * - R11
+     - The CI estimate left out the planted faults and the drawn array's checks.
+     - moderate
+     - Faults aim at single-corner rows or their own short commands.
+     - The CI run time, recorded in the README.

@@ -1,0 +1,115 @@
+Design failures
+===============
+
+Each failure met during design is kept here with its cause and its fix. Open items
+also stand in ``signoff/pending`` where they touch a row of the specification.
+
+QAF trims do not reach the phase null at the corners (open)
+-----------------------------------------------------------
+
+- Symptom: with the trims at mid code the block bench qaf_trim reads an I/Q angle of
+  89.8 deg at tt but 97.7 deg at ss_hot, 82.3 deg at ss_cold and 99.6 deg at ff_cold,
+  while the gain ratio stays within 0.24 dB. The RS1 table spans only 10 to 11 deg, so
+  it misses 90 deg at ss_cold (best 85.8 deg) and at ff_cold (best 92.5 deg).
+- Cause: with the coil's and Cc's reactances equal to the branch resistance, the
+  quadrature condition is (RS1 + RC + r) (RS2 + RC) Cc / L = 1. The resistors and Cc
+  move with the corners and the coil does not, so process spread turns into phase
+  error, not into the gain error that the RC trim was planned for.
+- Fix: not done yet. The phase trim needs about +/-12 deg of span, and the steps must
+  stay small at the low-resistance end, where binary parallel legs give their largest
+  step (1.2 to 1.4 deg here against 0.5 deg planned).
+
+QAF trim switches above 0.2 of their leg at ss_cold (open)
+----------------------------------------------------------
+
+- Symptom: the largest RC switch reads 67.7 ohm against a 197 ohm leg (0.34) at
+  ss_cold, and the largest RS1 switch 25.9 ohm against 59 ohm (0.44).
+- Cause: the switches sit at vcm, 0.6 to 0.69 V, so body effect and the 1.7 V gate
+  leave little drive. A first sizing from the square law gave 2.5 to 3 times less Ron
+  than the bench measured.
+- Fix: widths were doubled once. Larger switches add capacitance that the filter must
+  absorb, so the rest waits for the QAF rework above.
+
+``m`` is ignored on kit resistors
+---------------------------------
+
+- Symptom: the first QAF was 34 deg and 5 dB off its design.
+- Cause: ``m=`` on a res_high_po instance has no effect with the kit's combined models.
+  One instance with m=3 read the same resistance as m=1.
+- Fix: parallel resistors are separate instances in every cell.
+
+Buffer below its gain with twice its planned input capacitance
+---------------------------------------------------------------
+
+- Symptom: the first buffer gave +1.4 dB at tt and -0.7 dB at ss_hot, against +3 and
+  +1.5 dB planned, and loaded out_p/out_n with 129 fF a side against about 60 fF. The
+  whole shifter then read -6.74 dB at ss_hot against the -6 dB row.
+- Cause: at the density that vbuf set (about 52 uA/um at the buffer's drain voltage),
+  4 mA a side runs at a gm/Id near 7, so the gm for +3 dB needs a gate of about 115 fF.
+  Gain, current and input capacitance of the plan cannot all be met at L = 0.15 um in
+  this kit. A cascode did not lower the input capacitance (112 fF).
+- Fix: the power row leaves room, so vbuf now carries 60 uA/um and the pair has 92
+  fingers of 1 um. The buf block bench reads 13.0 mA, +3.5 dB and 159 fF at tt, and
+  +1.4 dB at ss_hot. The larger input capacitance is booked on the VGA output.
+
+Detector slope under its target (open)
+--------------------------------------
+
+- Symptom: the held level moves by 11.5 mV/dB at tt and 7.9 mV/dB at ss_hot against
+  30 mV/dB, and it is within 1 mV of its final value only after 19 ns of the 25 ns
+  hold window.
+- Cause: the second gain stage gives about 230 mV peak into the rectifier and
+  compresses there. Without degeneration it reached 325 mV but compressed harder.
+- Fix: not done yet. A more linear last stage (a tail-biased degenerated pair) is the
+  next step. The hold capacitor is now cleared by reset at the start of each hold, so
+  the level is always approached from below.
+
+Comparator trip point followed the previous decision
+----------------------------------------------------
+
+- Symptom: an input 0.2 mV above the measured trip point decided low.
+- Cause: the SR latch's gates loaded the two latch nodes unequally, and which side was
+  heavier depended on the state that the latch held.
+- Fix: equal inverters buffer both latch nodes ahead of a NOR SR latch. The nominal
+  offset fell from 0.44 mV to about zero.
+
+gm cells at 2.8 mA instead of 4 mA a path
+-----------------------------------------
+
+- Symptom: the first bias gave 2.77 mA in the gm cells of one path.
+- Cause: the vcm diode sat at Vds = 0.76 V while the gm drains sit near 0.35 V, and an
+  L = 0.15 um device changes its current strongly with Vds.
+- Fix: vcm now comes from a replica stack (gm fingers, a switch and a steering device,
+  its top drain tied to vcm), which gives 4.05 mA. This closes a local loop at the vcm
+  decoupling capacitor, so the vga block bench ramps the supply from 0 V and checks
+  that vcm and vsteer reach their operating point at every corner.
+
+vsteer too close to vdd with the 2/0.5 um unit
+----------------------------------------------
+
+- Symptom: the unit of the first estimate needs about 1.09 V of Vgs at 65 uA with body
+  effect, which puts vsteer near 1.5 V at tt and higher at ss_cold.
+- Cause: the unit current is set by the gm stage, not by the unit's size, so a long
+  unit runs at a high overdrive.
+- Fix: a 2/0.25 um unit. It runs in strong inversion at gm/Id near 7 and still reaches
+  0.050 LSB of current mismatch in the kit's own draws (0.045 to 0.056 LSB over six
+  seeded samples of the unit_sigma bench).
+
+Output node above its capacitance budget
+----------------------------------------
+
+- Symptom: the first steering array put 322 fF on each output node.
+- Cause: every steering drain was booked as its own contacted strip.
+- Fix: drains and sources are shared in pairs, as the layout will draw them, which gave
+  284 fF. Wider gm switches later raised it to 292 fF at tt against about 280 fF.
+
+VGA gain about 1 dB under its budget (open)
+-------------------------------------------
+
+- Symptom: gate to output at |G| near 27.6 gives about 5 dB at tt against 6 dB planned,
+  and the phase spread over the codes of one sign is 0.78 to 0.80 deg at tt and up to
+  1.21 deg at ff_hot_lowv against 0.8 deg.
+- Cause: about 20% of the gm current is lost between the gm drains and the x node,
+  whose impedance is about 59 ohm (31 units at gm/Id near 7). Widening the switches
+  twice gained only 0.2 dB.
+- Fix: not done yet.

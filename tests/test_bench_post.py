@@ -1,0 +1,105 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from vmps.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+function_post = load("function_post")
+p1db_post = load("p1db_post")
+
+FREQUENCY = 2.45e9
+STATE = 2e-9
+
+
+def synthetic(step_deg=11.25, flip=None, decisions=("1", "0", "1", "0"), read=None):
+    """Waveforms of an ideal shifter: state k shifted k steps, a decision level each."""
+    schedule = [("state", k, k * STATE + 0.4e-9, (k + 1) * STATE, "") for k in range(32)]
+    schedule.append(("power", 0, 0.0, 32 * STATE, ""))
+    read = read or decisions
+    for n, expect in enumerate(decisions):
+        time = 32 * STATE + (n + 0.5) * 1e-9
+        schedule.append(("decision", f"d{n}", time, time, expect))
+    times, data = [], {name: [] for name in function_post.COLUMNS}
+    stop = 32 * STATE + 5e-9
+    t = 0.0
+    while t <= stop:
+        k = min(int(t / STATE), 31)
+        phase = math.radians(step_deg * k + (180.0 if k == flip else 0.0))
+        wave = 0.1 * math.cos(2 * math.pi * FREQUENCY * t)
+        out = 0.2 * math.cos(2 * math.pi * FREQUENCY * t + phase)
+        times.append(t)
+        data["rfin_p"].append(0.5 * wave)
+        data["rfin_n"].append(-0.5 * wave)
+        data["rfout_p"].append(1.6 + 0.5 * out)
+        data["rfout_n"].append(1.6 - 0.5 * out)
+        slot = int((t - 32 * STATE) / 1e-9) if t > 32 * STATE else 0
+        level = read[min(slot, 3)] == "1" if t > 32 * STATE else 0
+        data["cmp_out"].append(1.8 if level else 0.0)
+        data["vdd"].append(1.8)
+        data["i_vdd"].append(-0.015)
+        t += 10e-12
+    return times, data, schedule
+
+
+def figures_of(capsys, *args, **kwargs):
+    times, data, schedule = synthetic(*args, **kwargs)
+    function_post.figures(times, data, schedule)
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+def test_ideal_states_and_decisions(capsys):
+    found = figures_of(capsys)
+    assert found["states_ok"] == 32
+    assert found["decision_errors"] == 0
+    assert found["power_mw"] == pytest.approx(27.0, rel=1e-3)
+
+
+def test_flipped_state_is_counted(capsys):
+    assert figures_of(capsys, flip=7)["states_ok"] == 31
+
+
+def test_wrong_step_is_caught(capsys):
+    assert figures_of(capsys, step_deg=-11.25)["states_ok"] < 16
+
+
+def test_wrong_decision_is_counted(capsys):
+    found = figures_of(capsys, read=("1", "1", "1", "0"))
+    assert found["decision_errors"] == 1
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "function.txt"
+    path.write_text("0.0 1.0 0.0 2.0\n")
+    with pytest.raises(MeasureError):
+        function_post.read_waveforms(path)
+    with pytest.raises(MeasureError):
+        function_post.read_waveforms(tmp_path / "missing.txt")
+
+
+def test_compression_point_interpolates():
+    levels = [-30, -28, -26, -24]
+    assert p1db_post.compression_point(levels, [10.0, 10.0, 9.5, 8.5]) == pytest.approx(-25.0)
+    assert p1db_post.compression_point(levels, [10.0, 9.8, 9.6, 9.4]) is None
+
+
+def test_compression_point_takes_the_first_drop():
+    levels = [-30, -28, -26, -24]
+    assert p1db_post.compression_point(levels, [10.0, 8.0, 10.0, 10.0]) == pytest.approx(-29.0)
+    assert p1db_post.compression_point(levels, [10.0, 10.0, 10.0, 8.0]) == pytest.approx(-25.0)

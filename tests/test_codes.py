@@ -1,0 +1,54 @@
+import filecmp
+
+import pytest
+
+from vmps import codes
+from vmps.codes import PathCode
+
+
+def test_weights_follow_the_code_rule():
+    assert PathCode(1, 1, 31).weight == 31
+    assert PathCode(-1, 1, 31).weight == -31
+    assert PathCode(1, 0, 16).weight == 0.5
+    assert PathCode(-1, 0, 20).weight == -4.5
+
+
+@pytest.mark.parametrize("np_count", range(16, 32))
+def test_segments_steer_np_units_straight(np_count):
+    straight, crossed = PathCode(1, 1, np_count).segments()
+    units = sum(straight[:3]) + 4 * sum(straight[3:])
+    assert units == np_count
+    assert all(a + b == 1 for a, b in zip(straight, crossed))
+
+
+@pytest.mark.parametrize("np_count", [16, 23, 31])
+def test_sign_swaps_the_same_units(np_count):
+    plus_s, plus_sb = PathCode(1, 1, np_count).segments()
+    minus_s, minus_sb = PathCode(-1, 1, np_count).segments()
+    assert minus_s == plus_sb and minus_sb == plus_s
+
+
+def test_tables_are_current(tmp_path):
+    out = tmp_path / "codes.csv"
+    codes.main(["--out", str(out)])
+    assert filecmp.cmp(out, codes.TABLE_PATH, shallow=False)
+
+
+def test_table_floors():
+    phase, gain, _ = codes.table_floor(codes.read_table(name="max"))
+    assert phase < 0.45 and gain < 0.2
+    phase, _, _ = codes.table_floor(codes.read_table(name="backoff"))
+    assert phase < 1.6
+
+
+def test_backoff_uses_b0_zero_only():
+    for code_i, code_q in codes.read_table(name="backoff"):
+        assert code_i.b0 == 0 and code_q.b0 == 0
+
+
+def test_read_table_refuses_a_short_table(tmp_path):
+    text = codes.TABLE_PATH.read_text().splitlines()
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(line for line in text if not line.startswith("max,31,")) + "\n")
+    with pytest.raises(ValueError):
+        codes.read_table(short, "max")
