@@ -18,7 +18,10 @@ function: tables
 p1db: tables
 	signoff sim $(CONFIG) p1db --corner tt --out build/sim/p1db_tt
 
-tables: codes/vmps_codes.csv benches/function_stimulus.spice
+tables: codes/vmps_codes.csv benches/function_stimulus.spice cells/vmps_steer.spice
+
+cells/vmps_steer.spice: cells/gen/vmps_steer.py
+	$(PYTHON) cells/gen/vmps_steer.py
 
 codes/vmps_codes.csv: vmps/codes.py
 	$(PYTHON) -m vmps.codes
@@ -31,8 +34,11 @@ test: tables unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	signoff run $(CONFIG)
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 BLOCKS := benches/blocks/blocks.toml
 

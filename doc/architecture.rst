@@ -87,3 +87,21 @@ N_P from 16 to 31. The segment lines of one path are ``s0`` to ``s9``: ``s0`` to
 A segment with ``s`` high and ``sb`` low steers straight (x_p to out_p, x_n to out_n),
 and the opposite steers crossed. Sign is applied by swapping ``s`` and ``sb`` on every
 unit, so +G and -G use the same units.
+
+Trims
+-----
+
+The QAF block bench shows which trim serves which figure. At tt a step of the RC trim
+moves the I/Q gain ratio by 0.23 to 0.33 dB and the angle by about 0.3 deg, and a step
+of the RS1 trim moves the angle by 0.4 to 1.4 deg and the gain ratio by about 0.07 dB.
+RC is therefore the gain trim and RS1 the phase trim. A higher RC code lowers the I
+gain, and a higher RS1 code raises the angle of Q from I.
+
+Bias
+----
+
+vcm is not a plain diode. A diode at Vds = vcm would set the L = 0.15 um gm cells about
+30% low, because their drains sit near 0.4 V, so vcm is taken from a replica stack of
+gm fingers, a switch and a steering device whose top drain is tied to vcm. This is a
+local loop whose one pole is the vcm decoupling capacitor. The vga block bench ramps
+the supply from 0 V and checks that vcm and vsteer reach their operating point.

@@ -113,3 +113,49 @@ VGA gain about 1 dB under its budget (open)
   whose impedance is about 59 ohm (31 units at gm/Id near 7). Widening the switches
   twice gained only 0.2 dB.
 - Fix: not done yet.
+
+Comparator did not decide at the detector's level
+-------------------------------------------------
+
+- Symptom: in the function bench the comparator output stayed high for all four
+  decisions. Its offset bench, moved from 0.75 V to 0.55 V of input common mode, found
+  no discharge of the preamplifier at all.
+- Cause: the detector holds va and vb at 0.44 to 0.56 V, where the NMOS input pair of
+  the first comparator is barely on.
+- Fix: a StrongARM with a PMOS pair and PMOS tail, with the clock inverted inside the
+  cell. It decides from 0.3 to 0.8 V at tt, ss_hot, ss_cold and ff_cold (block benches
+  cmp_offset and cmp_range).
+
+PMOS pair at L = 1 um carried no current cold
+---------------------------------------------
+
+- Symptom: at 0.8 V of common mode and ss_cold the pair's replica carried 0.07 uA.
+- Cause: pfet_01v8 at L = 1 um, ss and -40 C has a threshold of 1.14 V against 0.85 V at
+  L = 0.15 um.
+- Fix: L = 0.15 um. The offset then rose to 2.7 to 2.9 mV at one sigma with W = 96 um,
+  so the pair went to W = 576 um and the latch and reset switches were widened, and the
+  tail now turns on two inverter delays after the reset switches open. Eight seeded
+  samples at tt give 0.93 to 0.96 mV at one sigma, close to the 1 mV budget.
+
+Comparator tail drifted into the held levels
+--------------------------------------------
+
+- Symptom: with the comparator on va and vb the held levels drooped by 3.5 mV at tt and
+  moved apart.
+- Cause: the tail floated during reset and coupled through the pair into the hold
+  capacitors.
+- Fix: the tail is pulled to vss during reset, and the droop fell back to about zero.
+  The pair's gate still kicks both inputs up together by about 0.33 V during each
+  evaluation, which returns after reset. The offset over eight samples is the same
+  with floating inputs, but the kick is a watch item for the calibration.
+
+Phase decision pair read the QAF, not the applied imbalance
+-----------------------------------------------------------
+
+- Symptom: at ss_hot and ff_cold both decisions of the phase pair came out opposite to
+  their expected values, while the gain pair was right.
+- Cause: the pair compared I + Q' with I - Q' for a Q' skewed 4.2 deg, with the phase
+  trim at code 0. At ss_hot the QAF's angle stays near 94 deg even at code 0, more than
+  the skew, so the applied imbalance was not the one the bench assumed.
+- Fix: the skew is now 17.5 deg (25 I + 19 Q against 13 I - 19 Q) with the trims at mid
+  code. The expected decision then holds for any I/Q angle from 72 to 108 deg.

@@ -52,3 +52,13 @@ def test_read_table_refuses_a_short_table(tmp_path):
     short.write_text("\n".join(line for line in text if not line.startswith("max,31,")) + "\n")
     with pytest.raises(ValueError):
         codes.read_table(short, "max")
+
+
+def test_steering_netlist_is_current():
+    import importlib.util
+    from pathlib import Path
+    root = Path(codes.__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("gen_steer", root / "cells" / "gen" / "vmps_steer.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert module.netlist() == (root / "cells" / "vmps_steer.spice").read_text()

@@ -25,18 +25,18 @@ SAMPLE = 3 * NS           # comparator output read this long after the clock edg
 MID = 8
 
 # Known imbalances of the decision pairs. The gain pair sets I at full scale against Q
-# at 25 of 31 (1.9 dB down). The phase pair compares 29 I + 27 Q with 25 I - 27 Q, which
-# is I + Q' against I - Q' for a Q' skewed 4.2 deg towards I, with the phase trim at
-# code 0, where the QAF's own angle is lowest.
+# at 25 of 31 (1.9 dB down). The phase pair compares 25 I + 19 Q with 13 I - 19 Q, which
+# is I + Q' against I - Q' for a Q' skewed 17.5 deg towards I. The skew is larger than
+# the QAF's own angle error at mid trims at any corner, so the expected decision does
+# not depend on the corner.
 Q_REDUCED = (PathCode(1, 0, 16), PathCode(1, 1, 28))
-SKEW_PLUS = (PathCode(1, 1, 30), PathCode(1, 1, 29))
-SKEW_MINUS = (PathCode(1, 1, 28), PathCode(-1, 1, 29))
-PHASE_TRIM_LOW = 0
+SKEW_PLUS = (PathCode(1, 1, 28), PathCode(1, 1, 25))
+SKEW_MINUS = (PathCode(1, 1, 22), PathCode(-1, 1, 25))
 
 # (name, code A, code B, rs1, rc, A is larger)
 PAIRS = [
     ("gain", codes.I_ONLY, Q_REDUCED, MID, MID, True),
-    ("phase", SKEW_PLUS, SKEW_MINUS, PHASE_TRIM_LOW, MID, True),
+    ("phase", SKEW_PLUS, SKEW_MINUS, MID, MID, True),
 ]
 
 

@@ -1,4 +1,4 @@
-vmps_cmp offset search, decision time and noise estimate
+vmps_cmp offset search, decision time and noise estimate at two input common modes
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -11,11 +11,10 @@ vclk clk_src 0 pulse(0 {vdd} 5n 80p 80p 12.42n 25n)
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * INPUTS
-* Common mode at the held detector level. The step source is zero during the search and
-* moves the input between the two edges for the decision-time run. Each input sees a
-* 0.5 pF hold capacitor, so kickback is as in use.
-.param vcm = 0.75
-vcm cm 0 {vcm}
+* The common mode is set in .control to each held detector level in turn. The step source
+* is zero during the search and moves the input between the two edges for the decision-time
+* run. Each input sees a 0.5 pF hold capacitor behind 1 kohm.
+vcm cm 0 0.45
 vdiff dp cm 0
 vstep ds dp pulse(0 0 20n 100p 100p 100n 200n)
 ehalf_p src_p cm ds cm 0.5
@@ -30,61 +29,75 @@ xcmp in_p in_n clk out vdd 0 vmps_cmp
 cload out 0 5f
 
 * NOISE REPLICA
-* The input pair with the current it carries early in the preamp phase, into resistors
-* that hold the drains where they start. Used only for the .noise estimate.
-vnn rep_n 0 {vcm}
+* The input pair and tail with the current they carry early in the preamp phase, into
+* resistors that hold the drains near where they start. Used only for the .noise estimate.
+vrep_meter vdd vdd_rep 0
+vnn rep_n 0 0.45
 vnp rep_p rep_n 0 ac 1
-XN1 rep_dn rep_p rep_tail 0 sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=59.04 ps=59.04
-XN2 rep_dp rep_n rep_tail 0 sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=59.04 ps=59.04
-XN3 rep_tail vdd 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-rrep_p vdd rep_dp 1k
-rrep_n vdd rep_dn 1k
+XN1 rep_dn rep_p rep_tail vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=96 ad=83.52 as=83.52 pd=604 ps=604
+XN2 rep_dp rep_n rep_tail vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=96 ad=83.52 as=83.52 pd=604 ps=604
+XN3 rep_tail 0 vdd_rep vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+rrep_p rep_dp 0 300
+rrep_n rep_dn 0 300
 
 .control
 set num_threads=1
-save v(out) v(clk) v(in_p) v(in_n) v(xcmp.op) v(xcmp.on) v(rep_dp) v(rep_dn)
+
+foreach tag 045 060
+  let common = $tag/100
+  alter vcm dc = common
+  alter vnn dc = common
+  alter @vstep[pulse] = [ 0 0 20n 100p 100p 100n 200n ]
+  delete all
+  save v(out) v(clk) v(xcmp.op) v(xcmp.on)
 
 * bisection of the trip point, one clock edge per step
-set low = -0.008
-set high = 0.008
-repeat 16
-  let mid = ($low + $high)/2
-  set middle = "$&mid"
-  alter vdiff dc = $middle
-  tran 5p 9n
-  let decided = v(out)[length(v(out))-1]
-  if decided > 0.9
-    set high = $middle
-  else
-    set low = $middle
+  set low = -0.008
+  set high = 0.008
+  repeat 16
+    let mid = ($low + $high)/2
+    set middle = "$&mid"
+    alter vdiff dc = $middle
+    tran 5p 16n
+    let decided = v(out)[length(v(out))-1]
+    if decided > 0.9
+      set high = $middle
+    else
+      set low = $middle
+    end
+    destroy
   end
-end
-let trip = ($low + $high)/2
-let offset_mv = trip*1000
-echo "offset_mv = $&offset_mv"
+  let trip = ($low + $high)/2
+  let offset_mv = trip*1000
+  echo "offset_mv_cm$tag = $&offset_mv"
 
 * decision time at 0.2 mV past the trip point, after a low decision
-let start = trip + 0.0002
-alter vdiff dc = $&start
-alter @vstep[pulse] = [ -0.0022 0 20n 100p 100p 100n 200n ]
-tran 5p 36n
-meas tran first_low find v(out) at=29n
-meas tran t_clk when v(clk)=0.85 rise=2
-meas tran t_out when v(out)=0.85 rise=1 from=29n
-meas tran t_preamp when v(xcmp.on)=1.2 fall=1 from=30n
-let decision_ns = (t_out - t_clk)*1e9
-let preamp_ns = (t_preamp - t_clk)*1e9
-echo "first_decision_v = $&first_low"
-echo "decision_ns = $&decision_ns"
-echo "preamp_ns = $&preamp_ns"
-set preamp_time = "$&preamp_ns"
+  let start = trip + 0.0002
+  alter vdiff dc = $&start
+  alter @vstep[pulse] = [ -0.0022 0 20n 100p 100p 100n 200n ]
+  tran 5p 36n
+  meas tran first_low find v(out) at=29n
+  meas tran t_clk when v(clk)=0.85 rise=2
+  meas tran t_out when v(out)=0.85 rise=1 from=29n
+  meas tran t_preamp when v(xcmp.op)=0.5 rise=1 from=30n
+  let decision_ns = (t_out - t_clk)*1e9
+  let preamp_ns = (t_preamp - t_clk)*1e9
+  echo "first_decision_v_cm$tag = $&first_low"
+  echo "decision_ns_cm$tag = $&decision_ns"
+  echo "preamp_ns_cm$tag = $&preamp_ns"
+  set preamp_time = "$&preamp_ns"
 
 * input noise of the preamp, white level times 1/(2 T) of the integration time
-save all
-noise v(rep_dp, rep_dn) vnp dec 5 1e8 1e10
-setplot previous
-let input_psd = inoise_spectrum[5]
-let noise_mv = sqrt(input_psd^2/(2*$preamp_time*1e-9))*1000
-echo "noise_estimate_mv_rms = $&noise_mv"
+  save all
+  op
+  let rep_current = i(vrep_meter)*1e6
+  echo "replica_current_ua_cm$tag = $&rep_current"
+  noise v(rep_dp, rep_dn) vnp dec 5 1e8 1e10
+  setplot previous
+  let input_psd = inoise_spectrum[5]
+  let noise_mv = sqrt(input_psd^2/(2*$preamp_time*1e-9))*1000
+  echo "noise_estimate_mv_rms_cm$tag = $&noise_mv"
+  destroy all
+end
 .endc
 .end

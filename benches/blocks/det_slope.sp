@@ -30,22 +30,26 @@ vhold_b hold_b_src 0 pwl(0 0 41n 0 41.1n {vdd} 61n {vdd} 61.1n 0)
 * rectifier and the level is always approached from below
 vreset reset_src 0 pwl(0 0 13n 0 13.1n {vdd} 15n {vdd} 15.1n 0 41n 0 41.1n {vdd} 43n {vdd} 43.1n 0)
 ven en_src 0 pwl(0 {vdd} 170n {vdd} 170.1n 0)
+* one comparator decision after the droop read, so its kickback stays out of the droop
+vclk clk_src 0 pwl(0 0 165n 0 165.08n {vdd} 177.5n {vdd} 177.58n 0)
 xbha hold_a_src 0 0 vdd vdd hold_a sky130_fd_sc_hd__buf_2
 xbhb hold_b_src 0 0 vdd vdd hold_b sky130_fd_sc_hd__buf_2
 xbrs reset_src 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* DETECTOR AND ITS NEIGHBOURS
+* DETECTOR, BUFFER AND COMPARATOR
 xdet out_p out_n hold_a hold_b reset en va vb vdet vdd_det 0 vmps_det
 xbuf out_p out_n rfout_p rfout_n vbuf vdd 0 vmps_buf
 rlp vdd rfout_p 50
 rln vdd rfout_n 50
-* comparator inputs are left open here
+xcmp va vb clk cmp_out vdd 0 vmps_cmp
+cload cmp_out 0 5f
 
 .control
 set num_threads=1
-save v(va) v(vb) v(out_p) v(out_n) v(xdet.rect) i(vdet_meter) v(hold_a) v(hold_b)
-tran 5p 180n 0 5p
+save v(cmp_out) v(va) v(vb) v(out_p) v(out_n) v(xdet.rect) i(vdet_meter) v(hold_a) v(hold_b)
+tran 5p 182n 0 5p
 
 meas tran in_pp pp v(out_p) from=5n to=9n
 let in_amp_mv = in_pp/2*1000
@@ -53,8 +57,13 @@ meas tran level_a find v(va) at=36n
 meas tran level_b find v(vb) at=64n
 meas tran va_end find v(va) at=32.9n
 meas tran va_late find v(va) at=161n
+meas tran vb_late find v(vb) at=161n
 meas tran i_det avg i(vdet_meter) from=3n to=9n
 meas tran i_off avg i(vdet_meter) from=174n to=180n
+meas tran decision find v(cmp_out) at=177n
+meas tran va_after find v(va) at=181.5n
+meas tran vb_after find v(vb) at=181.5n
+let kick_diff_mv = ((va_after - vb_after) - (va_late - vb_late))*1000
 let err_a = abs(v(va) - va_end)
 meas tran t_last when err_a=1m fall=last from=13n to=32.9n
 meas tran t_hold when v(hold_a)=0.85 rise=1
@@ -69,6 +78,8 @@ echo "level_b_v = $&level_b"
 echo "slope_mv_per_db = $&slope_mv_per_db"
 echo "settle_ns = $&settle_ns"
 echo "droop_mv = $&droop_mv"
+echo "cmp_decision_v = $&decision"
+echo "cmp_kick_diff_mv = $&kick_diff_mv"
 echo "det_current_ma = $&det_current_ma"
 echo "det_off_current_ua = $&det_off_current_ua"
 .endc
