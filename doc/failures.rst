@@ -159,3 +159,13 @@ Phase decision pair read the QAF, not the applied imbalance
   the skew, so the applied imbalance was not the one the bench assumed.
 - Fix: the skew is now 17.5 deg (25 I + 19 Q against 13 I - 19 Q) with the trims at mid
   code. The expected decision then holds for any I/Q angle from 72 to 108 deg.
+
+Comparator output read before it had decided
+--------------------------------------------
+
+- Symptom: at ss_cold the function bench read the previous decision for three of the
+  four compares and a mid-rail level for the fourth.
+- Cause: the bench read the output 3 ns after the clock edge and let the clock fall
+  after 4 ns, while the comparator needs 5 to 10 ns at ss_cold.
+- Fix: each compare takes one 40 MHz clock, high for 12.5 ns, and the output is read
+  from the SR latch 20 ns after the rising edge.

@@ -42,3 +42,11 @@ def test_skew_pair_is_a_rotation_of_q():
         a = 25 ** 2 + 19 ** 2 + 2 * 25 * 19 * c
         b = 13 ** 2 + 19 ** 2 - 2 * 13 * 19 * c
         assert a > b
+
+
+def test_function_deck_runs_past_the_last_decision():
+    import re
+    text = (stimulus.ROOT / "benches" / "function.sp").read_text()
+    stop_ns = float(re.search(r"^tran \S+ ([0-9.]+)n", text, re.M).group(1))
+    _, _, end = stimulus.build()
+    assert stop_ns * 1e-9 >= end

@@ -20,8 +20,8 @@ SETTLE = 2 * NS           # part of each state left out of the phase measurement
 DETECTOR_WAKE = 6 * NS
 RESET = 2 * NS
 HOLD = 24 * NS
-COMPARE = 8 * NS
-SAMPLE = 3 * NS           # comparator output read this long after the clock edge
+COMPARE = 25 * NS           # one 40 MHz clock, high for half of it
+SAMPLE = 20 * NS          # comparator output read after the clock falls, from its SR latch
 MID = 8
 
 # Known imbalances of the decision pairs. The gain pair sets I at full scale against Q

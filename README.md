@@ -26,7 +26,43 @@ a path is G = s (1 + b0)/2 (2 N_P - 31) LSB, and the sign swaps every unit, so +
 All figures are on the schematic (no block is drawn yet), from the configuration
 `signoff/vmps.toml`. The corner tt is the typical process at 1.8 V and 27 C.
 
-RESULTS_TABLE
+| Figure | Limit | tt | Run |
+|---|---|---|---|
+| RMS phase error, 32 states at 2.45 GHz, after the trim search | 2.5 deg | 0.79 deg | phase |
+| The same, worst of six seeded mismatch samples | 2.5 deg | 0.93 deg | phase, `--samples 6` |
+| RMS gain error, the same states | 0.5 dB | 0.22 dB | phase |
+| The same, worst of six seeded mismatch samples | 0.5 dB | 0.24 dB | phase, `--samples 6` |
+| Worst RMS phase error from 2.2 to 2.7 GHz, codes and trims fixed | 3.5 deg | 2.12 deg (at 2.2 GHz) | phase |
+| Lowest gain of the 32 states, input pins to the 50 ohm loads | -6 dB at ss_hot | +0.99 dB (-4.71 dB at ss_hot) | phase |
+| I/Q gain and phase left by the trim search | | -0.06 dB, -0.54 deg | phase |
+| Gain of QAF, VGAs and buffer, state 0 | | -6.83, +5.12, +3.46 dB | phase |
+| States within 5.625 deg in the transient sweep | 32 | 32 | function |
+| Swapped detector and comparator decisions that disagree | 0 | 0 of 4 | function |
+| Power of core and buffer | 45 mW | 38.0 mW | function |
+| gm gate level from a 0 V source | | 0.79 V | function |
+| Smallest steering margin, Vds - Vdsat, tone on | | 654 mV | function |
+| Input P1dB (stretch) | -10 dBm | -5.35 dBm | p1db |
+| Current mismatch of one steering unit | 0.06 LSB | 0.045 to 0.056 LSB | unit_sigma block bench, `--samples 6` |
+
+Each run is `signoff sim signoff/vmps.toml BENCH --corner tt` (the block bench
+`signoff sim benches/blocks/blocks.toml unit_sigma --corner tt --samples 6`), on the
+commit that carries this table. The phase bench first finds the trims with the
+calibration's decisions applied to .ac levels of the same netlist and seed (RC at code
+10 and RS1 at code 3 at tt), then runs the 32 states. The function bench is a transient
+from a 50 ohm source at 0 V DC with -10 dBm of tone, the control lines driven by kit
+inverters, and the trims at mid code.
+
+At the other corners the same phase runs give:
+
+| Corner | RMS phase | RMS gain | Band RMS phase | Lowest gain | Trims RC, RS1 |
+|---|---|---|---|---|---|
+| ss_hot (ss, 1.7 V, 125 C, low passives) | 1.58 deg | 0.28 dB | 3.02 deg | -4.71 dB | 12, 0 |
+| ss_cold (ss, 1.7 V, -40 C, high passives) | 3.80 deg | 0.63 dB | 5.42 deg | +3.36 dB | 15, 15 |
+| ff_cold (ff, 1.9 V, -40 C, low passives) | 1.95 deg | 0.34 dB | 3.31 deg | +1.54 dB | 8, 0 |
+
+At ss_cold both trims end at code 15 and the QAF is left 3.7 deg and 1.5 dB off, so
+three rows are missed there. The trims' span is the open fault behind it
+(`doc/failures.rst`).
 
 The other corners and the rows that are not met yet are listed in `signoff/pending`,
 which CI prints.
