@@ -17,29 +17,8 @@ COLUMNS = ("rfin_p", "rfin_n", "rfout_p", "rfout_n", "cmp_out", "vdd", "i_vdd")
 
 
 def read_waveforms(path):
-    """wrdata output: a time column before every value column."""
-    data = {name: [] for name in COLUMNS}
-    times = []
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields or not fields[0][0].isdigit() and fields[0][0] not in "+-.":
-            continue
-        if len(fields) != 2 * len(COLUMNS):
-            raise MeasureError(f"{path}:{number}: expected {2 * len(COLUMNS)} columns")
-        try:
-            values = [float(v) for v in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: cannot read {line[:60]!r}") from None
-        times.append(values[0])
-        for k, name in enumerate(COLUMNS):
-            data[name].append(values[2 * k + 1])
-    if len(times) < 100:
-        raise MeasureError(f"{path}: waveform has {len(times)} points")
-    return times, data
+    times, columns = measure.read_wrdata(path, len(COLUMNS))
+    return times, dict(zip(COLUMNS, columns))
 
 
 def read_schedule(path=SCHEDULE):

@@ -15,30 +15,6 @@ LEVELS_DBM = [-30 + 2 * n for n in range(19)]
 WINDOW = (3e-9, 8e-9)
 
 
-def read_columns(path, count):
-    times, columns = [], [[] for _ in range(count)]
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(v) for v in fields]
-        except ValueError:
-            continue
-        if len(values) != 2 * count:
-            raise MeasureError(f"{path}:{number}: expected {2 * count} columns")
-        times.append(values[0])
-        for k in range(count):
-            columns[k].append(values[2 * k + 1])
-    if len(times) < 100:
-        raise MeasureError(f"{path}: waveform has {len(times)} points")
-    return times, columns
-
-
 def compression_point(levels_dbm, gains_db, drop_db=1.0):
     """Input level where the gain first falls drop_db under the small-signal gain."""
     if len(levels_dbm) != len(gains_db) or len(levels_dbm) < 2:
@@ -57,7 +33,7 @@ def main():
     gains = []
     try:
         for n, level in enumerate(LEVELS_DBM):
-            times, (rfin_p, rfin_n, rfout_p, rfout_n) = read_columns(workdir / f"p1db_{n}", 4)
+            times, (rfin_p, rfin_n, rfout_p, rfout_n) = measure.read_wrdata(workdir / f"p1db_{n}", 4)
             pins = [p - q for p, q in zip(rfin_p, rfin_n)]
             out = [p - q for p, q in zip(rfout_p, rfout_n)]
             h_in = measure.tone_phasor(times, pins, bench.FREQUENCY, *WINDOW)

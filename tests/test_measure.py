@@ -162,3 +162,19 @@ def test_cli_fails_on_bad_input(name):
     result = run_cli(CASES / name)
     assert result.returncode != 0
     assert result.stderr.startswith("error:")
+
+
+def test_read_wrdata_columns(tmp_path):
+    path = tmp_path / "wave"
+    path.write_text("".join(f" {k}e-12 {k * 0.5} {k}e-12 {-k}\n" for k in range(5)))
+    times, (first, second) = measure.read_wrdata(path, 2, least=5)
+    assert times[4] == pytest.approx(4e-12)
+    assert first[4] == 2.0 and second[4] == -4.0
+
+
+@pytest.mark.parametrize("bad", [" 1e-12 0.5 1e-12\n", " 1e-12 0.5 1e-12 x\n"])
+def test_read_wrdata_refuses_a_bad_line(tmp_path, bad):
+    path = tmp_path / "wave"
+    path.write_text(" 0 0 0 0\n" + bad + " 2e-12 1 2e-12 1\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, 2, least=1)

@@ -133,6 +133,31 @@ def tone_phasor(times, values, frequency, start, stop):
     return 2 * total / (stop - start)
 
 
+def read_wrdata(path, count, least=100):
+    """ngspice wrdata output of count vectors: a time column before every value column."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    times, columns = [], [[] for _ in range(count)]
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise MeasureError(f"{path}:{number}: expected {2 * count} columns, got {len(fields)}")
+        try:
+            values = [float(v) for v in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: cannot read {line[:60]!r}") from None
+        times.append(values[0])
+        for k in range(count):
+            columns[k].append(values[2 * k + 1])
+    if len(times) < least:
+        raise MeasureError(f"{path}: waveform has {len(times)} points")
+    return times, columns
+
+
 def read_transfers(path):
     """CSV lines 'state,real,imag' (a '#' starts a comment) as a list ordered by state."""
     rows = {}

@@ -16,11 +16,9 @@ rsn src_n sense_n 50
 vip sense_p in_p 0
 vin sense_n in_n 0
 
-* BIAS STAND-IN
-* Stands in for the gm mirror diode of vmps_bias until that cell exists
-ibias vdd vcm 20u
-XMB vcm vcm 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ w=2 would sit at 0.77 V
-XCD vcm 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mf=1
+* BIAS
+iref vdd iref 20u
+XBIAS iref vcm vsteer vbuf vdet vdd 0 vmps_bias
 
 * TRIM LINES
 vrc0 rc_t0 0 {vhigh*(floor(rc_code/1)-2*floor(rc_code/2))}
@@ -38,13 +36,11 @@ xqaf in_p in_n lc_p lc_n i_p i_n q_p q_n vcm rs1_t0 rs1_t1 rs1_t2 rs1_t3
 xcoilp lc_p i_p vmps_coil
 xcoiln lc_n i_n vmps_coil
 
-* GM GATE STAND-IN
-* Stands in for the four gm cells of one side (about 0.3 pF) until vmps_gm exists
-vgd gm_drain 0 0.45
-XGIP gm_drain i_p 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
-XGIN gm_drain i_n 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
-XGQP gm_drain q_p 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
-XGQN gm_drain q_n 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=29 pd=205.8 ps=205.8
+* GM STAGES
+* The x nodes are held at their operating level, about 0.41 V at tt
+vx x 0 0.41
+XGMI i_p i_n x x vdd 0 vdd 0 vmps_gm
+XGMQ q_p q_n x x vdd 0 vdd 0 vmps_gm
 
 * SWITCH ON-RESISTANCE
 * Replicas of the largest switch of each trim at the vcm level with 10 mV across them

@@ -40,29 +40,33 @@ All figures are on the schematic (no block is drawn yet), from the configuration
 | Swapped detector and comparator decisions that disagree | 0 | 0 of 4 | function |
 | Power of core and buffer | 45 mW | 38.0 mW | function |
 | gm gate level from a 0 V source | | 0.79 V | function |
-| Smallest steering margin, Vds - Vdsat, tone on | | 654 mV | function |
+| Smallest steering margin, Vds - Vdsat, tone on | | 651 mV | function |
 | Input P1dB (stretch) | -10 dBm | -5.35 dBm | p1db |
 | Current mismatch of one steering unit | 0.06 LSB | 0.045 to 0.056 LSB | unit_sigma block bench, `--samples 6` |
 
-Each run is `signoff sim signoff/vmps.toml BENCH --corner tt` (the block bench
-`signoff sim benches/blocks/blocks.toml unit_sigma --corner tt --samples 6`), on the
-commit that carries this table. The phase bench first finds the trims with the
-calibration's decisions applied to .ac levels of the same netlist and seed (RC at code
-10 and RS1 at code 3 at tt), then runs the 32 states. The function bench is a transient
-from a 50 ohm source at 0 V DC with -10 dBm of tone, the control lines driven by kit
-inverters, and the trims at mid code.
+The figures come from the benches of `signoff run signoff/vmps.toml`, which `make test`
+runs, on the commit that carries this table. The unit mismatch comes from the block
+bench `signoff sim benches/blocks/blocks.toml unit_sigma --corner tt --samples 6`. The
+phase bench first finds the trims with the calibration's decisions applied to .ac
+levels of the same netlist and seed (RC at code 10 and RS1 at code 3 at tt), then runs
+the 32 states. The function bench is a transient from a 50 ohm source at 0 V DC with
+-10 dBm of tone, the control lines driven by kit inverters, and the trims at mid code.
+The whole CI run took 9 minutes on 8 cores.
 
-At the other corners the same phase runs give:
+At the other corners the same run gives:
 
-| Corner | RMS phase | RMS gain | Band RMS phase | Lowest gain | Trims RC, RS1 |
-|---|---|---|---|---|---|
-| ss_hot (ss, 1.7 V, 125 C, low passives) | 1.58 deg | 0.28 dB | 3.02 deg | -4.71 dB | 12, 0 |
-| ss_cold (ss, 1.7 V, -40 C, high passives) | 3.80 deg | 0.63 dB | 5.42 deg | +3.36 dB | 15, 15 |
-| ff_cold (ff, 1.9 V, -40 C, low passives) | 1.95 deg | 0.34 dB | 3.31 deg | +1.54 dB | 8, 0 |
+| Corner | RMS phase | RMS gain | Band RMS phase | Lowest gain | Trims RC, RS1 | I/Q left | Function states |
+|---|---|---|---|---|---|---|---|
+| ss_hot (ss, 1.7 V, 125 C, low passives) | 1.58 deg | 0.28 dB | 3.02 deg | -4.71 dB | 12, 0 | 0.02 dB, 4.0 deg | 25 |
+| ss_cold (ss, 1.7 V, -40 C, high passives) | 3.80 deg | 0.63 dB | 5.42 deg | +3.36 dB | 15, 15 | -1.51 dB, -3.7 deg | 23 |
+| ff_cold (ff, 1.9 V, -40 C, low passives) | 1.95 deg | 0.34 dB | 3.31 deg | +1.54 dB | 8, 0 | -0.04 dB, 5.3 deg | 24 |
 
-At ss_cold both trims end at code 15 and the QAF is left 3.7 deg and 1.5 dB off, so
-three rows are missed there. The trims' span is the open fault behind it
-(`doc/failures.rst`).
+The phase trim ends at one of its codes at all three corners, and at ss_cold the gain
+trim does too, so the QAF is left off quadrature. Three rows are missed at ss_cold.
+The trims' span is the open fault behind it (`doc/failures.rst`). The function bench
+runs with the trims at mid code, so it misses states at these corners. Its four
+detector and comparator decisions are right at every corner, and its power is 35.3 to
+40.2 mW.
 
 The other corners and the rows that are not met yet are listed in `signoff/pending`,
 which CI prints.
