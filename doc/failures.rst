@@ -55,9 +55,9 @@ Buffer below its gain with twice its planned input capacitance
 Detector slope under its target (open)
 --------------------------------------
 
-- Symptom: the held level moves by 11.5 mV/dB at tt and 7.9 mV/dB at ss_hot against
-  30 mV/dB, and it is within 1 mV of its final value only after 19 ns of the 25 ns
-  hold window.
+- Symptom: in the det_slope block bench, with the comparator on va and vb, the held
+  level moves by 10.5 mV/dB at tt and 7.2 mV/dB at ss_hot against 30 mV/dB, and it is
+  within 1 mV of its final value only after 19.5 ns of the 24 ns hold window.
 - Cause: the second gain stage gives about 230 mV peak into the rectifier and
   compresses there. Without degeneration it reached 325 mV but compressed harder.
 - Fix: not done yet. A more linear last stage (a tail-biased degenerated pair) is the
