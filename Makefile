@@ -8,9 +8,12 @@ CORNER ?= tt
 
 all: phase
 
+# The state table is printed even where a row is missed, and signoff's status is kept.
 phase: tables
-	signoff sim $(CONFIG) phase --corner $(CORNER) --samples 0 --out build/sim/phase_$(CORNER)
-	@grep -E '^(state|band) ' build/sim/phase_$(CORNER)/spec/phase/$(CORNER)/command.log
+	@signoff sim $(CONFIG) phase --corner $(CORNER) --samples 0 --out build/sim/phase_$(CORNER); \
+	status=$$?; \
+	grep -E '^(state|band) ' build/sim/phase_$(CORNER)/spec/phase/$(CORNER)/command.log; \
+	exit $$status
 
 function: tables
 	signoff sim $(CONFIG) function --corner $(CORNER) --out build/sim/function_$(CORNER)

@@ -101,4 +101,6 @@ make test     # what CI runs: tables, unit tests, then signoff run on signoff/vm
 make blocks   # the block benches at one corner (CORNER=ss_hot and so on)
 ```
 
-`.ci/run` installs what the tests use and runs `make test`.
+`make` keeps the exit status of `signoff sim`, which is non-zero while a row of the
+phase bench has no figure (model_agreement, until the model exists). `.ci/run`
+installs what the tests use and runs `make test`.
