@@ -42,7 +42,7 @@ if vdsat_q > vdsat_i
   let vdsat = vdsat_q
 end
 
-tran 5p 495n 0 20p
+tran 5p 612n 0 20p
 wrdata function.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(cmp_out) v(vdd) i(vdd)
 meas tran gm_gate_v avg v(xdut.i_p) from=150n to=196n
 meas tran gm_gate_q_v avg v(xdut.q_p) from=150n to=196n

@@ -68,21 +68,26 @@ def figures(times, data, schedule):
     _, _, errors = measure.rms_errors(transfers)
     mean = sum(errors) / len(errors)
 
+    def read(time):
+        level = value_at(times, data["cmp_out"], time)
+        supply = value_at(times, data["vdd"], time)
+        if 0.2 * supply < level < 0.8 * supply:
+            return None, level
+        return ("1" if level > supply / 2 else "0"), level
+
     decisions = 0
     wrong = 0
     for kind, name, start, stop, expect in schedule:
         if kind != "decision":
             continue
-        level = value_at(times, data["cmp_out"], start)
-        supply = value_at(times, data["vdd"], start)
-        if 0.2 * supply < level < 0.8 * supply:
-            decided = None
-        else:
-            decided = "1" if level > supply / 2 else "0"
+        before, _ = read(start)
+        decided, level = read(stop)
         decisions += 1
-        if decided != expect:
+        # a decision that matches the level already held shows nothing
+        if decided != expect or before == expect:
             wrong += 1
-        errors_out.append(f"decision {name}: expected {expect}, read {decided} ({level:.3f} V)")
+        errors_out.append(f"decision {name}: expected {expect}, read {decided} ({level:.3f} V), "
+                          f"held {before} before the clock")
 
     power = None
     for kind, name, start, stop, expect in schedule:

@@ -30,8 +30,8 @@ xi_*, xq_*     0.41 V                   vsteer less the steering device's Vgs
 vsteer         1.42 V                   steering replica on a res_high_po in
                                         vmps_bias, decoupled
 out_p, out_n   1.39 V                   8 mA of the two VGAs in about 100 ohm
-rfout_p/n      1.50 V                   buffer drains into the 50 ohm loads to vdd
-va, vb         0.45 to 0.56 V           detector hold capacitors
+rfout_p/n      1.47 V                   buffer drains into the 50 ohm loads to vdd
+va, vb         0.44 to 0.55 V           detector hold capacitors
 =============  =======================  ===========================================
 
 vbuf and vdet are the gate-source voltages of an nfet_01v8 with L = 0.15 um at 60 and
@@ -91,11 +91,12 @@ unit, so +G and -G use the same units.
 Trims
 -----
 
-The QAF block bench shows which trim serves which figure. At tt a step of the RC trim
-moves the I/Q gain ratio by 0.23 to 0.33 dB and the angle by about 0.3 deg, and a step
-of the RS1 trim moves the angle by 0.4 to 1.4 deg and the gain ratio by about 0.07 dB.
-RC is therefore the gain trim and RS1 the phase trim. A higher RC code lowers the I
-gain, and a higher RS1 code raises the angle of Q from I.
+The QAF block bench (qaf_trim, tt) shows which trim serves which figure. Across its
+16 codes the RC trim moves the I/Q gain ratio by 3.7 dB in steps of up to 0.31 dB and
+the angle by 1.6 deg, and the RS1 trim moves the angle by 10.3 deg in steps of up to
+1.2 deg and the gain ratio by 1.0 dB. RC is therefore the gain trim and RS1 the phase
+trim. A higher RC code lowers the I gain, and a higher RS1 code raises the angle of Q
+from I.
 
 Bias
 ----

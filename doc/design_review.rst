@@ -40,8 +40,9 @@ is not built yet, the row says so and the item stands in ``signoff/pending``.
      - serious
      - Binary parallel legs of res_high_po, each with its switch at the AC-quiet end,
        Ron under 0.2 of the leg at ss_cold, switch capacitance booked in the QAF.
-     - Block bench qaf_trim: I/Q gain and phase against code, monotonic and within the
-       step budget, at tt and at the locked corners.
+     - Block bench qaf_trim: I/Q gain and phase against code at tt and at the locked
+       corners. Both trims are monotonic, but their steps exceed the budget and their
+       switches are nearly off at ss_cold, so this finding is still open.
    * - R4
      - The I-only and Q-only codes leak 0.5 of the other path, so a perfect QAF reads
        88.15 deg, a false 1.85 deg against the 2 deg row.

@@ -7,28 +7,32 @@ also stand in ``signoff/pending`` where they touch a row of the specification.
 QAF trims do not reach the phase null at the corners (open)
 -----------------------------------------------------------
 
-- Symptom: with the trims at mid code the block bench qaf_trim reads an I/Q angle of
-  89.8 deg at tt but 97.7 deg at ss_hot, 82.3 deg at ss_cold and 99.6 deg at ff_cold,
-  while the gain ratio stays within 0.24 dB. The RS1 table spans only 10 to 11 deg, so
-  it misses 90 deg at ss_cold (best 85.8 deg) and at ff_cold (best 92.5 deg).
+- Symptom: with the trims at mid code the block bench qaf_trim (real vmps_bias and
+  vmps_gm around the QAF) reads an I/Q angle of 90.6 deg at tt but 97.5 deg at ss_hot,
+  80.8 deg at ss_cold and 100.4 deg at ff_cold. The RS1 trim spans 10.3 deg at tt, 8.4
+  deg at ss_hot and 5.3 deg at ss_cold, so it cannot bring the angle back to 90 deg at
+  the corners. The largest RS1 step is 1.2 deg at tt against 0.5 deg planned, and the
+  largest RC step 0.31 dB against 0.18 dB.
 - Cause: with the coil's and Cc's reactances equal to the branch resistance, the
   quadrature condition is (RS1 + RC + r) (RS2 + RC) Cc / L = 1. The resistors and Cc
   move with the corners and the coil does not, so process spread turns into phase
-  error, not into the gain error that the RC trim was planned for.
-- Fix: not done yet. The phase trim needs about +/-12 deg of span, and the steps must
-  stay small at the low-resistance end, where binary parallel legs give their largest
-  step (1.2 to 1.4 deg here against 0.5 deg planned).
+  error, not into the gain error that the RC trim was planned for. Binary parallel legs
+  give their largest step at the low-resistance end.
+- Fix: not done yet. The phase trim needs about +/-12 deg of span with finer steps.
 
-QAF trim switches above 0.2 of their leg at ss_cold (open)
-----------------------------------------------------------
+QAF trim switches nearly off at ss_cold (open)
+----------------------------------------------
 
-- Symptom: the largest RC switch reads 67.7 ohm against a 197 ohm leg (0.34) at
-  ss_cold, and the largest RS1 switch 25.9 ohm against 59 ohm (0.44).
-- Cause: the switches sit at vcm, 0.6 to 0.69 V, so body effect and the 1.7 V gate
-  leave little drive. A first sizing from the square law gave 2.5 to 3 times less Ron
-  than the bench measured.
-- Fix: widths were doubled once. Larger switches add capacitance that the filter must
-  absorb, so the rest waits for the QAF rework above.
+- Symptom: in the same bench the largest RC switch reads 51 ohm at tt, 110 ohm at
+  ss_hot and 974 ohm at ss_cold against a 197 ohm leg, and the largest RS1 switch
+  20, 44 and 375 ohm against 59 ohm. At ss_cold the RC trim then spans only 1.0 dB.
+- Cause: the switches sit at vcm, which the replica bias puts at 0.78 V at tt and
+  0.85 V at ss_cold. A gate at 1.7 V leaves less than a threshold of drive with the
+  body effect at -40 C. The first QAF was sized against a stand-in bias at 0.6 to
+  0.69 V, which hid this.
+- Fix: not done yet. The switches need more gate drive than vdd less vcm (or a lower
+  vcm at the trim legs); wider switches alone add capacitance that the filter must
+  absorb.
 
 ``m`` is ignored on kit resistors
 ---------------------------------
@@ -169,3 +173,20 @@ Comparator output read before it had decided
   after 4 ns, while the comparator needs 5 to 10 ns at ss_cold.
 - Fix: each compare takes one 40 MHz clock, high for 12.5 ns, and the output is read
   from the SR latch 20 ns after the rising edge.
+
+First decision after the detector wakes is wrong
+------------------------------------------------
+
+- Symptom: once the function bench read the comparator just before each clock edge as
+  well as after it, the first decision at tt and ss_hot had only matched the level
+  that the comparator woke up with. A priming compare ahead of it, 6 ns after det_en
+  rose, decided the wrong way at both corners, while the same compare later in the
+  run was right.
+- Cause: the detector's gain stages are AC-coupled through about 37 kohm and 128 fF,
+  so after det_en their bias takes several nanoseconds to settle and the first held
+  level is off.
+- Fix: the bench now waits two 40 MHz clocks (50 ns) after det_en, and with that the
+  priming compare and all four counted decisions switch the right way at tt and
+  ss_hot. The calibration sequencer must wait at least as long before its first hold.
+  Every decision must now show a transition, so a comparator that never fires cannot
+  pass.

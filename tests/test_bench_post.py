@@ -23,14 +23,14 @@ FREQUENCY = 2.45e9
 STATE = 2e-9
 
 
-def synthetic(step_deg=11.25, flip=None, decisions=("1", "0", "1", "0"), read=None):
+def synthetic(step_deg=11.25, flip=None, decisions=("1", "0", "1", "0"), read=None, initial=0):
     """Waveforms of an ideal shifter: state k shifted k steps, a decision level each."""
     schedule = [("state", k, k * STATE + 0.4e-9, (k + 1) * STATE, "") for k in range(32)]
     schedule.append(("power", 0, 0.0, 32 * STATE, ""))
     read = read or decisions
     for n, expect in enumerate(decisions):
         time = 32 * STATE + (n + 0.5) * 1e-9
-        schedule.append(("decision", f"d{n}", time, time, expect))
+        schedule.append(("decision", f"d{n}", time - 0.75e-9, time, expect))
     times, data = [], {name: [] for name in function_post.COLUMNS}
     stop = 32 * STATE + 5e-9
     t = 0.0
@@ -45,7 +45,7 @@ def synthetic(step_deg=11.25, flip=None, decisions=("1", "0", "1", "0"), read=No
         data["rfout_p"].append(1.6 + 0.5 * out)
         data["rfout_n"].append(1.6 - 0.5 * out)
         slot = int((t - 32 * STATE) / 1e-9) if t > 32 * STATE else 0
-        level = read[min(slot, 3)] == "1" if t > 32 * STATE else 0
+        level = read[min(slot, 3)] == "1" if t > 32 * STATE else initial
         data["cmp_out"].append(1.8 if level else 0.0)
         data["vdd"].append(1.8)
         data["i_vdd"].append(-0.015)
@@ -81,6 +81,18 @@ def test_wrong_step_is_caught(capsys):
 
 def test_wrong_decision_is_counted(capsys):
     found = figures_of(capsys, read=("1", "1", "1", "0"))
+    # the second decision is wrong, and the third then shows no transition
+    assert found["decision_errors"] == 2
+    found = figures_of(capsys, read=("1", "0", "1", "1"))
+    assert found["decision_errors"] == 1
+
+
+def test_decision_without_a_transition_is_counted(capsys):
+    # a comparator that never fires reads right whenever the expected value is the
+    # level that it already holds
+    found = figures_of(capsys, read=("1", "1", "1", "1"), initial=1)
+    assert found["decision_errors"] == 4
+    found = figures_of(capsys, initial=1)
     assert found["decision_errors"] == 1
 
 

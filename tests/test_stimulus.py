@@ -27,8 +27,11 @@ def test_states_follow_the_table():
 
 def test_decisions_come_in_swapped_pairs():
     _, schedule, _ = stimulus.build()
-    expects = [row[4] for row in schedule if row[0] == "decision"]
-    assert expects == ["1", "0", "1", "0"]
+    expects = [row[4] for row in schedule if row[0] in ("primer", "decision")]
+    assert expects == ["0", "1", "0", "1", "0"]
+    for kind, _, before, sample, _ in schedule:
+        if kind in ("primer", "decision"):
+            assert sample - before > stimulus.BEFORE
 
 
 def test_skew_pair_is_a_rotation_of_q():

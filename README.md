@@ -37,10 +37,10 @@ All figures are on the schematic (no block is drawn yet), from the configuration
 | I/Q gain and phase left by the trim search | | -0.06 dB, -0.54 deg | phase |
 | Gain of QAF, VGAs and buffer, state 0 | | -6.83, +5.12, +3.46 dB | phase |
 | States within 5.625 deg in the transient sweep | 32 | 32 | function |
-| Swapped detector and comparator decisions that disagree | 0 | 0 of 4 | function |
+| Swapped detector and comparator decisions that disagree or show no transition | 0 | 0 of 4 | function |
 | Power of core and buffer | 45 mW | 38.0 mW | function |
 | gm gate level from a 0 V source | | 0.79 V | function |
-| Smallest steering margin, Vds - Vdsat, tone on | | 651 mV | function |
+| Smallest steering margin, Vds - Vdsat, tone on | | 655 mV | function |
 | Input P1dB (stretch) | -10 dBm | -5.35 dBm | p1db |
 | Current mismatch of one steering unit | 0.06 LSB | 0.045 to 0.056 LSB | unit_sigma block bench, `--samples 6` |
 
@@ -51,7 +51,7 @@ phase bench first finds the trims with the calibration's decisions applied to .a
 levels of the same netlist and seed (RC at code 10 and RS1 at code 3 at tt), then runs
 the 32 states. The function bench is a transient from a 50 ohm source at 0 V DC with
 -10 dBm of tone, the control lines driven by kit inverters, and the trims at mid code.
-The whole CI run (`.ci/run` on a clean clone) took 11.5 minutes on 8 cores.
+The whole CI run (`.ci/run` on a clean clone) takes about 12 minutes on 8 cores.
 
 At the other corners the same run gives:
 
@@ -63,7 +63,8 @@ At the other corners the same run gives:
 
 The phase trim ends at one of its codes at all three corners, and at ss_cold the gain
 trim does too, so the QAF is left off quadrature. Three rows are missed at ss_cold.
-The trims' span is the open fault behind it (`doc/failures.rst`). The function bench
+The trims' span, and at ss_cold their switches, which
+are nearly off there, are the open faults behind it (`doc/failures.rst`). The function bench
 runs with the trims at mid code, so it misses states at these corners. Its four
 detector and comparator decisions are right at every corner, and its power is 35.3 to
 40.2 mW.
