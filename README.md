@@ -51,7 +51,7 @@ phase bench first finds the trims with the calibration's decisions applied to .a
 levels of the same netlist and seed (RC at code 10 and RS1 at code 3 at tt), then runs
 the 32 states. The function bench is a transient from a 50 ohm source at 0 V DC with
 -10 dBm of tone, the control lines driven by kit inverters, and the trims at mid code.
-The whole CI run (`.ci/run` on a clean clone) takes about 12 minutes on 8 cores.
+The whole CI run (`.ci/run` on a clean clone) took 10.5 minutes on 8 cores in its last run.
 
 At the other corners the same run gives:
 
