@@ -7,8 +7,6 @@ SEGMENT_UNITS = [1, 1, 1] + [4] * 7
 
 UNIT_W = 2.0
 UNIT_L = 0.25
-WIRE_X = "40f"
-WIRE_OUT = "30f"
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -97,11 +95,6 @@ def netlist():
                 first = False
     lines.append("")
 
-    lines.append("* ESTIMATED WIRE LOADS")
-    for net in ("xi_p", "xi_n", "xq_p", "xq_n"):
-        lines.append(f"CW{net.upper()} {net} vss {WIRE_X}")
-    for net in ("out_p", "out_n"):
-        lines.append(f"CW{net.upper()} {net} vss {WIRE_OUT}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

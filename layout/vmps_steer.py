@@ -1,0 +1,364 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "vmps_steer.gds"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
+
+# SHEET AND VIA RESISTANCES
+# Typical values of the kit's Magic extraction, ohm per square and ohm per cut.
+SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
+CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41}
+
+# UNIT GEOMETRY
+GATE_L = 0.25
+STRIP = 0.55
+PITCH = STRIP + GATE_L
+UNIT_W = 2.0
+UNIT = 4 * PITCH
+
+# TRACKS ABOVE THE UNITS
+FEED_Y = [3.2 + 1.6 * k for k in range(4)]  # bottom edges, 1.2 um wide
+FEED_W = 1.2
+ROW_Y = [9.8 + 1.2 * k for k in range(4)]   # met3 jumpers of the centre tap
+ROW_W = 0.8
+GATE_LINE = 0.34
+GATE_PITCH = 0.7
+G_LINE_Y = [9.9 + GATE_PITCH * k for k in range(20)]  # centres
+TOP_ROW = 24.2
+
+# TRACKS BELOW THE UNITS
+OUT_Y = {"out_p": (-2.9, -1.4), "out_n": (-4.8, -3.3)}
+GB_LINE_Y = [-5.6 - GATE_PITCH * k for k in range(20)]
+BOTTOM_ROW = -19.8
+
+LEFT_FEEDS = ["xi_p", "xi_n", "xq_p", "xq_n"]
+RIGHT_FEEDS = ["xq_p", "xq_n", "xi_p", "xi_n"]
+COLUMN_W = 1.2
+COLUMN_PITCH = 1.8
+DUMMY_GAP = 0.4
+CENTRE_GAP = 15.0
+
+
+def sequence():
+    left, right = [], []
+    for segment in range(9, 2, -1):
+        left += [("i", segment), ("q", segment)] * 2
+    left += [("i", 0), ("q", 0), ("i", 1)]
+    right += [("q", 1), ("i", 2), ("q", 2)]
+    for segment in range(3, 10):
+        right += [("i", segment), ("q", segment)] * 2
+    return left, right
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("vmps_steer")
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.label_index = {name: self.layout.layer(*spec) for name, spec in LABELS.items()}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        grid = lambda value: round(value / 0.005) * 5
+        box = db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+        self.top.shapes(self.index[layer]).insert(box)
+
+    def square(self, layer, cx, cy, size):
+        self.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def cuts(self, layer, cx, cy, size, space, nx, ny):
+        step = size + space
+        for i in range(nx):
+            for j in range(ny):
+                self.square(layer, cx + (i - (nx - 1) / 2) * step, cy + (j - (ny - 1) / 2) * step, size)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.label_index[layer]).insert(
+            db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
+
+    def write(self, path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+# DEVICES
+def strip_contacts(d, cx, y1, y2):
+    count = int((y2 - y1 - 0.12 + 0.19) // 0.36)
+    start = (y1 + y2) / 2 - (count - 1) * 0.18
+    for k in range(count):
+        d.square("licon", cx, start + 0.36 * k, 0.17)
+        d.square("mcon", cx, start + 0.36 * k, 0.17)
+    d.rect("li", cx - 0.125, start - 0.165, cx + 0.125, start + 0.36 * (count - 1) + 0.165)
+
+
+def poly_contact(d, cx, cy):
+    d.square("licon", cx, cy, 0.17)
+    d.rect("npc", cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185)
+    d.rect("li", cx - 0.125, cy - 0.165, cx + 0.125, cy + 0.165)
+    d.square("mcon", cx, cy, 0.17)
+
+
+def unit_row(d, x0, count):
+    """Units of one half side by side on one diffusion; returns strip and contact centres."""
+    right = x0 + count * UNIT + STRIP
+    d.rect("diff", x0, 0, right, UNIT_W)
+    strips = [x0 + k * PITCH + STRIP / 2 for k in range(4 * count + 1)]
+    for cx in strips:
+        strip_contacts(d, cx, 0, UNIT_W)
+    for unit in range(count):
+        ux = x0 + unit * UNIT
+        for gate in range(4):
+            gx = ux + gate * PITCH + STRIP
+            if gate % 2 == 0:
+                d.rect("poly", gx, -0.13, gx + GATE_L, 2.72)
+            else:
+                d.rect("poly", gx, -0.72, gx + GATE_L, UNIT_W + 0.13)
+        d.rect("poly", ux + STRIP, 2.35, ux + 2 * PITCH + STRIP + GATE_L, 2.72)
+        d.rect("poly", ux + PITCH + STRIP, -0.72, ux + 3 * PITCH + STRIP + GATE_L, -0.35)
+        poly_contact(d, strips[4 * unit + 2], 2.535)
+        poly_contact(d, strips[4 * unit + 3], -0.535)
+    return strips, right
+
+
+def dummy(d, x0):
+    """A unit with every terminal on vss, so that LVS drops it."""
+    unit_row(d, x0, 1)
+    d.rect("met1", x0, -0.72, x0 + UNIT + STRIP, 2.72)
+
+
+def ptap(d, x0, width=0.6):
+    d.rect("tap", x0, 0, x0 + width, UNIT_W)
+    d.rect("psdm", x0 - 0.13, -0.13, x0 + width + 0.13, UNIT_W + 0.13)
+    strip_contacts(d, x0 + width / 2, 0, UNIT_W)
+
+
+def driver(d, gate_x, base, sign, net_in, net_out_y):
+    """Segment inverter: nfet 0.42/0.15 near the array, pfet 1/0.15 in the nwell beyond."""
+    y = lambda offset: base + sign * offset
+    g = gate_x
+    d.rect("diff", g - 0.625, y(1.3), g + 0.625, y(1.72))
+    d.rect("diff", g - 0.625, y(2.7), g + 0.625, y(3.7))
+    d.rect("poly", g - 0.075, y(1.17), g + 0.075, y(3.83))
+    d.rect("poly", g - 0.55, y(2.0), g + 0.075, y(2.37))
+    for side in (-0.35, 0.35):
+        d.square("licon", g + side, y(1.51), 0.17)
+        d.rect("li", g + side - 0.125, y(1.345), g + side + 0.125, y(1.675))
+        d.cuts("licon", g + side, y(3.2), 0.17, 0.19, 1, 2)
+    d.rect("li", g - 0.475, y(2.855), g - 0.225, y(4.55))
+    d.rect("li", g + 0.225, y(1.345), g + 0.475, y(3.545))
+
+    # input
+    d.square("licon", g - 0.3, y(2.185), 0.17)
+    d.rect("npc", g - 0.55, y(2.0), g - 0.05, y(2.37))
+    d.rect("li", g - 0.425, y(2.02), g - 0.175, y(2.35))
+    d.square("mcon", g - 0.3, y(2.185), 0.17)
+    d.rect("met1", g - 0.445, y(2.0), g - 0.155, y(2.37))
+    d.label("met1", net_in, g - 0.3, y(2.185))
+
+    # source to vss rail
+    d.square("mcon", g - 0.35, y(1.51), 0.17)
+    d.rect("met1", g - 0.495, y(0.2), g - 0.205, y(1.675))
+    d.cuts("via1", g - 0.35, y(0.4), 0.15, 0.17, 1, 1)
+
+    # output down to its gate line
+    d.square("mcon", g + 0.35, y(1.51), 0.17)
+    d.rect("met1", g + 0.205, net_out_y - sign * 0.175, g + 0.495, y(1.675))
+    d.square("via1", g + 0.35, net_out_y, 0.15)
+
+    # well tap to vsteer rail
+    d.rect("tap", g - 0.6, y(4.1), g - 0.1, y(4.6))
+    d.square("licon", g - 0.35, y(4.35), 0.17)
+    d.square("mcon", g - 0.35, y(4.35), 0.17)
+    d.rect("met1", g - 0.495, y(4.1), g - 0.205, y(5.5))
+    d.square("via1", g - 0.35, y(5.3), 0.15)
+
+
+def driver_row(d, base, sign, x1, x2):
+    y = lambda offset: base + sign * offset
+    d.rect("met2", x1, y(0), x2, y(0.8))
+    d.rect("met2", x1, y(4.9), x2, y(5.7))
+    return y
+
+
+def main():
+    d = Drawing()
+    left, right = sequence()
+    half = len(left)
+    half_w = half * UNIT + STRIP
+
+    # PLACEMENT
+    edge = 2.0
+    x_vsteer = 0.0
+    x_vss = x_vsteer + 1.4
+    x_tap_left = x_vss + 1.3
+    x_dummy_left = x_tap_left + 0.6 + 0.5
+    x_left = x_dummy_left + UNIT + STRIP + DUMMY_GAP
+    x_gap = x_left + half_w
+    x_right = x_gap + CENTRE_GAP
+    x_centre = (x_gap + x_right) / 2
+    x_end = x_right + half_w
+    x_dummy_right = x_end + DUMMY_GAP
+    x_tap_right = x_dummy_right + UNIT + STRIP + 0.5
+    x_vss_right = x_tap_right + 0.6 + 0.5
+    x_vsteer_right = x_vss_right + 1.3
+    width = x_vsteer_right + 0.8
+
+    strips_left, _ = unit_row(d, x_left, half)
+    strips_right, _ = unit_row(d, x_right, half)
+    d.rect("nsdm", x_dummy_left - 0.125, -0.125, x_gap + DUMMY_GAP + UNIT + STRIP + 0.125, UNIT_W + 0.125)
+    d.rect("nsdm", x_right - DUMMY_GAP - UNIT - STRIP - 0.125, -0.125, x_dummy_right + UNIT + STRIP + 0.125,
+           UNIT_W + 0.125)
+
+    # DUMMIES AND SUBSTRATE TAPS
+    for x in (x_dummy_left, x_gap + DUMMY_GAP, x_right - DUMMY_GAP - UNIT - STRIP, x_dummy_right):
+        dummy(d, x)
+    x_tap_centre = x_centre - 0.3
+    for x in (x_tap_left, x_tap_centre, x_tap_right):
+        ptap(d, x)
+    d.rect("met1", x_vss, -0.72, x_dummy_left + 0.2, 2.72)
+    d.rect("met1", x_dummy_right + UNIT, -0.72, x_vss_right + 0.8, 2.72)
+    d.rect("met1", x_gap + DUMMY_GAP, -0.72, x_right - DUMMY_GAP, 2.72)
+
+    # UNIT CONNECTIONS
+    feeds = {name: [] for name in LEFT_FEEDS}
+    outs = {"out_p": [], "out_n": []}
+    gate_taps = {}
+    for units, strips, tracks in ((left, strips_left, LEFT_FEEDS), (right, strips_right, RIGHT_FEEDS)):
+        for position, (path, segment) in enumerate(units):
+            s = strips[4 * position: 4 * position + 5]
+            for cx, net in ((s[1], f"x{path}_p"), (s[3], f"x{path}_n")):
+                y0 = FEED_Y[tracks.index(net)]
+                d.rect("met1", cx - 0.145, 0.115, cx + 0.145, y0 + FEED_W)
+                d.cuts("via1", cx, y0 + FEED_W / 2, 0.15, 0.17, 1, 2)
+                feeds[net].append(cx)
+            gate_taps.setdefault(f"{path}_g{segment}", []).append(s[2])
+            gate_taps.setdefault(f"{path}_gb{segment}", []).append(s[3])
+        for k, cx in enumerate(strips):
+            if k % 2:
+                continue
+            net = "out_p" if k % 4 == 0 else "out_n"
+            y1, y2 = OUT_Y[net]
+            d.rect("met1", cx - 0.145, y1, cx + 0.145, 1.885)
+            d.cuts("via1", cx, (y1 + y2) / 2, 0.15, 0.17, 1, 2)
+            outs[net].append(cx)
+
+    # GATE LINES AND SEGMENT DRIVERS
+    order = [f"{path}_g{segment}" for segment in range(10) for path in ("i", "q")]
+    top_slots = [strips_left[4 * k] for k in range(half - 10, half)] + [strips_right[4 * k] for k in range(10)]
+    bottom_slots = [strips_left[4 * k + 1] for k in range(half - 10, half)] + \
+                   [strips_right[4 * k + 1] for k in range(10)]
+    driver_row(d, TOP_ROW, 1, x_vsteer, width)
+    driver_row(d, BOTTOM_ROW, -1, x_vsteer, width)
+    d.rect("nwell", x_vsteer, TOP_ROW + 2.52, width, TOP_ROW + 4.85)
+    d.rect("nwell", x_vsteer, BOTTOM_ROW - 4.85, width, BOTTOM_ROW - 2.52)
+    for base, sign in ((TOP_ROW, 1), (BOTTOM_ROW, -1)):
+        x1, x2 = min(top_slots + bottom_slots) - 1.2, max(top_slots + bottom_slots) + 1.2
+        d.rect("nsdm", x1, base + sign * 1.175, x2, base + sign * 1.845)
+        d.rect("psdm", x1, base + sign * 2.575, x2, base + sign * 3.9)
+        d.rect("nsdm", x1, base + sign * 3.9, x2, base + sign * 4.725)
+    for rank, name in enumerate(order):
+        path, segment = name.split("_g")
+        for line_y, slot, sign, base, gate_net, logic in (
+                (G_LINE_Y[rank], top_slots[rank], 1, TOP_ROW, name, f"{path}_sb{segment}"),
+                (GB_LINE_Y[rank], bottom_slots[rank], -1, BOTTOM_ROW, f"{path}_gb{segment}", f"{path}_s{segment}")):
+            taps = gate_taps[gate_net]
+            x1, x2 = min(taps + [slot]) - 0.3, max(taps + [slot]) + 0.3
+            d.rect("met2", x1, line_y - GATE_LINE / 2, x2, line_y + GATE_LINE / 2)
+            for cx in taps:
+                if sign > 0:
+                    d.rect("met1", cx - 0.145, 2.37, cx + 0.145, line_y + 0.175)
+                else:
+                    d.rect("met1", cx - 0.145, line_y - 0.175, cx + 0.145, -0.37)
+                d.square("via1", cx, line_y, 0.15)
+            driver(d, slot - 0.35, base, sign, logic, line_y)
+
+    # SUPPLY STRAPS
+    for x in (x_vss, x_vss_right):
+        d.rect("met1", x, BOTTOM_ROW - 0.8, x + 0.8, TOP_ROW + 0.8)
+        for y in (TOP_ROW + 0.4, BOTTOM_ROW - 0.4):
+            d.cuts("via1", x + 0.4, y, 0.15, 0.17, 2, 2)
+    for x in (x_vsteer, x_vsteer_right):
+        d.rect("met1", x, BOTTOM_ROW - 5.7, x + 0.8, TOP_ROW + 5.7)
+        for y in (TOP_ROW + 5.3, BOTTOM_ROW - 5.3):
+            d.cuts("via1", x + 0.4, y, 0.15, 0.17, 2, 2)
+    d.rect("met1", x_centre - 0.3, BOTTOM_ROW - 0.8, x_centre + 0.3, -0.5)
+    d.cuts("via1", x_centre, BOTTOM_ROW - 0.4, 0.15, 0.17, 1, 2)
+    d.label("met2", "vss", x_vss + 0.4, TOP_ROW + 0.4)
+    d.label("met2", "vsteer", x_vsteer + 0.4, TOP_ROW + 5.3)
+
+    # FEEDS AND CENTRE TAP
+    # Left landings sit left of every right landing, so each track is cut once in the gap;
+    # the met3 rows carry each feed across to its right-hand track.
+    first = x_centre - 3.5 * COLUMN_PITCH
+    column_a = {net: first + k * COLUMN_PITCH for k, net in enumerate(LEFT_FEEDS)}
+    column_b = {net: first + (4 + RIGHT_FEEDS.index(net)) * COLUMN_PITCH for net in LEFT_FEEDS}
+    top_edge = TOP_ROW + 5.7
+    resistance = {}
+    for k, net in enumerate(LEFT_FEEDS):
+        a, b = column_a[net], column_b[net]
+        row = ROW_Y[k]
+        y_left = FEED_Y[LEFT_FEEDS.index(net)]
+        y_right = FEED_Y[RIGHT_FEEDS.index(net)]
+        taps_left = [x for x in feeds[net] if x < x_centre]
+        taps_right = [x for x in feeds[net] if x > x_centre]
+        d.rect("met2", min(taps_left) - 0.6, y_left, a + COLUMN_W / 2, y_left + FEED_W)
+        d.rect("met2", b - COLUMN_W / 2, y_right, max(taps_right) + 0.6, y_right + FEED_W)
+        for x, y in ((a, y_left), (b, y_right)):
+            d.rect("met3", x - 0.5, y + 0.1, x + 0.5, y + FEED_W - 0.1)
+            d.cuts("via2", x, y + FEED_W / 2, 0.2, 0.2, 2, 2)
+            d.cuts("via3", x, y + FEED_W / 2, 0.2, 0.2, 2, 2)
+        d.rect("met3", a - 0.5, row, b + 0.5, row + ROW_W)
+        d.cuts("via3", a, row + ROW_W / 2, 0.2, 0.2, 2, 1)
+        d.cuts("via3", b, row + ROW_W / 2, 0.2, 0.2, 2, 1)
+        d.rect("met4", a - COLUMN_W / 2, y_left, a + COLUMN_W / 2, top_edge)
+        d.rect("met4", b - COLUMN_W / 2, y_right, b + COLUMN_W / 2, row + ROW_W)
+        d.label("met4", net, a, top_edge - 0.6)
+
+        stack = CUT["via2"] / 4 + CUT["via3"] / 4
+        landing = CUT["via1"] / 2
+        left_path = (SHEET["met4"] * (row + ROW_W / 2 - y_left - FEED_W / 2) / COLUMN_W + stack
+                     + SHEET["met2"] * (a - min(taps_left)) / FEED_W + landing)
+        right_path = (SHEET["met3"] * (b - a) / ROW_W + CUT["via3"] / 2
+                      + SHEET["met4"] * (row + ROW_W / 2 - y_right - FEED_W / 2) / COLUMN_W + stack
+                      + SHEET["met2"] * (max(taps_right) - b) / FEED_W + landing)
+        resistance[net] = (left_path, right_path)
+
+    for k, net in enumerate(("out_p", "out_n")):
+        y1, y2 = OUT_Y[net]
+        x = x_centre + (k - 0.5) * 2.4
+        d.rect("met2", min(outs[net]) - 0.3, y1, max(outs[net]) + 0.3, y2)
+        d.rect("met3", x - 0.6, y1 + 0.1, x + 0.6, y2 - 0.1)
+        d.cuts("via2", x, (y1 + y2) / 2, 0.2, 0.2, 2, 3)
+        d.cuts("via3", x, (y1 + y2) / 2, 0.2, 0.2, 2, 3)
+        bottom_edge = BOTTOM_ROW - 5.7
+        d.rect("met4", x - 0.75, bottom_edge, x + 0.75, y2)
+        d.label("met4", net, x, bottom_edge + 0.6)
+        stack = CUT["via2"] / 6 + CUT["via3"] / 6
+        run = max(max(outs[net]) - x, x - min(outs[net]))
+        resistance[net] = (stack + SHEET["met2"] * run / (y2 - y1) + CUT["via1"] / 2,) * 2
+
+    d.write(GDS)
+
+    # FEED RESISTANCE
+    print(f"sheet ohm/sq: met1 {SHEET['met1']} met2 {SHEET['met2']} met3 {SHEET['met3']} met4 {SHEET['met4']}")
+    print(f"via ohm/cut: via1 {CUT['via1']} via2 {CUT['via2']} via3 {CUT['via3']}")
+    print("feed   left_ohm  right_ohm  (centre tap to the farthest unit's landing)")
+    for net in ("xi_p", "xi_n", "xq_p", "xq_n", "out_p", "out_n"):
+        left_ohm, right_ohm = resistance[net]
+        print(f"{net:6} {left_ohm:8.2f} {right_ohm:9.2f}")
+    print(f"wrote {GDS.relative_to(ROOT)}, {width:.1f} x {top_edge - (BOTTOM_ROW - 5.7):.1f} um")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
