@@ -176,6 +176,12 @@ def driver(d, gate_x, base, sign, net_in, net_out_y):
     d.rect("met1", g + 0.205, net_out_y - sign * 0.175, g + 0.495, y(1.675))
     d.square("via1", g + 0.35, net_out_y, 0.15)
 
+    # substrate tap under the source
+    d.rect("tap", g - 0.6, y(0.2), g - 0.1, y(0.7))
+    d.rect("psdm", g - 0.725, y(0.075), g + 0.025, y(0.825))
+    d.square("licon", g - 0.35, y(0.45), 0.17)
+    d.rect("li", g - 0.475, y(0.285), g - 0.225, y(1.345))
+
     # well tap to vsteer rail
     d.rect("tap", g - 0.6, y(4.1), g - 0.1, y(4.6))
     d.square("licon", g - 0.35, y(4.35), 0.17)
@@ -226,9 +232,23 @@ def main():
     x_tap_centre = x_centre - 0.3
     for x in (x_tap_left, x_tap_centre, x_tap_right):
         ptap(d, x)
-    d.rect("met1", x_vss, -0.72, x_dummy_left + 0.2, 2.72)
-    d.rect("met1", x_dummy_right + UNIT, -0.72, x_vss_right + 0.8, 2.72)
-    d.rect("met1", x_gap + DUMMY_GAP, -0.72, x_right - DUMMY_GAP, 2.72)
+    # A tap row under the gb bars keeps every unit within the latch-up distance of a
+    # substrate tap; it reaches vss through the plates at both ends and in the centre.
+    d.rect("tap", x_tap_left, -1.35, x_tap_right + 0.6, -0.9)
+    d.rect("psdm", x_tap_left - 0.13, -1.48, x_tap_right + 0.73, -0.77)
+    d.rect("li", x_tap_left, -1.3, x_tap_right + 0.6, -0.95)
+    x = x_tap_left + 0.3
+    while x < x_tap_right + 0.3:
+        d.square("licon", x, -1.125, 0.17)
+        x += 4.0
+    plates = ((x_vss, x_dummy_left + 0.2), (x_dummy_right + UNIT, x_vss_right + 0.8),
+              (x_gap + DUMMY_GAP, x_right - DUMMY_GAP))
+    for x1, x2 in plates:
+        d.rect("met1", x1, -1.35, x2, 2.72)
+        x = max(x1, x_tap_left) + 0.3
+        while x < min(x2, x_tap_right + 0.6) - 0.3:
+            d.square("mcon", x, -1.125, 0.17)
+            x += 0.5
 
     # UNIT CONNECTIONS
     feeds = {name: [] for name in LEFT_FEEDS}
