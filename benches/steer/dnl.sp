@@ -75,7 +75,7 @@ VQ_SB9 q_sb9 0 0
 
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(src_ip) v(src_in) v(src_qp) v(src_qn)
+save v(vdd) v(out_p) v(out_n) v(src_ip) v(src_in) v(src_qp) v(src_qn)
 op
 let vhi = v(vdd)
 set vhi = "$&vhi"
@@ -88,6 +88,15 @@ let worst = 0
 let carry = 100
 let runs = 0
 let pnum = 0
+let hr = 0
+let hi = 0
+let full_r = 0
+let full_i = 0
+let mean_r = 1
+let mean_i = 0
+let previous_r = 0
+let previous_i = 0
+let dnl = 0
 foreach path i q
   foreach other i q
     foreach seg 0 1 2 3 4 5 6 7 8 9
@@ -100,12 +109,16 @@ foreach path i q
   alter @vs{$path}p[acmag] = 0.5
   alter @vs{$path}n[acmag] = 0.5
   foreach sign 1 -1
-    foreach np 31 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-      let msb = floor($np/4)
+    foreach np 0 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+      let code = $np
+      if code eq 0
+        let code = 31
+      end
+      let msb = floor(code/4)
       if msb gt 7
         let msb = 7
       end
-      let lsb = $np - 4*msb
+      let lsb = code - 4*msb
       foreach seg 0 1 2 3 4 5 6 7 8 9
         if $seg lt 3
           let on = $seg lt lsb
@@ -126,19 +139,27 @@ foreach path i q
       ac lin 1 2.45g 2.45g
       let const.runs = const.runs + 1
       let h = (v(out_p) - v(out_n)) / (v(src_{$path}p) - v(src_{$path}n))
-      if const.runs eq 1 + 17*(2*const.pnum + ($sign lt 0))
-        let const.full = h
+      let const.hr = real(h)
+      let const.hi = imag(h)
+      setplot const
+      if $np eq 0
+        let full_r = hr
+        let full_i = hi
       else
         if $np eq 16
-          let const.mean = (const.full - h) / 15
+          let mean_r = (full_r - hr) / 15
+          let mean_i = (full_i - hi) / 15
         else
-          let dnl = real((h - const.previous) / const.mean) - 1
-          let const.worst = max(const.worst, abs(dnl))
-          if (const.pnum eq 0) and ($sign gt 0) and ($np eq 28)
-            let const.carry = dnl
+          let step_r = hr - previous_r
+          let step_i = hi - previous_i
+          let dnl = (step_r*mean_r + step_i*mean_i) / (mean_r^2 + mean_i^2) - 1
+          let worst = max(worst, abs(dnl))
+          if (pnum eq 0) and ($sign gt 0) and ($np eq 28)
+            let carry = dnl
           end
         end
-        let const.previous = h
+        let previous_r = hr
+        let previous_i = hi
       end
     end
   end
