@@ -2,9 +2,10 @@
 
 CONFIG := signoff/vmps.toml
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db clean
+.PHONY: all phase tables test unit signoff blocks function p1db layout clean
 
 all: phase
 
@@ -36,6 +37,9 @@ test: tables unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	$(PYTHON_EXE) layout/vmps_steer.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
