@@ -197,6 +197,41 @@ def driver_row(d, base, sign, x1, x2):
     return y
 
 
+def write_feeds(path, landings, taps, x_centre):
+    """Copy of the schematic with each feed as the drawn resistor ladder, for the R16 estimate."""
+    schematic = (ROOT / "cells" / "vmps_steer.spice").read_text().splitlines()
+    node = {}
+    resistors = []
+    for net, ((x_left, r_left, w_left), (x_right, r_right, w_right)) in taps.items():
+        for side, x_tap, r_tap, width in (("l", x_left, r_left, w_left), ("r", x_right, r_right, w_right)):
+            points = sorted((entry for entry in landings
+                             if entry[0] == net and (entry[1] < x_centre) == (side == "l")),
+                            key=lambda entry: abs(entry[1] - x_tap))
+            previous, x_previous = net, x_tap
+            resistors.append((f"{net}_{side}0", net, r_tap))
+            previous = f"{net}_{side}0"
+            for k, (_, x, devices) in enumerate(points, start=1):
+                track = f"{net}_{side}{k}"
+                resistors.append((track, previous, SHEET["met2"] * abs(x - x_previous) / width))
+                resistors.append((track + "_s", track, CUT["via1"] / 2))
+                for device in devices:
+                    node[device, net] = track + "_s"
+                previous, x_previous = track, x
+    lines = []
+    for line in schematic:
+        fields = line.split()
+        if fields and fields[0][:1] == "X" and len(fields) > 4:
+            for position in (1, 3):
+                fields[position] = node.get((fields[0], fields[position]), fields[position])
+            line = " ".join(fields)
+        if line == ".ends":
+            lines.append("* FEED LADDERS FROM THE DRAWN WIDTHS AND VIAS")
+            lines += [f"RF{k} {a} {b} {max(value, 1e-3):.4g}" for k, (a, b, value) in enumerate(resistors)]
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path} with {len(resistors)} feed resistors")
+
+
 def main():
     d = Drawing()
     left, right = sequence()
@@ -254,14 +289,21 @@ def main():
     feeds = {name: [] for name in LEFT_FEEDS}
     outs = {"out_p": [], "out_n": []}
     gate_taps = {}
+    landings = []  # (net, x, schematic devices on that strip)
+    count = {}
     for units, strips, tracks in ((left, strips_left, LEFT_FEEDS), (right, strips_right, RIGHT_FEEDS)):
+        names = []
         for position, (path, segment) in enumerate(units):
             s = strips[4 * position: 4 * position + 5]
-            for cx, net in ((s[1], f"x{path}_p"), (s[3], f"x{path}_n")):
+            index = count[path, segment] = count.get((path, segment), -1) + 1
+            stem = f"X{path.upper()}{segment}U{index}"
+            names.append(stem)
+            for cx, net, devices in ((s[1], f"x{path}_p", ("PP", "PN")), (s[3], f"x{path}_n", ("NN", "NP"))):
                 y0 = FEED_Y[tracks.index(net)]
                 d.rect("met1", cx - 0.145, 0.115, cx + 0.145, y0 + FEED_W)
                 d.cuts("via1", cx, y0 + FEED_W / 2, 0.15, 0.17, 1, 2)
                 feeds[net].append(cx)
+                landings.append((net, cx, [stem + device for device in devices]))
             gate_taps.setdefault(f"{path}_g{segment}", []).append(s[2])
             gate_taps.setdefault(f"{path}_gb{segment}", []).append(s[3])
         for k, cx in enumerate(strips):
@@ -272,6 +314,13 @@ def main():
             d.rect("met1", cx - 0.145, y1, cx + 0.145, 1.885)
             d.cuts("via1", cx, (y1 + y2) / 2, 0.15, 0.17, 1, 2)
             outs[net].append(cx)
+            unit = k // 4
+            if net == "out_n":
+                devices = [names[unit] + "PN", names[unit] + "NN"]
+            else:
+                devices = [names[unit - 1] + "NP"] if unit > 0 else []
+                devices += [names[unit] + "PP"] if unit < len(names) else []
+            landings.append((net, cx, devices))
 
     # GATE LINES AND SEGMENT DRIVERS
     order = [f"{path}_g{segment}" for segment in range(10) for path in ("i", "q")]
@@ -325,6 +374,7 @@ def main():
     column_b = {net: first + (4 + RIGHT_FEEDS.index(net)) * COLUMN_PITCH for net in LEFT_FEEDS}
     top_edge = TOP_ROW + 5.7
     resistance = {}
+    taps = {}
     for k, net in enumerate(LEFT_FEEDS):
         a, b = column_a[net], column_b[net]
         row = ROW_Y[k]
@@ -353,6 +403,8 @@ def main():
                       + SHEET["met4"] * (row + ROW_W / 2 - y_right - FEED_W / 2) / COLUMN_W + stack
                       + SHEET["met2"] * (max(taps_right) - b) / FEED_W + landing)
         resistance[net] = (left_path, right_path)
+        taps[net] = ((a, left_path - SHEET["met2"] * (a - min(taps_left)) / FEED_W - landing, FEED_W),
+                     (b, right_path - SHEET["met2"] * (max(taps_right) - b) / FEED_W - landing, FEED_W))
 
     for k, net in enumerate(("out_p", "out_n")):
         y1, y2 = OUT_Y[net]
@@ -367,8 +419,11 @@ def main():
         stack = CUT["via2"] / 6 + CUT["via3"] / 6
         run = max(max(outs[net]) - x, x - min(outs[net]))
         resistance[net] = (stack + SHEET["met2"] * run / (y2 - y1) + CUT["via1"] / 2,) * 2
+        taps[net] = ((x, 2 * stack, y2 - y1),) * 2  # both halves share the stack
 
     d.write(GDS)
+    if len(sys.argv) > 2 and sys.argv[1] == "--feeds":
+        write_feeds(Path(sys.argv[2]), landings, taps, x_centre)
 
     # FEED RESISTANCE
     print(f"sheet ohm/sq: met1 {SHEET['met1']} met2 {SHEET['met2']} met3 {SHEET['met3']} met4 {SHEET['met4']}")
