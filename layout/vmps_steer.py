@@ -38,9 +38,9 @@ G_LINE_Y = [9.9 + GATE_PITCH * k for k in range(20)]  # centres
 TOP_ROW = 24.2
 
 # TRACKS BELOW THE UNITS
-OUT_Y = {"out_p": (-2.9, -1.4), "out_n": (-4.8, -3.3)}
-GB_LINE_Y = [-5.6 - GATE_PITCH * k for k in range(20)]
-BOTTOM_ROW = -19.8
+OUT_Y = {"out_p": (-2.9, -1.4), "out_n": (-6.4, -4.9)}  # 2 um apart, to keep their coupling down
+GB_LINE_Y = [-7.2 - GATE_PITCH * k for k in range(20)]
+BOTTOM_ROW = -21.4
 
 LEFT_FEEDS = ["xi_p", "xi_n", "xq_p", "xq_n"]
 RIGHT_FEEDS = ["xq_p", "xq_n", "xi_p", "xi_n"]
