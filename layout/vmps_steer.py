@@ -11,14 +11,14 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
 
 # SHEET AND VIA RESISTANCES
 # Typical values of the kit's Magic extraction, ohm per square and ohm per cut.
-SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
-CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41}
+SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 # UNIT GEOMETRY
 GATE_L = 0.25
@@ -30,8 +30,8 @@ UNIT = 4 * PITCH
 # TRACKS ABOVE THE UNITS
 FEED_Y = [3.2 + 1.6 * k for k in range(4)]  # bottom edges, 1.2 um wide
 FEED_W = 1.2
-ROW_Y = [9.8 + 1.2 * k for k in range(4)]   # met3 jumpers of the centre tap
-ROW_W = 0.8
+ROW_Y = [10.0 + 3.2 * k for k in range(4)]  # met5 jumpers of the centre tap
+ROW_W = 1.6
 GATE_LINE = 0.34
 GATE_PITCH = 0.7
 G_LINE_Y = [9.9 + GATE_PITCH * k for k in range(20)]  # centres
@@ -45,6 +45,7 @@ BOTTOM_ROW = -21.4
 LEFT_FEEDS = ["xi_p", "xi_n", "xq_p", "xq_n"]
 RIGHT_FEEDS = ["xq_p", "xq_n", "xi_p", "xi_n"]
 COLUMN_W = 1.2
+TRACK = 1 / (1 / SHEET["met2"] + 1 / SHEET["met3"] + 1 / SHEET["met4"]) / FEED_W  # ohm per um
 COLUMN_PITCH = 1.8
 DUMMY_GAP = 0.4
 CENTRE_GAP = 15.0
@@ -202,8 +203,9 @@ def write_feeds(path, landings, taps, x_centre):
     schematic = (ROOT / "cells" / "vmps_steer.spice").read_text().splitlines()
     node = {}
     resistors = []
-    for net, ((x_left, r_left, w_left), (x_right, r_right, w_right)) in taps.items():
-        for side, x_tap, r_tap, width in (("l", x_left, r_left, w_left), ("r", x_right, r_right, w_right)):
+    for net, ((x_left, r_left, per_um_left), (x_right, r_right, per_um_right)) in taps.items():
+        for side, x_tap, r_tap, per_um in (("l", x_left, r_left, per_um_left),
+                                           ("r", x_right, r_right, per_um_right)):
             points = sorted((entry for entry in landings
                              if entry[0] == net and (entry[1] < x_centre) == (side == "l")),
                             key=lambda entry: abs(entry[1] - x_tap))
@@ -212,7 +214,7 @@ def write_feeds(path, landings, taps, x_centre):
             previous = f"{net}_{side}0"
             for k, (_, x, devices) in enumerate(points, start=1):
                 track = f"{net}_{side}{k}"
-                resistors.append((track, previous, SHEET["met2"] * abs(x - x_previous) / width))
+                resistors.append((track, previous, per_um * abs(x - x_previous)))
                 resistors.append((track + "_s", track, CUT["via1"] / 2))
                 for device in devices:
                     node[device, net] = track + "_s"
@@ -367,11 +369,14 @@ def main():
     d.label("met2", "vsteer", x_vsteer + 0.4, TOP_ROW + 5.3)
 
     # FEEDS AND CENTRE TAP
-    # Left landings sit left of every right landing, so each track is cut once in the gap;
-    # the met3 rows carry each feed across to its right-hand track.
+    # Each track is met2, met3 and met4 on one footprint, strapped between the units.
+    # In the gap, a track on a higher row ends (left) or starts (right) further out than
+    # the one below it, so the met4 columns rise past it; met5 rows carry each feed
+    # from its left-hand track to its right-hand one.
     first = x_centre - 3.5 * COLUMN_PITCH
-    column_a = {net: first + k * COLUMN_PITCH for k, net in enumerate(LEFT_FEEDS)}
+    column_a = {net: first + (3 - LEFT_FEEDS.index(net)) * COLUMN_PITCH for net in LEFT_FEEDS}
     column_b = {net: first + (4 + RIGHT_FEEDS.index(net)) * COLUMN_PITCH for net in LEFT_FEEDS}
+    boundaries = strips_left[::4] + strips_right[::4]
     top_edge = TOP_ROW + 5.7
     resistance = {}
     taps = {}
@@ -382,52 +387,53 @@ def main():
         y_right = FEED_Y[RIGHT_FEEDS.index(net)]
         taps_left = [x for x in feeds[net] if x < x_centre]
         taps_right = [x for x in feeds[net] if x > x_centre]
-        d.rect("met2", min(taps_left) - 0.6, y_left, a + COLUMN_W / 2, y_left + FEED_W)
-        d.rect("met2", b - COLUMN_W / 2, y_right, max(taps_right) + 0.6, y_right + FEED_W)
-        for x, y in ((a, y_left), (b, y_right)):
-            d.rect("met3", x - 0.5, y + 0.1, x + 0.5, y + FEED_W - 0.1)
-            d.cuts("via2", x, y + FEED_W / 2, 0.2, 0.2, 2, 2)
-            d.cuts("via3", x, y + FEED_W / 2, 0.2, 0.2, 2, 2)
-        d.rect("met3", a - 0.5, row, b + 0.5, row + ROW_W)
-        d.cuts("via3", a, row + ROW_W / 2, 0.2, 0.2, 2, 1)
-        d.cuts("via3", b, row + ROW_W / 2, 0.2, 0.2, 2, 1)
+        for x1, x2, y, end in ((min(taps_left) - 0.6, a + COLUMN_W / 2, y_left, a),
+                               (b - COLUMN_W / 2, max(taps_right) + 0.6, y_right, b)):
+            for layer in ("met2", "met3", "met4"):
+                d.rect(layer, x1, y, x2, y + FEED_W)
+            for x in [end] + [x for x in boundaries if x1 + 0.5 < x < x2 - 0.5]:
+                d.cuts("via2", x, y + FEED_W / 2, 0.2, 0.2, 1, 2)
+                d.cuts("via3", x, y + FEED_W / 2, 0.2, 0.2, 1, 2)
+        d.rect("met5", a - 0.8, row, b + 0.8, row + ROW_W)
+        d.square("via4", a, row + ROW_W / 2, 0.8)
+        d.square("via4", b, row + ROW_W / 2, 0.8)
         d.rect("met4", a - COLUMN_W / 2, y_left, a + COLUMN_W / 2, top_edge)
         d.rect("met4", b - COLUMN_W / 2, y_right, b + COLUMN_W / 2, row + ROW_W)
         d.label("met4", net, a, top_edge - 0.6)
 
-        stack = CUT["via2"] / 4 + CUT["via3"] / 4
+        column = SHEET["met4"] / COLUMN_W
         landing = CUT["via1"] / 2
-        left_path = (SHEET["met4"] * (row + ROW_W / 2 - y_left - FEED_W / 2) / COLUMN_W + stack
-                     + SHEET["met2"] * (a - min(taps_left)) / FEED_W + landing)
-        right_path = (SHEET["met3"] * (b - a) / ROW_W + CUT["via3"] / 2
-                      + SHEET["met4"] * (row + ROW_W / 2 - y_right - FEED_W / 2) / COLUMN_W + stack
-                      + SHEET["met2"] * (max(taps_right) - b) / FEED_W + landing)
-        resistance[net] = (left_path, right_path)
-        taps[net] = ((a, left_path - SHEET["met2"] * (a - min(taps_left)) / FEED_W - landing, FEED_W),
-                     (b, right_path - SHEET["met2"] * (max(taps_right) - b) / FEED_W - landing, FEED_W))
+        tap_left = column * (row + ROW_W / 2 - y_left - FEED_W / 2)
+        tap_right = (2 * CUT["via4"] + SHEET["met5"] * (b - a) / ROW_W
+                     + column * (row + ROW_W / 2 - y_right - FEED_W / 2))
+        resistance[net] = (tap_left + TRACK * (a - min(taps_left)) + landing,
+                           tap_right + TRACK * (max(taps_right) - b) + landing)
+        taps[net] = ((a, tap_left, TRACK), (b, tap_right, TRACK))
 
     for k, net in enumerate(("out_p", "out_n")):
         y1, y2 = OUT_Y[net]
         x = x_centre + (k - 0.5) * 2.4
-        d.rect("met2", min(outs[net]) - 0.3, y1, max(outs[net]) + 0.3, y2)
-        d.rect("met3", x - 0.6, y1 + 0.1, x + 0.6, y2 - 0.1)
-        d.cuts("via2", x, (y1 + y2) / 2, 0.2, 0.2, 2, 3)
+        x1, x2 = min(outs[net]) - 0.3, max(outs[net]) + 0.3
+        d.rect("met2", x1, y1, x2, y2)
+        d.rect("met3", x1, y1, x2, y2)
+        for strap in [x for x in strips_left[1::4] + strips_right[1::4] if x1 + 0.3 < x < x2 - 0.3]:
+            d.cuts("via2", strap, (y1 + y2) / 2, 0.2, 0.2, 1, 3)
         d.cuts("via3", x, (y1 + y2) / 2, 0.2, 0.2, 2, 3)
         bottom_edge = BOTTOM_ROW - 5.7
         d.rect("met4", x - 0.75, bottom_edge, x + 0.75, y2)
         d.label("met4", net, x, bottom_edge + 0.6)
-        stack = CUT["via2"] / 6 + CUT["via3"] / 6
+        bus = 1 / (1 / SHEET["met2"] + 1 / SHEET["met3"]) / (y2 - y1)
         run = max(max(outs[net]) - x, x - min(outs[net]))
-        resistance[net] = (stack + SHEET["met2"] * run / (y2 - y1) + CUT["via1"] / 2,) * 2
-        taps[net] = ((x, 2 * stack, y2 - y1),) * 2  # both halves share the stack
+        resistance[net] = (CUT["via3"] / 6 + bus * run + CUT["via1"] / 2,) * 2
+        taps[net] = ((x, CUT["via3"] / 3, bus),) * 2  # both halves share the stack
 
     d.write(GDS)
     if len(sys.argv) > 2 and sys.argv[1] == "--feeds":
         write_feeds(Path(sys.argv[2]), landings, taps, x_centre)
 
     # FEED RESISTANCE
-    print(f"sheet ohm/sq: met1 {SHEET['met1']} met2 {SHEET['met2']} met3 {SHEET['met3']} met4 {SHEET['met4']}")
-    print(f"via ohm/cut: via1 {CUT['via1']} via2 {CUT['via2']} via3 {CUT['via3']}")
+    print("sheet ohm/sq: " + ", ".join(f"{layer} {value}" for layer, value in SHEET.items()))
+    print("via ohm/cut: " + ", ".join(f"{layer} {value}" for layer, value in CUT.items()))
     print("feed   left_ohm  right_ohm  (centre tap to the farthest unit's landing)")
     for net in ("xi_p", "xi_n", "xq_p", "xq_n", "out_p", "out_n"):
         left_ohm, right_ohm = resistance[net]
