@@ -415,17 +415,19 @@ def main():
         x = x_centre + (k - 0.5) * 2.4
         x1, x2 = min(outs[net]) - 0.3, max(outs[net]) + 0.3
         d.rect("met2", x1, y1, x2, y2)
-        d.rect("met3", x1, y1, x2, y2)
-        for strap in [x for x in strips_left[1::4] + strips_right[1::4] if x1 + 0.3 < x < x2 - 0.3]:
-            d.cuts("via2", strap, (y1 + y2) / 2, 0.2, 0.2, 1, 3)
+        d.rect("met3", x - 0.6, y1 + 0.1, x + 0.6, y2 - 0.1)
+        d.cuts("via2", x, (y1 + y2) / 2, 0.2, 0.2, 2, 3)
         d.cuts("via3", x, (y1 + y2) / 2, 0.2, 0.2, 2, 3)
         bottom_edge = BOTTOM_ROW - 5.7
         d.rect("met4", x - 0.75, bottom_edge, x + 0.75, y2)
         d.label("met4", net, x, bottom_edge + 0.6)
-        bus = 1 / (1 / SHEET["met2"] + 1 / SHEET["met3"]) / (y2 - y1)
+        # The output buses stay on met2 alone: their resistance is in series with the
+        # units' drains and moves no weight, and met3 would add 20 fF to each output.
+        bus = SHEET["met2"] / (y2 - y1)
+        stack = CUT["via2"] / 6 + CUT["via3"] / 6
         run = max(max(outs[net]) - x, x - min(outs[net]))
-        resistance[net] = (CUT["via3"] / 6 + bus * run + CUT["via1"] / 2,) * 2
-        taps[net] = ((x, CUT["via3"] / 3, bus),) * 2  # both halves share the stack
+        resistance[net] = (stack + bus * run + CUT["via1"] / 2,) * 2
+        taps[net] = ((x, 2 * stack, bus),) * 2  # both halves share the stack
 
     d.write(GDS)
     if len(sys.argv) > 2 and sys.argv[1] == "--feeds":
