@@ -28,14 +28,14 @@ UNIT_W = 2.0
 UNIT = 4 * PITCH
 
 # TRACKS ABOVE THE UNITS
-FEED_Y = [3.2 + 1.6 * k for k in range(4)]  # bottom edges, 1.2 um wide
+FEED_Y = [3.2 + 2.6 * k for k in range(4)]  # bottom edges, 1.2 um wide and 1.4 um apart against coupling
 FEED_W = 1.2
-ROW_Y = [10.0 + 3.2 * k for k in range(4)]  # met5 jumpers of the centre tap
+ROW_Y = [13.0 + 3.2 * k for k in range(4)]  # met5 jumpers of the centre tap
 ROW_W = 1.6
 GATE_LINE = 0.34
 GATE_PITCH = 0.7
-G_LINE_Y = [9.9 + GATE_PITCH * k for k in range(20)]  # centres
-TOP_ROW = 24.2
+G_LINE_Y = [12.9 + GATE_PITCH * k for k in range(20)]  # centres
+TOP_ROW = 27.2
 
 # TRACKS BELOW THE UNITS
 OUT_Y = {"out_p": (-2.9, -1.4), "out_n": (-6.4, -4.9)}  # 2 um apart, to keep their coupling down
