@@ -111,7 +111,7 @@ def poly_contact(d, cx, cy):
 
 
 def unit_row(d, x0, count):
-    """Units of one half side by side on one diffusion; returns strip and contact centres."""
+    """Units of one half side by side on one diffusion; returns the strip centres and the right edge."""
     right = x0 + count * UNIT + STRIP
     d.rect("diff", x0, 0, right, UNIT_W)
     strips = [x0 + k * PITCH + STRIP / 2 for k in range(4 * count + 1)]
@@ -195,11 +195,13 @@ def driver_row(d, base, sign, x1, x2):
     y = lambda offset: base + sign * offset
     d.rect("met2", x1, y(0), x2, y(0.8))
     d.rect("met2", x1, y(4.9), x2, y(5.7))
-    return y
 
 
 def write_feeds(path, landings, taps, x_centre):
-    """Copy of the schematic with each feed as the drawn resistor ladder, for the R16 estimate."""
+    """Copy of the schematic with each feed as the drawn resistor ladder.
+
+    Extraction is capacitance only, so this copy is how the feeds' resistance gets simulated.
+    """
     schematic = (ROOT / "cells" / "vmps_steer.spice").read_text().splitlines()
     node = {}
     resistors = []
@@ -209,9 +211,8 @@ def write_feeds(path, landings, taps, x_centre):
             points = sorted((entry for entry in landings
                              if entry[0] == net and (entry[1] < x_centre) == (side == "l")),
                             key=lambda entry: abs(entry[1] - x_tap))
-            previous, x_previous = net, x_tap
             resistors.append((f"{net}_{side}0", net, r_tap))
-            previous = f"{net}_{side}0"
+            previous, x_previous = f"{net}_{side}0", x_tap
             for k, (_, x, devices) in enumerate(points, start=1):
                 track = f"{net}_{side}{k}"
                 resistors.append((track, previous, per_um * abs(x - x_previous)))
@@ -241,7 +242,6 @@ def main():
     half_w = half * UNIT + STRIP
 
     # PLACEMENT
-    edge = 2.0
     x_vsteer = 0.0
     x_vss = x_vsteer + 1.4
     x_tap_left = x_vss + 1.3
