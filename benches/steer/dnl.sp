@@ -82,7 +82,8 @@ set vhi = "$&vhi"
 
 * WEIGHTS AND STEPS
 * For each path and sign the full-scale code runs first, so the mean step is known
-* when the codes are stepped from 16 to 31.
+* when the codes are stepped from 16 to 31. Each step is projected on the mean step,
+* and its DNL is that projection in mean steps less one.
 setplot const
 let worst = 0
 let carry = 100
