@@ -33,7 +33,7 @@ codes/vmps_codes.csv: vmps/codes.py
 benches/function_stimulus.spice benches/function_schedule.csv benches/p1db_codes.spice &: vmps/stimulus.py vmps/bench.py codes/vmps_codes.csv cells/vmps.spice
 	$(PYTHON) -m vmps.stimulus
 
-test: tables unit signoff
+test: tables layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
