@@ -1,5 +1,7 @@
 """Small-signal session of the whole shifter and the direct search of the two QAF trims."""
 
+import cmath
+import math
 from pathlib import Path
 
 from vmps import bench, codes
@@ -26,7 +28,7 @@ set norefvalue
 class Shifter:
     """One ngspice session of the whole shifter for .ac runs, so one mismatch sample."""
 
-    def __init__(self, env, name="phase"):
+    def __init__(self, env, name="phase", extra=""):
         self.vdd = float(env["SIGNOFF_VDD"])
         workdir = Path(env["SIGNOFF_DIR"])
         (workdir / ".spiceinit").write_text(SPICEINIT)
@@ -36,7 +38,7 @@ class Shifter:
             f".include {env['SIGNOFF_HEADER']}\n"
             f".include {env['SIGNOFF_NETLIST']}\n"
             f".include {bench.TOP}\n"
-            + bench.ac_harness(self.vdd) + ".end\n")
+            + bench.ac_harness(self.vdd) + extra + ".end\n")
         self.session = Session(deck, workdir, workdir / f"{name}.log")
         self.levels = {}
         self.runs = 0
@@ -76,6 +78,17 @@ class Shifter:
     def transfer(self, code_i, code_q, trims):
         self.set_codes(code_i, code_q, trims)
         return self.transfers(bench.FREQUENCY, bench.FREQUENCY, 1)["out"][0]
+
+    def path_transfers(self, path, code, trims, nodes=()):
+        """Transfers of one path alone, the other path at +0.5 and -0.5 on the same units."""
+        results = []
+        for sign in (1, -1):
+            other = codes.PathCode(sign, 0, 16)
+            pair = (code, other) if path == "i" else (other, code)
+            self.set_codes(*pair, trims)
+            results.append(self.transfers(bench.FREQUENCY, bench.FREQUENCY, 1, nodes))
+        return {name: path_transfer(results[0][name][0], results[1][name][0])
+                for name in results[0]}
 
     def level(self, code_i, code_q, trims):
         return abs(self.transfer(code_i, code_q, trims))
@@ -124,3 +137,63 @@ def trim_search(shifter):
         centre = trims[name]
         trims[name] = search(decide, max(0, centre - 2), min(15, centre + 2), first=centre)
     return trims
+
+
+def _finite(value, name):
+    if not isinstance(value, (int, float, complex)) or isinstance(value, bool):
+        raise ValueError(f"{name} is not a number: {value!r}")
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise ValueError(f"{name} is not finite: {value!r}")
+
+
+def table_figures(values):
+    """Span (last less first), largest step and monotonicity of a trim's figure over its codes."""
+    values = list(values)
+    if len(values) < 2:
+        raise ValueError(f"a trim table needs two codes or more, got {len(values)}")
+    for code, value in enumerate(values):
+        _finite(value, f"code {code}")
+        if isinstance(value, complex):
+            raise ValueError(f"code {code} is complex: {value!r}")
+    steps = [b - a for a, b in zip(values, values[1:])]
+    monotonic = all(step > 0 for step in steps) or all(step < 0 for step in steps)
+    return values[-1] - values[0], max(abs(step) for step in steps), monotonic
+
+
+def path_transfer(h_plus, h_minus):
+    """One path's transfer from two codes in which the other path is +w and -w.
+
+    The other path's sign only swaps its units, so its share cancels in the sum.
+    """
+    _finite(h_plus, "h_plus")
+    _finite(h_minus, "h_minus")
+    return (complex(h_plus) + complex(h_minus)) / 2
+
+
+def b0_split(full, half):
+    """Phase (deg) and gain (dB) of a path's b0 = 1 transfer against twice its b0 = 0 one."""
+    _finite(full, "full")
+    _finite(half, "half")
+    if full == 0 or half == 0:
+        raise ValueError("a b0 transfer is zero")
+    ratio = complex(full) / complex(half)
+    phase = (math.degrees(cmath.phase(ratio)) + 180.0) % 360.0 - 180.0
+    return phase, 20 * math.log10(abs(ratio) / 2)
+
+
+def worst_switch(on_resistance, leg_resistance):
+    """Switch with the largest on-resistance against its leg, and that ratio."""
+    if not on_resistance:
+        raise ValueError("no trim switch")
+    if set(on_resistance) != set(leg_resistance):
+        raise ValueError("switches and legs do not match")
+    ratios = {}
+    for name, ron in on_resistance.items():
+        leg = leg_resistance[name]
+        _finite(ron, f"on-resistance of {name}")
+        _finite(leg, f"leg of {name}")
+        if ron <= 0 or leg <= 0:
+            raise ValueError(f"{name}: resistances must be positive")
+        ratios[name] = ron / leg
+    name = max(ratios, key=ratios.get)
+    return name, ratios[name]
