@@ -5,10 +5,10 @@
 + hold_a hold_b det_reset det_en cmp_clk cmp_out vdd vss
 
 * INPUT FILTER
-Xqaf rfin_p rfin_n lc_p lc_n i_p i_n q_p q_n vcm rs1_t0 rs1_t1 rs1_t2 rs1_t3
+Xqaf rfin_p rfin_n lc_p lc_n li_p li_n i_p i_n q_p q_n vcm rs1_t0 rs1_t1 rs1_t2 rs1_t3
 + rc_t0 rc_t1 rc_t2 rc_t3 vss vmps_qaf
-Xcoil_p lc_p i_p vmps_coil
-Xcoil_n lc_n i_n vmps_coil
+Xcoil_p lc_p li_p vmps_coil
+Xcoil_n lc_n li_n vmps_coil
 
 * FIRST STAGES
 Xgm_i i_p i_n xi_p xi_n bi0 bi0b vdd vss vmps_gm

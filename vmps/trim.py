@@ -131,9 +131,12 @@ def trim_search(shifter):
         difference_level = shifter.level(EQUAL, EQUAL_NEG, trial)
         return (sum_level > difference_level) == (PHASE_POLARITY > 0)
 
-    trims[GAIN_TRIM] = search(gain_above)
+    # The phase trim moves the I/Q gain by about 1.3 dB over its range, while the gain trim
+    # barely moves the angle, so the phase trim is found first and the gain trim then sees
+    # its final code. Each decision reads only its own figure, so the order costs nothing.
     trims[PHASE_TRIM] = search(phase_above)
-    for name, decide in ((GAIN_TRIM, gain_above), (PHASE_TRIM, phase_above)):
+    trims[GAIN_TRIM] = search(gain_above)
+    for name, decide in ((PHASE_TRIM, phase_above), (GAIN_TRIM, gain_above)):
         centre = trims[name]
         trims[name] = search(decide, max(0, centre - 2), min(15, centre + 2), first=centre)
     return trims
