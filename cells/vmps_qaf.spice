@@ -23,7 +23,7 @@ XRS1NB a_n lc_n vss sky130_fd_pr__res_high_po_5p73 l=1.12
 * RS1 TRIM LEGS
 * The switches float at 0 V DC with the signal on both sides, so their capacitance is part
 * of the filter. Legs are binary from 98 ohm with the switch, so RS1 runs from 68 to 30 ohm.
-XRS1P0 a_p rs1_p0 vss sky130_fd_pr__res_high_po_5p73 l=15.1
+XRS1P0 a_p rs1_p0 vss sky130_fd_pr__res_high_po_5p73 l=17.5
 XRS1P1 a_p rs1_p1 vss sky130_fd_pr__res_high_po_5p73 l=6
 XRS1P2 a_p rs1_p2 vss sky130_fd_pr__res_high_po_5p73 l=2.07
 XRS1P3A a_p rs1_p3 vss sky130_fd_pr__res_high_po_5p73 l=1.94
@@ -32,7 +32,7 @@ XMS1P0 rs1_p0 rs1_t0 lc_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 a
 XMS1P1 rs1_p1 rs1_t1 lc_p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=3.48 pd=25.39 ps=25.39
 XMS1P2 rs1_p2 rs1_t2 lc_p vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=10 ad=6.96 as=6.96 pd=50.78 ps=50.78
 XMS1P3 rs1_p3 rs1_t3 lc_p vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=20 ad=13.92 as=13.92 pd=101.57 ps=101.57 $ 6 ohm at tt
-XRS1N0 a_n rs1_n0 vss sky130_fd_pr__res_high_po_5p73 l=15.1
+XRS1N0 a_n rs1_n0 vss sky130_fd_pr__res_high_po_5p73 l=17.5
 XRS1N1 a_n rs1_n1 vss sky130_fd_pr__res_high_po_5p73 l=6
 XRS1N2 a_n rs1_n2 vss sky130_fd_pr__res_high_po_5p73 l=2.07
 XRS1N3A a_n rs1_n3 vss sky130_fd_pr__res_high_po_5p73 l=1.94
@@ -62,33 +62,35 @@ XRCQNA fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 XRCQNB fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 
 * RC, I SIDE BASE
-XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.865 $ four in parallel, 89 ohm
-XRCIPB li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.865
-XRCIPC li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.865
-XRCIPD li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.865
-XRCINA li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.865
-XRCINB li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.865
-XRCINC li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.865
-XRCIND li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.865
+XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37 $ four in parallel, 75 ohm
+XRCIPB li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
+XRCIPC li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
+XRCIPD li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
+XRCINA li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
+XRCINB li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
+XRCINC li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
+XRCIND li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
 
 * RC TRIM LEGS
-* Switches sit at the vss end, where the signal is small. Legs are binary from 316 ohm with the switch.
-XRCP0 li_p rc_p0 vss sky130_fd_pr__res_high_po_2p85 l=19.55
-XRCP1 li_p rc_p1 vss sky130_fd_pr__res_high_po_2p85 l=9.15
-XRCP2 li_p rc_p2 vss sky130_fd_pr__res_high_po_2p85 l=3.95
-XRCP3 li_p rc_p3 vss sky130_fd_pr__res_high_po_2p85 l=1.34
-XMCP0 rc_p0 rc_t0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCP1 rc_p1 rc_t1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.46 ps=8.46
-XMCP2 rc_p2 rc_t2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.93 ps=16.93
-XMCP3 rc_p3 rc_t3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=6 ad=4.64 as=4.64 pd=33.86 ps=33.86 $ 20 ohm at tt
-XRCN0 li_n rc_n0 vss sky130_fd_pr__res_high_po_2p85 l=19.55
-XRCN1 li_n rc_n1 vss sky130_fd_pr__res_high_po_2p85 l=9.15
-XRCN2 li_n rc_n2 vss sky130_fd_pr__res_high_po_2p85 l=3.95
-XRCN3 li_n rc_n3 vss sky130_fd_pr__res_high_po_2p85 l=1.34
-XMCN0 rc_n0 rc_t0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCN1 rc_n1 rc_t1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.46 ps=8.46
-XMCN2 rc_n2 rc_t2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=16.93 ps=16.93
-XMCN3 rc_n3 rc_t3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=6 ad=4.64 as=4.64 pd=33.86 ps=33.86
+* Switches sit at the vss end, where the signal is small. Legs are binary from 248 ohm with the switch.
+XRCP0 li_p rc_p0 vss sky130_fd_pr__res_high_po_2p85 l=15.08
+XRCP1 li_p rc_p1 vss sky130_fd_pr__res_high_po_2p85 l=6.92
+XRCP2 li_p rc_p2 vss sky130_fd_pr__res_high_po_2p85 l=2.83
+XRCP3A li_p rc_p3 vss sky130_fd_pr__res_high_po_2p85 l=2.83
+XRCP3B li_p rc_p3 vss sky130_fd_pr__res_high_po_2p85 l=2.83
+XMCP0 rc_p0 rc_t0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCP1 rc_p1 rc_t1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.7 ps=12.7
+XMCP2 rc_p2 rc_t2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=3.48 pd=25.39 ps=25.39
+XMCP3 rc_p3 rc_t3 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=10 ad=6.96 as=6.96 pd=50.78 ps=50.78 $ 20 ohm at tt
+XRCN0 li_n rc_n0 vss sky130_fd_pr__res_high_po_2p85 l=15.08
+XRCN1 li_n rc_n1 vss sky130_fd_pr__res_high_po_2p85 l=6.92
+XRCN2 li_n rc_n2 vss sky130_fd_pr__res_high_po_2p85 l=2.83
+XRCN3A li_n rc_n3 vss sky130_fd_pr__res_high_po_2p85 l=2.83
+XRCN3B li_n rc_n3 vss sky130_fd_pr__res_high_po_2p85 l=2.83
+XMCN0 rc_n0 rc_t0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCN1 rc_n1 rc_t1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.7 ps=12.7
+XMCN2 rc_n2 rc_t2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=3.48 pd=25.39 ps=25.39
+XMCN3 rc_n3 rc_t3 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=10 ad=6.96 as=6.96 pd=50.78 ps=50.78
 
 * GATE COUPLING
 XCKIP li_p i_p sky130_fd_pr__cap_mim_m3_1 w=55 l=55 mf=1 $ 6 pF, 0.4 dB against the 0.27 pF gm gate load
@@ -100,6 +102,10 @@ C5 li_p vss 95f
 C6 li_n vss 95f
 C7 fq_p vss 95f
 C8 fq_n vss 95f
+
+* I-SIDE SHUNT
+XCSP li_p vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 mf=1
+XCSN li_n vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 mf=1
 
 * GATE BIAS
 XRBIP i_p vcm vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm, 0.1 deg at the gates
