@@ -104,8 +104,8 @@ C7 fq_p vss 95f
 C8 fq_n vss 95f
 
 * I-SIDE SHUNT
-XCSP li_p vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 mf=1
-XCSN li_n vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 mf=1
+XCSP li_p vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 mf=1
+XCSN li_n vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 mf=1
 
 * GATE BIAS
 XRBIP i_p vcm vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm, 0.1 deg at the gates
