@@ -11,12 +11,11 @@ XGP3 d3_p in_p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=8.7 as=9.28 
 XGN3 d3_n in_n vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 
 * NEUTRALISATION
-* Each gm drain follows its x node through the triode switch, so without these the gm
-* gates saw a Miller load that changed with b0 and turned the QAF output by 2.4 deg (I)
-* between the b0 states. A cross-coupled cap near Cgd (14.3 to 15.4 fF over the
-* corners) on every drain cancels it, because the two drains of a cell always land on
-* opposite x nodes.
-XNP0 in_n d0_p sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 mf=1 $ 13.4 fF, Cgd of one gm device at its drain swing
+* Each gm drain follows its x node through the triode switch, so the gates saw a Miller
+* load that changed with b0 and turned the QAF output by 2.4 deg (I) between the b0
+* states. A cross-coupled cap near Cgd on every drain cancels it, because the two drains
+* of a cell always land on opposite x nodes.
+XNP0 in_n d0_p sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 mf=1 $ 13.4 fF, nulls the b0 turn at tt (Cgd reads 14.3 to 15.4 fF)
 XNN0 in_p d0_n sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 mf=1
 XNP1 in_n d1_p sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 mf=1
 XNN1 in_p d1_n sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 mf=1

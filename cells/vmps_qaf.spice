@@ -1,10 +1,11 @@
 .subckt vmps_qaf in_p in_n lc_p lc_n li_p li_n i_p i_n q_p q_n vcm rs1_t0 rs1_t1 rs1_t2 rs1_t3
 + rc_t0 rc_t1 rc_t2 rc_t3 vss
 
-* The filter sits at 0 V DC, with RC returned to vss, so that every trim switch gets the
-* whole supply as gate drive. With the filter at vcm their sources sat near 0.8 V and the
-* switches were nearly off at ss_cold. The gm gates take vcm through their own resistors
-* behind MIM coupling caps.
+* The filter sits at 0 V DC with RC returned to vss, and the gm gates take vcm through their
+* own resistors behind MIM coupling caps. Every trim switch then has the whole supply as gate
+* drive and no body effect. With the filter at vcm (0.8 V) the switches were nearly off at
+* ss_cold, and an nfet_01v8_lvt switch would still sit at vcm with its body at vss, so it
+* would need several times the width and off capacitance in the filter.
 
 * DC BLOCKS
 XCB1 in_p a_p sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mf=1 $ 12.8 pF, 5 ohm against the 100 ohm input
@@ -15,7 +16,7 @@ C1 in_p vss 200f
 C2 in_n vss 200f
 
 * RS1 BASE
-XRS1PA a_p lc_p vss sky130_fd_pr__res_high_po_5p73 l=1.12 $ two in parallel, 68 ohm at code 0
+XRS1PA a_p lc_p vss sky130_fd_pr__res_high_po_5p73 l=1.12 $ two in parallel, 68 ohm at code 0 puts the nulls of ss_cold and ff_cold 1.5 deg or more inside the range
 XRS1PB a_p lc_p vss sky130_fd_pr__res_high_po_5p73 l=1.12
 XRS1NA a_n lc_n vss sky130_fd_pr__res_high_po_5p73 l=1.12
 XRS1NB a_n lc_n vss sky130_fd_pr__res_high_po_5p73 l=1.12
@@ -23,6 +24,7 @@ XRS1NB a_n lc_n vss sky130_fd_pr__res_high_po_5p73 l=1.12
 * RS1 TRIM LEGS
 * The switches float at 0 V DC with the signal on both sides, so their capacitance is part
 * of the filter. Legs are binary from 98 ohm with the switch, so RS1 runs from 68 to 30 ohm.
+* The LSB leg is 10% long, because at 2.45 GHz it weighed more than half of the next one.
 XRS1P0 a_p rs1_p0 vss sky130_fd_pr__res_high_po_5p73 l=17.5
 XRS1P1 a_p rs1_p1 vss sky130_fd_pr__res_high_po_5p73 l=6
 XRS1P2 a_p rs1_p2 vss sky130_fd_pr__res_high_po_5p73 l=2.07
@@ -31,7 +33,7 @@ XRS1P3B a_p rs1_p3 vss sky130_fd_pr__res_high_po_5p73 l=1.94
 XMS1P0 rs1_p0 rs1_t0 lc_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.7 ps=12.7
 XMS1P1 rs1_p1 rs1_t1 lc_p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=3.48 pd=25.39 ps=25.39
 XMS1P2 rs1_p2 rs1_t2 lc_p vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=10 ad=6.96 as=6.96 pd=50.78 ps=50.78
-XMS1P3 rs1_p3 rs1_t3 lc_p vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=20 ad=13.92 as=13.92 pd=101.57 ps=101.57 $ 6 ohm at tt
+XMS1P3 rs1_p3 rs1_t3 lc_p vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=20 ad=13.92 as=13.92 pd=101.57 ps=101.57 $ 7 ohm at tt, 0.13 of its leg at ss_hot
 XRS1N0 a_n rs1_n0 vss sky130_fd_pr__res_high_po_5p73 l=17.5
 XRS1N1 a_n rs1_n1 vss sky130_fd_pr__res_high_po_5p73 l=6
 XRS1N2 a_n rs1_n2 vss sky130_fd_pr__res_high_po_5p73 l=2.07
@@ -62,7 +64,7 @@ XRCQNA fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 XRCQNB fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 
 * RC, I SIDE BASE
-XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37 $ four in parallel, 75 ohm
+XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37 $ four in parallel, 75 ohm, centres the gain trim over the phase trim's range
 XRCIPB li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
 XRCIPC li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
 XRCIPD li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
@@ -81,7 +83,7 @@ XRCP3B li_p rc_p3 vss sky130_fd_pr__res_high_po_2p85 l=2.83
 XMCP0 rc_p0 rc_t0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMCP1 rc_p1 rc_t1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.7 ps=12.7
 XMCP2 rc_p2 rc_t2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=3.48 pd=25.39 ps=25.39
-XMCP3 rc_p3 rc_t3 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=10 ad=6.96 as=6.96 pd=50.78 ps=50.78 $ 20 ohm at tt
+XMCP3 rc_p3 rc_t3 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=10 ad=6.96 as=6.96 pd=50.78 ps=50.78 $ 14 ohm at tt, 0.10 of its leg at ss_hot
 XRCN0 li_n rc_n0 vss sky130_fd_pr__res_high_po_2p85 l=15.08
 XRCN1 li_n rc_n1 vss sky130_fd_pr__res_high_po_2p85 l=6.92
 XRCN2 li_n rc_n2 vss sky130_fd_pr__res_high_po_2p85 l=2.83
@@ -104,11 +106,14 @@ C7 fq_p vss 95f
 C8 fq_n vss 95f
 
 * I-SIDE SHUNT
+* The I output gets a MIM pole of about 15 deg, so the I path tracks the on-chip R and C
+* as the Q path does. It cuts the spread of the I/Q angle over the corners from 15 deg to
+* 11 deg, and the coil is 4.7 nH to take that lag back.
 XCSP li_p vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 mf=1
 XCSN li_n vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 mf=1
 
 * GATE BIAS
-XRBIP i_p vcm vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm, 0.1 deg at the gates
+XRBIP i_p vcm vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm, 0.1 deg at 2.45 GHz, 130 ns to settle from power-up
 XRBIN i_n vcm vss sky130_fd_pr__res_high_po_0p35 l=20
 XRBQP q_p vcm vss sky130_fd_pr__res_high_po_0p35 l=20
 XRBQN q_n vcm vss sky130_fd_pr__res_high_po_0p35 l=20
