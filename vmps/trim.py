@@ -131,9 +131,10 @@ def trim_search(shifter):
         difference_level = shifter.level(EQUAL, EQUAL_NEG, trial)
         return (sum_level > difference_level) == (PHASE_POLARITY > 0)
 
-    # The phase trim moves the I/Q gain by about 1.3 dB over its range, while the gain trim
-    # barely moves the angle, so the phase trim is found first and the gain trim then sees
-    # its final code. Each decision reads only its own figure, so the order costs nothing.
+    # The phase trim moves the I/Q gain by 2 to 3 dB over its range, more than a second pass
+    # of the gain trim can take up, so the phase trim is found first and the gain trim then
+    # sees its final code. The gain trim moves the angle by only 3 to 5 deg over its range,
+    # which the phase trim's second pass takes up.
     trims[PHASE_TRIM] = search(phase_above)
     trims[GAIN_TRIM] = search(gain_above)
     for name, decide in ((PHASE_TRIM, phase_above), (GAIN_TRIM, gain_above)):
