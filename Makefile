@@ -16,12 +16,12 @@ phase: tables
 	exit $$status
 
 function: tables
-	signoff sim $(CONFIG) function --corner $(CORNER) --out build/sim/function_$(CORNER)
+	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0 --out build/sim/function_$(CORNER)
 
 p1db: tables
 	signoff sim $(CONFIG) p1db --corner tt --out build/sim/p1db_tt
 
-tables: codes/vmps_codes.csv benches/function_stimulus.spice cells/vmps_steer.spice
+tables: codes/vmps_codes.csv benches/p1db_codes.spice cells/vmps_steer.spice
 
 cells/vmps_steer.spice: cells/gen/vmps_steer.py
 	$(PYTHON) cells/gen/vmps_steer.py
@@ -29,7 +29,7 @@ cells/vmps_steer.spice: cells/gen/vmps_steer.py
 codes/vmps_codes.csv: vmps/codes.py
 	$(PYTHON) -m vmps.codes
 
-benches/function_stimulus.spice benches/function_schedule.csv benches/p1db_codes.spice &: vmps/stimulus.py vmps/bench.py codes/vmps_codes.csv cells/vmps.spice
+benches/p1db_codes.spice: vmps/stimulus.py vmps/bench.py codes/vmps_codes.csv cells/vmps.spice
 	$(PYTHON) -m vmps.stimulus
 
 test: tables unit signoff

@@ -1,9 +1,7 @@
-#!/usr/bin/env python3
 """Figures of the function bench from its waveforms and the decision schedule."""
 
 import cmath
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vmps import bench, measure                              # noqa: E402
 from vmps.measure import MeasureError                        # noqa: E402
 
-SCHEDULE = Path(__file__).resolve().parent / "function_schedule.csv"
 COLUMNS = ("rfin_p", "rfin_n", "rfout_p", "rfout_n", "cmp_out", "vdd", "i_vdd")
 
 
@@ -21,13 +18,23 @@ def read_waveforms(path):
     return times, dict(zip(COLUMNS, columns))
 
 
-def read_schedule(path=SCHEDULE):
+def read_schedule(path):
     rows = []
-    for line in Path(path).read_text().splitlines():
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"no schedule: {error}") from error
+    for line in text.splitlines():
         if not line or line.startswith("#") or line.startswith("kind,"):
             continue
-        kind, name, start, stop, expect = line.split(",")
-        rows.append((kind, name, float(start), float(stop), expect))
+        fields = line.split(",")
+        if len(fields) != 5:
+            raise MeasureError(f"garbled schedule row: {line}")
+        kind, name, start, stop, expect = fields
+        try:
+            rows.append((kind, name, float(start), float(stop), expect))
+        except ValueError as error:
+            raise MeasureError(f"garbled schedule row: {line}") from error
     return rows
 
 
@@ -54,7 +61,8 @@ def average(times, values, start, stop):
     return total / (stop - start)
 
 
-def figures(times, data, schedule):
+def figures(times, data, schedule, invalid=()):
+    """Print the bench's figures; decisions of the pairs named in invalid count as wrong."""
     pins = [p - n for p, n in zip(data["rfin_p"], data["rfin_n"])]
     out = [p - n for p, n in zip(data["rfout_p"], data["rfout_n"])]
     transfers = []
@@ -84,7 +92,7 @@ def figures(times, data, schedule):
         decided, level = read(stop)
         decisions += 1
         # a decision that matches the level already held shows nothing
-        if decided != expect or before == expect:
+        if decided != expect or before == expect or name.rstrip("01") in invalid:
             wrong += 1
         errors_out.append(f"decision {name}: expected {expect}, read {decided} ({level:.3f} V), "
                           f"held {before} before the clock")
@@ -94,8 +102,8 @@ def figures(times, data, schedule):
         if kind == "power":
             product = [v * -i for v, i in zip(data["vdd"], data["i_vdd"])]
             power = average(times, product, start, stop)
-    if power is None or decisions != 4:
-        raise MeasureError("schedule lacks the power window or the four decisions")
+    if power is None or decisions < 2 or decisions % 2:
+        raise MeasureError("schedule lacks the power window or the swapped decision pairs")
 
     for k, (h, e) in enumerate(zip(transfers, errors)):
         print(f"state {k:2d}: {20 * math.log10(abs(h)):+7.2f} dB "
@@ -106,18 +114,3 @@ def figures(times, data, schedule):
     print(f"decision_errors = {wrong}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"transient_rms_phase_deg = {measure.rms_errors(transfers)[0]:.3f}")
-
-
-def main():
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        times, data = read_waveforms(workdir / "function.txt")
-        figures(times, data, read_schedule())
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

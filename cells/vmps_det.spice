@@ -1,54 +1,85 @@
 .subckt vmps_det in_p in_n hold_a hold_b reset en va vb vdet vdd vss
 
+* GATE BIAS REPLICA
+* One pair device at the pair's density on a tail replica, so vgb sits a pair Vgs
+* above the tail's drain
+XRGB vdd vgb vss sky130_fd_pr__res_high_po_0p35 l=17 $ 16 kohm, vgb near 0.9 V at 1.7 V
+XMGB vgb vgb tgb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGT tgb vdet sgb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA
+XMGS sgb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * INPUT COUPLING
-XC1 in_p g1_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mf=1 $ small, keeps out_p/out_n lightly loaded
-XC2 in_n g1_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mf=1
-* bottom-plate parasitic estimate, not in the kit model
-C1 in_p vss 1f
-C2 in_n vss 1f
-XR1 vdet g1_p vss sky130_fd_pr__res_high_po_0p35 l=40
-XR2 vdet g1_n vss sky130_fd_pr__res_high_po_0p35 l=40
+XC1 in_p g1_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ 100 fF
+XC2 in_n g1_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+XR1 vgb g1_p vss sky130_fd_pr__res_high_po_0p35 l=22 $ 20 kohm
+XR2 vgb g1_n vss sky130_fd_pr__res_high_po_0p35 l=22
 
 * FIRST GAIN STAGE
-XM1 d1_n g1_p s1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ 1 um fingers as in the vdet diode
-XM2 d1_p g1_n s1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=12 ad=1.74 as=1.74 pd=15.48 ps=15.48
-XR3 vdd d1_n vss sky130_fd_pr__res_high_po_0p69 l=4
-XR4 vdd d1_p vss sky130_fd_pr__res_high_po_0p69 l=4
-XM3 s1 en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=25.16 ps=25.16 $ power-down switch
-
-* INTERSTAGE COUPLING
-XC3 d1_n g2_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mf=1
-XC4 d1_p g2_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mf=1
-XR5 vdet g2_n vss sky130_fd_pr__res_high_po_0p35 l=40
-XR6 vdet g2_p vss sky130_fd_pr__res_high_po_0p35 l=40
+XM1 d1_n g1_p t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.6 ps=23.2
+XM2 d1_p g1_n t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.6 ps=23.2
+XR3 vdd d1_n vss sky130_fd_pr__res_high_po_5p73 l=8.5 $ 500 ohm
+XR4 vdd d1_p vss sky130_fd_pr__res_high_po_5p73 l=8.5
+XM3 t1 vdet s1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=115.8 ps=115.8 $ 1 mA tail
+XM4 s1 en vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=57.9 ps=57.9 $ power-down switch
 
 * SECOND GAIN STAGE
-XM4 d2_p g2_n e2_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.48 as=3.48 pd=30.96 ps=30.96
-XM5 d2_n g2_p e2_p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=24 ad=3.48 as=3.48 pd=30.96 ps=30.96
-XR9 e2_n s2 vss sky130_fd_pr__res_high_po_2p85 l=1.5 $ degeneration
-XR10 e2_p s2 vss sky130_fd_pr__res_high_po_2p85 l=1.5
-XR7 vdd d2_p vss sky130_fd_pr__res_high_po_0p69 l=7
-XR8 vdd d2_n vss sky130_fd_pr__res_high_po_0p69 l=7
-XM6 s2 en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=25.16 ps=25.16
+XM5 d2_p d1_n t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
+XM6 d2_n d1_p t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
+XR5 vdd d2_p vss sky130_fd_pr__res_high_po_5p73 l=9.5 $ 550 ohm
+XR6 vdd d2_n vss sky130_fd_pr__res_high_po_5p73 l=9.5
+XM7 t2 vdet s2 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=139 ps=139 $ 1.2 mA tail
+XM8 s2 en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=69.5 ps=69.5
+
+* INTERSTAGE COUPLING
+XC3 d2_n g3_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ 200 fF
+XC4 d2_p g3_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1
+XR7 vgb g3_n vss sky130_fd_pr__res_high_po_0p35 l=11 $ 10 kohm, 2 ns with the coupling cap
+XR8 vgb g3_p vss sky130_fd_pr__res_high_po_0p35 l=11
+
+* THIRD GAIN STAGE
+XM9 d3_p g3_n t3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.96 pd=46.3 ps=55.4
+XM10 d3_n g3_p t3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.96 pd=46.3 ps=55.4
+XR9 vdd d3_p vss sky130_fd_pr__res_high_po_5p73 l=9.8 $ 570 ohm, the drains sit midway in their swing at ss_cold
+XR10 vdd d3_n vss sky130_fd_pr__res_high_po_5p73 l=9.8
+XM11 t3 vdet s3 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=231 ps=231 $ 2 mA tail
+XM12 s3 en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=115.8 ps=115.8
+
+* PULL-UP BIAS
+XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS pb vdet spb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
+XMPE spb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RECTIFIER
-XM7 d2_p d2_p rect vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM8 d2_n d2_n rect vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC5 rect vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 $ ripple filter
-XM9 rect vdet s2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bleed, sets the settling from above
-XM10 rect reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset
+* A clamp diode holds the top of each coupled drain one diode above vss, and a second
+* diode pulls rect down to the bottom, so rect falls by twice the amplitude a side.
+* The bottom reaches about -0.4 V only at the largest drive, which is cold.
+XCX1 d3_p x_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 $ 1 pF, well above the diodes' capacitance
+XCX2 d3_n x_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1
+XMC1 x_p x_p vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6 $ wide, so the diode drops move little with current
+XMC2 x_n x_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
+XMD1 rect rect x_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
+XMD2 rect rect x_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
+XMUP rect pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=15.48 ps=20.64 $ 120 uA pull-up, small against the diodes' current at the smallest drive
+XC5 rect vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF, so rect itself settles in about 1 ns
+
+* RIPPLE FILTER
+* The hold edge falls at any phase of the tone, so the ripple on the held level must stay
+* well under the comparator's offset. 2 kohm and the hold switch with the hold and
+* comparator input capacitance make a pole near 2.5 ns.
+XRF rect filt vss sky130_fd_pr__res_high_po_1p41 l=8.4 $ 2 kohm
+XMRS vdd reset filt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resets the held level to a threshold under vdd, above every level
 
 * HOLD CONTROL INVERTERS
-XM11 hold_a_b hold_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM12 hold_a_b hold_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM13 hold_b_b hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM14 hold_b_b hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM18 hold_a_b hold_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM19 hold_a_b hold_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM20 hold_b_b hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM21 hold_b_b hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HOLD SWITCHES AND CAPACITORS
-XM15 rect hold_a va vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM16 rect hold_a_b va vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XC6 va vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1 $ 0.5 pF
-XM17 rect hold_b vb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM18 rect hold_b_b vb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XC7 vb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1
+XM22 filt hold_a va vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
+XM23 filt hold_a_b va vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XC6 va vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF, the comparator's input adds 0.6 pF
+XM24 filt hold_b vb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
+XM25 filt hold_b_b vb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XC7 vb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1
 .ends

@@ -2,43 +2,36 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from vmps import bench, codes
-from vmps.codes import PathCode
 
 ROOT = Path(__file__).resolve().parent.parent
-STIMULUS_PATH = ROOT / "benches" / "function_stimulus.spice"
 STATIC_PATH = ROOT / "benches" / "p1db_codes.spice"
-SCHEDULE_PATH = ROOT / "benches" / "function_schedule.csv"
 
 NS = 1e-9
 EDGE = 80e-12
 START = 4 * NS            # first state, after the operating point settles
 STATE = 6 * NS
 SETTLE = 2 * NS           # part of each state left out of the phase measurement
-DETECTOR_WAKE = 50 * NS     # two clocks for the AC-coupled gain stages after det_en
+DETECTOR_WAKE = 50 * NS   # two clocks for the detector's bias after det_en
 RESET = 2 * NS
-HOLD = 24 * NS
-COMPARE = 25 * NS           # one 40 MHz clock, high for half of it
+HOLD = 48 * NS           # two 40 MHz clocks less the edges, settling included
+COMPARE = 25 * NS         # one 40 MHz clock, high for half of it
 BEFORE = 0.5 * NS
 SAMPLE = 20 * NS          # comparator output read after the clock falls, from its SR latch
 MID = 8
 
-# Known imbalances of the decision pairs. The gain pair sets I at full scale against Q
-# at 25 of 31 (1.9 dB down). The phase pair compares 25 I + 19 Q with 13 I - 19 Q, which
-# is I + Q' against I - Q' for a Q' skewed 17.5 deg towards I. The skew is larger than
-# the QAF's own angle error at mid trims at any corner, so the expected decision does
-# not depend on the corner.
-Q_REDUCED = (PathCode(1, 0, 16), PathCode(1, 1, 28))
-SKEW_PLUS = (PathCode(1, 1, 28), PathCode(1, 1, 25))
-SKEW_MINUS = (PathCode(1, 1, 22), PathCode(-1, 1, 25))
 
-# (name, code A, code B, rs1, rc, A is larger)
-PAIRS = [
-    ("gain", codes.I_ONLY, Q_REDUCED, MID, MID, True),
-    ("phase", SKEW_PLUS, SKEW_MINUS, MID, MID, True),
-]
+@dataclass(frozen=True)
+class Pair:
+    """Two held levels compared in both orders, each with its own codes and trims."""
+    name: str
+    first: tuple          # (code_i, code_q)
+    second: tuple
+    trims: dict           # {"rs1": code, "rc": code}
+    first_larger: bool
 
 
 class Line:
@@ -60,21 +53,24 @@ class Line:
         return " ".join(f"{t * 1e9:.4f}n {high if v != invert else 0}" for t, v in self.points)
 
 
-def build(vdd_symbol="vdd"):
+def build(trims, pairs, vdd_symbol="vdd"):
+    """Stimulus text, schedule rows and stop time for the states at trims, then the pairs."""
+    if not pairs:
+        raise ValueError("no decision pairs")
     names = bench.control_lines()
     lines = {name: Line(0) for name in names}
     schedule = []
 
-    def apply(time, code_i, code_q, rs1, rc):
-        for name, level in bench.code_levels(code_i, code_q, rs1, rc, 1).items():
+    def apply(time, code_i, code_q, setting):
+        for name, level in bench.code_levels(code_i, code_q, setting["rs1"], setting["rc"], 1).items():
             lines[name].set(time, int(level))
 
     table = codes.read_table(name="max")
-    apply(0.0, *table[0], MID, MID)
+    apply(0.0, *table[0], trims)
     for state, (code_i, code_q) in enumerate(table):
         begin = START + state * STATE
         if state:
-            apply(begin, code_i, code_q, MID, MID)
+            apply(begin, code_i, code_q, trims)
         schedule.append(("state", state, begin + SETTLE, begin + STATE, ""))
     time = START + len(table) * STATE
     schedule.append(("power", 0, START, time, ""))
@@ -82,11 +78,11 @@ def build(vdd_symbol="vdd"):
     lines["det_en"].set(time, 1)
     time += DETECTOR_WAKE
 
-    def compare(time, kind, name, first, second, rs1, rc, expect):
+    def compare(time, kind, name, first, second, setting, expect):
         for hold, code in (("hold_a", first), ("hold_b", second)):
             # reset overlaps the start of the hold, so the level is approached from
             # below with the hold capacitor cleared too
-            apply(time, *code, rs1, rc)
+            apply(time, *code, setting)
             lines["det_reset"].set(time, 1)
             lines[hold].set(time, 1)
             lines["det_reset"].set(time + RESET, 0)
@@ -101,30 +97,32 @@ def build(vdd_symbol="vdd"):
 
     # The comparator wakes up in either state. A first compare that expects the
     # opposite of the first counted decision sets it, so that decision must switch too.
-    name, code_a, code_b, rs1, rc, a_larger = PAIRS[0]
-    time = compare(time, "primer", name, code_b, code_a, rs1, rc, not a_larger)
-    for name, code_a, code_b, rs1, rc, a_larger in PAIRS:
-        for order, (first, second, expect) in enumerate(((code_a, code_b, a_larger),
-                                                          (code_b, code_a, not a_larger))):
-            time = compare(time, "decision", f"{name}{order}", first, second, rs1, rc, expect)
+    first = pairs[0]
+    time = compare(time, "primer", first.name, first.second, first.first, first.trims,
+                   not first.first_larger)
+    last = not first.first_larger
+    for pair in pairs:
+        orders = [(pair.first, pair.second, pair.first_larger),
+                  (pair.second, pair.first, not pair.first_larger)]
+        # every decision must differ from the one before, so that each one switches
+        if orders[0][2] == last:
+            orders.reverse()
+        for order, (code_a, code_b, expect) in enumerate(orders):
+            time = compare(time, "decision", f"{pair.name}{order}", code_a, code_b, pair.trims, expect)
+            last = expect
     schedule.append(("end", 0, time, time, ""))
 
-    text = ["* Generated by vmps/stimulus.py (python3 -m vmps.stimulus); do not edit by hand.",
-            "* Every control line is driven by a kit inverter on vdd_logic from its inverted level."]
+    text = ["* Every control line is driven by a kit inverter on vdd_logic from its inverted level."]
     for name in names:
         text.append(f"V_{name} {name}_src 0 PWL({lines[name].pwl('{' + vdd_symbol + '}', invert=True)})")
         text.append(f"Xdrv_{name} {name}_src 0 0 vdd_logic vdd_logic {name} sky130_fd_sc_hd__inv_2")
     return "\n".join(text) + "\n", schedule, time
 
 
-def write(stimulus=STIMULUS_PATH, schedule_path=SCHEDULE_PATH):
-    text, schedule, stop = build()
-    Path(stimulus).write_text(text)
-    rows = ["# Generated by vmps/stimulus.py (python3 -m vmps.stimulus); do not edit by hand.",
-            "kind,name,start_s,stop_s,expect"]
+def write_schedule(schedule, path):
+    rows = ["kind,name,start_s,stop_s,expect"]
     rows += [f"{kind},{name},{start:.6e},{stop:.6e},{expect}" for kind, name, start, stop, expect in schedule]
-    Path(schedule_path).write_text("\n".join(rows) + "\n")
-    return stop
+    Path(path).write_text("\n".join(rows) + "\n")
 
 
 def write_static(path=STATIC_PATH, state=0):
@@ -142,9 +140,7 @@ def write_static(path=STATIC_PATH, state=0):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    stop = write()
     write_static()
-    print(f"stimulus ends at {stop * 1e9:.1f} ns")
     return 0
 
 

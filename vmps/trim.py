@@ -13,8 +13,8 @@ GAIN_TRIM, GAIN_POLARITY = "rc", +1
 PHASE_TRIM, PHASE_POLARITY = "rs1", +1
 MID_CODE = 8
 
-EQUAL = PathCode(1, 1, 29)                  # weight 27, the phase step's equal weights
-EQUAL_NEG = PathCode(-1, 1, 29)
+EQUAL = PathCode(1, 1, 26)                  # weight 21, I+Q near the I-only level
+EQUAL_NEG = PathCode(-1, 1, 26)
 
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa

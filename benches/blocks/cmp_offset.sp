@@ -14,7 +14,7 @@ xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 * The common mode is set in .control to each held detector level in turn. The step source
 * is zero during the search and moves the input between the two edges for the decision-time
 * run. Each input sees a 0.5 pF hold capacitor behind 1 kohm.
-vcm cm 0 0.45
+vcm cm 0 0.60
 vdiff dp cm 0
 vstep ds dp pulse(0 0 20n 100p 100p 100n 200n)
 ehalf_p src_p cm ds cm 0.5
@@ -32,7 +32,7 @@ cload out 0 5f
 * The input pair and tail with the current they carry early in the preamp phase, into
 * resistors that hold the drains near where they start. Used only for the .noise estimate.
 vrep_meter vdd vdd_rep 0
-vnn rep_n 0 0.45
+vnn rep_n 0 0.60
 vnp rep_p rep_n 0 ac 1
 XN1 rep_dn rep_p rep_tail vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=96 ad=83.52 as=83.52 pd=604 ps=604
 XN2 rep_dp rep_n rep_tail vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=96 ad=83.52 as=83.52 pd=604 ps=604
@@ -43,7 +43,7 @@ rrep_n rep_dn 0 300
 .control
 set num_threads=1
 
-foreach tag 045 060
+foreach tag 060
   let common = $tag/100
   alter vcm dc = common
   alter vnn dc = common
