@@ -151,7 +151,10 @@ def echoed(text, name):
     match = re.search(rf"^{name} = (\S+)$", text, re.M)
     if not match:
         raise MeasureError(f"the transient printed no {name}")
-    value = float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise MeasureError(f"{name} is garbled: {match.group(1)}") from None
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a number")
     return value

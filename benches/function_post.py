@@ -92,7 +92,7 @@ def figures(times, data, schedule, invalid=()):
         decided, level = read(stop)
         decisions += 1
         # a decision that matches the level already held shows nothing
-        if decided != expect or before == expect or name.rstrip("01") in invalid:
+        if decided != expect or before == expect or name[:-1] in invalid:
             wrong += 1
         errors_out.append(f"decision {name}: expected {expect}, read {decided} ({level:.3f} V), "
                           f"held {before} before the clock")

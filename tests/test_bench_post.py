@@ -115,3 +115,66 @@ def test_compression_point_takes_the_first_drop():
     levels = [-30, -28, -26, -24]
     assert p1db_post.compression_point(levels, [10.0, 8.0, 10.0, 10.0]) == pytest.approx(-29.0)
     assert p1db_post.compression_point(levels, [10.0, 10.0, 10.0, 8.0]) == pytest.approx(-25.0)
+
+
+def test_decisions_of_an_invalid_pair_count_as_errors(capsys):
+    times, data, schedule = synthetic()
+    function_post.figures(times, data, schedule, invalid=("d",))
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    assert found["decision_errors"] == 4
+
+
+def test_schedule_must_be_readable(tmp_path):
+    path = tmp_path / "schedule.csv"
+    path.write_text("kind,name,start_s,stop_s,expect\nstate,0,1e-9,2e-9,\n")
+    assert function_post.read_schedule(path) == [("state", "0", 1e-9, 2e-9, "")]
+    path.write_text("kind,name,start_s,stop_s,expect\nstate,0,1e-9\n")
+    with pytest.raises(MeasureError):
+        function_post.read_schedule(path)
+    path.write_text("state,0,one,2e-9,\n")
+    with pytest.raises(MeasureError):
+        function_post.read_schedule(path)
+    with pytest.raises(MeasureError):
+        function_post.read_schedule(tmp_path / "missing.csv")
+
+
+def test_schedule_without_pairs_fails():
+    times, data, schedule = synthetic(decisions=("1",), read=("1", "0", "1", "0"))
+    with pytest.raises(MeasureError):
+        function_post.figures(times, data, schedule)
+
+
+import sys                                                   # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+function = load("function")
+
+
+def test_pick_takes_the_largest_imbalance_inside_the_limit():
+    small, large, over = ({"gain_db": v} for v in (0.12, -0.27, 0.41))
+    for candidates in ([small, large, over], [over, large, small]):
+        chosen, within = function.pick(candidates, "gain_db", 0.3)
+        assert chosen is large and within
+
+
+def test_pick_falls_back_to_the_smallest_when_none_fits():
+    near, far = {"phase_deg": -1.9}, {"phase_deg": 2.6}
+    for candidates in ([near, far], [far, near]):
+        chosen, within = function.pick(candidates, "phase_deg", 1.5)
+        assert chosen is near and not within
+
+
+def test_echoed_figures_must_be_printed_and_numbers():
+    text = "gm_gate_v = 0.79\nsteer_margin_mv = 635.1\n"
+    assert function.echoed(text, "gm_gate_v") == pytest.approx(0.79)
+    assert function.echoed(text, "steer_margin_mv") == pytest.approx(635.1)
+    with pytest.raises(MeasureError):
+        function.echoed(text, "missing_v")
+    with pytest.raises(MeasureError):
+        function.echoed("gm_gate_v = nan\n", "gm_gate_v")
+    with pytest.raises(MeasureError):
+        function.echoed("gm_gate_v = 0.7x\n", "gm_gate_v")

@@ -1,55 +1,85 @@
 import filecmp
 
+import pytest
+
 from vmps import bench, codes, stimulus
+from vmps.stimulus import Pair
+from vmps.trim import EQUAL, EQUAL_NEG
+
+TRIMS = {"rs1": 5, "rc": 11}
+GAIN = Pair("gain", codes.I_ONLY, codes.Q_ONLY, {"rs1": 5, "rc": 12}, True)
+PHASE = Pair("phase", (EQUAL, EQUAL), (EQUAL, EQUAL_NEG), {"rs1": 4, "rc": 11}, False)
 
 
-def test_stimulus_files_are_current(tmp_path):
-    stimulus.write(tmp_path / "stimulus.spice", tmp_path / "schedule.csv")
+def levels_at(text, line, time):
+    """Level of one control line's source at a time, from its PWL points."""
+    for row in text.splitlines():
+        if row.startswith(f"V_{line} "):
+            fields = row[row.index("PWL(") + 4:row.rindex(")")].split()
+            points = [(float(t.rstrip("n")) * 1e-9, v) for t, v in zip(fields[::2], fields[1::2])]
+            level = points[0][1]
+            for t, v in points:
+                if t <= time:
+                    level = v
+            return level
+    raise AssertionError(f"no source for {line}")
+
+
+def test_static_file_is_current(tmp_path):
     stimulus.write_static(tmp_path / "static.spice")
-    assert filecmp.cmp(tmp_path / "stimulus.spice", stimulus.STIMULUS_PATH, shallow=False)
-    assert filecmp.cmp(tmp_path / "schedule.csv", stimulus.SCHEDULE_PATH, shallow=False)
     assert filecmp.cmp(tmp_path / "static.spice", stimulus.STATIC_PATH, shallow=False)
 
 
 def test_every_control_line_is_driven():
-    text = stimulus.STIMULUS_PATH.read_text()
+    text, _, _ = stimulus.build(TRIMS, [GAIN, PHASE])
     for line in bench.control_lines():
-        assert f"\nV_{line} {line}_src 0 PWL(" in text
+        assert f"\nV_{line} {line}_src 0 PWL(" in "\n" + text
         assert f"\nXdrv_{line} {line}_src 0 0 vdd_logic vdd_logic {line} " in text
 
 
-def test_states_follow_the_table():
-    _, schedule, _ = stimulus.build()
+def test_states_follow_the_table_at_the_found_trims():
+    text, schedule, _ = stimulus.build(TRIMS, [GAIN, PHASE])
     states = [row for row in schedule if row[0] == "state"]
     assert [row[1] for row in states] == list(range(codes.STATES))
     assert all(stop - start >= 3e-9 for _, _, start, stop, _ in states)
+    # the sources drive the inverted level, so a trim bit of 1 reads 0 V
+    middle = (states[7][2] + states[7][3]) / 2
+    for k in range(4):
+        assert levels_at(text, f"rs1_t{k}", middle) == ("0" if (TRIMS["rs1"] >> k) & 1 else "{vdd}")
+        assert levels_at(text, f"rc_t{k}", middle) == ("0" if (TRIMS["rc"] >> k) & 1 else "{vdd}")
 
 
-def test_decisions_come_in_swapped_pairs():
-    _, schedule, _ = stimulus.build()
-    expects = [row[4] for row in schedule if row[0] in ("primer", "decision")]
-    assert expects == ["0", "1", "0", "1", "0"]
-    for kind, _, before, sample, _ in schedule:
-        if kind in ("primer", "decision"):
-            assert sample - before > stimulus.BEFORE
+def test_pairs_hold_at_their_own_trims():
+    text, schedule, _ = stimulus.build(TRIMS, [GAIN, PHASE])
+    for kind, name, before, _, _ in schedule:
+        if kind != "decision":
+            continue
+        pair = GAIN if name.startswith("gain") else PHASE
+        hold = before - stimulus.HOLD / 2
+        for k in range(4):
+            assert levels_at(text, f"rc_t{k}", hold) == ("0" if (pair.trims["rc"] >> k) & 1 else "{vdd}")
+            assert levels_at(text, f"rs1_t{k}", hold) == ("0" if (pair.trims["rs1"] >> k) & 1 else "{vdd}")
 
 
-def test_skew_pair_is_a_rotation_of_q():
-    # 25 I + 19 Q against 13 I - 19 Q is I + Q' against I - Q' for Q' = Q + (6/19) I
-    (a_i, a_q), (b_i, b_q) = stimulus.SKEW_PLUS, stimulus.SKEW_MINUS
-    assert (a_i.weight, a_q.weight, b_i.weight, b_q.weight) == (25, 19, 13, -19)
-    # A stays the larger for any I/Q angle up to 108 deg
-    import math
-    for angle in (72.0, 90.0, 108.0):
-        c = math.cos(math.radians(angle))
-        a = 25 ** 2 + 19 ** 2 + 2 * 25 * 19 * c
-        b = 13 ** 2 + 19 ** 2 - 2 * 13 * 19 * c
-        assert a > b
+@pytest.mark.parametrize("second_larger", [False, True])
+def test_every_decision_differs_from_the_one_before(second_larger):
+    phase = Pair("phase", PHASE.first, PHASE.second, PHASE.trims, second_larger)
+    _, schedule, _ = stimulus.build(TRIMS, [GAIN, phase])
+    rows = [row for row in schedule if row[0] in ("primer", "decision")]
+    expects = [row[4] for row in rows]
+    assert len(expects) == 5
+    assert all(a != b for a, b in zip(expects, expects[1:]))
+    assert sorted(row[1] for row in rows if row[0] == "decision") == ["gain0", "gain1", "phase0", "phase1"]
+    for kind, _, before, sample, _ in rows:
+        assert sample - before > stimulus.BEFORE
 
 
-def test_function_deck_runs_past_the_last_decision():
-    import re
-    text = (stimulus.ROOT / "benches" / "function.sp").read_text()
-    stop_ns = float(re.search(r"^tran \S+ ([0-9.]+)n", text, re.M).group(1))
-    _, _, end = stimulus.build()
-    assert stop_ns * 1e-9 >= end
+def test_swapped_order_flips_the_expected_decision():
+    _, schedule, _ = stimulus.build(TRIMS, [GAIN])
+    expects = {row[1]: row[4] for row in schedule if row[0] == "decision"}
+    assert expects == {"gain0": "1", "gain1": "0"}
+
+
+def test_no_pairs_is_refused():
+    with pytest.raises(ValueError):
+        stimulus.build(TRIMS, [])
