@@ -25,8 +25,8 @@ XM4 s1 en vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=5
 * SECOND GAIN STAGE
 XM5 d2_p d1_n t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
 XM6 d2_n d1_p t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
-XR5 vdd d2_p vss sky130_fd_pr__res_high_po_5p73 l=9.5 $ 550 ohm
-XR6 vdd d2_n vss sky130_fd_pr__res_high_po_5p73 l=9.5
+XR5 vdd d2_p vss sky130_fd_pr__res_high_po_5p73 l=12.5 $ 720 ohm
+XR6 vdd d2_n vss sky130_fd_pr__res_high_po_5p73 l=12.5
 XM7 t2 vdet s2 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=139 ps=139 $ 1.2 mA tail
 XM8 s2 en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=69.5 ps=69.5
 
@@ -37,8 +37,8 @@ XR7 vgb g3_n vss sky130_fd_pr__res_high_po_0p35 l=11 $ 10 kohm, 2 ns with the co
 XR8 vgb g3_p vss sky130_fd_pr__res_high_po_0p35 l=11
 
 * THIRD GAIN STAGE
-XM9 d3_p g3_n t3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.96 pd=46.3 ps=55.4
-XM10 d3_n g3_p t3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.96 pd=46.3 ps=55.4
+XM9 d3_p g3_n t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5 $ narrow, for 0.3 V of linear input at ss_cold
+XM10 d3_n g3_p t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5
 XR9 vdd d3_p vss sky130_fd_pr__res_high_po_5p73 l=9.8 $ 570 ohm, the drains sit midway in their swing at ss_cold
 XR10 vdd d3_n vss sky130_fd_pr__res_high_po_5p73 l=9.8
 XM11 t3 vdet s3 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=231 ps=231 $ 2 mA tail
