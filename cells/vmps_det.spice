@@ -3,7 +3,7 @@
 * GATE BIAS REPLICA
 * One pair device at the pair's density on a tail replica, so vgb sits a pair Vgs
 * above the tail's drain
-XRGB vdd vgb vss sky130_fd_pr__res_high_po_0p35 l=17 $ 16 kohm, vgb near 0.9 V at 1.7 V
+XRGB vdd vgb vss sky130_fd_pr__res_high_po_0p35 l=17 $ 16 kohm, vgb near 1 V
 XMGB vgb vgb tgb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGT tgb vdet sgb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA
 XMGS sgb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,7 +52,7 @@ XMPE spb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * RECTIFIER
 * A clamp diode holds the top of each coupled drain one diode above vss, and a second
 * diode pulls rect down to the bottom, so rect falls by twice the amplitude a side.
-* The bottom reaches about -0.4 V only at the largest drive, which is cold.
+* The bottom dips a little under vss at the largest drives.
 XCX1 d3_p x_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 $ 1 pF, well above the diodes' capacitance
 XCX2 d3_n x_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1
 XMC1 x_p x_p vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6 $ wide, so the diode drops move little with current

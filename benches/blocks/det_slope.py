@@ -67,7 +67,9 @@ Xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 Xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * DETECTOR, BUFFER AND COMPARATOR
-Xdet out_p out_n hold_a hold_b reset en va vb vdet vdd_det 0 vmps_det
+Vprobe_p out_p det_p 0
+Vprobe_n out_n det_n 0
+Xdet det_p det_n hold_a hold_b reset en va vb vdet vdd_det 0 vmps_det
 Xbuf out_p out_n rfout_p rfout_n vbuf vdd 0 vmps_buf
 Rlp vdd rfout_p 50
 Rln vdd rfout_n 50
@@ -79,6 +81,11 @@ set num_threads=1
 ac lin 1 {frequency} {frequency}
 let ratio = abs(v(out_p) - v(out_n)) / 2
 echo "ac_ratio = $&ratio"
+let admittance = i(vprobe_p) / v(out_p)
+let input_ff = imag(admittance) / (2 * pi * {frequency}) * 1e15
+let input_kohm = 1 / real(admittance) / 1000
+echo "det_input_ff = $&input_ff"
+echo "det_input_kohm = $&input_kohm"
 let gain = 1 / ratio
 alter vscale dc = gain
 save v(va) v(vb) v(cmp_out) i(vdet_meter) v(out_p) v(out_n) v(xdet.rect)
@@ -198,6 +205,14 @@ def main():
         print(f"error: transient failed: {failed[0] if failed else result.returncode}", file=sys.stderr)
         return 2
 
+    loading = {}
+    for name in ("det_input_ff", "det_input_kohm"):
+        match = re.search(rf"^{name} = (\S+)$", result.stdout, re.M)
+        if not match:
+            print(f"error: the .ac printed no {name}", file=sys.stderr)
+            return 2
+        loading[name] = float(match.group(1))
+
     try:
         times, (va, vb, out, current, out_p, out_n) = measure.read_wrdata(workdir / "det_slope.txt", 6)
         slopes, settles = {}, []
@@ -238,6 +253,8 @@ def main():
     print(f"droop_mv = {max(droops):.3f}")
     print(f"cmp_right = {int(decided == (held_a > held_b))}")
     print(f"det_current_ma = {abs(on_current) * 1e3:.3f}")
+    for name, value in loading.items():
+        print(f"{name} = {value:.2f}")
     return 0
 
 
