@@ -28,17 +28,32 @@ UNIT_W = 2.0
 UNIT = 4 * PITCH
 
 # TRACKS ABOVE THE UNITS
-FEED_Y = [3.2 + 2.6 * k for k in range(4)]  # bottom edges, 1.2 um wide and 1.4 um apart against coupling
+FEED_Y = [4.2 + 2.6 * k for k in range(4)]  # bottom edges, 1.2 um wide and 1.4 um apart against coupling
 FEED_W = 1.2
-ROW_Y = [13.0 + 3.2 * k for k in range(4)]  # met5 jumpers of the centre tap
+ROW_Y = [14.0 + 3.2 * k for k in range(4)]  # met5 jumpers of the centre tap
 ROW_W = 1.6
 GATE_LINE = 0.34
 GATE_PITCH = 0.7
-G_LINE_Y = [12.9 + GATE_PITCH * k for k in range(20)]  # centres
-TOP_ROW = 27.2
+G_LINE_Y = [13.9 + GATE_PITCH * k for k in range(20)]  # centres
+TOP_ROW = 28.2
+
+# OUTPUT BUSES
+# In each half one output runs on met5 over the units and the other on met4 under them,
+# and the two trade places at the centre, so that out_p and out_n see the same wiring.
+OVER = ("out_p", "out_n")  # over the units, left half and right half
+OVER_Y = (0.6, 1.4)
+UNDER_Y = (-1.8, -1.0)
+UNDER_LAYER = "met3"
+OVER_LAYER = "met4"
+OVER_MET1 = (0.9, 1.1)
+UNDER_MET1 = (0.0, 0.3)
+DROP = 2.4  # from the under buses down to the met4 link of the first output
+PIN_W = 1.5  # 4 mA at 2.7 mA/um against the kit's 6.8 mA/um for met4
+PIN_OFFSET = 4.5
+PIN_LENGTH = 1.0
 
 # TRACKS BELOW THE UNITS
-OUT_Y = {"out_p": (-2.9, -1.4), "out_n": (-6.4, -4.9)}  # 2 um apart, to keep their coupling down
+TAP_Y = -3.5
 GB_LINE_Y = [-7.2 - GATE_PITCH * k for k in range(20)]
 BOTTOM_ROW = -21.4
 
@@ -94,12 +109,15 @@ class Drawing:
 
 
 # DEVICES
-def strip_contacts(d, cx, y1, y2):
+def strip_contacts(d, cx, y1, y2, reach=None):
+    """Contacts along a strip, with mcons only between the bounds of reach if given."""
     count = int((y2 - y1 - 0.12 + 0.19) // 0.36)
     start = (y1 + y2) / 2 - (count - 1) * 0.18
     for k in range(count):
-        d.square("licon", cx, start + 0.36 * k, 0.17)
-        d.square("mcon", cx, start + 0.36 * k, 0.17)
+        y = start + 0.36 * k
+        d.square("licon", cx, y, 0.17)
+        if reach is None or reach[0] <= y <= reach[1]:
+            d.square("mcon", cx, y, 0.17)
     d.rect("li", cx - 0.125, start - 0.165, cx + 0.125, start + 0.36 * (count - 1) + 0.165)
 
 
@@ -110,13 +128,17 @@ def poly_contact(d, cx, cy):
     d.square("mcon", cx, cy, 0.17)
 
 
-def unit_row(d, x0, count):
+def unit_row(d, x0, count, side=None):
     """Units of one half side by side on one diffusion; returns the strip centres and the right edge."""
     right = x0 + count * UNIT + STRIP
     d.rect("diff", x0, 0, right, UNIT_W)
     strips = [x0 + k * PITCH + STRIP / 2 for k in range(4 * count + 1)]
-    for cx in strips:
-        strip_contacts(d, cx, 0, UNIT_W)
+    for k, cx in enumerate(strips):
+        reach = None
+        if side is not None and k % 2 == 0:
+            net = "out_p" if k % 4 == 0 else "out_n"
+            reach = OVER_MET1 if net == OVER[side] else UNDER_MET1
+        strip_contacts(d, cx, 0, UNIT_W, reach)
     for unit in range(count):
         ux = x0 + unit * UNIT
         for gate in range(4):
@@ -142,6 +164,20 @@ def ptap(d, x0, width=0.6):
     d.rect("tap", x0, 0, x0 + width, UNIT_W)
     d.rect("psdm", x0 - 0.13, -0.13, x0 + width + 0.13, UNIT_W + 0.13)
     strip_contacts(d, x0 + width / 2, 0, UNIT_W)
+
+
+def stack(d, cx, cy, top):
+    """Vias from a met1 strip up to a bus on met4 or met5."""
+    d.cuts("via1", cx, cy, 0.15, 0.17, 1, 2)
+    d.rect("met2", cx - 0.145, cy - 0.4, cx + 0.145, cy + 0.4)
+    d.cuts("via2", cx, cy, 0.2, 0.2, 1, 2)
+    d.rect("met3", cx - 0.2, cy - 0.4, cx + 0.2, cy + 0.4)
+    if top == "met3":
+        return
+    d.cuts("via3", cx, cy, 0.2, 0.2, 1, 2)
+    if top == "met5":
+        d.square("met4", cx, cy, 1.2)
+        d.square("via4", cx, cy, 0.8)
 
 
 def driver(d, gate_x, base, sign, net_in, net_out_y):
@@ -205,9 +241,8 @@ def write_feeds(path, landings, taps, x_centre):
     schematic = (ROOT / "cells" / "vmps_steer.spice").read_text().splitlines()
     node = {}
     resistors = []
-    for net, ((x_left, r_left, per_um_left), (x_right, r_right, per_um_right)) in taps.items():
-        for side, x_tap, r_tap, per_um in (("l", x_left, r_left, per_um_left),
-                                           ("r", x_right, r_right, per_um_right)):
+    for net, ends in taps.items():
+        for side, (x_tap, r_tap, per_um, landing) in zip("lr", ends):
             points = sorted((entry for entry in landings
                              if entry[0] == net and (entry[1] < x_centre) == (side == "l")),
                             key=lambda entry: abs(entry[1] - x_tap))
@@ -216,7 +251,7 @@ def write_feeds(path, landings, taps, x_centre):
             for k, (_, x, devices) in enumerate(points, start=1):
                 track = f"{net}_{side}{k}"
                 resistors.append((track, previous, per_um * abs(x - x_previous)))
-                resistors.append((track + "_s", track, CUT["via1"] / 2))
+                resistors.append((track + "_s", track, landing))
                 for device in devices:
                     node[device, net] = track + "_s"
                 previous, x_previous = track, x
@@ -257,8 +292,8 @@ def main():
     x_vsteer_right = x_vss_right + 1.3
     width = x_vsteer_right + 0.8
 
-    strips_left, _ = unit_row(d, x_left, half)
-    strips_right, _ = unit_row(d, x_right, half)
+    strips_left, _ = unit_row(d, x_left, half, 0)
+    strips_right, _ = unit_row(d, x_right, half, 1)
     d.rect("nsdm", x_dummy_left - 0.125, -0.125, x_gap + DUMMY_GAP + UNIT + STRIP + 0.125, UNIT_W + 0.125)
     d.rect("nsdm", x_right - DUMMY_GAP - UNIT - STRIP - 0.125, -0.125, x_dummy_right + UNIT + STRIP + 0.125,
            UNIT_W + 0.125)
@@ -271,20 +306,20 @@ def main():
         ptap(d, x)
     # A tap row under the gb bars keeps every unit within the latch-up distance of a
     # substrate tap; it reaches vss through the plates at both ends and in the centre.
-    d.rect("tap", x_tap_left, -1.35, x_tap_right + 0.6, -0.9)
-    d.rect("psdm", x_tap_left - 0.13, -1.48, x_tap_right + 0.73, -0.77)
-    d.rect("li", x_tap_left, -1.3, x_tap_right + 0.6, -0.95)
+    d.rect("tap", x_tap_left, TAP_Y - 0.225, x_tap_right + 0.6, TAP_Y + 0.225)
+    d.rect("psdm", x_tap_left - 0.13, TAP_Y - 0.355, x_tap_right + 0.73, TAP_Y + 0.355)
+    d.rect("li", x_tap_left, TAP_Y - 0.175, x_tap_right + 0.6, TAP_Y + 0.175)
     x = x_tap_left + 0.3
     while x < x_tap_right + 0.3:
-        d.square("licon", x, -1.125, 0.17)
+        d.square("licon", x, TAP_Y, 0.17)
         x += 4.0
     plates = ((x_vss, x_dummy_left + 0.2), (x_dummy_right + UNIT, x_vss_right + 0.8),
               (x_gap + DUMMY_GAP, x_right - DUMMY_GAP))
     for x1, x2 in plates:
-        d.rect("met1", x1, -1.35, x2, 2.72)
+        d.rect("met1", x1, TAP_Y - 0.225, x2, 2.72)
         x = max(x1, x_tap_left) + 0.3
         while x < min(x2, x_tap_right + 0.6) - 0.3:
-            d.square("mcon", x, -1.125, 0.17)
+            d.square("mcon", x, TAP_Y, 0.17)
             x += 0.5
 
     # UNIT CONNECTIONS
@@ -293,7 +328,8 @@ def main():
     gate_taps = {}
     landings = []  # (net, x, schematic devices on that strip)
     count = {}
-    for units, strips, tracks in ((left, strips_left, LEFT_FEEDS), (right, strips_right, RIGHT_FEEDS)):
+    for side, (units, strips, tracks) in enumerate(((left, strips_left, LEFT_FEEDS),
+                                                    (right, strips_right, RIGHT_FEEDS))):
         names = []
         for position, (path, segment) in enumerate(units):
             s = strips[4 * position: 4 * position + 5]
@@ -312,9 +348,15 @@ def main():
             if k % 2:
                 continue
             net = "out_p" if k % 4 == 0 else "out_n"
-            y1, y2 = OUT_Y[net]
-            d.rect("met1", cx - 0.145, y1, cx + 0.145, 1.885)
-            d.cuts("via1", cx, (y1 + y2) / 2, 0.15, 0.17, 1, 2)
+            if net == OVER[side]:
+                y = sum(OVER_Y) / 2
+                d.rect("met1", cx - 0.145, min(OVER_MET1[0] - 0.145, y - 0.32),
+                       cx + 0.145, max(OVER_MET1[1] + 0.145, y + 0.32))
+                stack(d, cx, y, OVER_LAYER)
+            else:
+                y = sum(UNDER_Y) / 2
+                d.rect("met1", cx - 0.145, y - 0.4, cx + 0.145, UNDER_MET1[1] + 0.145)
+                stack(d, cx, y, UNDER_LAYER)
             outs[net].append(cx)
             unit = k // 4
             if net == "out_n":
@@ -408,26 +450,94 @@ def main():
                      + column * (row + ROW_W / 2 - y_right - FEED_W / 2))
         resistance[net] = (tap_left + TRACK * (a - min(taps_left)) + landing,
                            tap_right + TRACK * (max(taps_right) - b) + landing)
-        taps[net] = ((a, tap_left, TRACK), (b, tap_right, TRACK))
+        taps[net] = ((a, tap_left, TRACK, landing), (b, tap_right, TRACK, landing))
 
-    for k, net in enumerate(("out_p", "out_n")):
-        y1, y2 = OUT_Y[net]
-        x = x_centre + (k - 0.5) * 2.4
-        x1, x2 = min(outs[net]) - 0.3, max(outs[net]) + 0.3
-        d.rect("met2", x1, y1, x2, y2)
-        d.rect("met3", x - 0.6, y1 + 0.1, x + 0.6, y2 - 0.1)
-        d.cuts("via2", x, (y1 + y2) / 2, 0.2, 0.2, 2, 3)
-        d.cuts("via3", x, (y1 + y2) / 2, 0.2, 0.2, 2, 3)
-        bottom_edge = BOTTOM_ROW - 5.7
-        d.rect("met4", x - 0.75, bottom_edge, x + 0.75, y2)
-        d.label("met4", net, x, bottom_edge + 0.6)
-        # The output buses stay on met2 alone: their resistance is in series with the
-        # units' drains and moves no weight, and met3 would add 20 fF to each output.
-        bus = SHEET["met2"] / (y2 - y1)
-        stack = CUT["via2"] / 6 + CUT["via3"] / 6
-        run = max(max(outs[net]) - x, x - min(outs[net]))
-        resistance[net] = (stack + bus * run + CUT["via1"] / 2,) * 2
-        taps[net] = ((x, 2 * stack, bus),) * 2  # both halves share the stack
+    # OUTPUT BUSES
+    # The left over bus drops on met5 across the other output's under bus and reaches its
+    # own right under bus by a met4 link below; the other output rises on met4 at x_rise.
+    first, second = OVER
+    over_mid = sum(OVER_Y) / 2
+    under_mid = sum(UNDER_Y) / 2
+    under_w = UNDER_Y[1] - UNDER_Y[0]
+    over_w = OVER_Y[1] - OVER_Y[0]
+    left_of = lambda net: [x for x in outs[net] if x < x_centre]
+    right_of = lambda net: [x for x in outs[net] if x > x_centre]
+    x_rise = x_centre + (3.2 if OVER_LAYER == "met5" else 2.8)  # keeps the two met5 pieces 1.6 um apart
+    x_join = x_rise + 2.4
+    x_pin = {first: x_centre, second: x_centre - PIN_OFFSET}
+    bottom_edge = BOTTOM_ROW - 5.7
+    drop_y = UNDER_Y[0] - DROP
+
+    reach = 0.8 if OVER_LAYER == "met5" else 0.6
+    d.rect(OVER_LAYER, min(left_of(first)) - reach, OVER_Y[0], x_centre + reach, OVER_Y[1])
+    d.rect(OVER_LAYER, x_rise - reach, OVER_Y[0], max(right_of(second)) + reach, OVER_Y[1])
+    d.rect(UNDER_LAYER, min(left_of(second)) - 0.3, UNDER_Y[0], x_rise + 0.6, UNDER_Y[1])
+    d.rect(UNDER_LAYER, x_join - 0.6, UNDER_Y[0], max(right_of(first)) + 0.3, UNDER_Y[1])
+
+    def landing(x, cuts):
+        """met4 riser or column onto an under bus on met3"""
+        if UNDER_LAYER == "met3":
+            size = 0.4 * cuts + 0.2
+            d.square("met3", x, under_mid, size)
+            d.square("met4", x, under_mid, size)
+            d.cuts("via3", x, under_mid, 0.2, 0.2, cuts, cuts)
+
+    if OVER_LAYER == "met4":
+        # crossover of the first output
+        d.rect("met4", x_centre - PIN_W / 2, bottom_edge, x_centre + PIN_W / 2, OVER_Y[1])
+        d.square("met3", x_centre, drop_y, 1.4)
+        d.cuts("via3", x_centre, drop_y, 0.2, 0.2, 3, 3)
+        d.rect("met3", x_centre, drop_y - 0.6, x_join + 0.6, drop_y + 0.6)
+        d.rect("met3", x_join - 0.6, drop_y - 0.6, x_join + 0.6, UNDER_Y[1])
+
+        # crossover of the second output
+        d.rect("met4", x_rise - 0.6, UNDER_Y[0], x_rise + 0.6, OVER_Y[1])
+        landing(x_rise, 3)
+        x = x_pin[second]
+        d.rect("met4", x - PIN_W / 2, bottom_edge, x + PIN_W / 2, UNDER_Y[1])
+        landing(x, 4)
+        for net in OVER:
+            d.label("met4", net, x_pin[net], bottom_edge + 0.6)
+    else:
+        # crossover of the first output
+        d.rect("met5", x_centre - 0.8, drop_y - 1.55, x_centre + 0.8, OVER_Y[1])
+        d.cuts("via4", x_centre, drop_y, 0.8, 0.8, 1, 2)
+        d.rect("met4", x_centre - 0.6, drop_y - 1.4, x_centre + 0.6, drop_y + 1.4)
+        d.rect("met4", x_centre - 0.6, drop_y - 0.6, x_join + 0.6, drop_y + 0.6)
+        d.rect("met4", x_join - 0.6, drop_y - 0.6, x_join + 0.6, UNDER_Y[1])
+        landing(x_join, 3)
+
+        # crossover of the second output
+        d.rect("met4", x_rise - 0.6, UNDER_Y[0], x_rise + 0.6, over_mid + 0.6)
+        d.cuts("via4", x_rise, over_mid - 0.8, 0.8, 0.8, 1, 2)
+        d.rect("met5", x_rise - 0.8, over_mid - 2.31, x_rise + 0.8, OVER_Y[1])
+        landing(x_rise, 3)
+
+        for net in OVER:
+            x = x_pin[net]
+            top = drop_y if net == first else UNDER_Y[1]
+            d.rect("met4", x - PIN_W / 2, top - PIN_LENGTH * (top - bottom_edge), x + PIN_W / 2, top)
+            d.label("met4", net, x, top - 0.3)
+            if net == second:
+                landing(x, 4)
+
+
+    # Bus resistance is in series with the units' drains and moves no weight; it is
+    # printed and laddered only to keep track of it.
+    met5 = SHEET["met5"] / over_w
+    met4 = SHEET["met4"] / under_w
+    link = SHEET["met4"] / 1.2
+    over_landing = CUT["via1"] / 2 + CUT["via2"] / 2 + CUT["via3"] / 2 + CUT["via4"]
+    under_landing = CUT["via1"] / 2 + CUT["via2"] / 2 + CUT["via3"] / 2
+    taps[first] = ((x_centre, CUT["via4"] / 2 + SHEET["met5"] * (over_mid - drop_y) / 1.6, met5, over_landing),
+                   (x_join, link * (x_join - x_centre + under_mid - drop_y), met4, under_landing))
+    taps[second] = ((x_pin[second], 0.0, met4, under_landing),
+                    (x_rise, met4 * (x_rise - x_pin[second]) + link * (over_mid - under_mid) + CUT["via4"] / 2,
+                     met5, over_landing))
+    for net in OVER:
+        (x_left, r_left, per_left, land_left), (x_right, r_right, per_right, land_right) = taps[net]
+        resistance[net] = (r_left + per_left * (x_left - min(left_of(net))) + land_left,
+                           r_right + per_right * (max(right_of(net)) - x_right) + land_right)
 
     d.write(GDS)
     if len(sys.argv) > 2 and sys.argv[1] == "--feeds":
