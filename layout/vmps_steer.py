@@ -17,8 +17,8 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
 
 # SHEET AND VIA RESISTANCES
 # Typical values of the kit's Magic extraction, ohm per square and ohm per cut.
-SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
-CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CUT = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 # UNIT GEOMETRY
 GATE_L = 0.25
@@ -28,32 +28,33 @@ UNIT_W = 2.0
 UNIT = 4 * PITCH
 
 # TRACKS ABOVE THE UNITS
-FEED_Y = [4.2 + 2.6 * k for k in range(4)]  # bottom edges, 1.2 um wide and 1.4 um apart against coupling
+FEED_Y = [5.2 + 2.6 * k for k in range(4)]  # bottom edges, 1.2 um wide and 1.4 um apart against coupling
 FEED_W = 1.2
-ROW_Y = [14.0 + 3.2 * k for k in range(4)]  # met5 jumpers of the centre tap
+ROW_Y = [15.0 + 3.2 * k for k in range(4)]  # met5 jumpers of the centre tap
 ROW_W = 1.6
 GATE_LINE = 0.34
 GATE_PITCH = 0.7
-G_LINE_Y = [13.9 + GATE_PITCH * k for k in range(20)]  # centres
-TOP_ROW = 28.2
+G_LINE_Y = [14.9 + GATE_PITCH * k for k in range(20)]  # centres
+TOP_ROW = 29.2
 
 # OUTPUT BUSES
-# In each half one output runs on met5 over the units and the other on met4 under them,
+# In each half one output runs on met4 over the units and the other on met3 under them,
 # and the two trade places at the centre, so that out_p and out_n see the same wiring.
+# Each half bus carries up to 2 mA and each pin column 4 mA; at 2.5 and 2.7 mA/um they
+# keep a factor of 2.5 from the kit's 6.8 mA/um for met3 and met4 (Tj 90 C).
 OVER = ("out_p", "out_n")  # over the units, left half and right half
 OVER_Y = (0.6, 1.4)
 UNDER_Y = (-1.8, -1.0)
-UNDER_LAYER = "met3"
-OVER_LAYER = "met4"
-OVER_MET1 = (0.9, 1.1)
-UNDER_MET1 = (0.0, 0.3)
-DROP = 2.4  # from the under buses down to the met4 link of the first output
-PIN_W = 1.5  # 4 mA at 2.7 mA/um against the kit's 6.8 mA/um for met4
-PIN_OFFSET = 4.5
-PIN_LENGTH = 1.0
+PIN_W = 1.5
+DROP = 2.4  # under bus to the met3 link of the first output
+# The out strips keep mcons only where their stack lands, so that little met1 runs beside
+# the feed strips. The li adds about 15 ohm to each drain, which moves no weight.
+OVER_MCONS = (0.9, 1.1)
+UNDER_MCONS = (0.0, 0.7)
 
 # TRACKS BELOW THE UNITS
 TAP_Y = -3.5
+GB_CONTACT_Y = -2.4  # gb gates reach their met1 on poly, below the under bus
 GB_LINE_Y = [-7.2 - GATE_PITCH * k for k in range(20)]
 BOTTOM_ROW = -21.4
 
@@ -137,7 +138,7 @@ def unit_row(d, x0, count, side=None):
         reach = None
         if side is not None and k % 2 == 0:
             net = "out_p" if k % 4 == 0 else "out_n"
-            reach = OVER_MET1 if net == OVER[side] else UNDER_MET1
+            reach = OVER_MCONS if net == OVER[side] else UNDER_MCONS
         strip_contacts(d, cx, 0, UNIT_W, reach)
     for unit in range(count):
         ux = x0 + unit * UNIT
@@ -150,7 +151,12 @@ def unit_row(d, x0, count, side=None):
         d.rect("poly", ux + STRIP, 2.35, ux + 2 * PITCH + STRIP + GATE_L, 2.72)
         d.rect("poly", ux + PITCH + STRIP, -0.72, ux + 3 * PITCH + STRIP + GATE_L, -0.35)
         poly_contact(d, strips[4 * unit + 2], 2.535)
-        poly_contact(d, strips[4 * unit + 3], -0.535)
+        if side is None:
+            poly_contact(d, strips[4 * unit + 3], -0.535)
+        else:
+            cx = strips[4 * unit + 3]
+            d.rect("poly", cx - 0.185, GB_CONTACT_Y - 0.185, cx + 0.185, -0.35)
+            poly_contact(d, cx, GB_CONTACT_Y)
     return strips, right
 
 
@@ -167,17 +173,25 @@ def ptap(d, x0, width=0.6):
 
 
 def stack(d, cx, cy, top):
-    """Vias from a met1 strip up to a bus on met4 or met5."""
+    """Vias from a met1 strip up to a bus on met3 or met4."""
     d.cuts("via1", cx, cy, 0.15, 0.17, 1, 2)
     d.rect("met2", cx - 0.145, cy - 0.4, cx + 0.145, cy + 0.4)
     d.cuts("via2", cx, cy, 0.2, 0.2, 1, 2)
     d.rect("met3", cx - 0.2, cy - 0.4, cx + 0.2, cy + 0.4)
-    if top == "met3":
-        return
-    d.cuts("via3", cx, cy, 0.2, 0.2, 1, 2)
-    if top == "met5":
-        d.square("met4", cx, cy, 1.2)
-        d.square("via4", cx, cy, 0.8)
+    if top == "met4":
+        d.cuts("via3", cx, cy, 0.2, 0.2, 1, 2)
+
+
+def strip_ohm(mcons):
+    """li and mcon resistance of an out strip with mcons between the bounds of mcons.
+
+    The drain current enters the li evenly along the strip, so a branch that carries the
+    share f of it over a length l adds f^2 r l / 3.
+    """
+    ys = [0.28 + 0.36 * k for k in range(5) if mcons[0] <= 0.28 + 0.36 * k <= mcons[1]]
+    per_um = SHEET["li"] / 0.25
+    return sum((length / 1.77) ** 2 * per_um * length / 3
+               for length in (ys[0] - 0.115, 1.885 - ys[-1])) + CUT["mcon"] / len(ys)
 
 
 def driver(d, gate_x, base, sign, net_in, net_out_y):
@@ -350,13 +364,13 @@ def main():
             net = "out_p" if k % 4 == 0 else "out_n"
             if net == OVER[side]:
                 y = sum(OVER_Y) / 2
-                d.rect("met1", cx - 0.145, min(OVER_MET1[0] - 0.145, y - 0.32),
-                       cx + 0.145, max(OVER_MET1[1] + 0.145, y + 0.32))
-                stack(d, cx, y, OVER_LAYER)
+                d.rect("met1", cx - 0.145, min(OVER_MCONS[0] - 0.145, y - 0.32),
+                       cx + 0.145, max(OVER_MCONS[1] + 0.145, y + 0.32))
+                stack(d, cx, y, "met4")
             else:
                 y = sum(UNDER_Y) / 2
-                d.rect("met1", cx - 0.145, y - 0.4, cx + 0.145, UNDER_MET1[1] + 0.145)
-                stack(d, cx, y, UNDER_LAYER)
+                d.rect("met1", cx - 0.145, y - 0.4, cx + 0.145, UNDER_MCONS[1] + 0.145)
+                stack(d, cx, y, "met3")
             outs[net].append(cx)
             unit = k // 4
             if net == "out_n":
@@ -392,7 +406,7 @@ def main():
                 if sign > 0:
                     d.rect("met1", cx - 0.145, 2.37, cx + 0.145, line_y + 0.175)
                 else:
-                    d.rect("met1", cx - 0.145, line_y - 0.175, cx + 0.145, -0.37)
+                    d.rect("met1", cx - 0.145, line_y - 0.175, cx + 0.145, GB_CONTACT_Y + 0.165)
                 d.square("via1", cx, line_y, 0.15)
             driver(d, slot - 0.35, base, sign, logic, line_y)
 
@@ -453,87 +467,57 @@ def main():
         taps[net] = ((a, tap_left, TRACK, landing), (b, tap_right, TRACK, landing))
 
     # OUTPUT BUSES
-    # The left over bus drops on met5 across the other output's under bus and reaches its
-    # own right under bus by a met4 link below; the other output rises on met4 at x_rise.
+    # The first output drops on met4 across the second's under bus, which is its pin column
+    # too, and reaches its own right under bus by a met3 link below; the second rises on
+    # met4 at x_rise to its right over bus.
     first, second = OVER
     over_mid = sum(OVER_Y) / 2
     under_mid = sum(UNDER_Y) / 2
-    under_w = UNDER_Y[1] - UNDER_Y[0]
-    over_w = OVER_Y[1] - OVER_Y[0]
     left_of = lambda net: [x for x in outs[net] if x < x_centre]
     right_of = lambda net: [x for x in outs[net] if x > x_centre]
-    x_rise = x_centre + (3.2 if OVER_LAYER == "met5" else 2.8)  # keeps the two met5 pieces 1.6 um apart
+    x_rise = x_centre + 2.8
     x_join = x_rise + 2.4
-    x_pin = {first: x_centre, second: x_centre - PIN_OFFSET}
+    x_pin = {first: x_centre, second: x_centre - 4.5}
     bottom_edge = BOTTOM_ROW - 5.7
     drop_y = UNDER_Y[0] - DROP
 
-    reach = 0.8 if OVER_LAYER == "met5" else 0.6
-    d.rect(OVER_LAYER, min(left_of(first)) - reach, OVER_Y[0], x_centre + reach, OVER_Y[1])
-    d.rect(OVER_LAYER, x_rise - reach, OVER_Y[0], max(right_of(second)) + reach, OVER_Y[1])
-    d.rect(UNDER_LAYER, min(left_of(second)) - 0.3, UNDER_Y[0], x_rise + 0.6, UNDER_Y[1])
-    d.rect(UNDER_LAYER, x_join - 0.6, UNDER_Y[0], max(right_of(first)) + 0.3, UNDER_Y[1])
+    d.rect("met4", min(left_of(first)) - 0.6, OVER_Y[0], x_centre + 0.6, OVER_Y[1])
+    d.rect("met4", x_rise - 0.6, OVER_Y[0], max(right_of(second)) + 0.6, OVER_Y[1])
+    d.rect("met3", min(left_of(second)) - 0.3, UNDER_Y[0], x_rise + 0.6, UNDER_Y[1])
+    d.rect("met3", x_join - 0.6, UNDER_Y[0], max(right_of(first)) + 0.3, UNDER_Y[1])
 
-    def landing(x, cuts):
-        """met4 riser or column onto an under bus on met3"""
-        if UNDER_LAYER == "met3":
-            size = 0.4 * cuts + 0.2
-            d.square("met3", x, under_mid, size)
-            d.square("met4", x, under_mid, size)
-            d.cuts("via3", x, under_mid, 0.2, 0.2, cuts, cuts)
+    def landing(x, y, cuts):
+        size = 0.4 * cuts + 0.2
+        d.square("met3", x, y, size)
+        d.square("met4", x, y, size)
+        d.cuts("via3", x, y, 0.2, 0.2, cuts, cuts)
 
-    if OVER_LAYER == "met4":
-        # crossover of the first output
-        d.rect("met4", x_centre - PIN_W / 2, bottom_edge, x_centre + PIN_W / 2, OVER_Y[1])
-        d.square("met3", x_centre, drop_y, 1.4)
-        d.cuts("via3", x_centre, drop_y, 0.2, 0.2, 3, 3)
-        d.rect("met3", x_centre, drop_y - 0.6, x_join + 0.6, drop_y + 0.6)
-        d.rect("met3", x_join - 0.6, drop_y - 0.6, x_join + 0.6, UNDER_Y[1])
+    # crossover
+    d.rect("met4", x_pin[first] - PIN_W / 2, bottom_edge, x_pin[first] + PIN_W / 2, OVER_Y[1])
+    landing(x_centre, drop_y, 3)
+    d.rect("met3", x_centre, drop_y - 0.6, x_join + 0.6, drop_y + 0.6)
+    d.rect("met3", x_join - 0.6, drop_y - 0.6, x_join + 0.6, UNDER_Y[1])
+    d.rect("met4", x_rise - 0.6, UNDER_Y[0], x_rise + 0.6, OVER_Y[1])
+    landing(x_rise, under_mid, 3)
 
-        # crossover of the second output
-        d.rect("met4", x_rise - 0.6, UNDER_Y[0], x_rise + 0.6, OVER_Y[1])
-        landing(x_rise, 3)
-        x = x_pin[second]
-        d.rect("met4", x - PIN_W / 2, bottom_edge, x + PIN_W / 2, UNDER_Y[1])
-        landing(x, 4)
-        for net in OVER:
-            d.label("met4", net, x_pin[net], bottom_edge + 0.6)
-    else:
-        # crossover of the first output
-        d.rect("met5", x_centre - 0.8, drop_y - 1.55, x_centre + 0.8, OVER_Y[1])
-        d.cuts("via4", x_centre, drop_y, 0.8, 0.8, 1, 2)
-        d.rect("met4", x_centre - 0.6, drop_y - 1.4, x_centre + 0.6, drop_y + 1.4)
-        d.rect("met4", x_centre - 0.6, drop_y - 0.6, x_join + 0.6, drop_y + 0.6)
-        d.rect("met4", x_join - 0.6, drop_y - 0.6, x_join + 0.6, UNDER_Y[1])
-        landing(x_join, 3)
-
-        # crossover of the second output
-        d.rect("met4", x_rise - 0.6, UNDER_Y[0], x_rise + 0.6, over_mid + 0.6)
-        d.cuts("via4", x_rise, over_mid - 0.8, 0.8, 0.8, 1, 2)
-        d.rect("met5", x_rise - 0.8, over_mid - 2.31, x_rise + 0.8, OVER_Y[1])
-        landing(x_rise, 3)
-
-        for net in OVER:
-            x = x_pin[net]
-            top = drop_y if net == first else UNDER_Y[1]
-            d.rect("met4", x - PIN_W / 2, top - PIN_LENGTH * (top - bottom_edge), x + PIN_W / 2, top)
-            d.label("met4", net, x, top - 0.3)
-            if net == second:
-                landing(x, 4)
-
+    # pins
+    d.rect("met4", x_pin[second] - PIN_W / 2, bottom_edge, x_pin[second] + PIN_W / 2, UNDER_Y[1])
+    landing(x_pin[second], under_mid, 4)
+    for net in OVER:
+        d.label("met4", net, x_pin[net], bottom_edge + 0.6)
 
     # Bus resistance is in series with the units' drains and moves no weight; it is
     # printed and laddered only to keep track of it.
-    met5 = SHEET["met5"] / over_w
-    met4 = SHEET["met4"] / under_w
-    link = SHEET["met4"] / 1.2
-    over_landing = CUT["via1"] / 2 + CUT["via2"] / 2 + CUT["via3"] / 2 + CUT["via4"]
-    under_landing = CUT["via1"] / 2 + CUT["via2"] / 2 + CUT["via3"] / 2
-    taps[first] = ((x_centre, CUT["via4"] / 2 + SHEET["met5"] * (over_mid - drop_y) / 1.6, met5, over_landing),
-                   (x_join, link * (x_join - x_centre + under_mid - drop_y), met4, under_landing))
-    taps[second] = ((x_pin[second], 0.0, met4, under_landing),
-                    (x_rise, met4 * (x_rise - x_pin[second]) + link * (over_mid - under_mid) + CUT["via4"] / 2,
-                     met5, over_landing))
+    over = SHEET["met4"] / (OVER_Y[1] - OVER_Y[0])
+    under = SHEET["met3"] / (UNDER_Y[1] - UNDER_Y[0])
+    over_landing = strip_ohm(OVER_MCONS) + (CUT["via1"] + CUT["via2"] + CUT["via3"]) / 2
+    under_landing = strip_ohm(UNDER_MCONS) + (CUT["via1"] + CUT["via2"]) / 2
+    taps[first] = ((x_centre, SHEET["met4"] * (over_mid - drop_y) / PIN_W, over, over_landing),
+                   (x_join, CUT["via3"] / 9 + SHEET["met3"] * (x_join - x_centre + under_mid - drop_y) / 1.2,
+                    under, under_landing))
+    taps[second] = ((x_pin[second], CUT["via3"] / 16, under, under_landing),
+                    (x_rise, CUT["via3"] / 16 + under * (x_rise - x_pin[second]) + CUT["via3"] / 9
+                     + SHEET["met4"] * (over_mid - under_mid) / 1.2, over, over_landing))
     for net in OVER:
         (x_left, r_left, per_left, land_left), (x_right, r_right, per_right, land_right) = taps[net]
         resistance[net] = (r_left + per_left * (x_left - min(left_of(net))) + land_left,
