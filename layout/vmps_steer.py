@@ -40,8 +40,9 @@ TOP_ROW = 29.2
 # OUTPUT BUSES
 # In each half one output runs on met4 over the units and the other on met3 under them,
 # and the two trade places at the centre, so that out_p and out_n see the same wiring.
-# Each half bus carries up to 2 mA and each pin column 4 mA; at 2.5 and 2.7 mA/um they
-# keep a factor of 2.5 from the kit's 6.8 mA/um for met3 and met4 (Tj 90 C).
+# Each half bus carries up to 2 mA and each pin column 4 mA. At 2.5 and 2.7 mA/um they
+# keep a factor of 2.5 from the kit's 6.8 mA/um for met3 and met4 (Tj 90 C), and the via3
+# landings keep a factor of 2 with nine cuts for 2 mA and sixteen for 4 mA (0.48 mA a cut).
 OVER = ("out_p", "out_n")  # over the units, left half and right half
 OVER_Y = (0.6, 1.4)
 UNDER_Y = (-1.8, -1.0)
@@ -467,8 +468,8 @@ def main():
         taps[net] = ((a, tap_left, TRACK, landing), (b, tap_right, TRACK, landing))
 
     # OUTPUT BUSES
-    # The first output drops on met4 across the second's under bus, which is its pin column
-    # too, and reaches its own right under bus by a met3 link below; the second rises on
+    # The first output's pin column leaves its left over bus on met4, crosses the second's
+    # under bus and turns on met3 below it to its own right under bus. The second rises on
     # met4 at x_rise to its right over bus.
     first, second = OVER
     over_mid = sum(OVER_Y) / 2
