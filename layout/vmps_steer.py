@@ -17,8 +17,8 @@ LABELS = {"met1": (68, 5), "met2": (69, 5), "met4": (71, 5)}
 
 # SHEET AND VIA RESISTANCES
 # Typical values of the kit's Magic extraction, ohm per square and ohm per cut.
-SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
-CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CUT = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 # UNIT GEOMETRY
 GATE_L = 0.25
@@ -28,17 +28,34 @@ UNIT_W = 2.0
 UNIT = 4 * PITCH
 
 # TRACKS ABOVE THE UNITS
-FEED_Y = [3.2 + 2.6 * k for k in range(4)]  # bottom edges, 1.2 um wide and 1.4 um apart against coupling
+FEED_Y = [5.2 + 2.6 * k for k in range(4)]  # bottom edges, 1.2 um wide and 1.4 um apart against coupling
 FEED_W = 1.2
-ROW_Y = [13.0 + 3.2 * k for k in range(4)]  # met5 jumpers of the centre tap
+ROW_Y = [15.0 + 3.2 * k for k in range(4)]  # met5 jumpers of the centre tap
 ROW_W = 1.6
 GATE_LINE = 0.34
 GATE_PITCH = 0.7
-G_LINE_Y = [12.9 + GATE_PITCH * k for k in range(20)]  # centres
-TOP_ROW = 27.2
+G_LINE_Y = [14.9 + GATE_PITCH * k for k in range(20)]  # centres
+TOP_ROW = 29.2
+
+# OUTPUT BUSES
+# In each half one output runs on met4 over the units and the other on met3 under them,
+# and the two trade places at the centre, so that out_p and out_n see the same wiring.
+# Each half bus carries up to 2 mA and each pin column 4 mA. At 2.5 and 2.7 mA/um they
+# keep a factor of 2.5 from the kit's 6.8 mA/um for met3 and met4 (Tj 90 C), and the via3
+# landings keep a factor of 2 with nine cuts for 2 mA and sixteen for 4 mA (0.48 mA a cut).
+OVER = ("out_p", "out_n")  # over the units, left half and right half
+OVER_Y = (0.6, 1.4)
+UNDER_Y = (-1.8, -1.0)
+PIN_W = 1.5
+DROP = 2.4  # under bus to the met3 link of the first output
+# The out strips keep mcons only where their stack lands, so that little met1 runs beside
+# the feed strips. The li adds about 15 ohm to each drain, which moves no weight.
+OVER_MCONS = (0.9, 1.1)
+UNDER_MCONS = (0.0, 0.7)
 
 # TRACKS BELOW THE UNITS
-OUT_Y = {"out_p": (-2.9, -1.4), "out_n": (-6.4, -4.9)}  # 2 um apart, to keep their coupling down
+TAP_Y = -3.5
+GB_CONTACT_Y = -2.4  # gb gates reach their met1 on poly, below the under bus
 GB_LINE_Y = [-7.2 - GATE_PITCH * k for k in range(20)]
 BOTTOM_ROW = -21.4
 
@@ -94,12 +111,15 @@ class Drawing:
 
 
 # DEVICES
-def strip_contacts(d, cx, y1, y2):
+def strip_contacts(d, cx, y1, y2, reach=None):
+    """Contacts along a strip, with mcons only between the bounds of reach if given."""
     count = int((y2 - y1 - 0.12 + 0.19) // 0.36)
     start = (y1 + y2) / 2 - (count - 1) * 0.18
     for k in range(count):
-        d.square("licon", cx, start + 0.36 * k, 0.17)
-        d.square("mcon", cx, start + 0.36 * k, 0.17)
+        y = start + 0.36 * k
+        d.square("licon", cx, y, 0.17)
+        if reach is None or reach[0] <= y <= reach[1]:
+            d.square("mcon", cx, y, 0.17)
     d.rect("li", cx - 0.125, start - 0.165, cx + 0.125, start + 0.36 * (count - 1) + 0.165)
 
 
@@ -110,13 +130,17 @@ def poly_contact(d, cx, cy):
     d.square("mcon", cx, cy, 0.17)
 
 
-def unit_row(d, x0, count):
+def unit_row(d, x0, count, side=None):
     """Units of one half side by side on one diffusion; returns the strip centres and the right edge."""
     right = x0 + count * UNIT + STRIP
     d.rect("diff", x0, 0, right, UNIT_W)
     strips = [x0 + k * PITCH + STRIP / 2 for k in range(4 * count + 1)]
-    for cx in strips:
-        strip_contacts(d, cx, 0, UNIT_W)
+    for k, cx in enumerate(strips):
+        reach = None
+        if side is not None and k % 2 == 0:
+            net = "out_p" if k % 4 == 0 else "out_n"
+            reach = OVER_MCONS if net == OVER[side] else UNDER_MCONS
+        strip_contacts(d, cx, 0, UNIT_W, reach)
     for unit in range(count):
         ux = x0 + unit * UNIT
         for gate in range(4):
@@ -128,7 +152,12 @@ def unit_row(d, x0, count):
         d.rect("poly", ux + STRIP, 2.35, ux + 2 * PITCH + STRIP + GATE_L, 2.72)
         d.rect("poly", ux + PITCH + STRIP, -0.72, ux + 3 * PITCH + STRIP + GATE_L, -0.35)
         poly_contact(d, strips[4 * unit + 2], 2.535)
-        poly_contact(d, strips[4 * unit + 3], -0.535)
+        if side is None:
+            poly_contact(d, strips[4 * unit + 3], -0.535)
+        else:
+            cx = strips[4 * unit + 3]
+            d.rect("poly", cx - 0.185, GB_CONTACT_Y - 0.185, cx + 0.185, -0.35)
+            poly_contact(d, cx, GB_CONTACT_Y)
     return strips, right
 
 
@@ -142,6 +171,28 @@ def ptap(d, x0, width=0.6):
     d.rect("tap", x0, 0, x0 + width, UNIT_W)
     d.rect("psdm", x0 - 0.13, -0.13, x0 + width + 0.13, UNIT_W + 0.13)
     strip_contacts(d, x0 + width / 2, 0, UNIT_W)
+
+
+def stack(d, cx, cy, top):
+    """Vias from a met1 strip up to a bus on met3 or met4."""
+    d.cuts("via1", cx, cy, 0.15, 0.17, 1, 2)
+    d.rect("met2", cx - 0.145, cy - 0.4, cx + 0.145, cy + 0.4)
+    d.cuts("via2", cx, cy, 0.2, 0.2, 1, 2)
+    d.rect("met3", cx - 0.2, cy - 0.4, cx + 0.2, cy + 0.4)
+    if top == "met4":
+        d.cuts("via3", cx, cy, 0.2, 0.2, 1, 2)
+
+
+def strip_ohm(mcons):
+    """li and mcon resistance of an out strip with mcons between the bounds of mcons.
+
+    The drain current enters the li evenly along the strip, so a branch that carries the
+    share f of it over a length l adds f^2 r l / 3.
+    """
+    ys = [0.28 + 0.36 * k for k in range(5) if mcons[0] <= 0.28 + 0.36 * k <= mcons[1]]
+    per_um = SHEET["li"] / 0.25
+    return sum((length / 1.77) ** 2 * per_um * length / 3
+               for length in (ys[0] - 0.115, 1.885 - ys[-1])) + CUT["mcon"] / len(ys)
 
 
 def driver(d, gate_x, base, sign, net_in, net_out_y):
@@ -205,9 +256,8 @@ def write_feeds(path, landings, taps, x_centre):
     schematic = (ROOT / "cells" / "vmps_steer.spice").read_text().splitlines()
     node = {}
     resistors = []
-    for net, ((x_left, r_left, per_um_left), (x_right, r_right, per_um_right)) in taps.items():
-        for side, x_tap, r_tap, per_um in (("l", x_left, r_left, per_um_left),
-                                           ("r", x_right, r_right, per_um_right)):
+    for net, ends in taps.items():
+        for side, (x_tap, r_tap, per_um, landing) in zip("lr", ends):
             points = sorted((entry for entry in landings
                              if entry[0] == net and (entry[1] < x_centre) == (side == "l")),
                             key=lambda entry: abs(entry[1] - x_tap))
@@ -216,7 +266,7 @@ def write_feeds(path, landings, taps, x_centre):
             for k, (_, x, devices) in enumerate(points, start=1):
                 track = f"{net}_{side}{k}"
                 resistors.append((track, previous, per_um * abs(x - x_previous)))
-                resistors.append((track + "_s", track, CUT["via1"] / 2))
+                resistors.append((track + "_s", track, landing))
                 for device in devices:
                     node[device, net] = track + "_s"
                 previous, x_previous = track, x
@@ -257,8 +307,8 @@ def main():
     x_vsteer_right = x_vss_right + 1.3
     width = x_vsteer_right + 0.8
 
-    strips_left, _ = unit_row(d, x_left, half)
-    strips_right, _ = unit_row(d, x_right, half)
+    strips_left, _ = unit_row(d, x_left, half, 0)
+    strips_right, _ = unit_row(d, x_right, half, 1)
     d.rect("nsdm", x_dummy_left - 0.125, -0.125, x_gap + DUMMY_GAP + UNIT + STRIP + 0.125, UNIT_W + 0.125)
     d.rect("nsdm", x_right - DUMMY_GAP - UNIT - STRIP - 0.125, -0.125, x_dummy_right + UNIT + STRIP + 0.125,
            UNIT_W + 0.125)
@@ -271,20 +321,20 @@ def main():
         ptap(d, x)
     # A tap row under the gb bars keeps every unit within the latch-up distance of a
     # substrate tap; it reaches vss through the plates at both ends and in the centre.
-    d.rect("tap", x_tap_left, -1.35, x_tap_right + 0.6, -0.9)
-    d.rect("psdm", x_tap_left - 0.13, -1.48, x_tap_right + 0.73, -0.77)
-    d.rect("li", x_tap_left, -1.3, x_tap_right + 0.6, -0.95)
+    d.rect("tap", x_tap_left, TAP_Y - 0.225, x_tap_right + 0.6, TAP_Y + 0.225)
+    d.rect("psdm", x_tap_left - 0.13, TAP_Y - 0.355, x_tap_right + 0.73, TAP_Y + 0.355)
+    d.rect("li", x_tap_left, TAP_Y - 0.175, x_tap_right + 0.6, TAP_Y + 0.175)
     x = x_tap_left + 0.3
     while x < x_tap_right + 0.3:
-        d.square("licon", x, -1.125, 0.17)
+        d.square("licon", x, TAP_Y, 0.17)
         x += 4.0
     plates = ((x_vss, x_dummy_left + 0.2), (x_dummy_right + UNIT, x_vss_right + 0.8),
               (x_gap + DUMMY_GAP, x_right - DUMMY_GAP))
     for x1, x2 in plates:
-        d.rect("met1", x1, -1.35, x2, 2.72)
+        d.rect("met1", x1, TAP_Y - 0.225, x2, 2.72)
         x = max(x1, x_tap_left) + 0.3
         while x < min(x2, x_tap_right + 0.6) - 0.3:
-            d.square("mcon", x, -1.125, 0.17)
+            d.square("mcon", x, TAP_Y, 0.17)
             x += 0.5
 
     # UNIT CONNECTIONS
@@ -293,7 +343,8 @@ def main():
     gate_taps = {}
     landings = []  # (net, x, schematic devices on that strip)
     count = {}
-    for units, strips, tracks in ((left, strips_left, LEFT_FEEDS), (right, strips_right, RIGHT_FEEDS)):
+    for side, (units, strips, tracks) in enumerate(((left, strips_left, LEFT_FEEDS),
+                                                    (right, strips_right, RIGHT_FEEDS))):
         names = []
         for position, (path, segment) in enumerate(units):
             s = strips[4 * position: 4 * position + 5]
@@ -312,9 +363,15 @@ def main():
             if k % 2:
                 continue
             net = "out_p" if k % 4 == 0 else "out_n"
-            y1, y2 = OUT_Y[net]
-            d.rect("met1", cx - 0.145, y1, cx + 0.145, 1.885)
-            d.cuts("via1", cx, (y1 + y2) / 2, 0.15, 0.17, 1, 2)
+            if net == OVER[side]:
+                y = sum(OVER_Y) / 2
+                d.rect("met1", cx - 0.145, min(OVER_MCONS[0] - 0.145, y - 0.32),
+                       cx + 0.145, max(OVER_MCONS[1] + 0.145, y + 0.32))
+                stack(d, cx, y, "met4")
+            else:
+                y = sum(UNDER_Y) / 2
+                d.rect("met1", cx - 0.145, y - 0.4, cx + 0.145, UNDER_MCONS[1] + 0.145)
+                stack(d, cx, y, "met3")
             outs[net].append(cx)
             unit = k // 4
             if net == "out_n":
@@ -350,7 +407,7 @@ def main():
                 if sign > 0:
                     d.rect("met1", cx - 0.145, 2.37, cx + 0.145, line_y + 0.175)
                 else:
-                    d.rect("met1", cx - 0.145, line_y - 0.175, cx + 0.145, -0.37)
+                    d.rect("met1", cx - 0.145, line_y - 0.175, cx + 0.145, GB_CONTACT_Y + 0.165)
                 d.square("via1", cx, line_y, 0.15)
             driver(d, slot - 0.35, base, sign, logic, line_y)
 
@@ -408,26 +465,64 @@ def main():
                      + column * (row + ROW_W / 2 - y_right - FEED_W / 2))
         resistance[net] = (tap_left + TRACK * (a - min(taps_left)) + landing,
                            tap_right + TRACK * (max(taps_right) - b) + landing)
-        taps[net] = ((a, tap_left, TRACK), (b, tap_right, TRACK))
+        taps[net] = ((a, tap_left, TRACK, landing), (b, tap_right, TRACK, landing))
 
-    for k, net in enumerate(("out_p", "out_n")):
-        y1, y2 = OUT_Y[net]
-        x = x_centre + (k - 0.5) * 2.4
-        x1, x2 = min(outs[net]) - 0.3, max(outs[net]) + 0.3
-        d.rect("met2", x1, y1, x2, y2)
-        d.rect("met3", x - 0.6, y1 + 0.1, x + 0.6, y2 - 0.1)
-        d.cuts("via2", x, (y1 + y2) / 2, 0.2, 0.2, 2, 3)
-        d.cuts("via3", x, (y1 + y2) / 2, 0.2, 0.2, 2, 3)
-        bottom_edge = BOTTOM_ROW - 5.7
-        d.rect("met4", x - 0.75, bottom_edge, x + 0.75, y2)
-        d.label("met4", net, x, bottom_edge + 0.6)
-        # The output buses stay on met2 alone: their resistance is in series with the
-        # units' drains and moves no weight, and met3 would add 20 fF to each output.
-        bus = SHEET["met2"] / (y2 - y1)
-        stack = CUT["via2"] / 6 + CUT["via3"] / 6
-        run = max(max(outs[net]) - x, x - min(outs[net]))
-        resistance[net] = (stack + bus * run + CUT["via1"] / 2,) * 2
-        taps[net] = ((x, 2 * stack, bus),) * 2  # both halves share the stack
+    # OUTPUT BUSES
+    # The first output's pin column leaves its left over bus on met4, crosses the second's
+    # under bus and turns on met3 below it to its own right under bus. The second rises on
+    # met4 at x_rise to its right over bus.
+    first, second = OVER
+    over_mid = sum(OVER_Y) / 2
+    under_mid = sum(UNDER_Y) / 2
+    left_of = lambda net: [x for x in outs[net] if x < x_centre]
+    right_of = lambda net: [x for x in outs[net] if x > x_centre]
+    x_rise = x_centre + 2.8
+    x_join = x_rise + 2.4
+    x_pin = {first: x_centre, second: x_centre - 4.5}
+    bottom_edge = BOTTOM_ROW - 5.7
+    drop_y = UNDER_Y[0] - DROP
+
+    d.rect("met4", min(left_of(first)) - 0.6, OVER_Y[0], x_centre + 0.6, OVER_Y[1])
+    d.rect("met4", x_rise - 0.6, OVER_Y[0], max(right_of(second)) + 0.6, OVER_Y[1])
+    d.rect("met3", min(left_of(second)) - 0.3, UNDER_Y[0], x_rise + 0.6, UNDER_Y[1])
+    d.rect("met3", x_join - 0.6, UNDER_Y[0], max(right_of(first)) + 0.3, UNDER_Y[1])
+
+    def landing(x, y, cuts):
+        size = 0.4 * cuts + 0.2
+        d.square("met3", x, y, size)
+        d.square("met4", x, y, size)
+        d.cuts("via3", x, y, 0.2, 0.2, cuts, cuts)
+
+    # crossover
+    d.rect("met4", x_pin[first] - PIN_W / 2, bottom_edge, x_pin[first] + PIN_W / 2, OVER_Y[1])
+    landing(x_centre, drop_y, 3)
+    d.rect("met3", x_centre, drop_y - 0.6, x_join + 0.6, drop_y + 0.6)
+    d.rect("met3", x_join - 0.6, drop_y - 0.6, x_join + 0.6, UNDER_Y[1])
+    d.rect("met4", x_rise - 0.6, UNDER_Y[0], x_rise + 0.6, OVER_Y[1])
+    landing(x_rise, under_mid, 3)
+
+    # pins
+    d.rect("met4", x_pin[second] - PIN_W / 2, bottom_edge, x_pin[second] + PIN_W / 2, UNDER_Y[1])
+    landing(x_pin[second], under_mid, 4)
+    for net in OVER:
+        d.label("met4", net, x_pin[net], bottom_edge + 0.6)
+
+    # Bus resistance is in series with the units' drains and moves no weight; it is
+    # printed and laddered only to keep track of it.
+    over = SHEET["met4"] / (OVER_Y[1] - OVER_Y[0])
+    under = SHEET["met3"] / (UNDER_Y[1] - UNDER_Y[0])
+    over_landing = strip_ohm(OVER_MCONS) + (CUT["via1"] + CUT["via2"] + CUT["via3"]) / 2
+    under_landing = strip_ohm(UNDER_MCONS) + (CUT["via1"] + CUT["via2"]) / 2
+    taps[first] = ((x_centre, SHEET["met4"] * (over_mid - drop_y) / PIN_W, over, over_landing),
+                   (x_join, CUT["via3"] / 9 + SHEET["met3"] * (x_join - x_centre + under_mid - drop_y) / 1.2,
+                    under, under_landing))
+    taps[second] = ((x_pin[second], CUT["via3"] / 16, under, under_landing),
+                    (x_rise, CUT["via3"] / 16 + under * (x_rise - x_pin[second]) + CUT["via3"] / 9
+                     + SHEET["met4"] * (over_mid - under_mid) / 1.2, over, over_landing))
+    for net in OVER:
+        (x_left, r_left, per_left, land_left), (x_right, r_right, per_right, land_right) = taps[net]
+        resistance[net] = (r_left + per_left * (x_left - min(left_of(net))) + land_left,
+                           r_right + per_right * (max(right_of(net)) - x_right) + land_right)
 
     d.write(GDS)
     if len(sys.argv) > 2 and sys.argv[1] == "--feeds":
