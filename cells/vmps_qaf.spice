@@ -24,7 +24,8 @@ XRS1NB a_n lc_n vss sky130_fd_pr__res_high_po_5p73 l=1.12
 * RS1 TRIM LEGS
 * The switches float at 0 V DC with the signal on both sides, so their capacitance is part
 * of the filter. Legs are binary from 98 ohm with the switch, so RS1 runs from 68 to 30 ohm.
-* The LSB leg is 10% long, because at 2.45 GHz it weighed more than half of the next one.
+* The two lower legs are 15% and 4% longer than binary, because at 2.45 GHz they weighed
+* more than their share.
 XRS1P0 a_p rs1_p0 vss sky130_fd_pr__res_high_po_5p73 l=17.5
 XRS1P1 a_p rs1_p1 vss sky130_fd_pr__res_high_po_5p73 l=6
 XRS1P2 a_p rs1_p2 vss sky130_fd_pr__res_high_po_5p73 l=2.07
