@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db layout clean
+.PHONY: all phase tables test unit signoff blocks function p1db layout crossings r16 clean
 
 all: phase
 
@@ -56,6 +56,30 @@ blocks:
 	signoff sim $(BLOCKS) buf --corner $(CORNER) --out build/blocks/buf
 	signoff sim $(BLOCKS) det_slope --corner $(CORNER) --out build/blocks/det_slope
 	signoff sim $(BLOCKS) cmp_offset --corner tt --samples 8 --out build/blocks/cmp_offset
+
+# RECORDS OUTSIDE CI
+# Each block's shortest bench at the crossings, and the cost of the steering feeds'
+# resistance, which capacitance-only extraction cannot see. Both write their tables to doc/.
+CROSSING_BENCHES := qaf_trim vga_b0 vga buf det_slope cmp_range dnl phase
+CROSSING_CORNERS := ss_cold_lowres ss_hot_highres ff_hot_lowv ff_hot_lowv_lowres ff_cold_highres
+JOBS ?= 3
+
+crossings: tables layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -n 2 sh -c \
+	  'signoff sim benches/crossings/crossings.toml $$0 --corner $$1 --samples 0 \
+	   --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	$(PYTHON) -m vmps.records crossings build/crossings > build/crossings/table.rst && mv build/crossings/table.rst doc/crossings.rst
+
+r16: tables layout
+	@mkdir -p build/r16
+	$(PYTHON_EXE) layout/vmps_steer.py --feeds build/r16/vmps_steer.spice > build/r16/feeds.txt
+	signoff sim signoff/steer.toml dnl --schematic --corner tt --samples 0 --out build/r16/dnl_without > build/r16/dnl_without.log 2>&1
+	signoff sim benches/r16/steer_feeds.toml dnl --corner tt --samples 0 --out build/r16/dnl_with > build/r16/dnl_with.log 2>&1
+	-signoff sim signoff/vmps.toml phase --schematic --corner tt --samples 0 --out build/r16/phase_without > build/r16/phase_without.log 2>&1
+	-signoff sim benches/r16/vmps_feeds.toml phase --corner tt --samples 0 --out build/r16/phase_with > build/r16/phase_with.log 2>&1
+	$(PYTHON) -m vmps.records r16 build/r16 > build/r16/table.rst && mv build/r16/table.rst doc/feed_resistance.rst
 
 clean:
 	rm -rf build

@@ -101,3 +101,79 @@ is not built yet, the row says so and the item stands in ``signoff/pending``.
      - moderate
      - Faults aim at single-corner rows or their own short commands.
      - The CI run time, recorded in the README.
+
+Review of the first circuit
+---------------------------
+
+The first circuit on transistors was reviewed once more by a reviewer who read every
+leaf netlist, the top level and the benches, and ran short block benches at single
+corners. A second review of the plan, by reading only, gave two more cases (S1 and S2).
+R13 carries S1 and R16 carries S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The QAF trims were sized on a bench with an ideal x node, 2.4 deg away from the
+       whole shifter's null, and at ss_cold the largest RC switch read 974 ohm against
+       a 197 ohm leg. rms_phase read 3.80 deg at ss_cold.
+     - serious
+     - The QAF sits at 0 V DC behind MIM coupling to the gm gates, so every trim switch
+       has the full supply as drive. The trims were resized on the whole shifter, with
+       a 0.3 pF shunt on the I side and a 4.7 nH coil so that both paths track the
+       on-chip R and C.
+     - Block bench qaf_trim (a command bench on the whole shifter): span, largest step,
+       monotonicity, null margin and switch ratio at the locked corners, and in
+       ``benches/crossings/crossings.toml`` at the crossings. Rows rms_phase, rms_gain
+       and band_rms_phase at every corner.
+   * - R13, S1
+     - The detector gave 7 to 11 mV/dB, settled late and compressed at the phase step's
+       drive, and the function bench's decision pairs applied 1.9 dB and 17.5 deg, so a
+       detector of a few mV/dB still passed.
+     - serious
+     - A three-stage detector with a clamped rectifier that doubles the swing. The
+       decision pairs apply 0.3 dB and 1.5 deg or less around the found trims, sized
+       and signed from .ac transfers of the same netlist and seed.
+     - Block bench det_slope at the drive of both code pairs at every corner and at
+       the crossings (30 mV/dB); cmp_offset with seeded samples at tt and ss_cold; row
+       function_decisions at every corner.
+   * - R14
+     - The b0 commutator turned its path by 2.15 deg (I) and 0.52 deg (Q) at tt, unseen
+       by the calibration.
+     - serious
+     - The cause was at the gm gates, not the x nodes: each gm drain follows its x node
+       through a triode switch, so the gate saw a Miller load that moved with b0. A
+       13.4 fF MIM capacitor from each gm gate to the opposite drain cancels it.
+     - Block bench vga_b0 on the whole shifter at every corner and at the crossings
+       (0.5 deg and 0.1 dB); row rms_phase.
+   * - R15
+     - The function bench ran with mid-code trims, so it found 23 to 25 states at the
+       corners.
+     - serious
+     - The function bench is a command bench that runs the trim search of its corner
+       on its own netlist and seed before the transient.
+     - Row function at every corner.
+   * - R16, S2
+     - Capacitance-only extraction cannot see the feeds' resistance. An end-fed 0.5 um
+       met2 feed of 230 um would give the outermost MSB cell 0.3 LSB more than four
+       centre units.
+     - serious
+     - The feeds enter at the array's centre as stacked met2 to met4 tracks, strapped
+       between units, and the layout script prints each feed's resistance (4.3 to
+       5.5 ohm).
+     - ``layout/vmps_steer.py`` prints the resistances; ``make r16`` puts them into the
+       schematic's feeds and records dnl and rms_phase with and without them
+       (``doc/feed_resistance.rst``); rows dnl and rms_phase on the extracted array.
+   * - R17
+     - ``.ci/run`` installed pytest into the system Python, which stops with an error
+       where python3 is the distribution's.
+     - moderate
+     - ``.ci/run`` makes a virtual environment in the clone and puts it first on PATH.
+     - ``.ci/run`` on a clean clone with the distribution's python3 first on PATH and
+       an empty HOME.

@@ -1,0 +1,69 @@
+import pytest
+
+from vmps import records
+
+RUN_LOG = """* some deck output
+rs1_switch_ratio = 0.079
+rc_switch_ratio = 1.5e-1
+not a figure line
+gain_db = -5.05
+gain_db = -5.10
+"""
+
+SIGNOFF_LOG = """qaf_trim ss_cold_lowres: rs1_switch_ratio=0.079
+row rs1_switch, met on the schematic: 0.079 (at most 0.2) at ss_cold_lowres
+row rs1_reach, missed on the schematic: -0.91 deg (at least 0) at ff_hot_lowv
+row model_agreement, not measured: 1 of 1 runs gave no value
+"""
+
+
+def test_figures_take_the_last_value_of_each_name():
+    found = records.figures(RUN_LOG)
+    assert found == {"rs1_switch_ratio": 0.079, "rc_switch_ratio": 0.15, "gain_db": -5.10}
+
+
+def test_row_verdicts():
+    assert records.rows(SIGNOFF_LOG) == {"rs1_switch": "met", "rs1_reach": "missed",
+                                         "model_agreement": "not measured"}
+
+
+def test_bench_output_missing_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.bench_output(tmp_path, "phase", "tt")
+
+
+def write_run(folder, bench, corner, text, log=""):
+    run = folder / f"{bench}_{corner}"
+    (run / "spec" / bench / corner).mkdir(parents=True)
+    (run / "spec" / bench / corner / "run.log").write_text(text)
+    (folder / f"{bench}_{corner}.log").write_text(log)
+
+
+def test_crossings_table_and_missed_rows(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "CROSSING_FIGURES", {"dnl": ["dnl_lsb"]})
+    monkeypatch.setattr(records, "CROSSING_CORNERS", {"a": "first", "b": "second"})
+    write_run(tmp_path, "dnl", "a", "dnl_lsb = 0.02\n", "row dnl, met on the schematic\n")
+    write_run(tmp_path, "dnl", "b", "dnl_lsb = 0.31\n", "row dnl, missed on the schematic\n")
+    text = records.crossings(tmp_path)
+    assert "0.02" in text and "0.31" in text
+    assert "- dnl: row dnl at b" in text
+    assert "row dnl at a" not in text
+
+
+def test_crossings_garbled_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "CROSSING_FIGURES", {"dnl": ["dnl_lsb"]})
+    monkeypatch.setattr(records, "CROSSING_CORNERS", {"a": "first"})
+    write_run(tmp_path, "dnl", "a", "dnl_lsb = garbled\n")
+    with pytest.raises(records.RecordError):
+        records.crossings(tmp_path)
+
+
+def test_r16_needs_every_run(tmp_path):
+    for case in ("dnl_without", "dnl_with", "phase_without"):
+        bench = case.split("_")[0]
+        (tmp_path / case / "spec" / bench / "tt").mkdir(parents=True)
+        (tmp_path / case / "spec" / bench / "tt" / "run.log").write_text(
+            "dnl_lsb = 0.02\ncarry_dnl_lsb = 0.01\nrms_phase_deg = 0.8\nrms_gain_db = 0.2\ngain_db = 0.5\n")
+    (tmp_path / "feeds.txt").write_text("xi_p 4.38 4.89\n")
+    with pytest.raises(records.RecordError):
+        records.r16(tmp_path)
