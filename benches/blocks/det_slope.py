@@ -247,8 +247,10 @@ def main():
     print(f"slope_mv_per_db_single = {min(slopes['single_i'], slopes['single_q']):.2f}")
     print(f"slope_mv_per_db_pair = {min(slopes['pair_sum'], slopes['pair_difference']):.2f}")
     print(f"slope_mv_per_db = {min(slopes.values()):.2f}")
-    print(f"level_min_v = {min(cycle_mean(times, va, w[0][1]) for w in windows.values()):.4f}")
-    print(f"level_max_v = {max(cycle_mean(times, vb, w[1][1]) for w in windows.values()):.4f}")
+    held = [cycle_mean(times, wave, end) for pair in windows.values()
+            for wave, (_, end) in zip((va, vb), pair)]
+    print(f"level_min_v = {min(held):.4f}")
+    print(f"level_max_v = {max(held):.4f}")
     print(f"settle_ns = {max(settles) * 1e9:.2f}")
     print(f"droop_mv = {max(droops):.3f}")
     print(f"cmp_right = {int(decided == (held_a > held_b))}")
