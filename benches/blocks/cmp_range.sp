@@ -28,7 +28,7 @@ cload out 0 5f
 .control
 set num_threads=1
 
-foreach tag 050 125
+foreach tag 050 080
   let common = $tag/100
   alter vcm dc = common
   alter @vstep[pulse] = [ 0 0 20n 100p 100p 100n 200n ]
