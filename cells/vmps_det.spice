@@ -15,18 +15,21 @@ XR1 vgb g1_p vss sky130_fd_pr__res_high_po_0p35 l=22 $ 20 kohm
 XR2 vgb g1_n vss sky130_fd_pr__res_high_po_0p35 l=22
 
 * FIRST GAIN STAGE
+* A resistor tail takes vgb less the pair's Vgs, so the current falls where the gain
+* would rise (cold, slow, high resistance) and rises hot, which narrows the spread of
+* the detector's gain over the corners.
 XM1 d1_n g1_p t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.6 ps=23.2
 XM2 d1_p g1_n t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.6 ps=23.2
 XR3 vdd d1_n vss sky130_fd_pr__res_high_po_5p73 l=8.5 $ 500 ohm
 XR4 vdd d1_p vss sky130_fd_pr__res_high_po_5p73 l=8.5
-XM3 t1 vdet s1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=115.8 ps=115.8 $ 1 mA tail
+XRT1 t1 s1 vss sky130_fd_pr__res_high_po_5p73 l=5.8 $ 330 ohm tail, 1.2 mA at tt
 XM4 s1 en vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=57.9 ps=57.9 $ power-down switch
 
 * SECOND GAIN STAGE
 XM5 d2_p d1_n t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
 XM6 d2_n d1_p t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
-XR5 vdd d2_p vss sky130_fd_pr__res_high_po_5p73 l=12.5 $ 720 ohm
-XR6 vdd d2_n vss sky130_fd_pr__res_high_po_5p73 l=12.5
+XR5 vdd d2_p vss sky130_fd_pr__res_high_po_5p73 l=13.9 $ 800 ohm
+XR6 vdd d2_n vss sky130_fd_pr__res_high_po_5p73 l=13.9
 XM7 t2 vdet s2 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=139 ps=139 $ 1.2 mA tail
 XM8 s2 en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=69.5 ps=69.5
 
@@ -78,8 +81,8 @@ XM21 hold_b_b hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * HOLD SWITCHES AND CAPACITORS
 XM22 filt hold_a va vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
 XM23 filt hold_a_b va vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XC6 va vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF, the comparator's input adds 0.6 pF
+XC6 va vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1 $ 0.8 pF, holds the comparator's kick to about 0.1 V
 XM24 filt hold_b vb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
 XM25 filt hold_b_b vb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XC7 vb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1
+XC7 vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
 .ends
