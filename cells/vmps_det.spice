@@ -1,8 +1,6 @@
 .subckt vmps_det in_p in_n hold_a hold_b reset en va vb vdet vdd vss
 
-* GATE BIAS REPLICA
-* One pair device at the pair's density on a tail replica, so vgb sits a pair Vgs
-* above the tail's drain
+* GATE BIAS
 XRGB vdd vgb vss sky130_fd_pr__res_high_po_0p35 l=17 $ 16 kohm, vgb near 1 V
 XMGB vgb vgb tgb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGT tgb vdet sgb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA
@@ -40,7 +38,7 @@ XR7 vgb g3_n vss sky130_fd_pr__res_high_po_0p35 l=11 $ 10 kohm, 2 ns with the co
 XR8 vgb g3_p vss sky130_fd_pr__res_high_po_0p35 l=11
 
 * THIRD GAIN STAGE
-XM9 d3_p g3_n t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5 $ narrow, for 0.3 V of linear input at ss_cold
+XM9 d3_p g3_n t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5 $ narrow, for a wider linear input at ss_cold
 XM10 d3_n g3_p t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5
 XR9 vdd d3_p vss sky130_fd_pr__res_high_po_5p73 l=9.8 $ 570 ohm, the drains sit midway in their swing at ss_cold
 XR10 vdd d3_n vss sky130_fd_pr__res_high_po_5p73 l=9.8
@@ -63,12 +61,12 @@ XMC2 x_n x_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=
 XMD1 rect rect x_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMD2 rect rect x_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMUP rect pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=15.48 ps=20.64 $ 120 uA pull-up, small against the diodes' current at the smallest drive
-XC5 rect vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF, so rect itself settles in about 1 ns
+XC5 rect vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF
 
 * RIPPLE FILTER
 * The hold edge falls at any phase of the tone, so the ripple on the held level must stay
-* well under the comparator's offset. 2 kohm and the hold switch with the hold and
-* comparator input capacitance make a pole near 2.5 ns.
+* well under the comparator's offset. 2 kohm ahead of the hold switches makes a pole of
+* about 3 ns with the hold and comparator input capacitance.
 XRF rect filt vss sky130_fd_pr__res_high_po_1p41 l=8.4 $ 2 kohm
 XMRS vdd reset filt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resets the held level to a threshold under vdd, above every level
 
