@@ -1,8 +1,6 @@
 .subckt vmps_det in_p in_n hold_a hold_b reset en va vb vdet vdd vss
 
-* GATE BIAS REPLICA
-* One pair device at the pair's density on a tail replica, so vgb sits a pair Vgs
-* above the tail's drain
+* GATE BIAS
 XRGB vdd vgb vss sky130_fd_pr__res_high_po_0p35 l=17 $ 16 kohm, vgb near 1 V
 XMGB vgb vgb tgb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGT tgb vdet sgb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA
@@ -15,18 +13,21 @@ XR1 vgb g1_p vss sky130_fd_pr__res_high_po_0p35 l=22 $ 20 kohm
 XR2 vgb g1_n vss sky130_fd_pr__res_high_po_0p35 l=22
 
 * FIRST GAIN STAGE
+* A resistor tail takes vgb less the pair's Vgs, so the current falls where the gain
+* would rise (cold, slow, high resistance) and rises hot, which narrows the spread of
+* the detector's gain over the corners.
 XM1 d1_n g1_p t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.6 ps=23.2
 XM2 d1_p g1_n t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.6 ps=23.2
 XR3 vdd d1_n vss sky130_fd_pr__res_high_po_5p73 l=8.5 $ 500 ohm
 XR4 vdd d1_p vss sky130_fd_pr__res_high_po_5p73 l=8.5
-XM3 t1 vdet s1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=115.8 ps=115.8 $ 1 mA tail
+XRT1 t1 s1 vss sky130_fd_pr__res_high_po_5p73 l=5.8 $ 330 ohm tail, 1.2 mA at tt
 XM4 s1 en vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=57.9 ps=57.9 $ power-down switch
 
 * SECOND GAIN STAGE
 XM5 d2_p d1_n t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
 XM6 d2_n d1_p t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
-XR5 vdd d2_p vss sky130_fd_pr__res_high_po_5p73 l=12.5 $ 720 ohm
-XR6 vdd d2_n vss sky130_fd_pr__res_high_po_5p73 l=12.5
+XR5 vdd d2_p vss sky130_fd_pr__res_high_po_5p73 l=13.9 $ 800 ohm
+XR6 vdd d2_n vss sky130_fd_pr__res_high_po_5p73 l=13.9
 XM7 t2 vdet s2 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=139 ps=139 $ 1.2 mA tail
 XM8 s2 en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=69.5 ps=69.5
 
@@ -37,7 +38,7 @@ XR7 vgb g3_n vss sky130_fd_pr__res_high_po_0p35 l=11 $ 10 kohm, 2 ns with the co
 XR8 vgb g3_p vss sky130_fd_pr__res_high_po_0p35 l=11
 
 * THIRD GAIN STAGE
-XM9 d3_p g3_n t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5 $ narrow, for 0.3 V of linear input at ss_cold
+XM9 d3_p g3_n t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5 $ narrow, for a wider linear input at ss_cold
 XM10 d3_n g3_p t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5
 XR9 vdd d3_p vss sky130_fd_pr__res_high_po_5p73 l=9.8 $ 570 ohm, the drains sit midway in their swing at ss_cold
 XR10 vdd d3_n vss sky130_fd_pr__res_high_po_5p73 l=9.8
@@ -60,12 +61,12 @@ XMC2 x_n x_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=
 XMD1 rect rect x_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMD2 rect rect x_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMUP rect pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=15.48 ps=20.64 $ 120 uA pull-up, small against the diodes' current at the smallest drive
-XC5 rect vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF, so rect itself settles in about 1 ns
+XC5 rect vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF
 
 * RIPPLE FILTER
 * The hold edge falls at any phase of the tone, so the ripple on the held level must stay
-* well under the comparator's offset. 2 kohm and the hold switch with the hold and
-* comparator input capacitance make a pole near 2.5 ns.
+* well under the comparator's offset. 2 kohm ahead of the hold switches makes a pole of
+* about 3 ns with the hold and comparator input capacitance.
 XRF rect filt vss sky130_fd_pr__res_high_po_1p41 l=8.4 $ 2 kohm
 XMRS vdd reset filt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resets the held level to a threshold under vdd, above every level
 
@@ -78,8 +79,8 @@ XM21 hold_b_b hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * HOLD SWITCHES AND CAPACITORS
 XM22 filt hold_a va vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
 XM23 filt hold_a_b va vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XC6 va vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF, the comparator's input adds 0.6 pF
+XC6 va vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1 $ 0.8 pF, holds the comparator's kick to about 0.1 V
 XM24 filt hold_b vb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
 XM25 filt hold_b_b vb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XC7 vb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1
+XC7 vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
 .ends
