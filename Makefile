@@ -60,6 +60,8 @@ blocks:
 # RECORDS OUTSIDE CI
 # Each block's shortest bench at the crossings, and the cost of the steering feeds'
 # resistance, which capacitance-only extraction cannot see. Both write their tables to doc/.
+# The vga bench probes steering devices by their schematic names, so it runs on the
+# schematic array; its figures are DC levels and margins.
 CROSSING_BENCHES := qaf_trim vga_b0 vga buf det_slope cmp_range dnl phase
 CROSSING_CORNERS := ss_cold_lowres ss_hot_highres ff_hot_lowv ff_hot_lowv_lowres ff_cold_highres
 JOBS ?= 3
@@ -68,7 +70,8 @@ crossings: tables layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -n 2 sh -c \
-	  'signoff sim benches/crossings/crossings.toml $$0 --corner $$1 --samples 0 \
+	  'if [ $$0 = vga ]; then view=--schematic; else view=; fi; \
+	   signoff sim benches/crossings/crossings.toml $$0 --corner $$1 --samples 0 $$view \
 	   --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	$(PYTHON) -m vmps.records crossings build/crossings > build/crossings/table.rst && mv build/crossings/table.rst doc/crossings.rst
 

@@ -4,35 +4,88 @@ Design failures
 Each failure met during design is kept here with its cause and its fix. Open items
 also stand in ``signoff/pending`` where they touch a row of the specification.
 
-QAF trims do not reach the phase null at the corners (open)
+QAF trims did not reach the phase null at the corners
+-----------------------------------------------------
+
+- Symptom: with the trims at mid code the first QAF read an I/Q angle of 90.6 deg at tt,
+  97.5 deg at ss_hot, 80.8 deg at ss_cold and 100.4 deg at ff_cold, and the RS1 trim
+  spanned only 5.3 to 10.3 deg. rms_phase read 3.80 deg at ss_cold.
+- Cause: the Q lead tracks the on-chip R and C, while the I lag tracks only R against
+  the fixed off-chip coil, so process spread turns into I/Q angle. The trims were also
+  sized on a bench that tied the x nodes to an ideal source, 2.4 deg away from the
+  whole shifter's null.
+- Fix: a 0.3 pF MIM shunt on the I side makes the I path track R and C too, and the coil
+  went to 4.7 nH. The mid-code angle now spreads over 11.2 deg at the four corners,
+  and RS1 spans 13.8 to 14.8 deg in steps of 1.53 deg or less. The trim tables are
+  taken on the whole shifter (block bench qaf_trim).
+
+QAF trim switches nearly off at ss_cold
+---------------------------------------
+
+- Symptom: the largest RC switch read 974 ohm at ss_cold against a 197 ohm leg.
+- Cause: the switches sat at vcm (0.78 to 0.85 V), which left less than a threshold of
+  drive with the body effect at -40 C.
+- Fix: the filter now sits at 0 V DC and feeds the gm gates through 6 pF MIM capacitors,
+  with the gates biased from vcm through 20 kohm. Every switch has the full supply as
+  drive with no body effect, and the worst switch reads 0.125 of its leg (ss_hot).
+  A low-threshold switch at vcm would have needed several times the width and its
+  off capacitance.
+
+Trims coupled through each other end at their limits (open)
 -----------------------------------------------------------
 
-- Symptom: with the trims at mid code the block bench qaf_trim (real vmps_bias and
-  vmps_gm around the QAF) reads an I/Q angle of 90.6 deg at tt but 97.5 deg at ss_hot,
-  80.8 deg at ss_cold and 100.4 deg at ff_cold. The RS1 trim spans 10.3 deg at tt, 8.4
-  deg at ss_hot and 5.3 deg at ss_cold, so it cannot bring the angle back to 90 deg at
-  the corners. The largest RS1 step is 1.2 deg at tt against 0.5 deg planned, and the
-  largest RC step 0.31 dB against 0.18 dB.
-- Cause: with the coil's and Cc's reactances equal to the branch resistance, the
-  quadrature condition is (RS1 + RC + r) (RS2 + RC) Cc / L = 1. The resistors and Cc
-  move with the corners and the coil does not, so process spread turns into phase
-  error, not into the gain error that the RC trim was planned for. Binary parallel legs
-  give their largest step at the low-resistance end.
-- Fix: not done yet. The phase trim needs about +/-12 deg of span with finer steps.
+- Symptom: the phase bench's trim search ends with RS1 at code 0 at ss_hot and ff_cold,
+  and with RS1 at 13 and RC at 14 at ss_cold. The rows are met there, but a
+  calibration that flags a trim at code 0 or 15 would flag these corners.
+- Cause: RS1 moves the I/Q gain by 2 to 3 dB over its range, and RC moves the angle by
+  3 to 5 deg through the I-side shunt, so the coupled nulls spread over about 14 codes
+  of each trim. Five re-centrings and a 10% stronger RS1 did not keep both trims
+  within codes 1 to 14 at all four corners.
+- Fix: not done yet. A phase trim that leaves the I amplitude alone is the next step.
+  The search finds the phase trim first, then the gain trim, because the other order
+  left 0.75 dB at ff_cold.
 
-QAF trim switches nearly off at ss_cold (open)
-----------------------------------------------
+b0 commutator turned its path
+-----------------------------
 
-- Symptom: in the same bench the largest RC switch reads 51 ohm at tt, 110 ohm at
-  ss_hot and 974 ohm at ss_cold against a 197 ohm leg, and the largest RS1 switch
-  20, 44 and 375 ohm against 59 ohm. At ss_cold the RC trim then spans only 1.0 dB.
-- Cause: the switches sit at vcm, which the replica bias puts at 0.78 V at tt and
-  0.85 V at ss_cold. A gate at 1.7 V leaves less than a threshold of drive with the
-  body effect at -40 C. The first QAF was sized against a stand-in bias at 0.6 to
-  0.69 V, which hid this.
-- Fix: not done yet. The switches need more gate drive than vdd less vcm (or a lower
-  vcm at the trim legs); wider switches alone add capacitance that the filter must
-  absorb.
+- Symptom: 2.36 deg and 0.17 dB (I), 0.54 deg and 0.28 dB (Q) between the two b0 states
+  at tt. The gm gate voltage moved by the same amount while the gate-to-output transfer
+  was an exact half.
+- Cause: every gm drain follows its x node through a triode switch, so each gate saw a
+  Miller load through Cgd that depended on which x node each drain fed.
+- Fix: a 13.4 fF MIM capacitor from each gm gate to the opposite drain of its cell. The
+  worst split is now 0.24 deg and 0.07 dB (vga_b0 at ss_cold).
+
+Steering feeds' resistance took most of the DNL budget
+------------------------------------------------------
+
+- Symptom: the first drawn array, with 1.2 um met2 feeds, gave dnl 0.187 and carry
+  -0.180 LSB once its feeds' resistance was put into the schematic, while the
+  capacitance-only extraction read 0.015.
+- Cause: about 15 ohm a half from the end to the centre gave the far MSB units 4.7%
+  less current.
+- Fix: the feeds are stacked met2, met3 and met4 tracks strapped between units and
+  crossing on met5, 4.3 to 5.5 ohm from the centre tap.
+
+Drawn output wiring cost 1.1 dB of gain
+---------------------------------------
+
+- Symptom: with the extracted array the shifter's lowest gain at ss_hot fell to
+  -6.11 dB against the -6 dB row. The outputs carried 108 and 131 fF of wiring, with
+  25 fF between out_p and out_n, against 30 fF booked in the schematic.
+- Cause: both output buses ran side by side on met2 over the gate lines.
+- Fix: one output bus runs on met4 over the unit row and the other on met3 below it,
+  swapping at the centre, and the gb gates run on poly under the buses. The effective
+  differential load fell from 137 to 67 fF a side. The new QAF's coupling capacitors
+  cost another 0.5 dB, so the load legs went from 400 to 490 ohm, which gives -5.05 dB
+  at ss_hot with 360 mV of steering margin left at the worst crossing.
+
+Magic's latch-up rule on the drawn array
+----------------------------------------
+
+- Symptom: 289 errors of N-diffusion farther than 15 um from a P-tap.
+- Cause: the array's only substrate taps were at its ends and its centre.
+- Fix: a contacted tap row along the array and a tap under every driver.
 
 ``m`` is ignored on kit resistors
 ---------------------------------
