@@ -55,13 +55,10 @@ set num_threads=1
 option klu
 
 * SATURATION VOLTAGE OF A CONDUCTING UNIT, STATE 0
+* The extracted array renumbers its devices, so the steering replica in the bias cell,
+* one unit device at the unit current, stands in for the unit.
 op
-let vdsat_i = @m.xdut.xsteer.xi0u0pp.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_q = @m.xdut.xsteer.xq0u0pn.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat = vdsat_i
-if vdsat_q > vdsat_i
-  let vdsat = vdsat_q
-end
+let vdsat = @m.xdut.xbias.xst.msky130_fd_pr__nfet_01v8[vdsat]
 
 tran 5p {stop_ns:.1f}n 0 20p
 wrdata function.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(cmp_out) v(vdd) i(vdd)

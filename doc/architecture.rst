@@ -25,13 +25,15 @@ Net            Level at tt              Set by
 =============  =======================  ===========================================
 vcm            0.78 V, no DC            replica stack of gm, switch and steering
                                         device in vmps_bias, decoupled
-i_*, q_*       vcm                      RC of the QAF returns each output to vcm
+QAF nodes      0 V                      RC returns each QAF output to vss
+i_*, q_*       vcm                      gm gates, 20 kohm from vcm behind 6 pF
 xi_*, xq_*     0.41 V                   vsteer less the steering device's Vgs
 vsteer         1.42 V                   steering replica on a res_high_po in
                                         vmps_bias, decoupled
-out_p, out_n   1.39 V                   8 mA of the two VGAs in about 100 ohm
+out_p, out_n   1.31 V                   8 mA of the two VGAs in 122 ohm
 rfout_p/n      1.47 V                   buffer drains into the 50 ohm loads to vdd
-va, vb         0.44 to 0.55 V           detector hold capacitors
+va, vb         0.57 to 1.2 V            detector hold capacitors, lower for a
+                                        larger tone
 =============  =======================  ===========================================
 
 vbuf and vdet are the gate-source voltages of an nfet_01v8 with L = 0.15 um at 60 and
@@ -47,8 +49,8 @@ Every leaf block is one subcircuit in one file under ``cells/``. The top level
 Cell         Ports                                                       Contents
 ===========  ==========================================================  =================================================
 vmps_coil    a b                                                         lumped off-core coil, Q = 10 at 2.45 GHz
-vmps_qaf     in_p in_n lc_p lc_n i_p i_n q_p q_n vcm                     DC blocks, RS1 and RS2, Cc, RC, both 4-bit trims
-             rs1_t0 .. rs1_t3 rc_t0 .. rc_t3 vss
+vmps_qaf     in_p in_n lc_p lc_n li_p li_n i_p i_n q_p q_n vcm           DC blocks, RS1 and RS2, Cc, RC, both 4-bit trims,
+             rs1_t0 .. rs1_t3 rc_t0 .. rc_t3 vss                         coupling to the gm gates
 vmps_gm      in_p in_n x_p x_n b0 b0b vdd vss                            four equal gm cells, one commutated by b0
 vmps_steer   xi_p xi_n xq_p xq_n out_p out_n i_s0 .. i_s9                2 x 31 steering units with segment drivers
              i_sb0 .. i_sb9 q_s0 .. q_s9 q_sb0 .. q_sb9 vsteer vss
@@ -72,11 +74,14 @@ QAF
 ---
 
 Each side has two branches from the DC-blocked input. The coil branch runs through
-RS1 and the coil to the I output, and the capacitor branch through RS2 and Cc to the
-Q output. RC returns each output to vcm, which carries no DC, so vcm sets the gm gate
-bias. With the coil's and Cc's impedances equal to the branch resistance at 2.45 GHz
-the two outputs are 90 deg apart and equal in amplitude. The RC trim acts on the two
-I-side RC resistors and the RS1 trim on RS1 of both sides.
+RS1 and the 4.7 nH coil (``lc`` to ``li``) to the I output, and the capacitor branch
+through RS2 and Cc to the Q output. RC returns each output to vss, so the filter sits
+at 0 V DC and every trim switch has the whole supply as gate drive. The gm gates take
+the filter's outputs through 6 pF MIM capacitors and their bias from vcm through
+20 kohm. A 0.3 pF shunt on the I side makes the I path track the on-chip R and C as
+the Q path does, which keeps the I/Q angle at mid code within 11.2 deg over the four
+corners. The RC trim acts on the I-side RC resistors and the RS1 trim on RS1 of both
+sides.
 
 Codes
 -----
@@ -91,12 +96,30 @@ unit, so +G and -G use the same units.
 Trims
 -----
 
-The QAF block bench (qaf_trim, tt) shows which trim serves which figure. Across its
-16 codes the RC trim moves the I/Q gain ratio by 3.7 dB in steps of up to 0.31 dB and
-the angle by 1.6 deg, and the RS1 trim moves the angle by 10.3 deg in steps of up to
-1.2 deg and the gain ratio by 1.0 dB. RC is therefore the gain trim and RS1 the phase
-trim. A higher RC code lowers the I gain, and a higher RS1 code raises the angle of Q
-from I.
+The trim tables are taken on the whole shifter (block bench qaf_trim). RS1 is the phase
+trim: it spans 13.8 to 14.8 deg in steps of 1.53 deg or less, and a higher code raises
+the angle of Q from I. RC is the gain trim: it spans 2.4 to 2.9 dB in steps of 0.23 dB
+or less. Each trim also moves the other figure (RS1 the gain by 2 to 3 dB, RC the angle
+by 3 to 5 deg), so the search sets the phase trim first, then the gain trim, then both
+again within two steps.
+
+The b0 commutator moves one gm cell's drain between x_p and x_n. Each gm drain follows
+its x node through a triode switch, so without care the gate sees a Miller load that
+changes with b0 and turns the path. A 13.4 fF MIM capacitor from each gm gate to the
+opposite drain of its cell cancels that load.
+
+Detector and comparator
+-----------------------
+
+The detector has three gain stages, AC-coupled from out_p/out_n through 100 fF, and a
+rectifier that takes the full swing of each side: a clamp diode holds the top of each
+coupled drain one diode above vss and a second diode pulls ``rect`` down to the
+bottom. The held level therefore falls as the tone grows, by 30 mV per dB or more at
+both code pairs' drive, and the comparator takes vb on its positive input so that
+``cmp_out`` is high when the code held on va gives the larger tone. A hold takes two
+40 MHz clocks (48 ns) with its settling, and a 2 kohm filter ahead of the hold
+switches keeps the tone's ripple off the held level. The detector draws 3.3 to 4.9 mA
+while ``en`` is high and nothing after calibration.
 
 Bias
 ----
@@ -106,3 +129,19 @@ vcm is not a plain diode. A diode at Vds = vcm would set the L = 0.15 um gm cell
 gm fingers, a switch and a steering device whose top drain is tied to vcm. This is a
 local loop whose one pole is the vcm decoupling capacitor. The vga block bench ramps
 the supply from 0 V and checks that vcm and vsteer reach their operating point.
+
+Layout
+------
+
+vmps_steer is drawn by ``layout/vmps_steer.py`` (klayout.db, ``make layout``), which
+writes ``build/gds/vmps_steer.gds``. I and Q units alternate along one row, each MSB cell
+is split into halves placed symmetrically about the centre with the LSB units in the
+middle, and shorted dummy units close both ends and both sides of the centre gap. The
+x feeds are stacked met2, met3 and met4 tracks strapped between units, and the I and Q
+pairs swap tracks at the centre, where they enter on met4. One output bus runs on met4
+over the unit row and the other on met3 below it, and they swap at the centre, so both
+outputs see the same wiring. The script prints each feed's resistance, and
+``signoff/steer.toml`` checks DRC, LVS and the extracted weights' DNL. The other cells
+stay schematic.
+
+.. image:: vmps_steer.png

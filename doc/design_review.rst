@@ -30,9 +30,9 @@ is not built yet, the row says so and the item stands in ``signoff/pending``.
      - serious
      - Detector specified by slope (30 mV/dB or more at ss_hot) with an RF gain stage;
        comparator offset under 1 mV; droop counted in the band.
-     - Block benches det_slope (tt and ss_hot) and cmp_offset (seeded samples);
-       the function bench's swapped decisions (row function_decisions). The model rows
-       cal_gain and cal_phase are not built yet.
+     - Block benches det_slope (every corner, see R13) and cmp_offset (seeded samples
+       at tt and ss_cold); the function bench's swapped decisions (row
+       function_decisions). The model rows cal_gain and cal_phase are not built yet.
    * - R3
      - Trims of series segments shorted by switches: the LSB switch's capacitance
        exceeds Cc at 2.45 GHz and its Ron doubles at ss_cold, so the span shrinks to
@@ -40,9 +40,9 @@ is not built yet, the row says so and the item stands in ``signoff/pending``.
      - serious
      - Binary parallel legs of res_high_po, each with its switch at the AC-quiet end,
        Ron under 0.2 of the leg at ss_cold, switch capacitance booked in the QAF.
-     - Block bench qaf_trim: I/Q gain and phase against code at tt and at the locked
-       corners. Both trims are monotonic, but their steps exceed the budget and their
-       switches are nearly off at ss_cold, so this finding is still open.
+     - Block bench qaf_trim on the whole shifter: I/Q gain and angle against code,
+       steps, monotonicity and each switch against its leg, at the locked corners and
+       the crossings (see R12).
    * - R4
      - The I-only and Q-only codes leak 0.5 of the other path, so a perfect QAF reads
        88.15 deg, a false 1.85 deg against the 2 deg row.
@@ -59,8 +59,9 @@ is not built yet, the row says so and the item stands in ``signoff/pending``.
      - Units sized for 0.06 LSB in the kit's own draws; the back-off table uses b0 = 0
        codes only.
      - Block bench unit_sigma (seeded samples at tt); row rms_phase_mismatch;
-       ``tests/test_codes.py`` (back-off table on b0 = 0). Rows backoff_rms_phase
-       (model) and the drawn array's DNL are not built yet.
+       ``tests/test_codes.py`` (back-off table on b0 = 0); rows dnl and dnl_mismatch
+       of ``signoff/steer.toml`` on the extracted array. Row backoff_rms_phase (model)
+       is not built yet.
    * - R6
      - +G and -G used different units, so the I+Q against I-Q step trims array
        mismatch into the QAF, 0.85 deg at one sigma.
@@ -81,8 +82,9 @@ is not built yet, the row says so and the item stands in ``signoff/pending``.
        high passives, and the calibration tone takes it to triode.
      - moderate
      - vsteer from a replica in vmps_bias keeps 0.1 V of margin.
-     - Block bench vga at the ff_hot_lowv crossing; the function bench prints the
-       smallest steering margin.
+     - Block bench vga at the five crossings (row steer_margin of
+       ``benches/crossings/crossings.toml``); the function bench prints the smallest
+       steering margin with the tone on.
    * - R9
      - With no tone every compare returns offset and noise, the trims wander and
        cal_done is still asserted.

@@ -109,17 +109,64 @@ Buffer below its gain with twice its planned input capacitance
   fingers of 1 um. The buf block bench reads 13.0 mA, +3.5 dB and 159 fF at tt, and
   +1.4 dB at ss_hot. The larger input capacitance is booked on the VGA output.
 
-Detector slope under its target (open)
+Detector slope far under 30 mV/dB
+---------------------------------
+
+- Symptom: in the det_slope block bench the held level moved by 10.5 mV/dB at tt and
+  7.2 mV/dB at ss_hot, it settled only after 19.5 of the 24 ns hold, and it compressed
+  at the phase step's drive.
+- Cause: the rectifier drew its peak current through the 3.3 kohm second-stage load and
+  the stages had no tail, so they compressed. A peak detector on one side needs about
+  300 mV, and the 6 dB drive spread with about 9 dB of gain spread over the corners is
+  far wider than its linear window.
+- Fix: three tail-biased stages and a rectifier that takes the full swing of each side
+  (a clamp diode holds the top of each coupled drain, a second diode pulls the level
+  down to the bottom), with a resistor tail on the first stage that lowers its current
+  where the gain would rise. The bench now reads 30.2 to 37.4 mV/dB at both code pairs'
+  drive at the four corners. The held level falls as the drive rises, so the
+  comparator takes vb on its positive input.
+
+Ripple on the held level
+------------------------
+
+- Symptom: 8 mV peak to peak on va with an 80 uA pull-up on the rectifier.
+- Cause: the hold edge falls at any phase of the tone.
+- Fix: a 2 kohm filter ahead of the hold switches.
+
+Detector too slow for a one-clock hold
 --------------------------------------
 
-- Symptom: in the det_slope block bench, with the comparator on va and vb, the held
-  level moves by 10.5 mV/dB at tt and 7.2 mV/dB at ss_hot against 30 mV/dB, and it is
-  within 1 mV of its final value only after 19.5 ns of the 24 ns hold window.
-- Cause: the second gain stage gives about 230 mV peak into the rectifier and
-  compresses there. Without degeneration it reached 325 mV but compressed harder.
-- Fix: not done yet. A more linear last stage (a tail-biased degenerated pair) is the
-  next step. The hold capacitor is now cleared by reset at the start of each hold, so
-  the level is always approached from below.
+- Symptom: the held level still moved 5 to 6 ns before the end of a 24 ns hold.
+- Cause: the rectifier's output resistance (about 3.4 kohm) with 1 to 1.4 pF of hold
+  and comparator input.
+- Fix: each hold takes two 40 MHz clocks (48 ns) with its settling, as the calibration's
+  ten clocks a decision allow. The detector settles in 35.6 to 42.1 ns.
+
+No decision at ss_cold after the comparator's kick
+--------------------------------------------------
+
+- Symptom: cmp_out stayed low with 18 mV across its inputs.
+- Cause: the comparator's kick lifted both 0.3 pF hold capacitors by 0.15 to 0.18 V, out
+  of its PMOS pair's input range.
+- Fix: 0.8 pF hold capacitors.
+
+Low-threshold comparator pair (tried and dropped)
+-------------------------------------------------
+
+- Symptom: a pfet_01v8_lvt pair of 256/0.35 um gave 3.97 mV of offset at one sigma over
+  eight samples at 0.6 V.
+- Cause: the low-threshold device's mismatch at that area.
+- Fix: the pfet_01v8 pair of 576/0.15 um stays (0.93 mV at tt, 0.94 mV at ss_cold), and
+  the detector's levels are kept inside its range.
+
+Function decision that could not switch
+---------------------------------------
+
+- Symptom: at tt the first decision of the phase pair expected the level that the
+  previous decision had left.
+- Cause: each pair's order was fixed.
+- Fix: the order of each pair is chosen so that every decision differs from the one
+  before it.
 
 Comparator trip point followed the previous decision
 ----------------------------------------------------
