@@ -50,12 +50,13 @@ signoff:
 BLOCKS := benches/blocks/blocks.toml
 
 blocks:
-	signoff sim $(BLOCKS) qaf_trim --corner $(CORNER) --out build/blocks/qaf_trim
-	signoff sim $(BLOCKS) vga --corner $(CORNER) --out build/blocks/vga
-	signoff sim $(BLOCKS) unit_sigma --corner tt --samples 6 --out build/blocks/unit_sigma
-	signoff sim $(BLOCKS) buf --corner $(CORNER) --out build/blocks/buf
-	signoff sim $(BLOCKS) det_slope --corner $(CORNER) --out build/blocks/det_slope
-	signoff sim $(BLOCKS) cmp_offset --corner tt --samples 8 --out build/blocks/cmp_offset
+	signoff sim $(BLOCKS) qaf_trim --corner $(CORNER) --samples 0 --out build/blocks/qaf_trim
+	signoff sim $(BLOCKS) vga_b0 --corner $(CORNER) --samples 0 --out build/blocks/vga_b0
+	signoff sim $(BLOCKS) vga --corner $(CORNER) --samples 0 --out build/blocks/vga
+	signoff sim $(BLOCKS) unit_sigma --corner tt --samples 6 -j 3 --out build/blocks/unit_sigma
+	signoff sim $(BLOCKS) buf --corner $(CORNER) --samples 0 --out build/blocks/buf
+	signoff sim $(BLOCKS) det_slope --corner $(CORNER) --samples 0 --out build/blocks/det_slope
+	signoff sim $(BLOCKS) cmp_offset --corner $(CORNER) --samples 8 -j 3 --out build/blocks/cmp_offset
 
 # RECORDS OUTSIDE CI
 # Each block's shortest bench at the crossings, and the cost of the steering feeds'

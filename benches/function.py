@@ -100,6 +100,7 @@ def iq_figures(shifter, trims):
         "phase_deg": phase_deg,
         "single_db": 20 * math.log10(abs(h_i) / abs(h_q)),
         "pair_db": 20 * math.log10(level_sum / level_difference),
+        "pair_deg": measure.pair_angle_deg(level_sum, level_difference),
     }
 
 
@@ -116,7 +117,7 @@ def decision_pairs(shifter, trims):
     found = []
     for trim, key, ratio, limit, first, second in (
             (GAIN_TRIM, "gain_db", "single_db", GAIN_STEP_DB, codes.I_ONLY, codes.Q_ONLY),
-            (PHASE_TRIM, "phase_deg", "pair_db", PHASE_STEP_DEG, (EQUAL, EQUAL), (EQUAL, EQUAL_NEG))):
+            (PHASE_TRIM, "pair_deg", "pair_db", PHASE_STEP_DEG, (EQUAL, EQUAL), (EQUAL, EQUAL_NEG))):
         candidates = []
         for code in range(trims[trim] - SEARCH_SPAN, trims[trim] + SEARCH_SPAN + 1):
             if code == trims[trim] or not 0 <= code <= 15:
@@ -193,9 +194,10 @@ def main():
     print(f"trim_{PHASE_TRIM}_code = {trims[PHASE_TRIM]}")
     for pair, chosen, key, ratio, within in pairs:
         trim = GAIN_TRIM if pair.name == "gain" else PHASE_TRIM
-        unit = "db" if key == "gain_db" else "deg"
+        unit = "db" if pair.name == "gain" else "deg"
         print(f"{pair.name} pair at {trim} code {pair.trims[trim]}: I/Q {chosen['gain_db']:+.3f} dB "
-              f"{chosen['phase_deg']:+.3f} deg, levels {chosen[ratio]:+.3f} dB apart, "
+              f"{chosen['phase_deg']:+.3f} deg, levels {chosen[ratio]:+.3f} dB apart "
+              f"({chosen['pair_deg']:+.3f} deg as I+Q against I-Q), "
               f"first larger {pair.first_larger}")
         print(f"applied_{pair.name}_{unit} = {chosen[key]:.3f}")
         print(f"applied_{pair.name}_level_db = {chosen[ratio]:.3f}")

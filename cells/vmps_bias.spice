@@ -9,7 +9,7 @@ XP0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd
 * Every 6 um finger carries 5 uA, close to weak inversion, so the vsteer source holds
 * its current with about 0.25 V across it at ss_cold and 1.7 V.
 XPCM vcm pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ 50 uA
-XPST vsteer pref vdd vdd sky130_fd_pr__pfet_01v8 w=78 l=0.5 nf=13 ad=12.18 as=12.18 pd=88.06 ps=88.06 $ 65 uA
+XPST vsteer pref vdd vdd sky130_fd_pr__pfet_01v8 w=624 l=0.5 nf=104 ad=90.48 as=91.35 pd=655.08 ps=661.5 $ 520 uA, eight units
 XPBF vbuf pref vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ 60 uA
 XPDT vdet pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 10 uA
 
@@ -23,9 +23,20 @@ XCSTR vcm vsteer cm_x vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.25 ad=0.4495 as=0.4
 XCCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * STEERING REPLICA
-XST vsteer vsteer xrep vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one steering device at the unit current
-XRX xrep vss vss sky130_fd_pr__res_high_po_1p41 l=29.5 $ 7 kohm, puts x near 0.4 V
-XCST vsteer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* vsteer also supplies the segment drivers, which draw about 1.3 pC from it when a path
+* changes sign. Eight replica units at the unit current and a 10 pF decap hold it within
+* the first nanoseconds of a state stepped every 6 ns. With one unit at 65 uA it sagged by
+* 0.33 V over the 32 states.
+XST vsteer vsteer xrep vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8 $ eight steering devices at the unit current
+XRX0 xrep vss vss sky130_fd_pr__res_high_po_1p41 l=29.5 $ eight 7 kohm legs put x near 0.4 V
+XRX1 xrep vss vss sky130_fd_pr__res_high_po_1p41 l=29.5
+XRX2 xrep vss vss sky130_fd_pr__res_high_po_1p41 l=29.5
+XRX3 xrep vss vss sky130_fd_pr__res_high_po_1p41 l=29.5
+XRX4 xrep vss vss sky130_fd_pr__res_high_po_1p41 l=29.5
+XRX5 xrep vss vss sky130_fd_pr__res_high_po_1p41 l=29.5
+XRX6 xrep vss vss sky130_fd_pr__res_high_po_1p41 l=29.5
+XRX7 xrep vss vss sky130_fd_pr__res_high_po_1p41 l=29.5
+XCST vsteer vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF
 
 * BUFFER AND DETECTOR REFERENCES
 XBF vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 uA/um

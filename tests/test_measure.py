@@ -178,3 +178,20 @@ def test_read_wrdata_refuses_a_bad_line(tmp_path, bad):
     path.write_text(" 0 0 0 0\n" + bad + " 2e-12 1 2e-12 1\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(path, 2, least=1)
+
+
+def test_pair_angle_reads_the_quadrature_error():
+    i = complex(1, 0)
+    for error_deg in (1.5, -0.7):
+        q = cmath.rect(1.0, math.radians(90 - error_deg))
+        angle = measure.pair_angle_deg(abs(i + q), abs(i - q))
+        assert abs(angle - error_deg) < 1e-9
+    # the two orders give opposite signs
+    q = cmath.rect(1.0, math.radians(88.0))
+    assert measure.pair_angle_deg(abs(i - q), abs(i + q)) == pytest.approx(-2.0)
+
+
+def test_pair_angle_rejects_bad_levels():
+    for levels in ((0.0, 1.0), (1.0, -1.0), (float("nan"), 1.0), ("1", 1.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.pair_angle_deg(*levels)

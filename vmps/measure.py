@@ -51,6 +51,18 @@ def rms_errors(transfers, step_deg=STEP_DEG, count=STATES):
     return _rms_about_mean(errors), _rms_about_mean(gains), errors
 
 
+def pair_angle_deg(level_sum, level_difference):
+    """Quadrature error that the I+Q against I-Q levels show, for paths of equal weight.
+
+    |I+Q|^2 / |I-Q|^2 = (1 + sin e) / (1 - sin e) for two equal vectors e away from 90 deg.
+    """
+    for name, level in (("sum", level_sum), ("difference", level_difference)):
+        if not (isinstance(level, (int, float)) and math.isfinite(level) and level > 0):
+            raise MeasureError(f"{name} level is not a positive number: {level!r}")
+    ratio = (level_sum / level_difference) ** 2
+    return math.degrees(math.asin((ratio - 1) / (ratio + 1)))
+
+
 def states_within(transfers, tolerance_deg=STEP_DEG / 2, step_deg=STEP_DEG, count=STATES):
     """States whose phase error lies within the tolerance of the median error.
 
