@@ -10,16 +10,16 @@ CORNER ?= tt
 all: phase
 
 # The state table is printed even where a row is missed, and signoff's status is kept.
-phase: tables
+phase: tables layout
 	@signoff sim $(CONFIG) phase --corner $(CORNER) --samples 0 --out build/sim/phase_$(CORNER); \
 	status=$$?; \
 	grep -E '^(state|band) ' build/sim/phase_$(CORNER)/spec/phase/$(CORNER)/command.log; \
 	exit $$status
 
-function: tables
+function: tables layout
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0 --out build/sim/function_$(CORNER)
 
-p1db: tables
+p1db: tables layout
 	signoff sim $(CONFIG) p1db --corner tt --out build/sim/p1db_tt
 
 tables: codes/vmps_codes.csv benches/p1db_codes.spice cells/vmps_steer.spice

@@ -112,22 +112,34 @@ def pick(candidates, key, limit):
     return min(candidates, key=lambda c: abs(c[key])), False
 
 
+def settings_near(trims, moved):
+    """Trim settings within SEARCH_SPAN codes of the found ones on the moved trims."""
+    spans = [range(max(0, trims[name] - SEARCH_SPAN), min(15, trims[name] + SEARCH_SPAN) + 1)
+             if name in moved else [trims[name]] for name in (GAIN_TRIM, PHASE_TRIM)]
+    for gain_code in spans[0]:
+        for phase_code in spans[1]:
+            setting = {GAIN_TRIM: gain_code, PHASE_TRIM: phase_code}
+            if setting != trims:
+                yield setting
+
+
 def decision_pairs(shifter, trims):
-    """Gain and phase pairs one or two trim codes from the found ones, sized by .ac."""
+    """Gain and phase pairs a few trim codes from the found ones, sized by .ac.
+
+    The phase pair may also step the gain trim, which turns the I/Q angle too. Where the
+    phase trim ends at a code limit that gives sizes on both sides of the found setting.
+    """
     found = []
-    for trim, key, ratio, limit, first, second in (
-            (GAIN_TRIM, "gain_db", "single_db", GAIN_STEP_DB, codes.I_ONLY, codes.Q_ONLY),
-            (PHASE_TRIM, "pair_deg", "pair_db", PHASE_STEP_DEG, (EQUAL, EQUAL), (EQUAL, EQUAL_NEG))):
+    for name, moved, key, ratio, limit, first, second in (
+            ("gain", (GAIN_TRIM,), "gain_db", "single_db", GAIN_STEP_DB, codes.I_ONLY, codes.Q_ONLY),
+            ("phase", (GAIN_TRIM, PHASE_TRIM), "pair_deg", "pair_db", PHASE_STEP_DEG,
+             (EQUAL, EQUAL), (EQUAL, EQUAL_NEG))):
         candidates = []
-        for code in range(trims[trim] - SEARCH_SPAN, trims[trim] + SEARCH_SPAN + 1):
-            if code == trims[trim] or not 0 <= code <= 15:
-                continue
-            setting = dict(trims, **{trim: code})
+        for setting in settings_near(trims, moved):
             candidate = iq_figures(shifter, setting)
             candidate["trims"] = setting
             candidates.append(candidate)
         chosen, within = pick(candidates, key, limit)
-        name = "gain" if trim == GAIN_TRIM else "phase"
         pair = stimulus.Pair(name, first, second, chosen["trims"], chosen[ratio] > 0)
         found.append((pair, chosen, key, ratio, within))
     return found
@@ -193,16 +205,16 @@ def main():
     print(f"trim_{GAIN_TRIM}_code = {trims[GAIN_TRIM]}")
     print(f"trim_{PHASE_TRIM}_code = {trims[PHASE_TRIM]}")
     for pair, chosen, key, ratio, within in pairs:
-        trim = GAIN_TRIM if pair.name == "gain" else PHASE_TRIM
         unit = "db" if pair.name == "gain" else "deg"
-        print(f"{pair.name} pair at {trim} code {pair.trims[trim]}: I/Q {chosen['gain_db']:+.3f} dB "
+        print(f"{pair.name} pair at rc code {pair.trims['rc']}, rs1 code {pair.trims['rs1']}: "
+              f"I/Q {chosen['gain_db']:+.3f} dB "
               f"{chosen['phase_deg']:+.3f} deg, levels {chosen[ratio]:+.3f} dB apart "
               f"({chosen['pair_deg']:+.3f} deg as I+Q against I-Q), "
               f"first larger {pair.first_larger}")
         print(f"applied_{pair.name}_{unit} = {chosen[key]:.3f}")
         print(f"applied_{pair.name}_level_db = {chosen[ratio]:.3f}")
         if not within:
-            print(f"{pair.name} pair: no {trim} code within {SEARCH_SPAN} of the found one stays "
+            print(f"{pair.name} pair: no trim setting within {SEARCH_SPAN} codes of the found one stays "
                   f"inside {GAIN_STEP_DB if pair.name == 'gain' else PHASE_STEP_DEG}, "
                   "so its decisions count as errors")
     print(f"gm_gate_v = {gate:.3f}")

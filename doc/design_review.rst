@@ -139,9 +139,10 @@ R13 carries S1 and R16 carries S2.
        drive, and the function bench's decision pairs applied 1.9 dB and 17.5 deg, so a
        detector of a few mV/dB still passed.
      - serious
-     - A three-stage detector with a clamped rectifier that doubles the swing. The
-       decision pairs apply 0.3 dB and 1.5 deg or less around the found trims, sized
-       and signed from .ac transfers of the same netlist and seed.
+     - A three-stage detector with a clamped rectifier that doubles the swing, and a
+       phase step at weight 23. The decision pairs apply 0.3 dB and 1.5 deg or less
+       around the found trims, sized and signed from .ac transfers of the same netlist
+       and seed.
      - Block bench det_slope at the drive of both code pairs at every corner and at
        the crossings (30 mV/dB); cmp_offset with seeded samples at tt and ss_cold; row
        function_decisions at every corner.

@@ -159,6 +159,40 @@ Low-threshold comparator pair (tried and dropped)
 - Fix: the pfet_01v8 pair of 576/0.15 um stays (0.93 mV at tt, 0.94 mV at ss_cold), and
   the detector's levels are kept inside its range.
 
+Steering supply sagged while the states stepped
+-----------------------------------------------
+
+- Symptom: with the drawn array the function bench found 24 to 31 states at the corners
+  and its comparator stuck, while the .ac phase bench met every row. The x nodes fell
+  from 0.41 V to 0.07 V over the 32 states, which took the gm cells into triode.
+- Cause: vsteer also supplies the segment drivers, and a path that changes sign draws
+  about 1.3 pC from it. One replica unit at 65 uA could not put that back every 6 ns,
+  and the drawn gate lines added 35 to 50 fF each.
+- Fix: eight replica units at the unit current (520 uA) and a 10 pF decap on vsteer.
+  The x nodes then hold, and the bench finds 32 states at every corner.
+
+Phase decision pair sized on the wrong quantity
+-----------------------------------------------
+
+- Symptom: at ss_cold the phase pair chosen at 0.47 deg of I/Q angle gave levels only
+  0.002 dB apart, and its decisions were noise.
+- Cause: the pair was sized by the I/Q angle solved from the I-only and Q-only codes,
+  while the decision sees the I+Q against I-Q levels at the phase step's weights, whose
+  null lies up to 1 deg away at that corner.
+- Fix: the pair is sized by the quadrature error that its own levels show, and may step
+  either trim, so a phase trim at a code limit still has settings on both sides.
+
+Phase pair's held levels above the comparator's range cold
+----------------------------------------------------------
+
+- Symptom: at ss_cold both phase decisions read low, with 11 mV between the held levels
+  at 0.80 to 0.81 V.
+- Cause: at weight 21 the I+Q drive is a little under the I-only drive, so the held
+  level sits higher, at the top of the PMOS pair's input range at ss, 1.7 V and -40 C.
+  At weight 27 the detector compressed and its slope fell to 25 mV/dB.
+- Fix: the phase step runs at weight 23. The held levels at ss_cold are 0.70 to 0.74 V,
+  the slope is 30.4 mV/dB or more at every corner, and all decisions are right.
+
 Function decision that could not switch
 ---------------------------------------
 

@@ -178,3 +178,14 @@ def test_echoed_figures_must_be_printed_and_numbers():
         function.echoed("gm_gate_v = nan\n", "gm_gate_v")
     with pytest.raises(MeasureError):
         function.echoed("gm_gate_v = 0.7x\n", "gm_gate_v")
+
+
+def test_settings_near_a_limit_stay_in_range_and_leave_the_found_one_out():
+    found = {"rc": 3, "rs1": 0}
+    phase = list(function.settings_near(found, ("rc", "rs1")))
+    assert found not in phase
+    assert all(0 <= s["rs1"] <= 2 and 1 <= s["rc"] <= 5 for s in phase)
+    assert len(phase) == 5 * 3 - 1
+    gain = list(function.settings_near(found, ("rc",)))
+    assert [s["rc"] for s in gain] == [1, 2, 4, 5]
+    assert all(s["rs1"] == 0 for s in gain)

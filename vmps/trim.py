@@ -15,8 +15,8 @@ GAIN_TRIM, GAIN_POLARITY = "rc", +1
 PHASE_TRIM, PHASE_POLARITY = "rs1", +1
 MID_CODE = 8
 
-EQUAL = PathCode(1, 1, 26)                  # weight 21, I+Q near the I-only level
-EQUAL_NEG = PathCode(-1, 1, 26)
+EQUAL = PathCode(1, 1, 27)                  # weight 23, I+Q a little over the I-only level
+EQUAL_NEG = PathCode(-1, 1, 27)
 
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
