@@ -84,8 +84,9 @@ def crossings(folder):
              "Each block's shortest bench was run once at the crossings of the specification's",
              "ranges that the locked corners leave out, with `make crossings`, which runs",
              "``signoff sim benches/crossings/crossings.toml BENCH --corner CORNER --samples 0``",
-             "for every bench and crossing. The steering array is the extracted one. A figure",
-             "marked (missed) fails its row in ``benches/crossings/crossings.toml``.",
+             "for every bench and crossing. The steering array is the extracted one, and the vga",
+             "bench runs on its schematic because its figures are DC levels. The rows of",
+             "``benches/crossings/crossings.toml`` that a run missed are listed at the end.",
              "", "Crossings:", ""]
     lines += [f"- {name}: {words}" for name, words in CROSSING_CORNERS.items()]
     missed = []
