@@ -193,6 +193,17 @@ Phase pair's held levels above the comparator's range cold
 - Fix: the phase step runs at weight 23. The held levels at ss_cold are 0.70 to 0.74 V,
   the slope is 30.4 mV/dB or more at every corner, and all decisions are right.
 
+Detector bench's decision could pass on a stuck comparator
+----------------------------------------------------------
+
+- Symptom: in the det_slope block bench the comparator's output was already high from
+  power-up before its one compare, which expected high, so the figure cmp_right would
+  have read 1 for a comparator that never fired.
+- Cause: a single compare whose expected value matched the state the SR latch woke in.
+- Fix: after the first compare the last code's holds are taken again in swapped order,
+  and a second compare must decide the other way. cmp_right is 1 only when both are
+  right.
+
 Function decision that could not switch
 ---------------------------------------
 

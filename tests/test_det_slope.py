@@ -62,13 +62,13 @@ def test_window_outside_the_waveform_fails():
 
 def test_schedule_steps_the_drive_and_alternates_the_holds():
     amplitudes = {"single_i": 0.08, "single_q": 0.07, "pair_sum": 0.06, "pair_difference": 0.05}
-    lines, windows, droop, edge, stop = det_slope.schedule(amplitudes, 1.8)
+    lines, windows, droop, edges, stop = det_slope.schedule(amplitudes, 1.8)
     assert list(windows) == list(amplitudes)
     ends = [b for pair in windows.values() for _, b in pair]
     assert ends == sorted(ends)
     assert droop[1] - droop[0] == pytest.approx(125e-9)
-    assert edge == droop[1] and stop > edge
+    assert edges[0] == droop[1] and edges[1] > edges[0] + 2 * det_slope.HOLD and stop > edges[1]
     levels = [float(v) for v in lines["level"].split()[1::2]]
     step = 10 ** (det_slope.STEP_DB / 20)
-    assert levels[-1] == pytest.approx(0.05 * step)
+    assert levels[-2:] == [pytest.approx(0.05 * step), pytest.approx(0.05)]
     assert 0.08 in levels and pytest.approx(0.08 * step) in levels

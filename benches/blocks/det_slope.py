@@ -123,7 +123,8 @@ def drives(shifter, trims):
 
 
 def schedule(amplitudes, vdd):
-    """Two holds a code, the second 0.5 dB up, then a droop wait and one compare."""
+    """Two holds a code, the second 0.5 dB up, a droop wait and a compare, then the last
+    code's holds swapped and a second compare that must decide the other way."""
     level, hold_a, hold_b, reset, enable, clock = (Line() for _ in range(6))
     enable.set(0.0, vdd)
     time = WAKE
@@ -139,11 +140,26 @@ def schedule(amplitudes, vdd):
             time += HOLD + 1 * NS
     droop = (time, time + DROOP)
     time += DROOP
-    clock.set(time, vdd)
-    clock.set(time + 12.5 * NS, 0)
+    edges = []
+    for first in (True, False):
+        if not first:
+            # The comparator wakes up in either state, so one compare alone could read the
+            # level it woke with. The swapped holds make the second compare switch.
+            time += 25 * NS
+            for hold, factor in ((hold_a, 10 ** (STEP_DB / 20)), (hold_b, 1.0)):
+                level.set(time - 1 * NS, amplitude * factor)
+                reset.set(time, vdd)
+                hold.set(time, vdd)
+                reset.set(time + RESET, 0)
+                hold.set(time + HOLD, 0)
+                time += HOLD + 1 * NS
+        clock.set(time, vdd)
+        clock.set(time + 12.5 * NS, 0)
+        edges.append(time)
+        time += 25 * NS
     lines = {"level": level, "hold_a": hold_a, "hold_b": hold_b, "reset": reset,
              "en": enable, "clock": clock}
-    return {k: v.text() for k, v in lines.items()}, windows, droop, time, time + 20 * NS
+    return {k: v.text() for k, v in lines.items()}, windows, droop, edges, time
 
 
 def cycle_mean(times, values, stop):
@@ -191,7 +207,7 @@ def main():
     finally:
         shifter.close()
 
-    lines, windows, droop, clock_edge, stop = schedule(amplitudes, vdd)
+    lines, windows, droop, edges, stop = schedule(amplitudes, vdd)
     deck = workdir / "det_slope.sp"
     deck.write_text(DECK.format(
         header=env["SIGNOFF_HEADER"], cells=STANDARD_CELLS, netlist=env["SIGNOFF_NETLIST"],
@@ -228,9 +244,15 @@ def main():
         start, end = droop
         droops = [abs(cycle_mean(times, wave, end) - cycle_mean(times, wave, start + 1 * NS + PERIOD)) * 1e3
                   for wave in (va, vb)]
-        held_a = cycle_mean(times, va, clock_edge)
-        held_b = cycle_mean(times, vb, clock_edge)
-        decided = cycle_mean(times, out, stop - 2 * NS) > vdd / 2
+        # each compare is read 20 ns after its edge, from the SR latch
+        decisions = []
+        for edge in edges:
+            held_a = cycle_mean(times, va, edge)
+            held_b = cycle_mean(times, vb, edge)
+            decided = cycle_mean(times, out, edge + 20 * NS) > vdd / 2
+            decisions.append((decided, held_a > held_b))
+        if decisions[0][1] == decisions[1][1]:
+            raise MeasureError("the swapped holds did not swap the held levels")
         on_current = average(times, current, windows["single_i"][0][0] - 10 * NS,
                                       windows["single_i"][0][0] - 2 * NS)
     except MeasureError as error:
@@ -253,7 +275,7 @@ def main():
     print(f"level_max_v = {max(held):.4f}")
     print(f"settle_ns = {max(settles) * 1e9:.2f}")
     print(f"droop_mv = {max(droops):.3f}")
-    print(f"cmp_right = {int(decided == (held_a > held_b))}")
+    print(f"cmp_right = {int(all(decided == expected for decided, expected in decisions))}")
     print(f"det_current_ma = {abs(on_current) * 1e3:.3f}")
     for name, value in loading.items():
         print(f"{name} = {value:.2f}")

@@ -91,13 +91,15 @@ and the RMS phase error from 0.71 to 0.74 deg (`doc/feed_resistance.rst`).
 
 ### Open items
 
-The rows above are met, but three items are open and stand in `signoff/pending`. The
+The rows above are met, but four items are open and stand in `signoff/pending`. The
 trim search ends at code 0 of RS1 at ss_hot and ff_cold, and at codes 13 and 14 at
 ss_cold, because each trim also moves the other figure. At the crossings outside the
 locked corners (`doc/crossings.rst`, `make crossings`) the phase null lies 0.69 deg
-beyond the RS1 trim at (ff, 1.7 V, 125 C, high passives), and the Q path's b0 gain error
-reads 0.111 dB against 0.1 dB at (ss, 1.7 V, 125 C, high passives). The model, the
-calibration logic, the flow and the datasheet are not built yet.
+beyond the RS1 trim at (ff, 1.7 V, 125 C, high passives), the Q path's b0 gain error
+reads 0.111 dB against 0.1 dB at (ss, 1.7 V, 125 C, high passives), and at (ss, 1.7 V,
+-40 C, low passives) the detector holds its levels at 0.93 to 1.01 V, where the
+comparator does not decide. The model, the calibration logic, the flow and the datasheet
+are not built yet.
 
 ## Layout of the repository
 
