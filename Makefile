@@ -22,12 +22,12 @@ function: tables layout
 p1db: tables layout
 	signoff sim $(CONFIG) p1db --corner tt --out build/sim/p1db_tt
 
-tables: codes/vmps_codes.csv benches/p1db_codes.spice cells/vmps_steer.spice
+tables: codes/vmps_codes.csv rtl/vmps_codes.sv benches/p1db_codes.spice cells/vmps_steer.spice
 
 cells/vmps_steer.spice: cells/gen/vmps_steer.py
 	$(PYTHON) cells/gen/vmps_steer.py
 
-codes/vmps_codes.csv: vmps/codes.py
+codes/vmps_codes.csv rtl/vmps_codes.sv &: vmps/codes.py
 	$(PYTHON) -m vmps.codes
 
 benches/p1db_codes.spice: vmps/stimulus.py vmps/bench.py codes/vmps_codes.csv cells/vmps.spice

@@ -30,8 +30,11 @@ def test_sign_swaps_the_same_units(np_count):
 
 def test_tables_are_current(tmp_path):
     out = tmp_path / "codes.csv"
-    codes.main(["--out", str(out)])
+    rtl = tmp_path / "vmps_codes.sv"
+    rtl.write_text(codes.RTL_PATH.read_text())
+    codes.main(["--out", str(out), "--rtl", str(rtl)])
     assert filecmp.cmp(out, codes.TABLE_PATH, shallow=False)
+    assert filecmp.cmp(rtl, codes.RTL_PATH, shallow=False)
 
 
 def test_table_floors():
@@ -62,3 +65,19 @@ def test_steering_netlist_is_current():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     assert module.netlist() == (root / "cells" / "vmps_steer.spice").read_text()
+
+
+def test_rtl_table_matches_the_committed_csv():
+    text = codes.RTL_PATH.read_text()
+    tables = {name: codes.read_table(name=name) for name in ("max", "backoff")}
+    block = codes.rtl_table(tables)
+    assert block in text
+    assert text.count("entry = {") == 64
+
+
+def test_rtl_table_block_must_exist(tmp_path):
+    broken = tmp_path / "vmps_codes.sv"
+    broken.write_text("module vmps_codes; endmodule\n")
+    tables = {name: codes.read_table(name=name) for name in ("max", "backoff")}
+    with pytest.raises(ValueError):
+        codes.write_rtl(broken, tables)

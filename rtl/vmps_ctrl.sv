@@ -1,0 +1,93 @@
+// Control of the phase shifter: phase-state codes, trims and the start-up calibration.
+module vmps_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cal_start,
+  input  logic [4:0] phase_state,
+  input  logic       backoff,
+  input  logic       cmp_out,
+  output logic [9:0] i_s,
+  output logic [9:0] i_sb,
+  output logic [9:0] q_s,
+  output logic [9:0] q_sb,
+  output logic       bi0,
+  output logic       bi0b,
+  output logic       bq0,
+  output logic       bq0b,
+  output logic [3:0] rs1_t,
+  output logic [3:0] rc_t,
+  output logic       hold_a,
+  output logic       hold_b,
+  output logic       det_reset,
+  output logic       det_en,
+  output logic       cmp_clk,
+  output logic       cal_done,
+  output logic       cal_error
+);
+
+  logic       start_q;
+  logic [2:0] code_select;
+  logic [43:0] codes_d, codes_reset;
+
+  // a calibration starts on the rising edge of cal_start
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      start_q <= 1'b0;
+    else
+      start_q <= cal_start;
+
+  vmps_cal u_cal (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (cal_start & ~start_q),
+    .cmp_out     (cmp_out),
+    .code_select (code_select),
+    .rs1         (rs1_t),
+    .rc          (rc_t),
+    .hold_a      (hold_a),
+    .hold_b      (hold_b),
+    .det_reset   (det_reset),
+    .det_en      (det_en),
+    .cmp_clk     (cmp_clk),
+    .done        (cal_done),
+    .error       (cal_error)
+  );
+
+  // CODE REGISTERS
+  // code_select leads the calibration's registered outputs by one clock, so the codes change
+  // on the same edge as the holds. Reset leaves state 0 of the maximum-gain table.
+  vmps_codes u_codes (
+    .phase_state (phase_state),
+    .backoff     (backoff),
+    .select      (code_select),
+    .i_s         (codes_d[9:0]),
+    .i_sb        (codes_d[19:10]),
+    .q_s         (codes_d[29:20]),
+    .q_sb        (codes_d[39:30]),
+    .bi0         (codes_d[40]),
+    .bi0b        (codes_d[41]),
+    .bq0         (codes_d[42]),
+    .bq0b        (codes_d[43])
+  );
+
+  vmps_codes u_reset_codes (
+    .phase_state (5'd0),
+    .backoff     (1'b0),
+    .select      (3'd0),
+    .i_s         (codes_reset[9:0]),
+    .i_sb        (codes_reset[19:10]),
+    .q_s         (codes_reset[29:20]),
+    .q_sb        (codes_reset[39:30]),
+    .bi0         (codes_reset[40]),
+    .bi0b        (codes_reset[41]),
+    .bq0         (codes_reset[42]),
+    .bq0b        (codes_reset[43])
+  );
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      {bq0b, bq0, bi0b, bi0, q_sb, q_s, i_sb, i_s} <= codes_reset;
+    else
+      {bq0b, bq0, bi0b, bi0, q_sb, q_s, i_sb, i_s} <= codes_d;
+
+endmodule
