@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db layout crossings r16 clean
+.PHONY: all phase tables test unit signoff blocks function p1db layout crossings r16 datasheet clean
 
 all: phase
 
@@ -84,6 +84,14 @@ r16: tables layout
 	-signoff sim signoff/vmps.toml phase --schematic --corner tt --samples 0 --out build/r16/phase_without > build/r16/phase_without.log 2>&1
 	-signoff sim benches/r16/vmps_feeds.toml phase --corner tt --samples 0 --out build/r16/phase_with > build/r16/phase_with.log 2>&1
 	$(PYTHON) -m vmps.records r16 build/r16 > build/r16/table.rst && mv build/r16/table.rst doc/feed_resistance.rst
+
+# DATASHEET
+# The results table and curves of doc/datasheet.md from a finished signoff run of
+# signoff/vmps.toml, for example RUN=build/signoff/vmps RUN_NAME="CI run of commit abc1234".
+RUN ?= build/signoff/vmps
+
+datasheet:
+	$(PYTHON) -m vmps.datasheet $(RUN) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

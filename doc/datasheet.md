@@ -1,0 +1,151 @@
+# VMPS245: 2.45 GHz vector-modulated phase shifter, SKY130
+
+VMPS245 is a receive-path phase shifter for one element of a 2.45 GHz beamforming array.
+It takes a differential input from a 50 ohm source and gives 32 phase states over 0 to
+360 deg in 11.25 deg steps, at full gain or 9 dB under it, into two 50 ohm loads. A start-up
+calibration trims its quadrature filter until I and Q are equal in gain and 90 deg apart.
+The IP is built in SKY130 (sky130_fd_pr devices, sky130_fd_sc_hd logic) for a 1.7 to
+1.9 V supply from -40 to 125 C.
+
+```
+rfin_p/n -> DC block -> QAF --I--> gm_i --xi--+
+(50 ohm)    coil off core,                     steer (I and Q interleaved,    load
+            Cc, RS1, RS2, RC, trims     +----> 2 x 31 units) --out_p/n--+--> buf --> rfout_p/n (50 ohm)
+                           --Q--> gm_q --xq--+                          +--> det --> cmp --> cmp_out
+vmps_ctrl: phase_state, backoff, calibration -> segments, sign, b0, trims, holds, comparator clock
+```
+
+A quadrature all-pass filter (QAF) splits the input into I and Q. Each path has a first
+stage of four equal gm cells, one of which a commutator adds or subtracts (b0), and a signed
+current-steering stage of 31 units. The weight of a path is G = s (1 + b0)/2 (2 N_P - 31)
+units, so a phase state is a pair of weights (G_I, G_Q) taken from a fixed table. Both
+paths sum their currents in one pair of res_high_po loads, and a common-source buffer
+drives the outputs. An envelope detector with two held levels and a StrongARM comparator
+serve the calibration and are powered down after it.
+
+## Views
+
+| View | Where | What it is |
+|---|---|---|
+| Schematic | `cells/*.spice` | one hand-written SPICE subcircuit a block, top level `cells/vmps.spice` |
+| Layout | `layout/vmps_steer.py` | the steering array, drawn by a klayout.db script; the other blocks are schematic |
+| Logic | `rtl/*.sv` | vmps_codes, vmps_cal and the control top vmps_ctrl, synthesisable SystemVerilog |
+| Model | `model/vmps_model.sv` | real-number SystemVerilog model of the shifter, its trims, detector and comparator |
+| Code tables | `codes/vmps_codes.csv` | the maximum-gain and back-off tables, made by `vmps/codes.py` |
+
+## Pins
+
+### Analog block (vmps)
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin_p, rfin_n | in | RF input, 0 V DC, from a 50 ohm source a side; 10 pF MIM DC blocks inside |
+| rfout_p, rfout_n | out | RF output, open drains, each loaded by 50 ohm to vdd |
+| iref | in | bias reference, 20 uA into the pin |
+| i_s0..9, i_sb0..9, q_s0..9, q_sb0..9 | in | steering segments of each path (0..2 LSB units, 3..9 MSB cells of four), straight and crossed |
+| bi0, bi0b, bq0, bq0b | in | b0 of each path and its complement |
+| rs1_t0..3, rc_t0..3 | in | QAF trims, binary, RS1 sets the I/Q angle and RC the I/Q gain |
+| hold_a, hold_b, det_reset, det_en | in | detector holds, reset of the held level, detector enable |
+| cmp_clk | in | comparator clock, a decision on each rising edge |
+| cmp_out | out | 1 when the code held on hold_a drove the larger tone |
+| vdd, vss | supply | 1.7 to 1.9 V |
+
+The QAF coil (4.7 nH, Q = 10 at 2.45 GHz) sits outside the core between lc_p/li_p and
+lc_n/li_n of the QAF; the benches use the lumped model `vmps_coil`. Every control pin is
+driven by a sky130_fd_sc_hd cell on vdd.
+
+### Control logic (vmps_ctrl)
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | 40 MHz reference clock, rising edge |
+| rst_n | in | asynchronous reset, active low |
+| cal_start | in | a rising edge starts the calibration |
+| phase_state[4:0] | in | phase state, 11.25 deg a step |
+| backoff | in | 1 selects the 9 dB back-off table |
+| cmp_out | in | from the analog block |
+| i_s, i_sb, q_s, q_sb [9:0], bi0, bi0b, bq0, bq0b | out | codes, registered |
+| rs1_t[3:0], rc_t[3:0] | out | trims, 8 and 8 after reset |
+| hold_a, hold_b, det_reset, det_en, cmp_clk | out | detector and comparator control |
+| cal_done | out | the calibration ended with both trims inside codes 1 to 14 |
+| cal_error | out | no tone was found (trims left at 8 and 8), or a trim ended at code 0 or 15 |
+
+A change of phase_state or backoff reaches the code outputs one clock later. During a
+calibration the codes follow the sequencer, and phase_state takes effect again when it
+ends.
+
+## Operating range
+
+| Parameter | Range |
+|---|---|
+| Supply vdd | 1.7 to 1.9 V |
+| Temperature | -40 to 125 C |
+| Frequency | 2.45 GHz; the band row covers 2.2 to 2.7 GHz with trims fixed |
+| Calibration tone | -10 dBm available from the 50 ohm source at 2.45 GHz |
+| Bias reference | 20 uA |
+| Clock | 40 MHz |
+
+## Calibration
+
+The calibration runs once after power-up with the calibration tone at the input. Each
+decision holds the detector level of code vector A on hold_a and of vector B on hold_b,
+compares them, then holds them the other way round and compares again. The two
+comparisons cancel the comparator's offset and the difference between the two hold
+paths. Two comparisons that disagree say which vector drove the larger tone. Two that
+agree are a tie, which means the difference is inside the offset, and the search ends
+its pass on the code it is trying.
+
+| Step | A against B | Trim | Decisions |
+|---|---|---|---|
+| Tone check | I-only (31, 0.5) against quiet (0.5, 0.5) | | 1 |
+| Phase | I+Q against I-Q, both at weight 23 | RS1, binary from code 0 | 4 |
+| Gain | I-only against Q-only | RC, binary from code 0 | 4 |
+| Second pass | the same, within 2 codes of the first result, clamped to 0..15 | RS1, then RC | up to 3 + 3 |
+
+The phase step comes before the gain step because RS1 moves the I/Q gain by 2 to 3 dB
+over its range, while RC moves the angle by 3 to 5 deg, which the second phase pass
+takes up. The detector's held level falls as the tone rises, so the tone check compares
+I-only with the quiet vector (about 33 dB less drive) rather than with the reset level,
+which sits above every held level with or without a tone.
+
+A decision takes ten clocks: two for each hold and one for each compare. det_reset is
+high for the first half clock of each hold, so the held level settles for a clock and a
+half from the reset level. The comparator decides on the rising edge of cmp_clk, and
+the sequencer reads cmp_out one clock later. With four wake-up clocks for the detector
+after det_en, the whole calibration takes at most 155 clocks (3.9 us at 40 MHz) from the
+edge of cal_start to cal_done or cal_error. det_en is low again at the end.
+
+![calibration trace](datasheet_calibration.png)
+
+## Results
+
+Each figure names its source: the model, the whole circuit with the steering array as
+extracted from its layout (capacitance only) and the other blocks on their schematics
+("extracted array"), Icarus for the logic, or the OpenROAD flow. The noise of the
+comparator in the model is an estimate from .noise, because ngspice has no periodic
+noise analysis. Rows with seeded mismatch give the worst of their samples.
+
+<!-- RESULTS -->
+<!-- END OF RESULTS -->
+
+### Curves
+
+The 32 states at maximum gain, and their phase and gain errors, from the phase bench at
+each corner, with the trims that the model's calibration found there:
+
+![states](datasheet_states.png) ![errors](datasheet_errors.png)
+
+RMS phase error from 2.2 to 2.7 GHz with the codes and trims fixed at their 2.45 GHz
+values:
+
+![band](datasheet_band.png)
+
+The model's 32 states at maximum gain and at 9 dB back-off after the calibration of one
+mismatch sample at tt:
+
+![back-off](datasheet_backoff.png)
+
+The drawn steering array, I and Q units interleaved, MSB cells split about the centre and
+the feeds entering at the centre:
+
+![steering array](vmps_steer.png)
