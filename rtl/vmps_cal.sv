@@ -30,7 +30,9 @@ module vmps_cal #(
   localparam logic [3:0] CENTRE            = 4'd8;
   localparam logic [3:0] LAST_SLOT         = 4'd9;
 
-  typedef enum logic [2:0] {IDLE, WAKE, TONE, PHASE_FIRST, GAIN_FIRST, PHASE_SECOND, GAIN_SECOND} step_t;
+  typedef enum logic [3:0] {
+    IDLE, WAKE, TONE, PHASE_FIRST, GAIN_FIRST, PHASE_SECOND, PHASE_LIMIT, GAIN_SECOND, GAIN_LIMIT
+  } step_t;
 
   step_t      step, step_d;
   logic [3:0] slot, slot_d;
@@ -42,8 +44,9 @@ module vmps_cal #(
   logic [3:0] high, high_d;
   logic       first, first_d;         // decision of the first order
   logic       done_d, error_d;
+  logic       beyond, beyond_d;       // a trim's null lies outside its codes
   logic [3:0] trial;
-  logic       a_louder, b_louder, tie, raise;
+  logic       a_louder, b_louder, tie, raise, lower;
   logic       request, request_d, request_seen;
 
   function automatic logic deciding(input step_t s);
@@ -51,7 +54,11 @@ module vmps_cal #(
   endfunction
 
   function automatic logic phase_step(input step_t s);
-    return s == PHASE_FIRST || s == PHASE_SECOND;
+    return s == PHASE_FIRST || s == PHASE_SECOND || s == PHASE_LIMIT;
+  endfunction
+
+  function automatic logic searching(input step_t s);
+    return s == PHASE_FIRST || s == GAIN_FIRST || s == PHASE_SECOND || s == GAIN_SECOND;
   endfunction
 
   function automatic logic first_pass(input step_t s);
@@ -93,13 +100,17 @@ module vmps_cal #(
     first_d      = first;
     done_d       = done;
     error_d      = error;
+    beyond_d     = beyond;
 
     a_louder = first & ~cmp_out;
     b_louder = ~first & cmp_out;
     tie      = ~a_louder & ~b_louder;
     raise    = (phase_step(step) ? PHASE_RAISE_ON_A : GAIN_RAISE_ON_A) ? a_louder : b_louder;
-    trial    = first_pass(step) ? (search | mask)
-                                                      : 4'((5'(low) + 5'(high) + 5'd1) >> 1);
+    lower    = (phase_step(step) ? PHASE_RAISE_ON_A : GAIN_RAISE_ON_A) ? b_louder : a_louder;
+    trial    = first_pass(step)    ? (search | mask) :
+               step == PHASE_LIMIT ? phase_code :
+               step == GAIN_LIMIT  ? gain_code :
+                                     4'((5'(low) + 5'(high) + 5'd1) >> 1);
 
     case (step)
       IDLE:
@@ -110,6 +121,7 @@ module vmps_cal #(
           gain_code_d  = CENTRE;
           done_d       = 1'b0;
           error_d      = 1'b0;
+          beyond_d     = 1'b0;
         end
 
       WAKE:
@@ -168,15 +180,28 @@ module vmps_cal #(
               if (low_d == high_d) begin
                 if (step == PHASE_SECOND) begin
                   phase_code_d = low_d;
-                  step_d       = GAIN_SECOND;
+                  step_d       = step_t'(at_limit(low_d) ? PHASE_LIMIT : GAIN_SECOND);
                   low_d        = below(gain_code);
                   high_d       = above(gain_code);
                 end else begin
                   gain_code_d = low_d;
-                  step_d      = IDLE;
-                  error_d     = at_limit(phase_code) || at_limit(low_d);
-                  done_d      = !error_d;
+                  step_d      = step_t'(at_limit(low_d) ? GAIN_LIMIT : IDLE);
+                  error_d     = !at_limit(low_d) && beyond;
+                  done_d      = !at_limit(low_d) && !beyond;
                 end
+              end
+            end
+
+            // A trim that ends at code 0 or 15 is decided once more at that code: the null
+            // may lie within the last step, or beyond the trim's reach.
+            PHASE_LIMIT, GAIN_LIMIT: begin
+              beyond_d = beyond || (trial == 4'd0 && lower) || (trial == 4'd15 && raise);
+              if (step == PHASE_LIMIT) begin
+                step_d = GAIN_SECOND;
+              end else begin
+                step_d  = IDLE;
+                error_d = beyond_d;
+                done_d  = !beyond_d;
               end
             end
 
@@ -194,8 +219,8 @@ module vmps_cal #(
   always_comb begin
     trial_d = first_pass(step_d) ? (search_d | mask_d)
                                                       : 4'((5'(low_d) + 5'(high_d) + 5'd1) >> 1);
-    phase_trim_d = phase_step(step_d) ? trial_d : phase_code_d;
-    gain_trim_d  = deciding(step_d) && step_d != TONE && !phase_step(step_d) ? trial_d : gain_code_d;
+    phase_trim_d = searching(step_d) && phase_step(step_d) ? trial_d : phase_code_d;
+    gain_trim_d  = searching(step_d) && !phase_step(step_d) ? trial_d : gain_code_d;
 
     a_slot_d  = A_CODE_SLOTS[slot_d];
     request_d = deciding(step_d) && RESET_SLOTS[slot_d];
@@ -203,7 +228,7 @@ module vmps_cal #(
       code_select = SELECT_TABLE;
     else case (step_d)
       TONE:                      code_select = a_slot_d ? SELECT_I : SELECT_QUIET;
-      PHASE_FIRST, PHASE_SECOND: code_select = a_slot_d ? SELECT_SUM : SELECT_DIFFERENCE;
+      PHASE_FIRST, PHASE_SECOND, PHASE_LIMIT: code_select = a_slot_d ? SELECT_SUM : SELECT_DIFFERENCE;
       default:                   code_select = a_slot_d ? SELECT_I : SELECT_Q;
     endcase
   end
@@ -221,6 +246,7 @@ module vmps_cal #(
       first      <= 1'b0;
       done       <= 1'b0;
       error      <= 1'b0;
+      beyond     <= 1'b0;
       rs1        <= CENTRE;
       rc         <= CENTRE;
       hold_a     <= 1'b0;
@@ -240,6 +266,7 @@ module vmps_cal #(
       first      <= first_d;
       done       <= done_d;
       error      <= error_d;
+      beyond     <= beyond_d;
       rs1        <= PHASE_TRIM_RS1 ? phase_trim_d : gain_trim_d;
       rc         <= PHASE_TRIM_RS1 ? gain_trim_d : phase_trim_d;
       hold_a     <= deciding(step_d) && HOLD_A_SLOTS[slot_d];

@@ -67,8 +67,8 @@ driven by a sky130_fd_sc_hd cell on vdd.
 | i_s, i_sb, q_s, q_sb [9:0], bi0, bi0b, bq0, bq0b | out | codes, registered |
 | rs1_t[3:0], rc_t[3:0] | out | trims, 8 and 8 after reset |
 | hold_a, hold_b, det_reset, det_en, cmp_clk | out | detector and comparator control |
-| cal_done | out | the calibration ended with both trims inside codes 1 to 14 |
-| cal_error | out | no tone was found (trims left at 8 and 8), or a trim ended at code 0 or 15 |
+| cal_done | out | the calibration ended with both nulls inside the trims' reach |
+| cal_error | out | no tone was found (trims left at 8 and 8), or a null lies beyond code 0 or 15 of its trim |
 
 A change of phase_state or backoff reaches the code outputs one clock later. During a
 calibration the codes follow the sequencer, and phase_state takes effect again when it
@@ -101,6 +101,11 @@ its pass on the code it is trying.
 | Phase | I+Q against I-Q, both at weight 23 | RS1, binary from code 0 | 4 |
 | Gain | I-only against Q-only | RC, binary from code 0 | 4 |
 | Second pass | the same, within 2 codes of the first result, clamped to 0..15 | RS1, then RC | up to 3 + 3 |
+| Limit check | the same, at the end code, only for a trim that ended at code 0 or 15 | RS1, RC | up to 1 + 1 |
+
+A trim that ends at code 0 or 15 is decided once more at that code. cal_error is raised
+when that decision points beyond the end, so the null lies outside the trim's reach. A
+null within the last step gives cal_done.
 
 The phase step comes before the gain step because RS1 moves the I/Q gain by 2 to 3 dB
 over its range, while RC moves the angle by 3 to 5 deg, which the second phase pass
@@ -112,8 +117,8 @@ A decision takes ten clocks: two for each hold and one for each compare. det_res
 high for the first half clock of each hold, so the held level settles for a clock and a
 half from the reset level. The comparator decides on the rising edge of cmp_clk, and
 the sequencer reads cmp_out one clock later. With four wake-up clocks for the detector
-after det_en, the whole calibration takes at most 155 clocks (3.9 us at 40 MHz) from the
-edge of cal_start to cal_done or cal_error. det_en is low again at the end.
+after det_en, the whole calibration takes at most 175 clocks (4.4 us at 40 MHz) from the
+edge of cal_start to cal_done or cal_error, and 136 when neither trim ends at a limit. det_en is low again at the end.
 
 ![calibration trace](datasheet_calibration.png)
 
