@@ -121,6 +121,44 @@ both code pairs' drive, and the comparator takes vb on its positive input so tha
 switches keeps the tone's ripple off the held level. The detector draws 3.3 to 4.9 mA
 while ``en`` is high and nothing after calibration.
 
+Calibration logic
+-----------------
+
+The logic is synthesisable SystemVerilog on sky130_fd_sc_hd at the 40 MHz reference
+clock. ``vmps_codes`` maps a phase state and ``backoff`` (or one of five calibration
+vectors) to the segments and b0 of both paths. Its table is a generated block inside
+the file, made by ``vmps/codes.py`` from ``codes/vmps_codes.csv``. ``vmps_cal`` is the
+sequencer and ``vmps_ctrl`` the top, which registers every code line so that the codes
+change on the same clock edge as the holds.
+
+================  ====================  ==================  ===============
+Vector            I path                Q path              Used by
+================  ====================  ==================  ===============
+I-only            +1, b0 1, N_P 31      +1, b0 0, N_P 16    tone and gain
+Q-only            +1, b0 0, N_P 16      +1, b0 1, N_P 31    gain
+sum               +1, b0 1, N_P 27      +1, b0 1, N_P 27    phase
+difference        +1, b0 1, N_P 27      -1, b0 1, N_P 27    phase
+quiet             +1, b0 0, N_P 16      +1, b0 0, N_P 16    tone
+================  ====================  ==================  ===============
+
+A decision holds vector A on hold_a and B on hold_b, compares, then holds them the other
+way round and compares again: ten clocks, with ``det_reset`` high for the first half
+clock of each two-clock hold. Two compares that disagree name the louder vector, and
+two that agree are a tie, on which the search ends its pass at the code it is trying.
+The sequence is the tone check (I-only against quiet), the phase trim from code 0 over
+bits 8, 4, 2 and 1 (sum against difference), the gain trim the same way (I-only against
+Q-only), then a second pass of each within two codes of its result. A trim that ends at
+code 0 or 15 gets one more decision at that code, and ``cal_error`` is raised only when
+its null lies beyond. No tone also gives ``cal_error``, with both trims at 8.
+
+The plan compared the tone against the detector's reset level and took the gain trim
+first. Our held level falls with the tone and the reset pulls it above every level, so
+the reset level differs from the no-tone level and the tone check uses the quiet vector,
+33 dB below I-only. RS1 moves the I/Q gain by 2 to 3 dB over its range, so the phase
+trim goes first. A trim that ended at code 0 or 15 raised ``cal_error`` in the plan,
+but the nulls at ss_hot and ff_cold lie within the first step of RS1, so the limit is
+now decided at its own code.
+
 Bias
 ----
 
