@@ -50,12 +50,13 @@ module vmps_model (
   int    line_number;
   string words [0:15];
   int    word_count;
+  string kind;                    // first word of the record
   bit    seen_rs1 [0:15], seen_rc [0:15], seen_corner [0:1][0:1];
   bit    seen_seg [0:1][0:9], seen_b0 [0:1];
   bit    seen_buf, seen_det_reset, seen_det_tau, seen_det_droop, seen_cmp_trip, seen_cmp_noise;
 
   function automatic bit is_space(byte c);
-    return c == " " || c == "\t" || c == "\n" || c == "\r";
+    return c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13;   // space, tab, line feed, return
   endfunction
 
   function automatic bit is_digit(byte c);
@@ -84,19 +85,18 @@ module vmps_model (
   endfunction
 
   function automatic real number(int index);
-    if (!is_number(words[index]))
-      $fatal(1, "%s:%0d: garbled number '%s'", params_file, line_number, words[index]);
-    return words[index].atoreal();
+    string text = words[index];
+    if (!is_number(text)) $fatal(1, "%s:%0d: garbled number '%s'", params_file, line_number, text);
+    return text.atoreal();
   endfunction
 
   function automatic int code(int index, int low, int high);
-    int value = 0;
-    for (int k = 0; k < words[index].len(); k++)
-      if (!is_digit(words[index][k]))
-        $fatal(1, "%s:%0d: garbled code '%s'", params_file, line_number, words[index]);
-    if (words[index].len() == 0)
-      $fatal(1, "%s:%0d: empty code", params_file, line_number);
-    value = words[index].atoi();
+    string text = words[index];
+    int    value;
+    if (text.len() == 0) $fatal(1, "%s:%0d: empty code", params_file, line_number);
+    for (int k = 0; k < text.len(); k++)
+      if (!is_digit(text[k])) $fatal(1, "%s:%0d: garbled code '%s'", params_file, line_number, text);
+    value = text.atoi();
     if (value < low || value > high)
       $fatal(1, "%s:%0d: code %0d outside %0d..%0d", params_file, line_number, value, low, high);
     return value;
@@ -104,7 +104,7 @@ module vmps_model (
 
   function automatic void expect_fields(int count);
     if (word_count != count)
-      $fatal(1, "%s:%0d: %s takes %0d fields, found %0d", params_file, line_number, words[0],
+      $fatal(1, "%s:%0d: %s takes %0d fields, found %0d", params_file, line_number, kind,
              count - 1, word_count - 1);
   endfunction
 
@@ -143,113 +143,102 @@ module vmps_model (
 
   function automatic void read_record();
     int node, first, second;
-    case (words[0])
-      "qaf_rs1", "qaf_rc": begin
-        expect_fields(6);
-        first = code(1, 0, 15);
-        if (words[0] == "qaf_rs1") begin
-          if (seen_rs1[first]) $fatal(1, "%s:%0d: qaf_rs1 %0d twice", params_file, line_number, first);
-          seen_rs1[first] = 1;
-          rs1_db[I][first] = db_of(number(2), number(3));
-          rs1_deg[I][first] = deg_of(number(2), number(3));
-          rs1_db[Q][first] = db_of(number(4), number(5));
-          rs1_deg[Q][first] = deg_of(number(4), number(5));
-        end else begin
-          if (seen_rc[first]) $fatal(1, "%s:%0d: qaf_rc %0d twice", params_file, line_number, first);
-          seen_rc[first] = 1;
-          rc_db[I][first] = db_of(number(2), number(3));
-          rc_deg[I][first] = deg_of(number(2), number(3));
-          rc_db[Q][first] = db_of(number(4), number(5));
-          rc_deg[Q][first] = deg_of(number(4), number(5));
-        end
+    if (kind == "qaf_rs1" || kind == "qaf_rc") begin
+      expect_fields(6);
+      first = code(1, 0, 15);
+      if (kind == "qaf_rs1") begin
+        if (seen_rs1[first]) $fatal(1, "%s:%0d: qaf_rs1 %0d twice", params_file, line_number, first);
+        seen_rs1[first] = 1;
+        rs1_db[I][first] = db_of(number(2), number(3));
+        rs1_deg[I][first] = deg_of(number(2), number(3));
+        rs1_db[Q][first] = db_of(number(4), number(5));
+        rs1_deg[Q][first] = deg_of(number(4), number(5));
+      end else begin
+        if (seen_rc[first]) $fatal(1, "%s:%0d: qaf_rc %0d twice", params_file, line_number, first);
+        seen_rc[first] = 1;
+        rc_db[I][first] = db_of(number(2), number(3));
+        rc_deg[I][first] = deg_of(number(2), number(3));
+        rc_db[Q][first] = db_of(number(4), number(5));
+        rc_deg[Q][first] = deg_of(number(4), number(5));
       end
-      "qaf_corner": begin
-        expect_fields(7);
-        first = code(1, 0, 15);
-        second = code(2, 0, 15);
-        if ((first != 0 && first != 15) || (second != 0 && second != 15))
-          $fatal(1, "%s:%0d: qaf_corner takes codes 0 and 15 only", params_file, line_number);
-        if (seen_corner[first / 15][second / 15])
-          $fatal(1, "%s:%0d: qaf_corner %0d %0d twice", params_file, line_number, first, second);
-        seen_corner[first / 15][second / 15] = 1;
-        corner_db[I][first / 15][second / 15] = db_of(number(3), number(4));
-        corner_deg[I][first / 15][second / 15] = deg_of(number(3), number(4));
-        corner_db[Q][first / 15][second / 15] = db_of(number(5), number(6));
-        corner_deg[Q][first / 15][second / 15] = deg_of(number(5), number(6));
-      end
-      "seg_i", "seg_q": begin
-        expect_fields(4);
-        node = words[0] == "seg_i" ? I : Q;
-        first = code(1, 0, 9);
-        if (seen_seg[node][first])
-          $fatal(1, "%s:%0d: %s %0d twice", params_file, line_number, words[0], first);
-        seen_seg[node][first] = 1;
-        seg_re[node][first] = number(2);
-        seg_im[node][first] = number(3);
-      end
-      "b0_i", "b0_q": begin
-        expect_fields(3);
-        node = words[0] == "b0_i" ? I : Q;
-        if (seen_b0[node]) $fatal(1, "%s:%0d: %s twice", params_file, line_number, words[0]);
-        seen_b0[node] = 1;
-        b0_re[node] = number(1);
-        b0_im[node] = number(2);
-      end
-      "buf": begin
-        expect_fields(3);
-        if (seen_buf) $fatal(1, "%s:%0d: buf twice", params_file, line_number);
-        seen_buf = 1;
-        buf_re = number(1);
-        buf_im = number(2);
-      end
-      "det_a", "det_b": begin
-        expect_fields(3);
-        node = words[0] == "det_a" ? 0 : 1;
-        first = det_points[node];
-        if (first == MAX_POINTS) $fatal(1, "%s:%0d: more than %0d %s points", params_file, line_number,
-                                        MAX_POINTS, words[0]);
-        det_amp[node][first] = number(1);
-        det_level[node][first] = number(2);
-        if (first == 0 && det_amp[node][0] != 0.0)
-          $fatal(1, "%s:%0d: %s must start at amplitude 0", params_file, line_number, words[0]);
-        if (first > 0 && det_amp[node][first] <= det_amp[node][first - 1])
-          $fatal(1, "%s:%0d: %s amplitudes must rise", params_file, line_number, words[0]);
-        det_points[node] = first + 1;
-      end
-      "det_reset": begin
-        expect_fields(2);
-        if (seen_det_reset) $fatal(1, "%s:%0d: det_reset twice", params_file, line_number);
-        seen_det_reset = 1;
-        det_reset_level = number(1);
-      end
-      "det_tau": begin
-        expect_fields(2);
-        if (seen_det_tau) $fatal(1, "%s:%0d: det_tau twice", params_file, line_number);
-        seen_det_tau = 1;
-        det_tau = number(1);
-        if (det_tau <= 0.0) $fatal(1, "%s:%0d: det_tau must be positive", params_file, line_number);
-      end
-      "det_droop": begin
-        expect_fields(2);
-        if (seen_det_droop) $fatal(1, "%s:%0d: det_droop twice", params_file, line_number);
-        seen_det_droop = 1;
-        det_droop = number(1);
-      end
-      "cmp_trip": begin
-        expect_fields(2);
-        if (seen_cmp_trip) $fatal(1, "%s:%0d: cmp_trip twice", params_file, line_number);
-        seen_cmp_trip = 1;
-        cmp_trip = number(1);
-      end
-      "cmp_noise": begin
-        expect_fields(2);
-        if (seen_cmp_noise) $fatal(1, "%s:%0d: cmp_noise twice", params_file, line_number);
-        seen_cmp_noise = 1;
-        cmp_noise = number(1);
-        if (cmp_noise < 0.0) $fatal(1, "%s:%0d: cmp_noise must not be negative", params_file, line_number);
-      end
-      default: $fatal(1, "%s:%0d: unknown record '%s'", params_file, line_number, words[0]);
-    endcase
+    end else if (kind == "qaf_corner") begin
+      expect_fields(7);
+      first = code(1, 0, 15);
+      second = code(2, 0, 15);
+      if ((first != 0 && first != 15) || (second != 0 && second != 15))
+        $fatal(1, "%s:%0d: qaf_corner takes codes 0 and 15 only", params_file, line_number);
+      if (seen_corner[first / 15][second / 15])
+        $fatal(1, "%s:%0d: qaf_corner %0d %0d twice", params_file, line_number, first, second);
+      seen_corner[first / 15][second / 15] = 1;
+      corner_db[I][first / 15][second / 15] = db_of(number(3), number(4));
+      corner_deg[I][first / 15][second / 15] = deg_of(number(3), number(4));
+      corner_db[Q][first / 15][second / 15] = db_of(number(5), number(6));
+      corner_deg[Q][first / 15][second / 15] = deg_of(number(5), number(6));
+    end else if (kind == "seg_i" || kind == "seg_q") begin
+      expect_fields(4);
+      node = kind == "seg_i" ? I : Q;
+      first = code(1, 0, 9);
+      if (seen_seg[node][first])
+        $fatal(1, "%s:%0d: %s %0d twice", params_file, line_number, kind, first);
+      seen_seg[node][first] = 1;
+      seg_re[node][first] = number(2);
+      seg_im[node][first] = number(3);
+    end else if (kind == "b0_i" || kind == "b0_q") begin
+      expect_fields(3);
+      node = kind == "b0_i" ? I : Q;
+      if (seen_b0[node]) $fatal(1, "%s:%0d: %s twice", params_file, line_number, kind);
+      seen_b0[node] = 1;
+      b0_re[node] = number(1);
+      b0_im[node] = number(2);
+    end else if (kind == "buf") begin
+      expect_fields(3);
+      if (seen_buf) $fatal(1, "%s:%0d: buf twice", params_file, line_number);
+      seen_buf = 1;
+      buf_re = number(1);
+      buf_im = number(2);
+    end else if (kind == "det_a" || kind == "det_b") begin
+      expect_fields(3);
+      node = kind == "det_a" ? 0 : 1;
+      first = det_points[node];
+      if (first == MAX_POINTS) $fatal(1, "%s:%0d: more than %0d %s points", params_file, line_number,
+                                      MAX_POINTS, kind);
+      det_amp[node][first] = number(1);
+      det_level[node][first] = number(2);
+      if (first == 0 && det_amp[node][0] != 0.0)
+        $fatal(1, "%s:%0d: %s must start at amplitude 0", params_file, line_number, kind);
+      if (first > 0 && det_amp[node][first] <= det_amp[node][first - 1])
+        $fatal(1, "%s:%0d: %s amplitudes must rise", params_file, line_number, kind);
+      det_points[node] = first + 1;
+    end else if (kind == "det_reset") begin
+      expect_fields(2);
+      if (seen_det_reset) $fatal(1, "%s:%0d: det_reset twice", params_file, line_number);
+      seen_det_reset = 1;
+      det_reset_level = number(1);
+    end else if (kind == "det_tau") begin
+      expect_fields(2);
+      if (seen_det_tau) $fatal(1, "%s:%0d: det_tau twice", params_file, line_number);
+      seen_det_tau = 1;
+      det_tau = number(1);
+      if (det_tau <= 0.0) $fatal(1, "%s:%0d: det_tau must be positive", params_file, line_number);
+    end else if (kind == "det_droop") begin
+      expect_fields(2);
+      if (seen_det_droop) $fatal(1, "%s:%0d: det_droop twice", params_file, line_number);
+      seen_det_droop = 1;
+      det_droop = number(1);
+    end else if (kind == "cmp_trip") begin
+      expect_fields(2);
+      if (seen_cmp_trip) $fatal(1, "%s:%0d: cmp_trip twice", params_file, line_number);
+      seen_cmp_trip = 1;
+      cmp_trip = number(1);
+    end else if (kind == "cmp_noise") begin
+      expect_fields(2);
+      if (seen_cmp_noise) $fatal(1, "%s:%0d: cmp_noise twice", params_file, line_number);
+      seen_cmp_noise = 1;
+      cmp_noise = number(1);
+      if (cmp_noise < 0.0) $fatal(1, "%s:%0d: cmp_noise must not be negative", params_file, line_number);
+    end else begin
+      $fatal(1, "%s:%0d: unknown record '%s'", params_file, line_number, kind);
+    end
   endfunction
 
   function automatic void require(bit seen, string what);
@@ -267,7 +256,10 @@ module vmps_model (
     while ($fgets(line, fd) > 0) begin
       line_number++;
       split(line);
-      if (word_count > 0) read_record();
+      if (word_count > 0) begin
+        kind = words[0];
+        read_record();
+      end
     end
     $fclose(fd);
 
@@ -325,11 +317,11 @@ module vmps_model (
   endfunction
 
   // STEERING AND SUM
+  // Every segment and b0 line against its complement, and no X or Z. The reduction XOR
+  // stands in for $isunknown, which reads all-ones vectors of some widths as unknown in Icarus.
   function automatic bit codes_valid();
-    if ($isunknown({i_s, i_sb, q_s, q_sb, bi0, bi0b, bq0, bq0b, rs1_t, rc_t})) return 0;
-    if ((i_s & i_sb) != 0 || (i_s | i_sb) != 10'h3ff) return 0;
-    if ((q_s & q_sb) != 0 || (q_s | q_sb) != 10'h3ff) return 0;
-    return bi0 != bi0b && bq0 != bq0b;
+    return (^{i_s, i_sb, q_s, q_sb, bi0, bi0b, bq0, bq0b, rs1_t, rc_t}) !== 1'bx
+           && (i_s ^ i_sb) == 10'h3ff && (q_s ^ q_sb) == 10'h3ff && (bi0 ^ bi0b) && (bq0 ^ bq0b);
   endfunction
 
   task automatic path(input int node, input logic [9:0] straight, input logic b0,
@@ -377,17 +369,16 @@ module vmps_model (
   // settling after reset (det_tau) and droop once the hold switch opens (det_droop), both
   // from the det_slope block run; times in seconds
   function automatic real level_at(int side, real t);
+    int  state = mode[side];
     real elapsed = t - since[side];
-    case (mode[side])
-      RESETTING: return det_reset_level;
-      TRACKING:  return target[side] + (level[side] - target[side]) * $exp(-elapsed / det_tau);
-      HOLDING:   return level[side] + det_droop * elapsed;
-      default:   return nan;
-    endcase
+    if (state == RESETTING) return det_reset_level;
+    if (state == TRACKING) return target[side] + (level[side] - target[side]) * $exp(-elapsed / det_tau);
+    if (state == HOLDING) return level[side] + det_droop * elapsed;
+    return nan;
   endfunction
 
   function automatic int next_mode(logic hold);
-    if ($isunknown({hold, det_reset, det_en})) return FAULTED;
+    if ((^{hold, det_reset, det_en}) === 1'bx) return FAULTED;
     if (!hold) return HOLDING;
     if (!det_en) return FAULTED;
     return det_reset ? RESETTING : TRACKING;
