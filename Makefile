@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db layout crossings r16 clean
+.PHONY: all phase tables test unit signoff blocks function p1db layout crossings r16 logic cases clean
 
 all: phase
 
@@ -32,6 +32,14 @@ codes/vmps_codes.csv rtl/vmps_codes.sv &: vmps/codes.py
 
 benches/p1db_codes.spice: vmps/stimulus.py vmps/bench.py codes/vmps_codes.csv cells/vmps.spice
 	$(PYTHON) -m vmps.stimulus
+
+# LOGIC BENCH
+# The cases' parameter files come from ideal blocks written out by vmps/cases.py.
+cases:
+	$(PYTHON) -m vmps.cases
+
+logic: cases
+	$(PYTHON) benches/logic/run.py --work build/logic
 
 test: tables layout unit signoff
 
