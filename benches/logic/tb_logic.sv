@@ -182,10 +182,11 @@ module tb_logic;
     backoff = 1'b0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    repeat (4) begin
-      @(negedge clk);
+    repeat (5) begin
+      #1;
       for (int k = 0; k < 59; k++)
         if (outputs[k] === 1'bx || outputs[k] === 1'bz) ever_unknown[k] = 1'b1;
+      @(negedge clk);
     end
     unknown = 0;
     for (int k = 0; k < 59; k++) unknown += ever_unknown[k];
@@ -252,9 +253,20 @@ module tb_logic;
     check(decisions <= 15, $sformatf("%0d decisions, more than the 15 of both passes", decisions));
   endtask
 
+  // A window that wraps past a limit would show a trial beyond code 8 on the other side.
+  int highest_rs1 = 0, lowest_rc = 15;
+  always @(posedge clk) if (det_en === 1'b1 && rs1_t !== 4'bx && rc_t !== 4'bx) begin
+    if (rs1_t > highest_rs1) highest_rs1 = rs1_t;
+    if (rc_t < lowest_rc) lowest_rc = rc_t;
+  end
+
   task automatic limits_case();
     int clocks;
+    highest_rs1 = 0;
+    lowest_rc = 15;
     calibrate(clocks);
+    check(highest_rs1 <= 8, $sformatf("RS1 tried code %0d with its null below code 0", highest_rs1));
+    check(lowest_rc >= 8, $sformatf("RC tried code %0d with its null above code 15", lowest_rc));
     check(cal_error === 1'b1 && cal_done === 1'b0,
           $sformatf("cal_done %b, cal_error %b, expected 0 and 1", cal_done, cal_error));
     check(rs1_t === 4'd0, $sformatf("RS1 ends at %0d, expected its limit 0", rs1_t));
