@@ -63,7 +63,7 @@ module vmps_model (
     return c >= "0" && c <= "9";
   endfunction
 
-  // A number is [sign] digits [. digits] [e [sign] digits], with a digit in the mantissa.
+  // [sign] digits [. digits] [e [sign] digits]
   function automatic bit is_number(string text);
     int  k = 0;
     int  digits = 0;
@@ -284,7 +284,7 @@ module vmps_model (
     require(seen_cmp_trip, "cmp_trip");
     require(seen_cmp_noise, "cmp_noise");
 
-    // Interaction of the trims: the log ratio of each corner to the product of the two tables.
+    // corners over the product of the tables
     for (int node = 0; node < 2; node++)
       for (int r = 0; r < 2; r++)
         for (int c = 0; c < 2; c++) begin
@@ -295,9 +295,9 @@ module vmps_model (
   endtask
 
   // QAF
-  // I or Q node over its value at 8/8, from the qaf_trim block run: the RS1 and RC tables
-  // multiply, and the corners' log ratio is interpolated bilinearly in each quadrant, so it
-  // vanishes on the rows through code 8 where the tables hold.
+  // I or Q node over its value at 8/8, from the trim tables of the whole-shifter .ac session.
+  // The RS1 and RC tables multiply, and the corners' log ratio is interpolated bilinearly in
+  // each quadrant, so that it vanishes on the rows through code 8 where the tables hold.
   function automatic real interaction(int node, int rs1, int rc, bit phase);
     int  r = rs1 > 8;
     int  c = rc > 8;
@@ -329,13 +329,13 @@ module vmps_model (
     real steer_re = 0.0, steer_im = 0.0;
     real gain, angle, x, y;
 
-    // segment weights from the steer block run, at b0 = 1 and trims 8/8; crossed is the negative
+    // segment weights at b0 = 1 and trims 8/8, whole-shifter session
     for (int k = 0; k < 10; k++) begin
       steer_re += straight[k] ? seg_re[node][k] : -seg_re[node][k];
       steer_im += straight[k] ? seg_im[node][k] : -seg_im[node][k];
     end
 
-    // half gain from the vga_b0 block run
+    // b0 ratio, whole-shifter session
     if (!b0) begin
       x = steer_re * b0_re[node] - steer_im * b0_im[node];
       y = steer_re * b0_im[node] + steer_im * b0_re[node];
@@ -350,8 +350,8 @@ module vmps_model (
   endtask
 
   // DETECTOR
-  // Held level against the amplitude a side at out_p/out_n, from the det_slope block run,
-  // linear between points and along the last segment beyond them.
+  // Held level against the amplitude a side at out_p/out_n, from the detector deck, linear
+  // between points and along the last segment beyond them.
   function automatic real held_level(int side, real amplitude);
     int k = 1;
     if (amplitude != amplitude) return nan;
@@ -366,8 +366,7 @@ module vmps_model (
   real since [0:1] = '{0.0, 0.0};
   real target [0:1];
 
-  // settling after reset (det_tau) and droop once the hold switch opens (det_droop), both
-  // from the det_slope block run; times in seconds
+  // settling and droop, detector deck
   function automatic real level_at(int side, real t);
     int  state = mode[side];
     real elapsed = t - since[side];
@@ -403,7 +402,7 @@ module vmps_model (
       path(Q, q_s, bq0, q_re, q_im);
       sum_re = i_re + q_re;
       sum_im = i_im + q_im;
-      out_re = sum_re * buf_re - sum_im * buf_im;   // buf block run
+      out_re = sum_re * buf_re - sum_im * buf_im;   // buffer ratio, whole-shifter session
       out_im = sum_re * buf_im + sum_im * buf_re;
     end else begin
       sum_re = nan;
@@ -446,8 +445,8 @@ module vmps_model (
   end
 
   // COMPARATOR
-  // StrongARM with its SR latch: trip point from the cmp_offset block run, input noise an
-  // estimate from .noise, drawn once a decision.
+  // StrongARM with its SR latch. The trip point comes from the comparator deck's bisection,
+  // and the input noise is an estimate from its .noise run, drawn once a decision.
   always @(posedge cmp_clk) begin
     real difference, noise;
     difference = level_at(1, $realtime * 1e-9) - level_at(0, $realtime * 1e-9);
