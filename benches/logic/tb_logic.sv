@@ -125,6 +125,7 @@ module tb_logic;
   // Every decision holds one calibration code on each capacitor for two clocks, then the
   // same two codes the other way round.
   logic [43:0] held_a, held_b, first_a, first_b;
+  logic [7:0]  decision_trims;
   bit          held_a_set, held_b_set, second;
   int          decisions = 0;
   logic [43:0] seen_sum, seen_difference;
@@ -135,6 +136,12 @@ module tb_logic;
       held_b_set = 0;
       second = 0;
     end else begin
+      if ((hold_a || hold_b || cmp_clk) && !held_a_set && !held_b_set && !second)
+        decision_trims = {rs1_t, rc_t};
+      if (hold_a || hold_b || cmp_clk)
+        check({rs1_t, rc_t} === decision_trims,
+              $sformatf("decision %0d: trims change from %0d/%0d to %0d/%0d within the decision",
+                        decisions, decision_trims[7:4], decision_trims[3:0], rs1_t, rc_t));
       if (hold_a) begin
         if (held_a_set) check(codes === held_a, "codes change within a hold_a");
         held_a = codes;
