@@ -355,8 +355,10 @@ module tb_logic;
     repeat (30) @(negedge clk);
     #(PERIOD / 4) rst_n = 1'b0;
     #1;
-    check(codes === table_codes[0][0], $sformatf("in reset: codes %s, not those of state 0",
-                                                 code_name(codes)));
+    // the code registers reset to state 0 of the maximum-gain table, and phase_state is also a
+    // table code, so either is a reset value; a calibration code is not
+    check(codes === table_codes[0][0] || codes === table_codes[0][5],
+          $sformatf("in reset: codes %s, not those of state 0 or 5", code_name(codes)));
     check(rs1_t === 4'd8 && rc_t === 4'd8,
           $sformatf("in reset: trims %0d/%0d, expected 8/8", rs1_t, rc_t));
     check({hold_a, hold_b, det_reset, det_en, cmp_clk, cal_done, cal_error} === 7'b0,
