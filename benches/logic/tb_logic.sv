@@ -162,8 +162,10 @@ module tb_logic;
                 || (held_a === i_only && held_b === q_only),
                 $sformatf("decision %0d compares %s against %s", decisions, code_name(held_a),
                           code_name(held_b)));
-          if (held_a === sum) seen_sum = held_a;
-          if (held_b === difference) seen_difference = held_b;
+          if (held_a[40] === 1'b1 && held_a[42] === 1'b1) begin   // phase step: b0 = 1 on both paths
+            seen_sum = held_a;
+            seen_difference = held_b;
+          end
         end else begin
           check(held_a === first_b && held_b === first_a,
                 $sformatf("decision %0d: second order holds %s and %s, not %s and %s", decisions,
