@@ -330,6 +330,7 @@ module tb_logic;
 
     // the phase step's I+Q and I-Q
     check_converged(rs1_null, rc_null);
+    check((^{seen_sum, seen_difference}) !== 1'bx, "no phase decision seen");
     check(seen_sum[29:20] === seen_difference[39:30] && seen_sum[39:30] === seen_difference[29:20]
           && seen_sum[19:0] === seen_difference[19:0] && seen_sum[43:40] === seen_difference[43:40],
           "the sum and difference codes do not use the same units");
