@@ -245,21 +245,38 @@ module vmps_model (
     if (!seen) $fatal(1, "%s: no %s", params_file, what);
   endfunction
 
+  // one line without its line feed; found is 0 once the file is at its end
+  task automatic read_line(input int fd, output string line, output bit found);
+    byte c;
+    line = "";
+    while ($fscanf(fd, "%c", c) == 1) begin
+      if (c == 8'd10) begin
+        found = 1;
+        return;
+      end
+      line = {line, string'(c)};
+    end
+    found = line.len() > 0;
+  endtask
+
   task automatic load_params();
     int    fd;
     string line;
+    bit    found;
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "vmps_model: no +params=FILE");
     void'($value$plusargs("seed=%d", seed));
     fd = $fopen(params_file, "r");
     if (fd == 0) $fatal(1, "vmps_model: cannot open %s", params_file);
     line_number = 0;
-    while ($fgets(line, fd) > 0) begin
+    read_line(fd, line, found);
+    while (found) begin
       line_number++;
       split(line);
       if (word_count > 0) begin
         kind = words[0];
         read_record();
       end
+      read_line(fd, line, found);
     end
     $fclose(fd);
 
