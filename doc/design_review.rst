@@ -32,7 +32,9 @@ is not built yet, the row says so and the item stands in ``signoff/pending``.
        comparator offset under 1 mV; droop counted in the band.
      - Block benches det_slope (every corner, see R13) and cmp_offset (seeded samples
        at tt and ss_cold); the function bench's swapped decisions (row
-       function_decisions). The model rows cal_gain and cal_phase are not built yet.
+       function_decisions); rows cal_gain and cal_phase of the model bench at four
+       corners with four samples each, and the 100-sample record
+       (``doc/calibration_record.rst``).
    * - R3
      - Trims of series segments shorted by switches: the LSB switch's capacitance
        exceeds Cc at 2.45 GHz and its Ron doubles at ss_cold, so the span shrinks to
@@ -49,8 +51,9 @@ is not built yet, the row says so and the item stands in ``signoff/pending``.
      - serious
      - The imbalance is solved from both transfers with the known leak weights
        (31 and 0.5).
-     - ``tests/test_measure.py`` (31+0.5j and 0.5+31j read 0 deg); the phase bench
-       prints ``iq_gain_db`` and ``iq_phase_deg`` after its trim search.
+     - ``tests/test_measure.py`` (31+0.5j and 0.5+31j read 0 deg); the model bench
+       solves cal_phase and cal_gain this way from the model's I-only and Q-only
+       transfers; the phase bench prints ``iq_gain_db`` and ``iq_phase_deg``.
    * - R5
      - Units sized by the rule with Avt alone come out at the minimum device, where
        the kit's geometry factor gives 28% per unit, and the back-off row reaches
@@ -60,23 +63,26 @@ is not built yet, the row says so and the item stands in ``signoff/pending``.
        codes only.
      - Block bench unit_sigma (seeded samples at tt); row rms_phase_mismatch;
        ``tests/test_codes.py`` (back-off table on b0 = 0); rows dnl and dnl_mismatch
-       of ``signoff/steer.toml`` on the extracted array. Row backoff_rms_phase (model)
-       is not built yet.
+       of ``signoff/steer.toml`` on the extracted array; row backoff_rms_phase of the
+       model bench with four samples at each corner, each unit weight from the
+       sample's own extracted array.
    * - R6
      - +G and -G used different units, so the I+Q against I-Q step trims array
        mismatch into the QAF, 0.85 deg at one sigma.
      - moderate
      - Sign applied by swapping s and sb on every unit.
-     - ``tests/test_codes.py`` (the same units for both signs). The logic bench is not
-       built yet.
+     - ``tests/test_codes.py`` (the same units for both signs); the logic bench's sign
+       case checks every table code and its negative on the outputs of vmps_ctrl.
    * - R7
      - The RC trim needs +29% at ff_cold and -22% at high passives and 125 C; a
        second pass from code 15 wraps to codes 0 and 1.
      - moderate
      - RC spans -26% to +33%; the second-pass window is clamped to 0..15; a trim
        ending at a limit raises cal_error.
-     - Block bench qaf_trim at ff_cold and ss_cold; the phase bench's search clamps
-       its window. The logic bench cases are not built yet.
+     - Block bench qaf_trim at ff_cold and ss_cold; the logic bench's limits case
+       (nulls beyond codes 0 and 15 give cal_error and no wrap); cal rows at ff_cold.
+       A trim that ends at code 0 or 15 is now decided once more there, so a null
+       inside the last step gives cal_done (see C-rows below).
    * - R8
      - The steering device's margin goes negative at fast and hot with 1.7 V and
        high passives, and the calibration tone takes it to triode.
@@ -91,7 +97,7 @@ is not built yet, the row says so and the item stands in ``signoff/pending``.
      - moderate
      - A tone check starts the sequence; on failure cal_error is asserted and the
        trims stay at centre.
-     - Logic bench, not built yet.
+     - The logic bench's no-tone case: cal_error, trims at 8 and 8, within 20 clocks.
    * - R10
      - The gain line assumed a gm/Id it never stated, and 400 fF on the output costs
        1.2 to 1.7 dB at ss_hot.
@@ -145,7 +151,9 @@ R13 carries S1 and R16 carries S2.
        and seed.
      - Block bench det_slope at the drive of both code pairs at every corner and at
        the crossings (30 mV/dB); cmp_offset with seeded samples at tt and ss_cold; row
-       function_decisions at every corner.
+       function_decisions at every corner; the model bench takes the detector's held
+       level over the drives of both pairs and the comparator's trip point of each
+       sample.
    * - R14
      - The b0 commutator turned its path by 2.15 deg (I) and 0.52 deg (Q) at tt, unseen
        by the calibration.
@@ -154,14 +162,16 @@ R13 carries S1 and R16 carries S2.
        through a triode switch, so the gate saw a Miller load that moved with b0. A
        13.4 fF MIM capacitor from each gm gate to the opposite drain cancels it.
      - Block bench vga_b0 on the whole shifter at every corner and at the crossings
-       (0.5 deg and 0.1 dB); row rms_phase.
+       (0.5 deg and 0.1 dB); row rms_phase; the model takes each path's b0 ratio from
+       the whole shifter at its corner and sample, and row model_agreement compares
+       it with the transistors.
    * - R15
      - The function bench ran with mid-code trims, so it found 23 to 25 states at the
        corners.
      - serious
      - The function bench is a command bench that runs the trim search of its corner
        on its own netlist and seed before the transient.
-     - Row function at every corner.
+     - Row function at every corner, now with the trims of the model's calibration.
    * - R16, S2
      - Capacitance-only extraction cannot see the feeds' resistance. An end-fed 0.5 um
        met2 feed of 230 um would give the outermost MSB cell 0.3 LSB more than four
