@@ -1,6 +1,6 @@
 // Start-up calibration of the two QAF trims from swapped-order detector decisions.
 module vmps_cal #(
-  parameter int unsigned WAKE_CLOCKS      = 4,     // detector bias settles in two clocks
+  parameter int unsigned WAKE_CLOCKS      = 2,     // detector bias settles in two clocks
   parameter bit          PHASE_TRIM_RS1   = 1'b1,  // RS1 sets the I/Q angle, RC the I/Q gain
   parameter bit          PHASE_RAISE_ON_A = 1'b1,  // a higher phase code raises the angle: raise while I+Q is louder
   parameter bit          GAIN_RAISE_ON_A  = 1'b1   // a higher gain code lowers the I gain: raise while I is louder
@@ -26,13 +26,22 @@ module vmps_cal #(
   localparam logic [2:0] SELECT_Q          = 3'd2;
   localparam logic [2:0] SELECT_SUM        = 3'd3;
   localparam logic [2:0] SELECT_DIFFERENCE = 3'd4;
-  localparam logic [2:0] SELECT_QUIET      = 3'd5;
+  localparam logic [2:0] SELECT_I_STEP     = 3'd5;
+  localparam logic [2:0] SELECT_Q_STEP     = 3'd6;
   localparam logic [3:0] CENTRE            = 4'd8;
   localparam logic [3:0] LAST_SLOT         = 4'd9;
 
   typedef enum logic [3:0] {
-    IDLE, WAKE, TONE, PHASE_FIRST, GAIN_FIRST, PHASE_SECOND, PHASE_LIMIT, GAIN_SECOND, GAIN_LIMIT
+    IDLE, WAKE, TONE_I, TONE_Q, PHASE_FIRST, GAIN_FIRST, PHASE_SECOND, GAIN_SECOND, GAIN_LIMIT,
+    PHASE_THIRD, PHASE_LIMIT
   } step_t;
+
+  // slots of a decision, one bit each
+  localparam logic [9:0] HOLD_A_SLOTS  = 10'b00_0110_0011;
+  localparam logic [9:0] HOLD_B_SLOTS  = 10'b01_1000_1100;
+  localparam logic [9:0] FIRST_SLOTS   = 10'b00_1010_0101;  // first clock of a hold
+  localparam logic [9:0] COMPARE_SLOTS = 10'b10_0001_0000;
+  localparam logic [9:0] A_CODE_SLOTS  = 10'b11_1000_0011;
 
   step_t      step, step_d;
   logic [3:0] slot, slot_d;
@@ -40,48 +49,40 @@ module vmps_cal #(
   logic [3:0] gain_code, gain_code_d;
   logic [3:0] search, search_d;       // first pass: codes kept so far
   logic [3:0] mask, mask_d;           // first pass: bit on trial
-  logic [3:0] low, low_d;             // second pass: window
+  logic [3:0] low, low_d;             // later passes: window
   logic [3:0] high, high_d;
   logic       first, first_d;         // decision of the first order
   logic       done_d, error_d;
-  logic       beyond, beyond_d;       // a trim's null lies outside its codes
-  logic [3:0] trial;
+  logic       beyond, beyond_d;       // a null lies outside its trim's codes
+  logic [3:0] trial, trial_d;
   logic       a_louder, b_louder, tie, raise, lower;
-  logic       request, request_d, request_seen;
 
   function automatic logic deciding(input step_t s);
     return s != IDLE && s != WAKE;
   endfunction
 
   function automatic logic phase_step(input step_t s);
-    return s == PHASE_FIRST || s == PHASE_SECOND || s == PHASE_LIMIT;
-  endfunction
-
-  function automatic logic searching(input step_t s);
-    return s == PHASE_FIRST || s == GAIN_FIRST || s == PHASE_SECOND || s == GAIN_SECOND;
+    return s == PHASE_FIRST || s == PHASE_SECOND || s == PHASE_THIRD || s == PHASE_LIMIT;
   endfunction
 
   function automatic logic first_pass(input step_t s);
     return s == PHASE_FIRST || s == GAIN_FIRST;
   endfunction
 
-  function automatic logic at_limit(input logic [3:0] code);
-    return code == 4'd0 || code == 4'd15;
+  function automatic logic later_pass(input step_t s);
+    return s == PHASE_SECOND || s == GAIN_SECOND || s == PHASE_THIRD;
   endfunction
 
-  // slots of a decision, one bit each
-  localparam logic [9:0] HOLD_A_SLOTS  = 10'b00_0110_0011;
-  localparam logic [9:0] HOLD_B_SLOTS  = 10'b01_1000_1100;
-  localparam logic [9:0] RESET_SLOTS   = 10'b00_1010_0101;
-  localparam logic [9:0] COMPARE_SLOTS = 10'b10_0001_0000;
-  localparam logic [9:0] A_CODE_SLOTS  = 10'b11_1000_0011;
-
-  function automatic logic [3:0] below(input logic [3:0] code);
-    return code < 4'd2 ? 4'd0 : code - 4'd2;
+  function automatic logic [3:0] below(input logic [3:0] code, input logic [3:0] span);
+    return code < span ? 4'd0 : code - span;
   endfunction
 
-  function automatic logic [3:0] above(input logic [3:0] code);
-    return code > 4'd13 ? 4'd15 : code + 4'd2;
+  function automatic logic [3:0] above(input logic [3:0] code, input logic [3:0] span);
+    return code > 4'd15 - span ? 4'd15 : code + span;
+  endfunction
+
+  function automatic logic [3:0] middle(input logic [3:0] a, input logic [3:0] b);
+    return 4'((5'(a) + 5'(b) + 5'd1) >> 1);
   endfunction
 
   // SEQUENCE
@@ -108,9 +109,9 @@ module vmps_cal #(
     raise    = (phase_step(step) ? PHASE_RAISE_ON_A : GAIN_RAISE_ON_A) ? a_louder : b_louder;
     lower    = (phase_step(step) ? PHASE_RAISE_ON_A : GAIN_RAISE_ON_A) ? b_louder : a_louder;
     trial    = first_pass(step)    ? (search | mask) :
-               step == PHASE_LIMIT ? phase_code :
-               step == GAIN_LIMIT  ? gain_code :
-                                     4'((5'(low) + 5'(high) + 5'd1) >> 1);
+               step == PHASE_LIMIT ? 4'd0 :
+               step == GAIN_LIMIT  ? 4'd0 :
+                                     middle(low, high);
 
     case (step)
       IDLE:
@@ -126,7 +127,7 @@ module vmps_cal #(
 
       WAKE:
         if (slot == 4'(WAKE_CLOCKS - 1)) begin
-          step_d = TONE;
+          step_d = TONE_I;
           slot_d = '0;
         end else begin
           slot_d = slot + 4'd1;
@@ -139,14 +140,18 @@ module vmps_cal #(
 
         if (slot == LAST_SLOT)
           case (step)
-            TONE:
-              if (a_louder) begin
+            // Each path must resolve one unit of 31 (0.58 dB) in both orders, which no
+            // tone, a weak tone or a dead path cannot do.
+            TONE_I, TONE_Q:
+              if (!a_louder) begin
+                step_d  = IDLE;
+                error_d = 1'b1;
+              end else if (step == TONE_I) begin
+                step_d = TONE_Q;
+              end else begin
                 step_d   = PHASE_FIRST;
                 search_d = '0;
                 mask_d   = 4'd8;
-              end else begin
-                step_d  = IDLE;
-                error_d = 1'b1;
               end
 
             PHASE_FIRST, GAIN_FIRST: begin
@@ -162,13 +167,16 @@ module vmps_cal #(
                 end else begin
                   gain_code_d = search_d;
                   step_d      = PHASE_SECOND;
-                  low_d       = below(phase_code);
-                  high_d      = above(phase_code);
+                  low_d       = below(phase_code, 4'd2);
+                  high_d      = above(phase_code, 4'd2);
                 end
               end
             end
 
-            PHASE_SECOND, GAIN_SECOND: begin
+            // Windows of two codes, then one code for the last phase pass, which takes up
+            // the angle that the gain trim's second pass turns. A raise at code 15 puts the
+            // null beyond the trim.
+            PHASE_SECOND, GAIN_SECOND, PHASE_THIRD: begin
               if (tie) begin
                 low_d  = trial;
                 high_d = trial;
@@ -177,32 +185,53 @@ module vmps_cal #(
               end else begin
                 high_d = trial - 4'd1;
               end
-              if (low_d == high_d) begin
-                if (step == PHASE_SECOND) begin
-                  phase_code_d = low_d;
-                  step_d       = step_t'(at_limit(low_d) ? PHASE_LIMIT : GAIN_SECOND);
-                  low_d        = below(gain_code);
-                  high_d       = above(gain_code);
-                end else begin
-                  gain_code_d = low_d;
-                  step_d      = step_t'(at_limit(low_d) ? GAIN_LIMIT : IDLE);
-                  error_d     = !at_limit(low_d) && beyond;
-                  done_d      = !at_limit(low_d) && !beyond;
-                end
-              end
+              if (step != PHASE_SECOND && trial == 4'd15 && raise)
+                beyond_d = 1'b1;
+              if (low_d == high_d)
+                case (step)
+                  PHASE_SECOND: begin
+                    phase_code_d = low_d;
+                    step_d       = GAIN_SECOND;
+                    low_d        = below(gain_code, 4'd2);
+                    high_d       = above(gain_code, 4'd2);
+                  end
+                  GAIN_SECOND: begin
+                    gain_code_d = low_d;
+                    if (low_d == 4'd0) begin
+                      step_d = GAIN_LIMIT;
+                    end else begin
+                      step_d = PHASE_THIRD;
+                      low_d  = below(phase_code, 4'd1);
+                      high_d = above(phase_code, 4'd1);
+                    end
+                  end
+                  default: begin
+                    phase_code_d = low_d;
+                    if (low_d == 4'd0) begin
+                      step_d = PHASE_LIMIT;
+                    end else begin
+                      step_d  = IDLE;
+                      error_d = beyond_d;
+                      done_d  = !beyond_d;
+                    end
+                  end
+                endcase
             end
 
-            // A trim that ends at code 0 or 15 is decided once more at that code: the null
-            // may lie within the last step, or beyond the trim's reach.
-            PHASE_LIMIT, GAIN_LIMIT: begin
-              beyond_d = beyond || (trial == 4'd0 && lower) || (trial == 4'd15 && raise);
-              if (step == PHASE_LIMIT) begin
-                step_d = GAIN_SECOND;
-              end else begin
-                step_d  = IDLE;
-                error_d = beyond_d;
-                done_d  = !beyond_d;
-              end
+            // A trim that ends at code 0 never decided there: the null may lie within its
+            // first step, or beyond the trim's reach.
+            GAIN_LIMIT: begin
+              beyond_d = beyond || lower;
+              step_d   = PHASE_THIRD;
+              low_d    = below(phase_code, 4'd1);
+              high_d   = above(phase_code, 4'd1);
+            end
+
+            PHASE_LIMIT: begin
+              beyond_d = beyond || lower;
+              step_d   = IDLE;
+              error_d  = beyond_d;
+              done_d   = !beyond_d;
             end
 
             default: ;
@@ -212,79 +241,95 @@ module vmps_cal #(
   end
 
   // OUTPUTS OF THE NEXT CLOCK
-  logic [3:0] trial_d;
   logic [3:0] phase_trim_d, gain_trim_d;
   logic       a_slot_d;
 
   always_comb begin
-    trial_d = first_pass(step_d) ? (search_d | mask_d)
-                                                      : 4'((5'(low_d) + 5'(high_d) + 5'd1) >> 1);
-    phase_trim_d = searching(step_d) && phase_step(step_d) ? trial_d : phase_code_d;
-    gain_trim_d  = searching(step_d) && !phase_step(step_d) ? trial_d : gain_code_d;
+    trial_d = first_pass(step_d) ? (search_d | mask_d) :
+              later_pass(step_d) ? middle(low_d, high_d) : 4'd0;
+    phase_trim_d = phase_step(step_d) && step_d != PHASE_LIMIT ? trial_d : phase_code_d;
+    gain_trim_d  = (step_d == GAIN_FIRST || step_d == GAIN_SECOND) ? trial_d : gain_code_d;
 
-    a_slot_d  = A_CODE_SLOTS[slot_d];
-    request_d = deciding(step_d) && RESET_SLOTS[slot_d];
+    a_slot_d = A_CODE_SLOTS[slot_d];
     if (!deciding(step_d))
       code_select = SELECT_TABLE;
     else case (step_d)
-      TONE:                      code_select = a_slot_d ? SELECT_I : SELECT_QUIET;
-      PHASE_FIRST, PHASE_SECOND, PHASE_LIMIT: code_select = a_slot_d ? SELECT_SUM : SELECT_DIFFERENCE;
-      default:                   code_select = a_slot_d ? SELECT_I : SELECT_Q;
+      TONE_I:  code_select = a_slot_d ? SELECT_I : SELECT_I_STEP;
+      TONE_Q:  code_select = a_slot_d ? SELECT_Q : SELECT_Q_STEP;
+      PHASE_FIRST, PHASE_SECOND, PHASE_THIRD, PHASE_LIMIT:
+               code_select = a_slot_d ? SELECT_SUM : SELECT_DIFFERENCE;
+      default: code_select = a_slot_d ? SELECT_I : SELECT_Q;
     endcase
   end
 
+  // HOLD AND RESET EDGES
+  // A hold opens with det_reset on a rising edge, the reset ends on the falling edge, and the
+  // hold closes on the falling edge of its second clock. The held level tracks for one clock,
+  // and no hold, reset, code or comparator edge ever coincides with a closing hold.
+  logic hold_a_open, hold_b_open, hold_a_last, hold_b_last, first_clock;
+  logic hold_a_cut, hold_b_cut, reset_cut;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      step       <= IDLE;
-      slot       <= '0;
-      phase_code <= CENTRE;
-      gain_code  <= CENTRE;
-      search     <= '0;
-      mask       <= '0;
-      low        <= '0;
-      high       <= '0;
-      first      <= 1'b0;
-      done       <= 1'b0;
-      error      <= 1'b0;
-      beyond     <= 1'b0;
-      rs1        <= CENTRE;
-      rc         <= CENTRE;
-      hold_a     <= 1'b0;
-      hold_b     <= 1'b0;
-      cmp_clk    <= 1'b0;
-      det_en     <= 1'b0;
-      request    <= 1'b0;
+      step        <= IDLE;
+      slot        <= '0;
+      phase_code  <= CENTRE;
+      gain_code   <= CENTRE;
+      search      <= '0;
+      mask        <= '0;
+      low         <= '0;
+      high        <= '0;
+      first       <= 1'b0;
+      done        <= 1'b0;
+      error       <= 1'b0;
+      beyond      <= 1'b0;
+      rs1         <= CENTRE;
+      rc          <= CENTRE;
+      hold_a_open <= 1'b0;
+      hold_b_open <= 1'b0;
+      hold_a_last <= 1'b0;
+      hold_b_last <= 1'b0;
+      first_clock <= 1'b0;
+      cmp_clk     <= 1'b0;
+      det_en      <= 1'b0;
     end else begin
-      step       <= step_d;
-      slot       <= slot_d;
-      phase_code <= phase_code_d;
-      gain_code  <= gain_code_d;
-      search     <= search_d;
-      mask       <= mask_d;
-      low        <= low_d;
-      high       <= high_d;
-      first      <= first_d;
-      done       <= done_d;
-      error      <= error_d;
-      beyond     <= beyond_d;
-      rs1        <= PHASE_TRIM_RS1 ? phase_trim_d : gain_trim_d;
-      rc         <= PHASE_TRIM_RS1 ? gain_trim_d : phase_trim_d;
-      hold_a     <= deciding(step_d) && HOLD_A_SLOTS[slot_d];
-      hold_b     <= deciding(step_d) && HOLD_B_SLOTS[slot_d];
-      cmp_clk    <= deciding(step_d) && COMPARE_SLOTS[slot_d];
-      det_en     <= step_d != IDLE;
-      request    <= request_d;
+      step        <= step_d;
+      slot        <= slot_d;
+      phase_code  <= phase_code_d;
+      gain_code   <= gain_code_d;
+      search      <= search_d;
+      mask        <= mask_d;
+      low         <= low_d;
+      high        <= high_d;
+      first       <= first_d;
+      done        <= done_d;
+      error       <= error_d;
+      beyond      <= beyond_d;
+      rs1         <= PHASE_TRIM_RS1 ? phase_trim_d : gain_trim_d;
+      rc          <= PHASE_TRIM_RS1 ? gain_trim_d : phase_trim_d;
+      hold_a_open <= deciding(step_d) && HOLD_A_SLOTS[slot_d];
+      hold_b_open <= deciding(step_d) && HOLD_B_SLOTS[slot_d];
+      hold_a_last <= deciding(step_d) && HOLD_A_SLOTS[slot_d] && !FIRST_SLOTS[slot_d];
+      hold_b_last <= deciding(step_d) && HOLD_B_SLOTS[slot_d] && !FIRST_SLOTS[slot_d];
+      first_clock <= deciding(step_d) && FIRST_SLOTS[slot_d];
+      cmp_clk     <= deciding(step_d) && COMPARE_SLOTS[slot_d];
+      det_en      <= step_d != IDLE;
     end
 
-  // DETECTOR RESET
-  // High for the first half clock of every hold: the negative-edge flop ends the pulse, so the
-  // held level has a clock and a half to settle from the reset level.
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n)
-      request_seen <= 1'b0;
-    else
-      request_seen <= request;
+    if (!rst_n) begin
+      hold_a_cut <= 1'b0;
+      hold_b_cut <= 1'b0;
+      reset_cut  <= 1'b0;
+    end else begin
+      hold_a_cut <= hold_a_last;
+      hold_b_cut <= hold_b_last;
+      reset_cut  <= first_clock;
+    end
 
-  assign det_reset = request & ~request_seen;
+  // each AND changes on one edge only: its posedge input rises or falls while the negedge one holds
+  assign hold_a    = hold_a_open & ~hold_a_cut;
+  assign hold_b    = hold_b_open & ~hold_b_cut;
+  assign det_reset = first_clock & ~reset_cut;
 
 endmodule

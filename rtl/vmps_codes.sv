@@ -18,13 +18,15 @@ module vmps_codes (
   localparam logic [2:0] SELECT_Q          = 3'd2;
   localparam logic [2:0] SELECT_SUM        = 3'd3;
   localparam logic [2:0] SELECT_DIFFERENCE = 3'd4;
-  localparam logic [2:0] SELECT_QUIET      = 3'd5;
+  localparam logic [2:0] SELECT_I_STEP     = 3'd5;
+  localparam logic [2:0] SELECT_Q_STEP     = 3'd6;
 
   // path code: {negative, b0, units steered straight (16..31)}
-  localparam logic [6:0] FULL     = {1'b0, 1'b1, 5'd31};   // weight 31
-  localparam logic [6:0] LEAK     = {1'b0, 1'b0, 5'd16};   // weight 0.5
-  localparam logic [6:0] EQUAL    = {1'b0, 1'b1, 5'd27};   // weight 23
+  localparam logic [6:0] FULL      = {1'b0, 1'b1, 5'd31};   // weight 31
+  localparam logic [6:0] LEAK      = {1'b0, 1'b0, 5'd16};   // weight 0.5
+  localparam logic [6:0] EQUAL     = {1'b0, 1'b1, 5'd27};   // weight 23
   localparam logic [6:0] EQUAL_NEG = {1'b1, 1'b1, 5'd27};
+  localparam logic [6:0] STEP      = {1'b0, 1'b1, 5'd30};   // weight 29, 0.58 dB under FULL
 
   logic [13:0] entry;
   logic [6:0]  code_i, code_q;
@@ -106,7 +108,8 @@ module vmps_codes (
       SELECT_Q:          {code_i, code_q} = {LEAK, FULL};
       SELECT_SUM:        {code_i, code_q} = {EQUAL, EQUAL};
       SELECT_DIFFERENCE: {code_i, code_q} = {EQUAL, EQUAL_NEG};
-      SELECT_QUIET:      {code_i, code_q} = {LEAK, LEAK};
+      SELECT_I_STEP:     {code_i, code_q} = {STEP, LEAK};
+      SELECT_Q_STEP:     {code_i, code_q} = {LEAK, STEP};
       default:           {code_i, code_q} = entry;
     endcase
 

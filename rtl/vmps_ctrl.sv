@@ -25,21 +25,33 @@ module vmps_ctrl (
   output logic       cal_error
 );
 
-  logic       start_q;
-  logic [2:0] code_select;
+  logic [1:0]  reset_sync;
+  logic        rst_n_sync;
+  logic [2:0]  start_sync;
+  logic [2:0]  code_select;
   logic [43:0] codes_d, codes_reset;
 
-  // a calibration starts on the rising edge of cal_start
+  // RESET AND START
+  // The reset is asserted at once and released on a clock edge. cal_start is synchronised,
+  // and a calibration starts on its rising edge: a level held high through reset starts none.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      start_q <= 1'b0;
+      reset_sync <= '0;
     else
-      start_q <= cal_start;
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign rst_n_sync = reset_sync[1];
+
+  always_ff @(posedge clk or negedge rst_n_sync)
+    if (!rst_n_sync)
+      start_sync <= '1;
+    else
+      start_sync <= {start_sync[1:0], cal_start};
 
   vmps_cal u_cal (
     .clk         (clk),
-    .rst_n       (rst_n),
-    .start       (cal_start & ~start_q),
+    .rst_n       (rst_n_sync),
+    .start       (start_sync[1] & ~start_sync[2]),
     .cmp_out     (cmp_out),
     .code_select (code_select),
     .rs1         (rs1_t),
@@ -84,8 +96,8 @@ module vmps_ctrl (
     .bq0b        (codes_reset[43])
   );
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
+  always_ff @(posedge clk or negedge rst_n_sync)
+    if (!rst_n_sync)
       {bq0b, bq0, bi0b, bi0, q_sb, q_s, i_sb, i_s} <= codes_reset;
     else
       {bq0b, bq0, bi0b, bi0, q_sb, q_s, i_sb, i_s} <= codes_d;

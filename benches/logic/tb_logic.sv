@@ -71,14 +71,15 @@ module tb_logic;
     return {~1'(q_b0), 1'(q_b0), ~1'(i_b0), 1'(i_b0), ~q, q, ~i, i};
   endfunction
 
-  logic [43:0] i_only, q_only, sum, difference, quiet;
+  logic [43:0] i_only, q_only, sum, difference, i_step, q_step;
 
   initial begin
     i_only = pattern(1, 1, 31, 1, 0, 16);
     q_only = pattern(1, 0, 16, 1, 1, 31);
     sum = pattern(1, 1, 27, 1, 1, 27);
     difference = pattern(1, 1, 27, -1, 1, 27);
-    quiet = pattern(1, 0, 16, 1, 0, 16);
+    i_step = pattern(1, 1, 30, 1, 0, 16);
+    q_step = pattern(1, 0, 16, 1, 1, 30);
   end
 
   function automatic string code_name(logic [43:0] value);
@@ -86,7 +87,8 @@ module tb_logic;
     if (value === q_only) return "Q-only";
     if (value === sum) return "sum";
     if (value === difference) return "difference";
-    if (value === quiet) return "quiet";
+    if (value === i_step) return "I-step";
+    if (value === q_step) return "Q-step";
     return $sformatf("%h", value);
   endfunction
 
@@ -158,8 +160,8 @@ module tb_logic;
         if (!second) begin
           first_a = held_a;
           first_b = held_b;
-          check((held_a === i_only && held_b === quiet) || (held_a === sum && held_b === difference)
-                || (held_a === i_only && held_b === q_only),
+          check((held_a === i_only && held_b === i_step) || (held_a === q_only && held_b === q_step)
+                || (held_a === sum && held_b === difference) || (held_a === i_only && held_b === q_only),
                 $sformatf("decision %0d compares %s against %s", decisions, code_name(held_a),
                           code_name(held_b)));
           if (held_a[40] === 1'b1 && held_a[42] === 1'b1) begin   // phase step: b0 = 1 on both paths
@@ -259,7 +261,8 @@ module tb_logic;
   // CASES
   task automatic perfect_case(real rs1_null, real rc_null);
     check_converged(rs1_null, rc_null);
-    check(decisions <= 15, $sformatf("%0d decisions, more than the 15 of both passes", decisions));
+    check(decisions <= 18, $sformatf("%0d decisions, more than the 18 of the tone check and all passes",
+                                     decisions));
   endtask
 
   // A window that wraps past a limit would show a trial beyond code 8 on the other side.
@@ -369,7 +372,8 @@ module tb_logic;
                     {hold_a, hold_b, det_reset, det_en, cmp_clk, cal_done, cal_error}));
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
-    @(negedge clk);
+    // the reset is released through two synchronising flops, then phase_state is loaded
+    repeat (4) @(negedge clk);
     check_idle("after the second reset", 8, 8);
     check_converged(rs1_null, rc_null);
   endtask

@@ -60,7 +60,7 @@ driven by a sky130_fd_sc_hd cell on vdd.
 |---|---|---|
 | clk | in | 40 MHz reference clock, rising edge |
 | rst_n | in | asynchronous reset, active low |
-| cal_start | in | a rising edge starts the calibration |
+| cal_start | in | a rising edge starts the calibration, three clocks or more after rst_n rises |
 | phase_state[4:0] | in | phase state, 11.25 deg a step |
 | backoff | in | 1 selects the 9 dB back-off table |
 | cmp_out | in | from the analog block |
@@ -97,28 +97,38 @@ its pass on the code it is trying.
 
 | Step | A against B | Trim | Decisions |
 |---|---|---|---|
-| Tone check | I-only (31, 0.5) against quiet (0.5, 0.5) | | 1 |
+| Tone check | I-only (31) against I at 29, then Q-only against Q at 29 | | 2 |
 | Phase | I+Q against I-Q, both at weight 23 | RS1, binary from code 0 | 4 |
 | Gain | I-only against Q-only | RC, binary from code 0 | 4 |
 | Second pass | the same, within 2 codes of the first result, clamped to 0..15 | RS1, then RC | up to 3 + 3 |
-| Limit check | the same, at the end code, only for a trim that ended at code 0 or 15 | RS1, RC | up to 1 + 1 |
+| Third pass | phase again, within 1 code | RS1 | up to 2 |
+| Limit check | the same, at code 0, for a trim that ended there | RC, RS1 | within the passes' count |
 
-A trim that ends at code 0 or 15 is decided once more at that code. cal_error is raised
-when that decision points beyond the end, so the null lies outside the trim's reach. A
-null within the last step gives cal_done.
+The tone check asks each path to resolve one unit in 31 (0.58 dB, about 17 mV of held
+level) in both orders, so no tone, a weak tone or a dead path gives cal_error with both
+trims at 8. The third phase pass takes up the angle that the gain trim's second pass
+turns (RC moves the angle by 3 to 5 deg over its range). A trim whose last decision at
+code 15 still asks for more, or which ends at code 0 and asks for less when decided
+there, has its null beyond its reach and raises cal_error. A null within the last step
+gives cal_done. The search keeps the largest code whose decision asks for more, so the
+residual is up to one step of each trim (RS1 0.5 to 1.4 deg, RC 0.15 to 0.23 dB).
 
 The phase step comes before the gain step because RS1 moves the I/Q gain by 2 to 3 dB
-over its range, while RC moves the angle by 3 to 5 deg, which the second phase pass
-takes up. The detector's held level falls as the tone rises, so the tone check compares
-I-only with the quiet vector (about 33 dB less drive) rather than with the reset level,
-which sits above every held level with or without a tone.
+over its range. The tone check compares two tones rather than a tone against the reset
+level, because the held level falls as the tone rises and the reset sits above every
+held level, with or without a tone.
 
-A decision takes ten clocks: two for each hold and one for each compare. det_reset is
-high for the first half clock of each hold, so the held level settles for a clock and a
-half from the reset level. The comparator decides on the rising edge of cmp_clk, and
-the sequencer reads cmp_out one clock later. With four wake-up clocks for the detector
-after det_en, the whole calibration takes at most 175 clocks (4.4 us at 40 MHz) from the
-edge of cal_start to cal_done or cal_error, and 136 when neither trim ends at a limit. det_en is low again at the end.
+A decision takes ten clocks: two for each hold and one for each compare. A hold opens
+with det_reset on a rising edge, the reset ends half a clock later, and the hold closes
+on the falling edge of its second clock, so the held level tracks for one clock and no
+other edge coincides with a closing hold. The comparator decides on the rising edge of
+cmp_clk, half a clock after the second hold closed, and the sequencer reads cmp_out one
+clock later. cal_start passes two synchronising flops and rst_n is released through two,
+so cal_start must rise three clocks or more after rst_n, and a level held high through
+reset starts nothing. With two wake-up clocks for the detector after det_en, the whole
+calibration takes at most 185 clocks (4.6 us at 40 MHz) from the edge of cal_start to
+cal_done or cal_error by the count of its steps, and 166 or fewer in a sweep of both
+nulls over the codes. det_en is low again at the end.
 
 ![calibration trace](datasheet_calibration.png)
 
