@@ -190,3 +190,78 @@ R13 carries S1 and R16 carries S2.
      - ``.ci/run`` makes a virtual environment in the clone and puts it first on PATH.
      - ``.ci/run`` on a clean clone with the distribution's python3 first on PATH and
        an empty HOME.
+
+Review of the calibration logic
+-------------------------------
+
+The calibration logic changed the plan's sequence, so it was reviewed once more by a
+reviewer who had only the specification, the plan, the logic's description and its RTL.
+The reviewer worked the sequences in a testbench of their own in Icarus, with a QAF
+linear in the trims and a detector falling 30 mV per dB. The table keeps the faults
+found in the first version of ``vmps_cal`` and what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - RC turns the angle by up to 0.33 deg a step, and no phase decision followed the
+       gain trim's second pass. With RS1 at 0.5 deg a step, the gain pass took RC from 8
+       to 0 and left -2.04 deg with cal_done.
+     - serious
+     - A third phase pass within one code after the gain trim's second pass.
+     - Rows cal_phase at four corners with four samples each; the 100-sample record.
+   * - C2
+     - A weak tone made every decision a tie, and a tie ends a pass, so the trims stayed
+       at 8 with 7 deg of error and cal_done.
+     - serious
+     - The tone check asks each path to resolve one unit in 31 (0.58 dB) in both
+       orders, else cal_error.
+     - The logic bench's no-tone case; rows cal_phase and cal_gain.
+   * - C3
+     - With no tone, one decision of offset and noise passed the tone check in 6.5% of
+       parts (comparator offset 1 mV, noise 0.3 mV), and the trims then wandered.
+     - moderate
+     - The tone check now takes two decisions, one a path, which brings the estimate to
+       about 1.2%. More decisions would pass the 200-clock limit. The residual risk is
+       written in the datasheet.
+     - Not covered by a bench: the logic bench's no-tone case runs one seed.
+   * - C4
+     - cal_error does not follow the rows: a null 0.3 step below code 0 raises it with
+       0.42 deg left, and at ss_hot and ff_cold the nulls lie within RS1's first step,
+       so a mismatch sample can raise cal_error at those corners.
+     - moderate
+     - None in the logic. The trims' centring is an open item (trim_centre in
+       ``signoff/pending``), with one recorded attempt in ``doc/failures.rst``.
+     - The 100-sample record counts cal_error at each corner.
+   * - C5
+     - A hold opened on the edge where the other closed, with the reset and the codes,
+       and cmp_clk rose on the edge where the second hold closed.
+     - moderate
+     - The holds close on the falling edge of their second clock, so every closing hold
+       stands half a clock from any other edge.
+     - The logic bench's decision monitor (no two holds together, codes steady within a
+       hold); the model's settling after the half-clock reset.
+   * - C6
+     - cal_start and the release of rst_n were not synchronised, and a cal_start held
+       high through reset started a calibration.
+     - moderate
+     - Two flops for each, with the start flops reset high.
+     - The logic bench's reset case (a reset within a calibration, then a new one).
+   * - C7
+     - The search keeps the last code that asked for more, so the residual is up to one
+       step, where the plan booked half a step.
+     - minor
+     - The budget books one step: RS1 0.5 to 1.4 deg and RC 0.15 to 0.23 dB, under the
+       2 deg and 0.4 dB rows.
+     - Rows cal_phase and cal_gain.
+   * - C8
+     - The datasheet's clock count was below the RTL's worst case.
+     - minor
+     - The datasheet gives the count of the steps and the sweep's worst case.
+     - Row cal_clocks.

@@ -106,7 +106,9 @@ its pass on the code it is trying.
 
 The tone check asks each path to resolve one unit in 31 (0.58 dB, about 17 mV of held
 level) in both orders, so no tone, a weak tone or a dead path gives cal_error with both
-trims at 8. The third phase pass takes up the angle that the gain trim's second pass
+trims at 8. With no tone at all, each decision is the comparator's offset against its
+noise, and two decisions still pass by chance in about 1.2% of parts (an estimate for
+1 mV of offset and 0.3 mV of noise), after which the trims wander. The third phase pass takes up the angle that the gain trim's second pass
 turns (RC moves the angle by 3 to 5 deg over its range). A trim whose last decision at
 code 15 still asks for more, or which ends at code 0 and asks for less when decided
 there, has its null beyond its reach and raises cal_error. A null within the last step
