@@ -44,6 +44,14 @@ Trims coupled through each other end at their limits (open)
 - Fix: not done yet. A phase trim that leaves the I amplitude alone is the next step.
   The search finds the phase trim first, then the gain trim, because the other order
   left 0.75 dB at ff_cold.
+- A further attempt raised RS1's base to about 73 ohm (l = 1.30) and shortened its legs
+  by a factor 0.77, for a span of 14.6 to 15.5 deg with steps up to 1.72 deg
+  (qaf_trim at the four corners). The direct search then ended at RS1 0 and RC 1 at
+  ss_hot and at RS1 13 and RC 15 at ss_cold, so RC reached its ends too, and the change
+  was taken back.
+- The calibration now decides a trim that ends at code 0 once more at that code, so a
+  null within the first step gives cal_done and only a null beyond the reach raises
+  cal_error.
 
 b0 commutator turned its path
 -----------------------------
@@ -335,3 +343,39 @@ First decision after the detector wakes is wrong
   ss_hot. The calibration sequencer must wait at least as long before its first hold.
   Every decision must now show a transition, so a comparator that never fires cannot
   pass.
+
+Icarus read valid codes as unknown
+----------------------------------
+
+- Symptom: the model gave NaN for valid codes.
+- Cause: Icarus's ``$isunknown`` reads an all-ones vector of 40 bits as unknown.
+- Fix: the model tests a reduction XOR against X instead.
+
+Icarus mangled the parameter file's records
+-------------------------------------------
+
+- Symptom: ``qaf_rs1`` was read as ``qaf_``, a ``case`` over strings failed, and vvp
+  crashed.
+- Cause: Icarus reads ``"\r"`` as the letter r, fails on ``case`` over strings and
+  crashes on a ``return`` inside a ``case``.
+- Fix: the model compares numeric character codes and uses if/else chains.
+
+Outputs unknown until the first clock
+-------------------------------------
+
+- Symptom: in the model's testbenches the outputs stayed X until the first clock, and
+  the model counted a fault.
+- Cause: ``rst_n = 0`` at time 0 ran before the flops waited on their edge.
+- Fix: the testbenches assert reset after ``#0``, and no line is set before it, so an
+  output that reset misses still shows X.
+
+A held level sampled after the codes changed
+--------------------------------------------
+
+- Symptom: a first testbench of the sequencer sampled every held level from the codes
+  of the next step, and the tone check failed.
+- Cause: the codes and the holds are registered on the same edge, and an event on the
+  falling hold ran after the code registers had updated.
+- Fix: the model keeps the level of the time step before the edge, because registered
+  lines arrive one after another within a time step. The holds now also close on the
+  falling edge, half a clock before the codes change.
