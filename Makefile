@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db layout crossings r16 clean
+.PHONY: all phase tables test unit signoff blocks function p1db model layout crossings r16 calrecord clean
 
 all: phase
 
@@ -18,6 +18,9 @@ phase: tables layout
 
 function: tables layout
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0 --out build/sim/function_$(CORNER)
+
+model: tables layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/sim/model_$(CORNER)
 
 p1db: tables layout
 	signoff sim $(CONFIG) p1db --corner tt --out build/sim/p1db_tt
@@ -84,6 +87,20 @@ r16: tables layout
 	-signoff sim signoff/vmps.toml phase --schematic --corner tt --samples 0 --out build/r16/phase_without > build/r16/phase_without.log 2>&1
 	-signoff sim benches/r16/vmps_feeds.toml phase --corner tt --samples 0 --out build/r16/phase_with > build/r16/phase_with.log 2>&1
 	$(PYTHON) -m vmps.records r16 build/r16 > build/r16/table.rst && mv build/r16/table.rst doc/feed_resistance.rst
+
+# The model's calibration on 100 mismatch samples at every locked corner. A run that
+# fails or misses a row is kept and listed, so signoff's status is not checked here.
+CAL_CORNERS ?= tt ss_hot ss_cold ff_cold
+CAL_SAMPLES ?= 100
+CAL_RECORD ?= doc/calibration_record.rst
+
+calrecord: tables layout
+	@mkdir -p build/calrecord
+	@for corner in $(CAL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples $(CAL_SAMPLES) -j $(JOBS) \
+	  --out build/calrecord/$$corner > build/calrecord/$$corner.log 2>&1; \
+	  echo "$$corner exit $$?"; done
+	$(PYTHON) -m vmps.records cal build/calrecord > build/calrecord/table.rst && mv build/calrecord/table.rst $(CAL_RECORD)
 
 clean:
 	rm -rf build

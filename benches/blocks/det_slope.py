@@ -24,6 +24,10 @@ DROOP = 125 * NS          # five 40 MHz clocks
 PERIOD = 1 / bench.FREQUENCY
 CODES = {"single_i": codes.I_ONLY, "single_q": codes.Q_ONLY,
          "pair_sum": (EQUAL, EQUAL), "pair_difference": (EQUAL, EQUAL_NEG)}
+TRANSIENT = """save v(va) v(vb) v(cmp_out) i(vdet_meter) v(out_p) v(out_n) v(xdet.rect)
+tran 5p {stop_ns:.1f}n 0 10p
+wrdata det_slope.txt v(va) v(vb) v(cmp_out) i(vdet_meter) v(out_p) v(out_n)
+"""
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 DECK = """* det_slope: vmps_det held levels at the shifter's drive
@@ -88,10 +92,7 @@ echo "det_input_ff = $&input_ff"
 echo "det_input_kohm = $&input_kohm"
 let gain = 1 / ratio
 alter vscale dc = gain
-save v(va) v(vb) v(cmp_out) i(vdet_meter) v(out_p) v(out_n) v(xdet.rect)
-tran 5p {stop_ns:.1f}n 0 10p
-wrdata det_slope.txt v(va) v(vb) v(cmp_out) i(vdet_meter) v(out_p) v(out_n)
-.endc
+{transient}.endc
 .end
 """
 
@@ -211,8 +212,8 @@ def main():
     deck = workdir / "det_slope.sp"
     deck.write_text(DECK.format(
         header=env["SIGNOFF_HEADER"], cells=STANDARD_CELLS, netlist=env["SIGNOFF_NETLIST"],
-        vdd=vdd, dc=f"{dc_out:.4f}", frequency=f"{bench.FREQUENCY:g}", stop_ns=stop * 1e9,
-        **lines))
+        vdd=vdd, dc=f"{dc_out:.4f}", frequency=f"{bench.FREQUENCY:g}",
+        transient=TRANSIENT.format(stop_ns=stop * 1e9), **lines))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     (workdir / "det_slope.log").write_text(result.stdout + result.stderr)
     failed = [line for line in (result.stdout + result.stderr).splitlines()

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Model parameters of this corner and sample, the calibration in Icarus, and its figures."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vmps import bench, codes, measure                    # noqa: E402
+from vmps.model import ModelError, calibrate               # noqa: E402
+from vmps.spice import SpiceError                          # noqa: E402
+from vmps.trim import Shifter                              # noqa: E402
+
+SEED = 1                    # comparator noise seed where signoff sets none
+
+
+def main():
+    env = bench.signoff_env()
+    seed = int(os.environ.get("SIGNOFF_SEED") or SEED)
+    shifter = Shifter(env, name="model")
+    try:
+        result, records = calibrate(shifter, env, seed)
+        trims = result.trims
+        h_i = shifter.transfer(*codes.I_ONLY, trims)
+        h_q = shifter.transfer(*codes.Q_ONLY, trims)
+    except (ModelError, SpiceError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    finally:
+        shifter.close()
+
+    try:
+        cal_gain, cal_phase = measure.iq_imbalance(result.iq["i"], result.iq["q"])
+        backoff_phase, backoff_gain, _ = measure.rms_errors(
+            [result.states["backoff"][k] for k in range(codes.STATES)])
+        max_phase, max_gain, _ = measure.rms_errors([result.states["max"][k] for k in range(codes.STATES)])
+        transistor_gain, transistor_phase = measure.iq_imbalance(h_i, h_q)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    for clock, step, first, second in result.decisions:
+        print(f"decision at clock {clock}: {step} {first} {second}")
+    print(f"drive_single_mv = {records['drive'] * 1e3:.2f}")
+    print(f"det_level_zero_v = {records['det_a'][0][1]:.4f}")
+    print(f"det_tau_ns = {records['det_tau'] * 1e9:.2f}")
+    print(f"det_droop_mv_per_us = {records['det_droop'] * 1e-3:.3f}")
+    print(f"cmp_trip_mv = {records['cmp_trip'] * 1e3:.3f}")
+    print(f"cmp_noise_mv = {records['cmp_noise'] * 1e3:.4f}")
+    print(f"seed = {seed}")
+    print(f"cal_done = {result.done}")
+    print(f"cal_error = {result.error}")
+    print(f"cal_clocks = {result.clocks}")
+    print(f"trim_rs1_code = {trims['rs1']}")
+    print(f"trim_rc_code = {trims['rc']}")
+    print(f"cal_phase_deg = {abs(cal_phase):.3f}")
+    print(f"cal_gain_db = {abs(cal_gain):.3f}")
+    print(f"cal_phase_signed_deg = {cal_phase:.3f}")
+    print(f"cal_gain_signed_db = {cal_gain:.3f}")
+    print(f"transistor_iq_phase_deg = {transistor_phase:.3f}")
+    print(f"transistor_iq_gain_db = {transistor_gain:.3f}")
+    print(f"model_rms_phase_deg = {max_phase:.3f}")
+    print(f"model_rms_gain_db = {max_gain:.3f}")
+    print(f"backoff_rms_phase_deg = {backoff_phase:.3f}")
+    print(f"backoff_rms_gain_db = {backoff_gain:.3f}")
+    print(f"ac_runs = {shifter.runs}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,185 @@
+import cmath
+import math
+
+import pytest
+
+from vmps import measure, model, records
+
+
+def printed(states=32, clocks=171, extra=""):
+    lines = ["trace 0 8 8", "decision 5 tone 1 0", "decision 15 rs1 1 0", "decision 45 rc 0 1",
+             "trace 171 9 7", f"cal_clocks = {clocks}", "cal_done = 1", "cal_error = 0",
+             "trim_rs1_code = 9", "trim_rc_code = 7", "iq i 31.0 0.5", "iq q 0.5 31.0"]
+    for k in range(states):
+        lines.append(f"state max {k} {math.cos(k * math.pi / 16):.6f} {math.sin(k * math.pi / 16):.6f}")
+        lines.append(f"state backoff {k} {0.3 * math.cos(k * math.pi / 16):.6f} "
+                     f"{0.3 * math.sin(k * math.pi / 16):.6f}")
+    return "\n".join(lines) + "\n" + extra
+
+
+# TESTBENCH OUTPUT
+
+def test_calibration_known_answer():
+    result = model.parse_calibration(printed())
+    assert result.clocks == 171 and result.done == 1 and result.error == 0
+    assert result.trims == {"rs1": 9, "rc": 7}
+    assert result.decisions[2] == (45, "rc", 0, 1)
+    assert result.traces[-1] == (171, 9, 7)
+    gain, phase = measure.iq_imbalance(result.iq["i"], result.iq["q"])
+    assert abs(gain) < 1e-9 and abs(phase) < 1e-9
+    assert measure.rms_errors([result.states["max"][k] for k in range(32)])[0] < 1e-3
+
+
+def test_calibration_ignores_simulator_chatter():
+    text = "VCD info: dumpfile\n" + printed() + "tb_cal.sv:90: $finish called at 4300000 (1ps)\n"
+    assert model.parse_calibration(text).clocks == 171
+
+
+@pytest.mark.parametrize("bad", ["cal_done = 2", "cal_clocks = many", "trim_rs1_code = 16",
+                                 "iq i 1.0", "state max 40 1 0", "state max 3 1 0",
+                                 "decision 5 gain 1 0", "iq q nan 0"])
+def test_calibration_garbled_line_fails(bad):
+    with pytest.raises(model.ModelError):
+        model.parse_calibration(printed() + bad + "\n")
+
+
+def test_calibration_missing_state_fails():
+    with pytest.raises(model.ModelError, match="state"):
+        model.parse_calibration(printed(states=31))
+
+
+def test_calibration_missing_scalar_fails():
+    text = "\n".join(line for line in printed().splitlines() if not line.startswith("cal_error"))
+    with pytest.raises(model.ModelError, match="cal_error"):
+        model.parse_calibration(text)
+
+
+def test_calibration_timeout_fails():
+    with pytest.raises(model.ModelError, match="clock limit"):
+        model.parse_calibration(printed() + "cal_timeout = 1\n")
+
+
+# PARAMETER FILE
+
+def synthetic_records():
+    rotate = cmath.exp(0.5j * math.pi)
+    return {
+        "qaf_rs1": [(code, 0.4 + 0.01 * code, 0.4 * rotate) for code in range(16)],
+        "qaf_rc": [(code, 0.4 - 0.01 * code, 0.4 * rotate) for code in range(16)],
+        "qaf_corner": [(rs1, rc, 0.4 + 0j, 0.4j) for rs1, rc in model.CORNER_CODES],
+        "seg_i": [(k, complex(0.01 * (k + 1), 0.001)) for k in range(10)],
+        "seg_q": [(k, complex(0.001, 0.01 * (k + 1))) for k in range(10)],
+        "b0_i": 0.5 + 0.01j, "b0_q": 0.5 - 0.01j, "buf": -1.4 + 0.2j,
+        "det_a": [(0.0, 1.40), (0.06, 0.88), (0.08, 0.78)],
+        "det_b": [(0.0, 1.38), (0.06, 0.87), (0.08, 0.77)],
+        "det_reset": 0.94, "det_tau": 7.6e-9, "det_droop": 0.5,
+        "cmp_trip": -3e-7, "cmp_noise": 4.4e-5, "cmp_common": 0.74, "drive": 0.0826,
+    }
+
+
+def test_parameter_file_reads_back():
+    text = model.parameter_text(synthetic_records())
+    found = model.read_parameters(text)
+    assert found["qaf_rs1"][3] == pytest.approx([3, 0.43, 0.0, 0.0, 0.4])
+    assert found["qaf_corner"][1][:2] == [0, 15]
+    assert found["seg_q"][9] == pytest.approx([9, 0.001, 0.1])
+    assert found["buf"] == [pytest.approx([-1.4, 0.2])]
+    assert found["det_b"][0] == [0.0, 1.38]
+    assert found["cmp_noise"] == [pytest.approx([4.4e-5])]
+    assert sum(1 for line in text.splitlines() if line and not line.startswith("#")) == 16 + 16 + 4 + 20 + 3 + 6 + 5
+
+
+def test_parameter_file_short_table_fails():
+    records_ = synthetic_records()
+    records_["qaf_rc"] = records_["qaf_rc"][:15]
+    with pytest.raises(model.ModelError, match="qaf_rc"):
+        model.write_parameters(records_, "/nonexistent/never_written")
+
+
+@pytest.mark.parametrize("bad", ["seg_i 3 0.1", "buf x 0.2", "det_tau nan", "gain 1 2"])
+def test_parameter_file_garbled_line_fails(bad):
+    text = model.parameter_text(synthetic_records()) + bad + "\n"
+    with pytest.raises(model.ModelError):
+        model.read_parameters(text)
+
+
+def test_detector_points_must_ascend_from_zero():
+    records_ = synthetic_records()
+    records_["det_b"] = [(0.06, 0.87), (0.0, 1.38)]
+    with pytest.raises(model.ModelError, match="det_b"):
+        model.read_parameters(model.parameter_text(records_))
+
+
+def test_segment_code_crosses_one_segment():
+    straight, crossed = model.crossed(4).segments()
+    assert straight == [1, 1, 1, 1, 0, 1, 1, 1, 1, 1]
+    assert crossed == [0, 0, 0, 0, 1, 0, 0, 0, 0, 0]
+
+
+# MODEL AGAINST TRANSISTORS
+
+def states(offsets_deg=(), rotation_deg=0.0):
+    values = []
+    for k in range(32):
+        error = offsets_deg[k] if k < len(offsets_deg) else 0.0
+        values.append(2 * cmath.exp(1j * math.radians(11.25 * k + rotation_deg + error)))
+    return values
+
+
+def test_agreement_ignores_a_common_rotation():
+    assert model.agreement_deg(states(rotation_deg=170.0), states()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_agreement_known_answer():
+    # one state 4 deg off: RMS about the mean is 4 sqrt(31) / 32 deg
+    offsets = [4.0] + [0.0] * 31
+    expected = 4 * math.sqrt(31) / 32
+    assert model.agreement_deg(states(offsets), states()) == pytest.approx(expected, rel=1e-9)
+    assert model.agreement_deg(states(), states(offsets)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_agreement_across_the_wrap():
+    # a 180 deg rotation with errors of either sign must not split into two groups
+    offsets = [1.0 if k % 2 else -1.0 for k in range(32)]
+    assert model.agreement_deg(states(offsets, 180.0), states()) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_agreement_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        model.agreement_deg(states()[:31], states())
+    with pytest.raises(measure.MeasureError):
+        model.agreement_deg(states()[:31] + [complex(math.nan, 0)], states())
+
+
+# CALIBRATION RECORD
+
+FIGURES = "cal_done = {done}\ncal_error = 0\ncal_phase_deg = {phase}\ncal_gain_db = {gain}\n" \
+          "cal_clocks = {clocks}\ntrim_rs1_code = 7\ntrim_rc_code = 9\n"
+
+
+def write_sample(folder, corner, seed, text):
+    run = folder / corner / "spec" / "model" / f"{corner}_sample_{seed}"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(text)
+
+
+def test_cal_record_counts_and_lists_failures(tmp_path):
+    write_sample(tmp_path, "tt", 1, FIGURES.format(done=1, phase=0.4, gain=0.05, clocks=171))
+    write_sample(tmp_path, "tt", 2, FIGURES.format(done=1, phase=2.6, gain=0.05, clocks=171))
+    write_sample(tmp_path, "tt", 3, "error: ngspice ended early\n")
+    write_sample(tmp_path, "ss_hot", 1, FIGURES.format(done=0, phase=0.1, gain=0.45, clocks=171))
+    text = records.cal(tmp_path)
+    row = next(line for line in text.splitlines() if line.startswith("tt "))
+    assert row.split()[:7] == ["tt", "3", "2", "1", "2", "2", "1"]
+    assert "- tt, sample 2 at RS1 7, RC 9: cal_phase_deg 2.6 (limit 2)" in text
+    assert "- tt, sample 3: run failed (error: ngspice ended early)" in text
+    assert "cal_done 0, cal_error 0" in text and "cal_gain_db 0.45 (limit 0.4)" in text
+    assert "- tt, sample 1" not in text
+
+
+def test_cal_record_without_runs_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.cal(tmp_path)
+    (tmp_path / "tt" / "spec" / "model").mkdir(parents=True)
+    with pytest.raises(records.RecordError):
+        records.cal(tmp_path)

@@ -1,0 +1,480 @@
+"""Parameters of the real-number model from block simulations, and the calibration run in Icarus."""
+
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vmps import bench, codes, measure
+from vmps.codes import PathCode
+from vmps.measure import MeasureError
+from vmps.trim import SPICEINIT
+
+ROOT = bench.ROOT
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
+import det_slope                                            # noqa: E402
+
+TONE_V = 0.2828             # open-circuit differential amplitude of -10 dBm from 50 ohm a side
+MID_CODE = 8
+CORNER_CODES = ((0, 0), (0, 15), (15, 0), (15, 15))
+SEGMENTS = 10
+FULL = PathCode(1, 1, 31)
+FULL_HALF = PathCode(1, 0, 31)
+
+NS = 1e-9
+CLOCK = 25 * NS
+WAKE = 4 * CLOCK
+HOLD = 2 * CLOCK
+RESET = CLOCK / 2
+DROOP = 2 * CLOCK
+MAX_STEP = 20e-12            # 20 points a cycle of the tone
+# Held-level points as fractions of the I-only drive at mid trims. Both holds take the same
+# points, interleaved as the logic alternates them, so that an interpolation error is the
+# same on both and cancels in the swapped-order decisions.
+FRACTIONS = (0.0, 0.7, 0.9, 1.1, 1.3)
+HOLDS = tuple((side, fraction) for fraction in FRACTIONS for side in ("a", "b"))
+TAU_HOLD = ("a", 0.9)
+
+CMP_DECK = ROOT / "benches" / "blocks" / "cmp_offset.sp"
+CMP_SEARCH_MV = 8.0         # bisection limits of the comparator deck
+
+SOURCES = [ROOT / "model" / "vmps_model.sv", ROOT / "rtl" / "vmps_codes.sv",
+           ROOT / "rtl" / "vmps_cal.sv", ROOT / "rtl" / "vmps_ctrl.sv",
+           ROOT / "benches" / "model" / "tb_cal.sv"]
+CAL_SECONDS = 120
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Segments:
+    """A path code given by its segment lines, for one segment crossed alone."""
+    straight: tuple
+    b0: int = 1
+
+    def segments(self):
+        return list(self.straight), [1 - bit for bit in self.straight]
+
+
+def crossed(k):
+    return Segments(tuple(0 if n == k else 1 for n in range(SEGMENTS)))
+
+
+# SHIFTER SESSION
+
+NODES = {"i": ("xdut.i_p", "xdut.i_n"), "q": ("xdut.q_p", "xdut.q_n"),
+         "sum": ("xdut.out_p", "xdut.out_n"), "out": ("rfout_p", "rfout_n")}
+
+
+def source_transfers(shifter, code_i, code_q, trims):
+    """Transfers from the source's open-circuit voltage to the QAF, summed and output nodes."""
+    shifter.set_codes(code_i, code_q, trims)
+    shifter.runs += 1
+    script = [f"ac lin 1 {bench.FREQUENCY:g} {bench.FREQUENCY:g}", "let source = v(sp) - v(sn)"]
+    names = []
+    for name, (plus, minus) in NODES.items():
+        script += [f"let h_{name} = (v({plus}) - v({minus})) / source",
+                   f"let re_{name} = real(h_{name})", f"let im_{name} = imag(h_{name})",
+                   f"echo re_{name} $&re_{name}", f"echo im_{name} $&im_{name}"]
+        names += [f"re_{name}", f"im_{name}"]
+    found = shifter.session.values("\n".join(script), names)
+    result = {}
+    for name in NODES:
+        value = complex(found[f"re_{name}"][0], found[f"im_{name}"][0])
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise ModelError(f"transfer to {name} is not finite")
+        result[name] = value
+    return result
+
+
+def pair(path, code, sign=1):
+    other = PathCode(sign, 0, 16)
+    return (code, other) if path == "i" else (other, code)
+
+
+def path_alone(shifter, path, code, trims):
+    """One path's transfers with the other at +0.5 and -0.5 on the same units."""
+    runs = [source_transfers(shifter, *pair(path, code, sign), trims) for sign in (1, -1)]
+    return {name: (runs[0][name] + runs[1][name]) / 2 for name in NODES}
+
+
+def session_parameters(shifter):
+    """QAF trim tables, segment weights, b0 ratios and buffer ratio of this sample."""
+    mid = {"rs1": MID_CODE, "rc": MID_CODE}
+    records = {"qaf_rs1": [], "qaf_rc": [], "qaf_corner": []}
+
+    # QAF TRIM TABLES
+    at_mid = None
+    for trim in ("rs1", "rc"):
+        for code in range(16):
+            if code != MID_CODE or at_mid is None:
+                found = source_transfers(shifter, *codes.I_ONLY, dict(mid, **{trim: code}))
+            if code == MID_CODE:
+                at_mid = at_mid or found
+                found = at_mid
+            records[f"qaf_{trim}"].append((code, found["i"], found["q"]))
+    for rs1, rc in CORNER_CODES:
+        found = source_transfers(shifter, *codes.I_ONLY, {"rs1": rs1, "rc": rc})
+        records["qaf_corner"].append((rs1, rc, found["i"], found["q"]))
+
+    # SEGMENTS, B0 AND BUFFER
+    # A segment's weight is half the change when it alone is crossed. The other path stays
+    # at +0.5 in both runs, so its share drops out of the difference.
+    for path in ("i", "q"):
+        full = path_alone(shifter, path, FULL, mid)
+        plus = source_transfers(shifter, *pair(path, FULL), mid)
+        weights = []
+        for k in range(SEGMENTS):
+            single = source_transfers(shifter, *pair(path, crossed(k)), mid)
+            weights.append((k, (plus["sum"] - single["sum"]) / 2))
+        records[f"seg_{path}"] = weights
+        half = path_alone(shifter, path, FULL_HALF, mid)
+        records[f"b0_{path}"] = half["sum"] / full["sum"]
+        if path == "i":
+            records["buf"] = full["out"] / full["sum"]
+
+    # DETECTOR DRIVE
+    drive = abs(at_mid["sum"]) * TONE_V / 2
+    values = shifter.session.values("op\necho dc_out $&v(xdut.out_p)", ["dc_out"])
+    return records, drive, values["dc_out"][0]
+
+
+# DETECTOR DECK
+
+def detector_schedule(drive, vdd):
+    """Holds of two clocks with reset in the first half clock, each at one drive point."""
+    level, hold_a, hold_b, reset, enable, clock = (det_slope.Line() for _ in range(6))
+    enable.set(0.0, vdd)
+    lines = {"a": hold_a, "b": hold_b}
+    windows = []
+    time = WAKE
+    for side, fraction in HOLDS:
+        level.set(time - 1 * NS, drive * fraction)
+        reset.set(time, vdd)
+        lines[side].set(time, vdd)
+        reset.set(time + RESET, 0)
+        lines[side].set(time + HOLD, 0)
+        windows.append((side, fraction, time, time + HOLD))
+        time += HOLD
+    stop = time + DROOP
+    texts = {"level": level, "hold_a": hold_a, "hold_b": hold_b, "reset": reset,
+             "en": enable, "clock": clock}
+    return {k: v.text() for k, v in texts.items()}, windows, stop
+
+
+def settle_tau(times, values, start, stop):
+    """Time from start for the cycle mean to cover all but 1/e of its change to the end value."""
+    first = det_slope.cycle_mean(times, values, start + det_slope.PERIOD)
+    final = det_slope.cycle_mean(times, values, stop)
+    change = abs(first - final)
+    if change < 1e-4:
+        raise MeasureError("the held level does not move after reset")
+    step = det_slope.PERIOD / 4
+    points = int((stop - start - det_slope.PERIOD) / step)
+    for n in range(points + 1):
+        probe = start + det_slope.PERIOD + n * step
+        if abs(det_slope.cycle_mean(times, values, probe) - final) <= change / math.e:
+            return probe - det_slope.PERIOD / 2 - start
+    raise MeasureError("the held level does not settle within its hold")
+
+
+def detector_parameters(env, drive, dc_out):
+    workdir = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    lines, windows, stop = detector_schedule(drive, vdd)
+    transient = (f"save v(va) v(vb)\ntran 5p {stop * 1e9 + 2:.1f}n 0 {MAX_STEP * 1e12:g}p\n"
+                 "wrdata det_levels.txt v(va) v(vb)\n")
+    deck = workdir / "det_levels.sp"
+    deck.write_text(det_slope.DECK.format(
+        header=env["SIGNOFF_HEADER"], cells=det_slope.STANDARD_CELLS, netlist=env["SIGNOFF_NETLIST"],
+        vdd=vdd, dc=f"{dc_out:.4f}", frequency=f"{bench.FREQUENCY:g}", transient=transient, **lines))
+    run_deck(deck, workdir / "det_levels.log")
+
+    times, (va, vb) = measure.read_wrdata(workdir / "det_levels.txt", 2)
+    waves = {"a": va, "b": vb}
+    levels = {"a": [], "b": []}
+    tau = reset_level = None
+    for side, fraction, start, end in windows:
+        levels[side].append((drive * fraction, det_slope.cycle_mean(times, waves[side], end)))
+        if (side, fraction) == TAU_HOLD:
+            reset_level = det_slope.cycle_mean(times, waves[side], start + RESET)
+            tau = settle_tau(times, waves[side], start + RESET, end)
+    end = windows[-1][3]
+    droops = [(det_slope.cycle_mean(times, wave, stop) - det_slope.cycle_mean(times, wave, end + 2 * NS))
+              / (stop - end - 2 * NS) for wave in (va, vb)]
+    return {"det_a": levels["a"], "det_b": levels["b"], "det_reset": reset_level,
+            "det_tau": tau, "det_droop": sum(droops) / 2}
+
+
+# COMPARATOR DECK
+
+def comparator_parameters(env, common):
+    """Trip point and input noise estimate of the comparator at one input common mode."""
+    workdir = Path(env["SIGNOFF_DIR"])
+    tag = f"{round(common * 100):03d}"
+    text = CMP_DECK.read_text().replace("{vdd}", env["SIGNOFF_VDD"])
+    title, rest = text.split("\n", 1)
+    if "foreach tag 060\n" not in rest:
+        raise ModelError(f"{CMP_DECK}: no common-mode loop to set")
+    rest = rest.replace("foreach tag 060\n", f"foreach tag {tag}\n")
+    deck = workdir / "cmp_trip.sp"
+    deck.write_text(f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{rest}")
+    output = run_deck(deck, workdir / "cmp_trip.log")
+    found = measure_lines(output)
+    try:
+        offset_mv = found[f"offset_mv_cm{tag}"]
+        noise_mv = found[f"noise_estimate_mv_rms_cm{tag}"]
+    except KeyError as error:
+        raise ModelError(f"the comparator deck printed no {error.args[0]}") from None
+    if abs(offset_mv) > 0.99 * CMP_SEARCH_MV:
+        raise ModelError(f"the comparator's trip point {offset_mv:.2f} mV lies at the search limit")
+    if not noise_mv > 0:
+        raise ModelError(f"the comparator's noise estimate {noise_mv} mV is not positive")
+    return {"cmp_trip": offset_mv * 1e-3, "cmp_noise": noise_mv * 1e-3, "cmp_common": int(tag) / 100}
+
+
+def run_deck(deck, log):
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    failed = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode or failed:
+        raise ModelError(f"{deck.name}: {failed[0] if failed else 'exit ' + str(result.returncode)}")
+    return output
+
+
+def measure_lines(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+# PARAMETER FILE
+
+def characterise(shifter, env):
+    """Every record of the model's parameter file for this corner and sample."""
+    records, drive, dc_out = session_parameters(shifter)
+
+    # The detector and comparator decks include the same header and netlist as the session,
+    # so they draw mismatch for this seed, but in their own instance order: their devices
+    # get their own draws, not the session's. The swapped-order decisions cancel the offset.
+    records.update(detector_parameters(env, drive, dc_out))
+    at_drive = [level for amplitude, level in records["det_a"] if amplitude > 0.85 * drive]
+    records.update(comparator_parameters(env, sum(at_drive) / len(at_drive)))
+    records["drive"] = drive
+    return records
+
+
+def number(value):
+    return f"{value:.6e}"
+
+
+def parameter_text(records):
+    lines = [f"# tone {TONE_V} V open circuit, I-only drive {records['drive'] * 1e3:.2f} mV a side, "
+             f"comparator at {records['cmp_common']:.2f} V common mode"]
+    for trim in ("rs1", "rc"):
+        for code, h_i, h_q in records[f"qaf_{trim}"]:
+            lines.append(f"qaf_{trim} {code} " + " ".join(number(v) for v in (h_i.real, h_i.imag, h_q.real, h_q.imag)))
+    for rs1, rc, h_i, h_q in records["qaf_corner"]:
+        lines.append(f"qaf_corner {rs1} {rc} " + " ".join(number(v) for v in (h_i.real, h_i.imag, h_q.real, h_q.imag)))
+    for path in ("i", "q"):
+        for k, weight in records[f"seg_{path}"]:
+            lines.append(f"seg_{path} {k} {number(weight.real)} {number(weight.imag)}")
+    for name in ("b0_i", "b0_q", "buf"):
+        lines.append(f"{name} {number(records[name].real)} {number(records[name].imag)}")
+    for side in ("a", "b"):
+        for amplitude, level in records[f"det_{side}"]:
+            lines.append(f"det_{side} {number(amplitude)} {number(level)}")
+    for name in ("det_reset", "det_tau", "det_droop", "cmp_trip", "cmp_noise"):
+        lines.append(f"{name} {number(records[name])}")
+    return "\n".join(lines) + "\n"
+
+
+# PARAMETER FILE CHECK
+# The counts of each record, so that a file cut short or garbled fails before the model reads it.
+RECORD_FIELDS = {"qaf_rs1": 5, "qaf_rc": 5, "qaf_corner": 6, "seg_i": 3, "seg_q": 3, "b0_i": 2,
+                 "b0_q": 2, "buf": 2, "det_a": 2, "det_b": 2, "det_reset": 1, "det_tau": 1,
+                 "det_droop": 1, "cmp_trip": 1, "cmp_noise": 1}
+RECORD_COUNTS = {"qaf_rs1": 16, "qaf_rc": 16, "qaf_corner": 4, "seg_i": 10, "seg_q": 10, "b0_i": 1,
+                 "b0_q": 1, "buf": 1, "det_reset": 1, "det_tau": 1, "det_droop": 1, "cmp_trip": 1,
+                 "cmp_noise": 1}
+
+
+def read_parameters(text):
+    """Records of a parameter file by name, each a list of field lists."""
+    found = {}
+    for number_, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, *fields = line.split()
+        if name not in RECORD_FIELDS:
+            raise ModelError(f"line {number_}: unknown record {name!r}")
+        if len(fields) != RECORD_FIELDS[name]:
+            raise ModelError(f"line {number_}: {name} takes {RECORD_FIELDS[name]} fields, got {len(fields)}")
+        try:
+            values = [float(v) for v in fields]
+        except ValueError:
+            raise ModelError(f"line {number_}: cannot read {line!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise ModelError(f"line {number_}: value not finite in {line!r}")
+        found.setdefault(name, []).append(values)
+    for name, count in RECORD_COUNTS.items():
+        if len(found.get(name, [])) != count:
+            raise ModelError(f"{name}: expected {count} lines, got {len(found.get(name, []))}")
+    for side in ("det_a", "det_b"):
+        points = found.get(side, [])
+        amplitudes = [amplitude for amplitude, _ in points]
+        if len(points) < 2 or amplitudes[0] != 0 or any(b <= a for a, b in zip(amplitudes, amplitudes[1:])):
+            raise ModelError(f"{side}: needs two points or more, ascending from 0")
+    for trim in ("qaf_rs1", "qaf_rc"):
+        if [int(values[0]) for values in found[trim]] != list(range(16)):
+            raise ModelError(f"{trim}: codes are not 0..15 in order")
+    return found
+
+
+def write_parameters(records, path):
+    text = parameter_text(records)
+    read_parameters(text)
+    Path(path).write_text(text)
+    return text
+
+
+# CALIBRATION IN ICARUS
+
+@dataclass
+class Calibration:
+    clocks: int = None
+    done: int = None
+    error: int = None
+    trims: dict = field(default_factory=dict)
+    iq: dict = field(default_factory=dict)
+    states: dict = field(default_factory=lambda: {"max": {}, "backoff": {}})
+    decisions: list = field(default_factory=list)
+    traces: list = field(default_factory=list)
+
+
+SCALARS = {"cal_clocks": "clocks", "cal_done": "done", "cal_error": "error",
+           "trim_rs1_code": "rs1", "trim_rc_code": "rc"}
+
+
+def parse_calibration(text):
+    """The testbench's printed lines. A known line that does not parse fails, as does a missing one."""
+    result = Calibration()
+    for number_, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        head = fields[0]
+        try:
+            if head == "cal_timeout":
+                raise ModelError("the calibration did not end within its clock limit")
+            if head in SCALARS:
+                if len(fields) != 3 or fields[1] != "=":
+                    raise ValueError
+                value = int(fields[2])
+                if head.startswith("trim_"):
+                    if not 0 <= value <= 15:
+                        raise ValueError
+                    result.trims[SCALARS[head]] = value
+                else:
+                    if head != "cal_clocks" and value not in (0, 1):
+                        raise ValueError
+                    setattr(result, SCALARS[head], value)
+            elif head == "trace":
+                if len(fields) != 4:
+                    raise ValueError
+                result.traces.append(tuple(int(v) for v in fields[1:]))
+            elif head == "decision":
+                if len(fields) != 5 or fields[2] not in ("tone", "rs1", "rc"):
+                    raise ValueError
+                result.decisions.append((int(fields[1]), fields[2], int(fields[3]), int(fields[4])))
+            elif head == "iq":
+                if len(fields) != 4 or fields[1] not in ("i", "q"):
+                    raise ValueError
+                result.iq[fields[1]] = finite(fields[2], fields[3])
+            elif head == "state":
+                if len(fields) != 5 or fields[1] not in ("max", "backoff"):
+                    raise ValueError
+                state = int(fields[2])
+                if not 0 <= state < codes.STATES or state in result.states[fields[1]]:
+                    raise ValueError
+                result.states[fields[1]][state] = finite(fields[3], fields[4])
+        except ValueError:
+            raise ModelError(f"line {number_}: cannot read {line.strip()!r}") from None
+    missing = [name for name, attribute in SCALARS.items()
+               if (result.trims.get(attribute) if name.startswith("trim_") else getattr(result, attribute)) is None]
+    missing += [f"iq {path}" for path in ("i", "q") if path not in result.iq]
+    for table, found in result.states.items():
+        if sorted(found) != list(range(codes.STATES)):
+            missing.append(f"state {table} 0..{codes.STATES - 1}")
+    if missing:
+        raise ModelError(f"the testbench printed no {', '.join(missing)}")
+    return result
+
+
+def finite(real, imag):
+    value = complex(float(real), float(imag))
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise ValueError
+    return value
+
+
+def check_sources():
+    missing = [str(path.relative_to(ROOT)) for path in SOURCES if not path.is_file()]
+    if missing:
+        raise ModelError(f"missing source: {', '.join(missing)}")
+
+
+def run_calibration(workdir, params, seed):
+    workdir = Path(workdir)
+    check_sources()
+    image = workdir / "cal.vvp"
+    steps = [["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in SOURCES],
+             ["vvp", "-n", str(image), f"+params={params}", f"+seed={seed}"]]
+    outputs = []
+    for step in steps:
+        try:
+            result = subprocess.run(step, cwd=workdir, capture_output=True, text=True, timeout=CAL_SECONDS)
+        except FileNotFoundError:
+            raise ModelError(f"{step[0]} is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"{step[0]} did not end within {CAL_SECONDS} s") from None
+        outputs.append(result.stdout + result.stderr)
+        (workdir / f"{step[0]}.log").write_text(outputs[-1])
+        if result.returncode:
+            last = (outputs[-1].strip().splitlines() or ["no output"])[-1]
+            raise ModelError(f"{step[0]} exited with {result.returncode}: {last}")
+    return parse_calibration(outputs[-1])
+
+
+def calibrate(shifter, env, seed):
+    """Characterise this sample, write the parameters and run the calibration on the model."""
+    workdir = Path(env["SIGNOFF_DIR"])
+    check_sources()
+    records = characterise(shifter, env)
+    params = workdir / "vmps_model.params"
+    write_parameters(records, params)
+    return run_calibration(workdir, params, seed), records
+
+
+def agreement_deg(model_states, transistor_states):
+    """RMS of the wrapped phase difference between two sets of 32 states, less its mean."""
+    model_values = measure.check_transfers(model_states)
+    transistor_values = measure.check_transfers(transistor_states)
+    differences = [math.degrees(math.atan2((m / t).imag, (m / t).real))
+                   for m, t in zip(model_values, transistor_values)]
+    # unwrap about the first difference so a mean near 180 deg cannot split
+    reference = differences[0]
+    differences = [reference + measure.wrap_deg(d - reference) for d in differences]
+    mean = sum(differences) / len(differences)
+    return math.sqrt(sum((d - mean) ** 2 for d in differences) / len(differences))
