@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db model layout crossings r16 calrecord clean
+.PHONY: all phase tables test unit signoff blocks function p1db model layout crossings r16 calrecord datasheet clean
 
 all: phase
 
@@ -25,12 +25,12 @@ model: tables layout
 p1db: tables layout
 	signoff sim $(CONFIG) p1db --corner tt --out build/sim/p1db_tt
 
-tables: codes/vmps_codes.csv benches/p1db_codes.spice cells/vmps_steer.spice
+tables: codes/vmps_codes.csv rtl/vmps_codes.sv benches/p1db_codes.spice cells/vmps_steer.spice
 
 cells/vmps_steer.spice: cells/gen/vmps_steer.py
 	$(PYTHON) cells/gen/vmps_steer.py
 
-codes/vmps_codes.csv: vmps/codes.py
+codes/vmps_codes.csv rtl/vmps_codes.sv &: vmps/codes.py
 	$(PYTHON) -m vmps.codes
 
 benches/p1db_codes.spice: vmps/stimulus.py vmps/bench.py codes/vmps_codes.csv cells/vmps.spice
@@ -101,6 +101,14 @@ calrecord: tables layout
 	  --out build/calrecord/$$corner > build/calrecord/$$corner.log 2>&1; \
 	  echo "$$corner exit $$?"; done
 	$(PYTHON) -m vmps.records cal build/calrecord > build/calrecord/table.rst && mv build/calrecord/table.rst $(CAL_RECORD)
+
+# DATASHEET
+# The results table and curves of doc/datasheet.md from a finished signoff run of
+# signoff/vmps.toml, for example RUN=build/signoff/vmps RUN_NAME="CI run of commit abc1234".
+RUN ?= build/signoff/vmps
+
+datasheet:
+	$(PYTHON) -m vmps.datasheet $(RUN) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build
