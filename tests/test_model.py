@@ -1,185 +1,137 @@
 import cmath
 import math
+import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from vmps import measure, model, records
+from vmps import cases
+
+ROOT = Path(__file__).resolve().parent.parent
+LINE = re.compile(r"^(out|sum) (\w+) (\S+) (\S+)$|^(\w+) = (\S+)$", re.M)
 
 
-def printed(states=32, clocks=171, extra=""):
-    lines = ["trace 0 8 8", "decision 5 tone 1 0", "decision 15 rs1 1 0", "decision 45 rc 0 1",
-             "trace 171 9 7", f"cal_clocks = {clocks}", "cal_done = 1", "cal_error = 0",
-             "trim_rs1_code = 9", "trim_rc_code = 7", "iq i 31.0 0.5", "iq q 0.5 31.0"]
-    for k in range(states):
-        lines.append(f"state max {k} {math.cos(k * math.pi / 16):.6f} {math.sin(k * math.pi / 16):.6f}")
-        lines.append(f"state backoff {k} {0.3 * math.cos(k * math.pi / 16):.6f} "
-                     f"{0.3 * math.sin(k * math.pi / 16):.6f}")
-    return "\n".join(lines) + "\n" + extra
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(path), "model/vmps_model.sv",
+                             "model/tb_model.sv"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return path
 
 
-# TESTBENCH OUTPUT
-
-def test_calibration_known_answer():
-    result = model.parse_calibration(printed())
-    assert result.clocks == 171 and result.done == 1 and result.error == 0
-    assert result.trims == {"rs1": 9, "rc": 7}
-    assert result.decisions[2] == (45, "rc", 0, 1)
-    assert result.traces[-1] == (171, 9, 7)
-    gain, phase = measure.iq_imbalance(result.iq["i"], result.iq["q"])
-    assert abs(gain) < 1e-9 and abs(phase) < 1e-9
-    assert measure.rms_errors([result.states["max"][k] for k in range(32)])[0] < 1e-3
+def run(program, params, *plusargs):
+    return subprocess.run(["vvp", "-n", str(program), f"+params={params}", *plusargs],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-def test_calibration_ignores_simulator_chatter():
-    text = "VCD info: dumpfile\n" + printed() + "tb_cal.sv:90: $finish called at 4300000 (1ps)\n"
-    assert model.parse_calibration(text).clocks == 171
-
-
-@pytest.mark.parametrize("bad", ["cal_done = 2", "cal_clocks = many", "trim_rs1_code = 16",
-                                 "iq i 1.0", "state max 40 1 0", "state max 3 1 0",
-                                 "decision 5 gain 1 0", "iq q nan 0"])
-def test_calibration_garbled_line_fails(bad):
-    with pytest.raises(model.ModelError):
-        model.parse_calibration(printed() + bad + "\n")
-
-
-def test_calibration_missing_state_fails():
-    with pytest.raises(model.ModelError, match="state"):
-        model.parse_calibration(printed(states=31))
-
-
-def test_calibration_missing_scalar_fails():
-    text = "\n".join(line for line in printed().splitlines() if not line.startswith("cal_error"))
-    with pytest.raises(model.ModelError, match="cal_error"):
-        model.parse_calibration(text)
-
-
-def test_calibration_timeout_fails():
-    with pytest.raises(model.ModelError, match="clock limit"):
-        model.parse_calibration(printed() + "cal_timeout = 1\n")
-
-
-# PARAMETER FILE
-
-def synthetic_records():
-    rotate = cmath.exp(0.5j * math.pi)
-    return {
-        "qaf_rs1": [(code, 0.4 + 0.01 * code, 0.4 * rotate) for code in range(16)],
-        "qaf_rc": [(code, 0.4 - 0.01 * code, 0.4 * rotate) for code in range(16)],
-        "qaf_corner": [(rs1, rc, 0.4 + 0j, 0.4j) for rs1, rc in model.CORNER_CODES],
-        "seg_i": [(k, complex(0.01 * (k + 1), 0.001)) for k in range(10)],
-        "seg_q": [(k, complex(0.001, 0.01 * (k + 1))) for k in range(10)],
-        "b0_i": 0.5 + 0.01j, "b0_q": 0.5 - 0.01j, "buf": -1.4 + 0.2j,
-        "det_a": [(0.0, 1.40), (0.06, 0.88), (0.08, 0.78)],
-        "det_b": [(0.0, 1.38), (0.06, 0.87), (0.08, 0.77)],
-        "det_reset": 0.94, "det_tau": 7.6e-9, "det_droop": 0.5,
-        "cmp_trip": -3e-7, "cmp_noise": 4.4e-5, "cmp_common": 0.74, "drive": 0.0826,
-    }
-
-
-def test_parameter_file_reads_back():
-    text = model.parameter_text(synthetic_records())
-    found = model.read_parameters(text)
-    assert found["qaf_rs1"][3] == pytest.approx([3, 0.43, 0.0, 0.0, 0.4])
-    assert found["qaf_corner"][1][:2] == [0, 15]
-    assert found["seg_q"][9] == pytest.approx([9, 0.001, 0.1])
-    assert found["buf"] == [pytest.approx([-1.4, 0.2])]
-    assert found["det_b"][0] == [0.0, 1.38]
-    assert found["cmp_noise"] == [pytest.approx([4.4e-5])]
-    assert sum(1 for line in text.splitlines() if line and not line.startswith("#")) == 16 + 16 + 4 + 20 + 3 + 6 + 5
-
-
-def test_parameter_file_short_table_fails():
-    records_ = synthetic_records()
-    records_["qaf_rc"] = records_["qaf_rc"][:15]
-    with pytest.raises(model.ModelError, match="qaf_rc"):
-        model.write_parameters(records_, "/nonexistent/never_written")
-
-
-@pytest.mark.parametrize("bad", ["seg_i 3 0.1", "buf x 0.2", "det_tau nan", "gain 1 2"])
-def test_parameter_file_garbled_line_fails(bad):
-    text = model.parameter_text(synthetic_records()) + bad + "\n"
-    with pytest.raises(model.ModelError):
-        model.read_parameters(text)
-
-
-def test_detector_points_must_ascend_from_zero():
-    records_ = synthetic_records()
-    records_["det_b"] = [(0.06, 0.87), (0.0, 1.38)]
-    with pytest.raises(model.ModelError, match="det_b"):
-        model.read_parameters(model.parameter_text(records_))
-
-
-def test_segment_code_crosses_one_segment():
-    straight, crossed = model.crossed(4).segments()
-    assert straight == [1, 1, 1, 1, 0, 1, 1, 1, 1, 1]
-    assert crossed == [0, 0, 0, 0, 1, 0, 0, 0, 0, 0]
-
-
-# MODEL AGAINST TRANSISTORS
-
-def states(offsets_deg=(), rotation_deg=0.0):
-    values = []
-    for k in range(32):
-        error = offsets_deg[k] if k < len(offsets_deg) else 0.0
-        values.append(2 * cmath.exp(1j * math.radians(11.25 * k + rotation_deg + error)))
+def figures(text):
+    values = {}
+    for kind, name, re_text, im_text, key, value in LINE.findall(text):
+        if kind:
+            values[f"{kind} {name}"] = complex(float(re_text), float(im_text))
+        else:
+            values[key] = value
     return values
 
 
-def test_agreement_ignores_a_common_rotation():
-    assert model.agreement_deg(states(rotation_deg=170.0), states()) == pytest.approx(0.0, abs=1e-9)
+def interpolated_level(amplitude):
+    points = cases.detector_table()
+    for (a0, l0), (a1, l1) in zip(points, points[1:]):
+        if amplitude <= a1:
+            return l0 + (l1 - l0) * (amplitude - a0) / (a1 - a0)
+    raise AssertionError("amplitude past the table")
 
 
-def test_agreement_known_answer():
-    # one state 4 deg off: RMS about the mean is 4 sqrt(31) / 32 deg
-    offsets = [4.0] + [0.0] * 31
-    expected = 4 * math.sqrt(31) / 32
-    assert model.agreement_deg(states(offsets), states()) == pytest.approx(expected, rel=1e-9)
-    assert model.agreement_deg(states(), states(offsets)) == pytest.approx(expected, rel=1e-9)
+CASE = cases.cases()[0]
 
 
-def test_agreement_across_the_wrap():
-    # a 180 deg rotation with errors of either sign must not split into two groups
-    offsets = [1.0 if k % 2 else -1.0 for k in range(32)]
-    assert model.agreement_deg(states(offsets, 180.0), states()) == pytest.approx(1.0, rel=1e-9)
+def test_transfers_and_detector_known_answers(program, tmp_path):
+    params = tmp_path / "perfect.txt"
+    params.write_text(cases.parameter_text(CASE))
+    result = run(program, params, "+rs1=3", "+rc=12")
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+
+    codes = {"i_only": cases.I_ONLY, "q_only": (cases.I_ONLY[1], cases.I_ONLY[0]),
+             "difference": (cases.EQUAL, cases.EQUAL_NEG), "state_9": ((-1, 0, 21), (1, 1, 29))}
+    for name, (code_i, code_q) in codes.items():
+        expected = cases.summed(code_i, code_q, 3, 12, CASE)
+        assert abs(values[f"sum {name}"] - expected) < 1e-7 * abs(expected), name
+        assert abs(values[f"out {name}"] - cases.BUFFER_GAIN * expected) < 1e-7 * abs(expected), name
+
+    # I-only held on a after 37.5 ns of settling from reset, then 51 ns of droop
+    amplitude = cases.TONE_V / 2 * abs(cases.summed(*cases.I_ONLY, 3, 12, CASE))
+    target = interpolated_level(amplitude)
+    held = target + (cases.DET_RESET - target) * math.exp(-37.5e-9 / cases.DET_TAU)
+    assert float(values["va_held"]) == pytest.approx(held, abs=1e-6)
+    assert float(values["va_later"]) - float(values["va_held"]) == pytest.approx(
+        cases.DET_DROOP * 51e-9, abs=1e-9)
+    assert float(values["vb_held"]) == pytest.approx(
+        cases.DET_TOP + (cases.DET_RESET - cases.DET_TOP) * math.exp(-37.5e-9 / cases.DET_TAU), abs=1e-6)
+    assert values["cmp_out_louder_on_a"] == "1"
+    assert values["faults_valid"] == "0"
 
 
-def test_agreement_garbled_input_fails():
-    with pytest.raises(measure.MeasureError):
-        model.agreement_deg(states()[:31], states())
-    with pytest.raises(measure.MeasureError):
-        model.agreement_deg(states()[:31] + [complex(math.nan, 0)], states())
+def test_invalid_control_gives_no_number(program, tmp_path):
+    params = tmp_path / "perfect.txt"
+    params.write_text(cases.parameter_text(CASE))
+    result = run(program, params)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    for name in ("invalid_segment", "unknown_b0"):
+        assert math.isnan(values[f"out {name}"].real) and math.isnan(values[f"sum {name}"].imag)
+    assert values["faults_segment"] == "1"
+    assert values["faults_unknown"] == "2"
+    assert values["va_unpowered"] == "nan"
+    assert values["cmp_out_unpowered"] == "x"
+    assert values["faults_unpowered"] == "4"
 
 
-# CALIBRATION RECORD
+def test_trim_interaction_from_the_corners(program, tmp_path):
+    # a QAF whose log transfer carries a cross term k (RS1 - 8)(RC - 8), which the
+    # corners must restore between the two single-trim tables
+    cross = {"i": 0.004 + 0.003j, "q": -0.002 + 0.005j}
 
-FIGURES = "cal_done = {done}\ncal_error = 0\ncal_phase_deg = {phase}\ncal_gain_db = {gain}\n" \
-          "cal_clocks = {clocks}\ntrim_rs1_code = 7\ntrim_rc_code = 9\n"
+    def crossed(rs1, rc, case):
+        i, q = cases.qaf(rs1, rc, case)
+        return (i * cmath.exp(cross["i"] * (rs1 - 8) * (rc - 8)),
+                q * cmath.exp(cross["q"] * (rs1 - 8) * (rc - 8)))
+
+    text = cases.parameter_text(CASE, crossed)
+    expected = {point: cases.summed(*cases.I_ONLY, *point, CASE, crossed)
+                for point in ((3, 12), (15, 0), (11, 4))}
+    params = tmp_path / "cross.txt"
+    params.write_text(text)
+    for (rs1, rc), value in expected.items():
+        result = run(program, params, f"+rs1={rs1}", f"+rc={rc}")
+        assert result.returncode == 0, result.stdout + result.stderr
+        got = figures(result.stdout)["sum i_only"]
+        assert abs(got - value) < 1e-7 * abs(value), (rs1, rc)
+    # without the corners' correction the model would be off by the cross term
+    separable = cases.summed(*cases.I_ONLY, 3, 12, CASE)
+    assert abs(expected[(3, 12)] - separable) > 1e-3 * abs(separable)
 
 
-def write_sample(folder, corner, seed, text):
-    run = folder / corner / "spec" / "model" / f"{corner}_sample_{seed}"
-    run.mkdir(parents=True)
-    (run / "command.log").write_text(text)
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("qaf_rs1 0 ", "qaf_rs1 0 1.5x", 1), "garbled number"),
+    (lambda text: text + "qaf_rs2 0 1 0 1 0\n", "unknown record"),
+    (lambda text: re.sub(r"^seg_q 9 .*\n", "", text, flags=re.M), "no seg_q 9"),
+    (lambda text: re.sub(r"^qaf_corner 15 0 .*\n", "", text, flags=re.M), "no qaf_corner 15 0"),
+    (lambda text: text.replace("buf 1.4 0", "buf 1.4"), "takes 2 fields"),
+    (lambda text: text.replace("det_tau 6e-09", "det_tau 6e-09e"), "garbled number"),
+    (lambda text: text.replace("cmp_noise 0.0001", "cmp_noise nan"), "garbled number"),
+])
+def test_bad_parameter_file_stops(program, tmp_path, change, message):
+    params = tmp_path / "bad.txt"
+    params.write_text(change(cases.parameter_text(CASE)))
+    result = run(program, params)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
 
 
-def test_cal_record_counts_and_lists_failures(tmp_path):
-    write_sample(tmp_path, "tt", 1, FIGURES.format(done=1, phase=0.4, gain=0.05, clocks=171))
-    write_sample(tmp_path, "tt", 2, FIGURES.format(done=1, phase=2.6, gain=0.05, clocks=171))
-    write_sample(tmp_path, "tt", 3, "error: ngspice ended early\n")
-    write_sample(tmp_path, "ss_hot", 1, FIGURES.format(done=0, phase=0.1, gain=0.45, clocks=171))
-    text = records.cal(tmp_path)
-    row = next(line for line in text.splitlines() if line.startswith("tt "))
-    assert row.split()[:7] == ["tt", "3", "2", "1", "2", "2", "1"]
-    assert "- tt, sample 2 at RS1 7, RC 9: cal_phase_deg 2.6 (limit 2)" in text
-    assert "- tt, sample 3: run failed (error: ngspice ended early)" in text
-    assert "cal_done 0, cal_error 0" in text and "cal_gain_db 0.45 (limit 0.4)" in text
-    assert "- tt, sample 1" not in text
-
-
-def test_cal_record_without_runs_fails(tmp_path):
-    with pytest.raises(records.RecordError):
-        records.cal(tmp_path)
-    (tmp_path / "tt" / "spec" / "model").mkdir(parents=True)
-    with pytest.raises(records.RecordError):
-        records.cal(tmp_path)
+def test_missing_parameter_file_stops(program, tmp_path):
+    result = run(program, tmp_path / "none.txt")
+    assert result.returncode != 0
+    assert "cannot open" in result.stdout + result.stderr
