@@ -11,10 +11,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import function_post                                          # noqa: E402
-from vmps import bench, codes, measure, stimulus              # noqa: E402
+from vmps import bench, codes, measure, model, stimulus       # noqa: E402
 from vmps.measure import MeasureError                         # noqa: E402
-from vmps.trim import (EQUAL, EQUAL_NEG, GAIN_TRIM, PHASE_TRIM,  # noqa: E402
-                       Shifter, trim_search)
+from vmps.trim import EQUAL, EQUAL_NEG, GAIN_TRIM, PHASE_TRIM, Shifter  # noqa: E402
 
 GAIN_STEP_DB = 0.3
 PHASE_STEP_DEG = 1.5
@@ -175,7 +174,7 @@ def main():
     workdir = Path(env["SIGNOFF_DIR"])
     shifter = Shifter(env, name="function_ac")
     try:
-        trims = trim_search(shifter)
+        trims = model.calibrate(shifter, env)[0].trims
         pairs = decision_pairs(shifter, trims)
     finally:
         shifter.close()

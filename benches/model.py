@@ -1,23 +1,19 @@
 #!/usr/bin/env python3
 """Model parameters of this corner and sample, the calibration in Icarus, and its figures."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vmps import bench, codes, measure                    # noqa: E402
-from vmps.model import ModelError, calibrate               # noqa: E402
+from vmps.model import ModelError, calibrate, noise_seed   # noqa: E402
 from vmps.spice import SpiceError                          # noqa: E402
 from vmps.trim import Shifter                              # noqa: E402
 
-SEED = 1                    # comparator noise seed where signoff sets none
-
-
 def main():
     env = bench.signoff_env()
-    seed = int(os.environ.get("SIGNOFF_SEED") or SEED)
+    seed = noise_seed()
     shifter = Shifter(env, name="model")
     try:
         result, records = calibrate(shifter, env, seed)
@@ -46,7 +42,7 @@ def main():
     print(f"det_level_zero_v = {records['det_a'][0][1]:.4f}")
     print(f"det_tau_ns = {records['det_tau'] * 1e9:.2f}")
     print(f"det_droop_mv_per_us = {records['det_droop'] * 1e-3:.3f}")
-    print(f"cmp_trip_mv = {records['cmp_trip'] * 1e3:.3f}")
+    print(f"cmp_trip_mv = {records['cmp_trip'] * 1e3:.4f}")
     print(f"cmp_noise_mv = {records['cmp_noise'] * 1e3:.4f}")
     print(f"seed = {seed}")
     print(f"cal_done = {result.done}")

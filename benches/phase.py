@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search and the 32 phase states of the whole shifter, small-signal."""
+"""Trims from the model's calibration, then the 32 phase states of the whole shifter, small-signal."""
 
 import cmath
 import math
@@ -8,8 +8,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vmps import bench, codes, measure                    # noqa: E402
-from vmps.trim import GAIN_TRIM, PHASE_TRIM, Shifter, trim_search   # noqa: E402
+from vmps import bench, codes, measure, model             # noqa: E402
+from vmps.spice import SpiceError                          # noqa: E402
+from vmps.trim import GAIN_TRIM, PHASE_TRIM, Shifter       # noqa: E402
 
 BAND = (2.2e9, 2.7e9, 11)          # 50 MHz steps, 2.45 GHz is the sixth point
 CENTRE_INDEX = 5
@@ -19,7 +20,8 @@ def main():
     env = bench.signoff_env()
     shifter = Shifter(env)
     try:
-        trims = trim_search(shifter)
+        calibration, _ = model.calibrate(shifter, env)
+        trims = calibration.trims
 
         h_i = shifter.transfer(*codes.I_ONLY, trims)
         h_q = shifter.transfer(*codes.Q_ONLY, trims)
@@ -38,10 +40,14 @@ def main():
             centre.append(result["out"][CENTRE_INDEX])
             if state == 0:
                 blocks = {name: result[name][CENTRE_INDEX] for name in ("qaf", "vga", "out")}
+    except (model.ModelError, SpiceError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     finally:
         shifter.close()
 
     rms_phase, rms_gain, errors = measure.rms_errors(centre)
+    agreement = model.agreement_deg([calibration.states["max"][k] for k in range(codes.STATES)], centre)
     frequencies = [start + (stop - start) * n / (points - 1) for n in range(points)]
     by_frequency = {f: measure.rms_errors([band[k][n] for k in range(32)])[0]
                     for n, f in enumerate(frequencies)}
@@ -53,6 +59,8 @@ def main():
     for f in frequencies:
         print(f"band {f / 1e9:.2f} GHz: rms phase {by_frequency[f]:.2f} deg")
     qaf, vga, out = blocks["qaf"], blocks["vga"], blocks["out"]
+    print(f"cal_done = {calibration.done}")
+    print(f"cal_error = {calibration.error}")
     print(f"trim_{GAIN_TRIM}_code = {trims[GAIN_TRIM]}")
     print(f"trim_{PHASE_TRIM}_code = {trims[PHASE_TRIM]}")
     print(f"iq_gain_db = {iq_gain:.3f}")
@@ -65,6 +73,7 @@ def main():
     print(f"band_rms_phase_deg = {band_worst:.3f}")
     print(f"band_worst_ghz = {band_frequency / 1e9:.2f}")
     print(f"gain_db = {measure.lowest_gain_db(centre):.2f}")
+    print(f"model_agreement_deg = {agreement:.3f}")
     print(f"ac_runs = {shifter.runs}")
     return 0
 

@@ -1,6 +1,7 @@
 """Parameters of the real-number model from block simulations, and the calibration run in Icarus."""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -45,6 +46,7 @@ SOURCES = [ROOT / "model" / "vmps_model.sv", ROOT / "rtl" / "vmps_codes.sv",
            ROOT / "rtl" / "vmps_cal.sv", ROOT / "rtl" / "vmps_ctrl.sv",
            ROOT / "benches" / "model" / "tb_cal.sv"]
 CAL_SECONDS = 120
+NOISE_SEED = 1              # comparator noise seed where signoff sets none
 
 
 class ModelError(RuntimeError):
@@ -457,8 +459,13 @@ def run_calibration(workdir, params, seed):
     return parse_calibration(outputs[-1])
 
 
-def calibrate(shifter, env, seed):
+def noise_seed():
+    return int(os.environ.get("SIGNOFF_SEED") or NOISE_SEED)
+
+
+def calibrate(shifter, env, seed=None):
     """Characterise this sample, write the parameters and run the calibration on the model."""
+    seed = noise_seed() if seed is None else seed
     workdir = Path(env["SIGNOFF_DIR"])
     check_sources()
     records = characterise(shifter, env)
