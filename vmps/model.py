@@ -111,14 +111,11 @@ def session_parameters(shifter):
     records = {"qaf_rs1": [], "qaf_rc": [], "qaf_corner": []}
 
     # QAF TRIM TABLES
-    at_mid = None
+    at_mid = source_transfers(shifter, *codes.I_ONLY, mid)
     for trim in ("rs1", "rc"):
         for code in range(16):
-            if code != MID_CODE or at_mid is None:
-                found = source_transfers(shifter, *codes.I_ONLY, dict(mid, **{trim: code}))
-            if code == MID_CODE:
-                at_mid = at_mid or found
-                found = at_mid
+            found = at_mid if code == MID_CODE else \
+                source_transfers(shifter, *codes.I_ONLY, dict(mid, **{trim: code}))
             records[f"qaf_{trim}"].append((code, found["i"], found["q"]))
     for rs1, rc in CORNER_CODES:
         found = source_transfers(shifter, *codes.I_ONLY, {"rs1": rs1, "rc": rc})
@@ -128,8 +125,8 @@ def session_parameters(shifter):
     # A segment's weight is half the change when it alone is crossed. The other path stays
     # at +0.5 in both runs, so its share drops out of the difference.
     for path in ("i", "q"):
-        full = path_alone(shifter, path, FULL, mid)
-        plus = source_transfers(shifter, *pair(path, FULL), mid)
+        plus, minus = (source_transfers(shifter, *pair(path, FULL, sign), mid) for sign in (1, -1))
+        full = {name: (plus[name] + minus[name]) / 2 for name in NODES}
         weights = []
         for k in range(SEGMENTS):
             single = source_transfers(shifter, *pair(path, crossed(k)), mid)
