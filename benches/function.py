@@ -172,9 +172,9 @@ def echoed(text, name):
 def main():
     env = bench.signoff_env()
     workdir = Path(env["SIGNOFF_DIR"])
+    trims = model.calibrate(env)[0].trims
     shifter = Shifter(env, name="function_ac")
     try:
-        trims = model.calibrate(shifter, env)[0].trims
         pairs = decision_pairs(shifter, trims)
     finally:
         shifter.close()

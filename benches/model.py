@@ -14,17 +14,18 @@ from vmps.trim import Shifter                              # noqa: E402
 def main():
     env = bench.signoff_env()
     seed = noise_seed()
-    shifter = Shifter(env, name="model")
     try:
-        result, records = calibrate(shifter, env, seed)
+        result, records = calibrate(env, seed)
         trims = result.trims
-        h_i = shifter.transfer(*codes.I_ONLY, trims)
-        h_q = shifter.transfer(*codes.Q_ONLY, trims)
+        shifter = Shifter(env, name="model")
+        try:
+            h_i = shifter.transfer(*codes.I_ONLY, trims)
+            h_q = shifter.transfer(*codes.Q_ONLY, trims)
+        finally:
+            shifter.close()
     except (ModelError, SpiceError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    finally:
-        shifter.close()
 
     try:
         cal_gain, cal_phase = measure.iq_imbalance(result.iq["i"], result.iq["q"])
@@ -60,7 +61,6 @@ def main():
     print(f"model_rms_gain_db = {max_gain:.3f}")
     print(f"backoff_rms_phase_deg = {backoff_phase:.3f}")
     print(f"backoff_rms_gain_db = {backoff_gain:.3f}")
-    print(f"ac_runs = {shifter.runs}")
     return 0
 
 

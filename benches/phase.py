@@ -18,10 +18,15 @@ CENTRE_INDEX = 5
 
 def main():
     env = bench.signoff_env()
+    try:
+        calibration, _ = model.calibrate(env)
+    except (model.ModelError, SpiceError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    trims = calibration.trims
+
     shifter = Shifter(env)
     try:
-        calibration, _ = model.calibrate(shifter, env)
-        trims = calibration.trims
 
         h_i = shifter.transfer(*codes.I_ONLY, trims)
         h_q = shifter.transfer(*codes.Q_ONLY, trims)

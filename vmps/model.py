@@ -11,7 +11,7 @@ from pathlib import Path
 from vmps import bench, codes, measure
 from vmps.codes import PathCode
 from vmps.measure import MeasureError
-from vmps.trim import SPICEINIT
+from vmps.trim import SPICEINIT, Shifter
 
 ROOT = bench.ROOT
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
@@ -259,9 +259,13 @@ def measure_lines(text):
 
 # PARAMETER FILE
 
-def characterise(shifter, env):
+def characterise(env):
     """Every record of the model's parameter file for this corner and sample."""
-    records, drive, dc_out = session_parameters(shifter)
+    shifter = Shifter(env, name="characterise")
+    try:
+        records, drive, dc_out = session_parameters(shifter)
+    finally:
+        shifter.close()
 
     # The detector and comparator decks include the same header and netlist as the session,
     # so they draw mismatch for this seed, but in their own instance order: their devices
@@ -460,12 +464,16 @@ def noise_seed():
     return int(os.environ.get("SIGNOFF_SEED") or NOISE_SEED)
 
 
-def calibrate(shifter, env, seed=None):
-    """Characterise this sample, write the parameters and run the calibration on the model."""
+def calibrate(env, seed=None):
+    """Characterise this sample, write the parameters and run the calibration on the model.
+
+    The shifter's session is closed before the block decks run, so one bench never has two
+    ngspice processes. A later session on the same netlist and seed draws the same sample.
+    """
     seed = noise_seed() if seed is None else seed
     workdir = Path(env["SIGNOFF_DIR"])
     check_sources()
-    records = characterise(shifter, env)
+    records = characterise(env)
     params = workdir / "vmps_model.params"
     write_parameters(records, params)
     return run_calibration(workdir, params, seed), records
