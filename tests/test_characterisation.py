@@ -183,3 +183,60 @@ def test_cal_record_without_runs_fails(tmp_path):
     (tmp_path / "tt" / "spec" / "model").mkdir(parents=True)
     with pytest.raises(records.RecordError):
         records.cal(tmp_path)
+
+
+# DETECTOR AND COMPARATOR DECKS
+
+def approach(tau, start=10e-9, stop=60e-9, level=0.95, final=0.76, ripple=2e-3):
+    times, values = [], []
+    step = 5e-12
+    for n in range(int(stop / step) + 1):
+        t = n * step
+        settled = final + (level - final) * math.exp(-max(0.0, t - start) / tau)
+        values.append(settled + ripple * math.sin(2 * math.pi * 2.45e9 * t))
+        times.append(t)
+    return times, values
+
+
+@pytest.mark.parametrize("tau", [3e-9, 7.5e-9])
+def test_settle_tau_known_answer(tau):
+    times, values = approach(tau)
+    assert model.settle_tau(times, values, 10e-9, 60e-9) == pytest.approx(tau, abs=0.15e-9)
+
+
+def test_settle_tau_of_a_flat_level_fails():
+    times, values = approach(5e-9, final=0.95)
+    with pytest.raises(measure.MeasureError):
+        model.settle_tau(times, values, 10e-9, 60e-9)
+
+
+def test_settle_tau_of_a_short_waveform_fails():
+    times, values = approach(5e-9, stop=30e-9)
+    with pytest.raises(measure.MeasureError):
+        model.settle_tau(times, values, 10e-9, 60e-9)
+
+
+def test_detector_schedule_follows_the_logic():
+    lines, windows, stop = model.detector_schedule(0.08, 1.8)
+    assert [side for side, *_ in windows] == ["a", "b"] * len(model.FRACTIONS)
+    assert [fraction for _, fraction, *_ in windows[::2]] == list(model.FRACTIONS)
+    first = windows[0]
+    assert first[2] == pytest.approx(100e-9) and first[3] - first[2] == pytest.approx(50e-9)
+    assert all(b[2] == pytest.approx(a[3]) for a, b in zip(windows, windows[1:]))
+    assert stop == pytest.approx(windows[-1][3] + 50e-9)
+    reset = [float(word[:-1]) for word in lines["reset"].split()[::2]]
+    assert reset[1:5] == pytest.approx([100.0, 100.08, 112.5, 112.58])
+    assert lines["clock"] == "0.0000n 0"
+
+
+def test_comparator_lines():
+    text = "offset_mv_cm074 = -1.2304e+00\nnoise_estimate_mv_rms_cm074 = 0.0439\nnote = text\n"
+    assert model.measure_lines(text) == {"offset_mv_cm074": -1.2304, "noise_estimate_mv_rms_cm074": 0.0439}
+
+
+@pytest.mark.parametrize("first, second", [((2.6, 0.05), (0.4, 0.3)), ((0.4, 0.3), (2.6, 0.05))])
+def test_cal_record_worst_in_either_order(tmp_path, first, second):
+    for seed, (phase, gain) in enumerate((first, second), 1):
+        write_sample(tmp_path, "ff_cold", seed, FIGURES.format(done=1, phase=phase, gain=gain, clocks=150 + seed))
+    row = next(line for line in records.cal(tmp_path).splitlines() if line.startswith("ff_cold "))
+    assert row.split()[7:] == ["2.6", "0.3", "152"]

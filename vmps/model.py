@@ -167,7 +167,10 @@ def detector_schedule(drive, vdd):
 
 
 def settle_tau(times, values, start, stop):
-    """Time from start for the cycle mean to cover all but 1/e of its change to the end value."""
+    """Time for the cycle mean to cover all but 1/e of its change to the end value.
+
+    Times are taken between the middles of the cycles, the first of which starts at start.
+    """
     first = det_slope.cycle_mean(times, values, start + det_slope.PERIOD)
     final = det_slope.cycle_mean(times, values, stop)
     change = abs(first - final)
@@ -178,7 +181,7 @@ def settle_tau(times, values, start, stop):
     for n in range(points + 1):
         probe = start + det_slope.PERIOD + n * step
         if abs(det_slope.cycle_mean(times, values, probe) - final) <= change / math.e:
-            return probe - det_slope.PERIOD / 2 - start
+            return probe - det_slope.PERIOD - start
     raise MeasureError("the held level does not settle within its hold")
 
 
