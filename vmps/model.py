@@ -226,7 +226,10 @@ def comparator_parameters(env, common):
     rest = rest.replace("foreach tag 060\n", f"foreach tag {tag}\n")
     deck = workdir / "cmp_trip.sp"
     deck.write_text(f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{rest}")
-    output = run_deck(deck, workdir / "cmp_trip.log")
+    # The deck's decision time is read 6 ns after the edge at 0.2 mV past the trip point.
+    # At a high common mode (1.16 V at ss_hot) the comparator takes longer than that, so
+    # the time may be missing: the model needs only the trip point and the noise.
+    output = run_deck(deck, workdir / "cmp_trip.log", may_fail=("t_out", "decision_ns"))
     found = measure_lines(output)
     try:
         offset_mv = found[f"offset_mv_cm{tag}"]
@@ -237,15 +240,18 @@ def comparator_parameters(env, common):
         raise ModelError(f"the comparator's trip point {offset_mv:.2f} mV lies at the search limit")
     if not noise_mv > 0:
         raise ModelError(f"the comparator's noise estimate {noise_mv} mV is not positive")
-    return {"cmp_trip": offset_mv * 1e-3, "cmp_noise": noise_mv * 1e-3, "cmp_common": int(tag) / 100}
+    return {"cmp_trip": offset_mv * 1e-3, "cmp_noise": noise_mv * 1e-3, "cmp_common": int(tag) / 100,
+            "cmp_decision": found.get(f"decision_ns_cm{tag}")}
 
 
-def run_deck(deck, log):
+def run_deck(deck, log, may_fail=()):
+    """Run a deck in batch mode. An error line fails it unless it names a figure of may_fail."""
     (deck.parent / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     output = result.stdout + result.stderr
     log.write_text(output)
-    failed = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
+    failed = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)
+              and not any(re.search(rf"\b{name}\b", line) for name in may_fail)]
     if result.returncode or failed:
         raise ModelError(f"{deck.name}: {failed[0] if failed else 'exit ' + str(result.returncode)}")
     return output
