@@ -46,10 +46,7 @@ def main():
     print(f"cmp_trip_mv = {records['cmp_trip'] * 1e3:.4f}")
     print(f"cmp_noise_mv = {records['cmp_noise'] * 1e3:.4f}")
     print(f"cmp_common_v = {records['cmp_common']:.2f}")
-    if records["cmp_decision"] is None:
-        print("cmp_decision_ns: none within 6 ns at 0.2 mV past the trip point")
-    else:
-        print(f"cmp_decision_ns = {records['cmp_decision']:.2f}")
+    print(f"cmp_decision_ns = {records['cmp_decision'] * 1e9:.2f}")
     print(f"seed = {seed}")
     print(f"cal_done = {result.done}")
     print(f"cal_error = {result.error}")

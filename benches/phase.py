@@ -27,7 +27,6 @@ def main():
 
     shifter = Shifter(env)
     try:
-
         h_i = shifter.transfer(*codes.I_ONLY, trims)
         h_q = shifter.transfer(*codes.Q_ONLY, trims)
         iq_gain, iq_phase = measure.iq_imbalance(h_i, h_q)

@@ -41,6 +41,8 @@ TAU_HOLD = ("a", 0.9)
 
 CMP_DECK = ROOT / "benches" / "blocks" / "cmp_offset.sp"
 CMP_SEARCH_MV = 8.0         # bisection limits of the comparator deck
+DECISION_RUN = "  tran 5p 36n\n"
+DECISION_CLOCK = "  tran 5p 55n\n"
 
 SOURCES = [ROOT / "model" / "vmps_model.sv", ROOT / "rtl" / "vmps_codes.sv",
            ROOT / "rtl" / "vmps_cal.sv", ROOT / "rtl" / "vmps_ctrl.sv",
@@ -224,16 +226,21 @@ def comparator_parameters(env, common):
     if "foreach tag 060\n" not in rest:
         raise ModelError(f"{CMP_DECK}: no common-mode loop to set")
     rest = rest.replace("foreach tag 060\n", f"foreach tag {tag}\n")
+
+    # The block deck reads the decision within 6 ns of the edge. At the held levels' common
+    # mode the comparator takes 8 ns at ss_cold and longer at ss_hot, and the logic gives it
+    # a whole clock, so the decision run is stretched to 25 ns after the edge.
+    if DECISION_RUN not in rest:
+        raise ModelError(f"{CMP_DECK}: no decision-time run to stretch")
+    rest = rest.replace(DECISION_RUN, DECISION_CLOCK)
     deck = workdir / "cmp_trip.sp"
     deck.write_text(f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{rest}")
-    # The deck's decision time is read 6 ns after the edge at 0.2 mV past the trip point.
-    # At a high common mode (1.16 V at ss_hot) the comparator takes longer than that, so
-    # the time may be missing: the model needs only the trip point and the noise.
-    output = run_deck(deck, workdir / "cmp_trip.log", may_fail=("t_out", "decision_ns"))
+    output = run_deck(deck, workdir / "cmp_trip.log")
     found = measure_lines(output)
     try:
         offset_mv = found[f"offset_mv_cm{tag}"]
         noise_mv = found[f"noise_estimate_mv_rms_cm{tag}"]
+        decision_ns = found[f"decision_ns_cm{tag}"]
     except KeyError as error:
         raise ModelError(f"the comparator deck printed no {error.args[0]}") from None
     if abs(offset_mv) > 0.99 * CMP_SEARCH_MV:
@@ -241,17 +248,15 @@ def comparator_parameters(env, common):
     if not noise_mv > 0:
         raise ModelError(f"the comparator's noise estimate {noise_mv} mV is not positive")
     return {"cmp_trip": offset_mv * 1e-3, "cmp_noise": noise_mv * 1e-3, "cmp_common": int(tag) / 100,
-            "cmp_decision": found.get(f"decision_ns_cm{tag}")}
+            "cmp_decision": decision_ns * 1e-9}
 
 
-def run_deck(deck, log, may_fail=()):
-    """Run a deck in batch mode. An error line fails it unless it names a figure of may_fail."""
+def run_deck(deck, log):
     (deck.parent / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     output = result.stdout + result.stderr
     log.write_text(output)
-    failed = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)
-              and not any(re.search(rf"\b{name}\b", line) for name in may_fail)]
+    failed = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
     if result.returncode or failed:
         raise ModelError(f"{deck.name}: {failed[0] if failed else 'exit ' + str(result.returncode)}")
     return output
