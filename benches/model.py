@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model parameters of this corner and sample, the calibration in Icarus, and its figures."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -40,7 +41,12 @@ def main():
     for clock, step, first, second in result.decisions:
         print(f"decision at clock {clock}: {step} {first} {second}")
     print(f"drive_single_mv = {records['drive'] * 1e3:.2f}")
-    print(f"det_level_zero_v = {records['det_a'][0][1]:.4f}")
+    held = dict(records["det_held_a"])
+    amplitudes = sorted(held)
+    low, high = amplitudes[-3], amplitudes[-2]
+    slope = (held[low] - held[high]) / (20 * math.log10(high / low)) * 1e3
+    print(f"det_slope_mv_per_db = {slope:.2f}")
+    print(f"det_reset_v = {records['det_reset']:.4f}")
     print(f"det_tau_ns = {records['det_tau'] * 1e9:.2f}")
     print(f"det_droop_mv_per_us = {records['det_droop'] * 1e-3:.3f}")
     print(f"cmp_trip_mv = {records['cmp_trip'] * 1e3:.4f}")

@@ -169,22 +169,33 @@ def detector_schedule(drive, vdd):
 
 
 def settle_tau(times, values, start, stop):
-    """Time for the cycle mean to cover all but 1/e of its change to the end value.
+    """Time constant of the approach after reset, from three evenly spaced cycle means.
 
-    Times are taken between the middles of the cycles, the first of which starts at start.
+    The first cycle starts at start and the last ends at stop. The level need not have
+    settled by stop, which it has not at ss_cold.
     """
-    first = det_slope.cycle_mean(times, values, start + det_slope.PERIOD)
-    final = det_slope.cycle_mean(times, values, stop)
-    change = abs(first - final)
-    if change < 1e-4:
+    first = start + det_slope.PERIOD
+    spacing = (stop - first) / 2
+    v1, v2, v3 = (det_slope.cycle_mean(times, values, first + n * spacing) for n in range(3))
+    if abs(v1 - v2) < 1e-4:
         raise MeasureError("the held level does not move after reset")
-    step = det_slope.PERIOD / 4
-    points = int((stop - start - det_slope.PERIOD) / step)
-    for n in range(points + 1):
-        probe = start + det_slope.PERIOD + n * step
-        if abs(det_slope.cycle_mean(times, values, probe) - final) <= change / math.e:
-            return probe - det_slope.PERIOD - start
-    raise MeasureError("the held level does not settle within its hold")
+    ratio = (v2 - v3) / (v1 - v2)
+    if not 0 < ratio < 1:
+        raise MeasureError(f"the held level does not approach one value (ratio {ratio:.3f})")
+    return -spacing / math.log(ratio)
+
+
+def final_level(held, reset, tau, tracking):
+    """Level that a held level approaches, from where it stands after tracking for a time.
+
+    The model starts each hold at the reset level and approaches the table's level with
+    the time constant, so the table holds the final level and the model ends where the
+    transistors do.
+    """
+    remaining = math.exp(-tracking / tau)
+    if remaining > 0.5:
+        raise MeasureError(f"the held level covers only {1 - remaining:.2f} of its step in a hold")
+    return (held - reset * remaining) / (1 - remaining)
 
 
 def detector_parameters(env, drive, dc_out):
@@ -201,18 +212,19 @@ def detector_parameters(env, drive, dc_out):
 
     times, (va, vb) = measure.read_wrdata(workdir / "det_levels.txt", 2)
     waves = {"a": va, "b": vb}
-    levels = {"a": [], "b": []}
-    tau = reset_level = None
+    held = {"a": [], "b": []}
     for side, fraction, start, end in windows:
-        levels[side].append((drive * fraction, det_slope.cycle_mean(times, waves[side], end)))
+        held[side].append((drive * fraction, det_slope.cycle_mean(times, waves[side], end)))
         if (side, fraction) == TAU_HOLD:
             reset_level = det_slope.cycle_mean(times, waves[side], start + RESET)
             tau = settle_tau(times, waves[side], start + RESET, end)
+    levels = {side: [(amplitude, final_level(level, reset_level, tau, HOLD - RESET))
+                     for amplitude, level in points] for side, points in held.items()}
     end = windows[-1][3]
     droops = [(det_slope.cycle_mean(times, wave, stop) - det_slope.cycle_mean(times, wave, end + 2 * NS))
               / (stop - end - 2 * NS) for wave in (va, vb)]
-    return {"det_a": levels["a"], "det_b": levels["b"], "det_reset": reset_level,
-            "det_tau": tau, "det_droop": sum(droops) / 2}
+    return {"det_a": levels["a"], "det_b": levels["b"], "det_held_a": held["a"], "det_held_b": held["b"],
+            "det_reset": reset_level, "det_tau": tau, "det_droop": sum(droops) / 2}
 
 
 # COMPARATOR DECK
@@ -285,7 +297,7 @@ def characterise(env):
     # so they draw mismatch for this seed, but in their own instance order: their devices
     # get their own draws, not the session's. The swapped-order decisions cancel the offset.
     records.update(detector_parameters(env, drive, dc_out))
-    at_drive = [level for amplitude, level in records["det_a"] if amplitude > 0.85 * drive]
+    at_drive = [level for amplitude, level in records["det_held_a"] if amplitude > 0.85 * drive]
     records.update(comparator_parameters(env, sum(at_drive) / len(at_drive)))
     records["drive"] = drive
     return records
