@@ -169,20 +169,24 @@ def detector_schedule(drive, vdd):
 
 
 def settle_tau(times, values, start, stop):
-    """Time constant of the approach after reset, from three evenly spaced cycle means.
+    """Time for the cycle mean to cover all but 1/e of its change to the level at stop.
 
-    The first cycle starts at start and the last ends at stop. The level need not have
-    settled by stop, which it has not at ss_cold.
+    Times are taken between the middles of the cycles, the first of which starts at start.
+    At ss_cold the approach is slower than one exponential and has not ended by stop,
+    which a fit of three points reads as a time constant several times too long.
     """
-    first = start + det_slope.PERIOD
-    spacing = (stop - first) / 2
-    v1, v2, v3 = (det_slope.cycle_mean(times, values, first + n * spacing) for n in range(3))
-    if abs(v1 - v2) < 1e-4:
+    first = det_slope.cycle_mean(times, values, start + det_slope.PERIOD)
+    final = det_slope.cycle_mean(times, values, stop)
+    change = abs(first - final)
+    if change < 1e-4:
         raise MeasureError("the held level does not move after reset")
-    ratio = (v2 - v3) / (v1 - v2)
-    if not 0 < ratio < 1:
-        raise MeasureError(f"the held level does not approach one value (ratio {ratio:.3f})")
-    return -spacing / math.log(ratio)
+    step = det_slope.PERIOD / 4
+    points = int((stop - start - det_slope.PERIOD) / step)
+    for n in range(points + 1):
+        probe = start + det_slope.PERIOD + n * step
+        if abs(det_slope.cycle_mean(times, values, probe) - final) <= change / math.e:
+            return probe - det_slope.PERIOD - start
+    raise MeasureError("the held level does not settle within its hold")
 
 
 def final_level(held, reset, tau, tracking):
