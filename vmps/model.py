@@ -313,7 +313,9 @@ def number(value):
 
 def parameter_text(records):
     lines = [f"# tone {TONE_V} V open circuit, I-only drive {records['drive'] * 1e3:.2f} mV a side, "
-             f"comparator at {records['cmp_common']:.2f} V common mode"]
+             f"comparator at {records['cmp_common']:.2f} V common mode",
+             "# det_a, det_b: final levels, from which det_reset and det_tau give the transistors'"
+             " level at the end of a two-clock hold"]
     for trim in ("rs1", "rc"):
         for code, h_i, h_q in records[f"qaf_{trim}"]:
             lines.append(f"qaf_{trim} {code} " + " ".join(number(v) for v in (h_i.real, h_i.imag, h_q.real, h_q.imag)))
@@ -345,21 +347,21 @@ RECORD_COUNTS = {"qaf_rs1": 16, "qaf_rc": 16, "qaf_corner": 4, "seg_i": 10, "seg
 def read_parameters(text):
     """Records of a parameter file by name, each a list of field lists."""
     found = {}
-    for number_, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
         name, *fields = line.split()
         if name not in RECORD_FIELDS:
-            raise ModelError(f"line {number_}: unknown record {name!r}")
+            raise ModelError(f"line {line_number}: unknown record {name!r}")
         if len(fields) != RECORD_FIELDS[name]:
-            raise ModelError(f"line {number_}: {name} takes {RECORD_FIELDS[name]} fields, got {len(fields)}")
+            raise ModelError(f"line {line_number}: {name} takes {RECORD_FIELDS[name]} fields, got {len(fields)}")
         try:
             values = [float(v) for v in fields]
         except ValueError:
-            raise ModelError(f"line {number_}: cannot read {line!r}") from None
+            raise ModelError(f"line {line_number}: cannot read {line!r}") from None
         if not all(math.isfinite(v) for v in values):
-            raise ModelError(f"line {number_}: value not finite in {line!r}")
+            raise ModelError(f"line {line_number}: value not finite in {line!r}")
         found.setdefault(name, []).append(values)
     for name, count in RECORD_COUNTS.items():
         if len(found.get(name, [])) != count:
@@ -403,7 +405,7 @@ SCALARS = {"cal_clocks": "clocks", "cal_done": "done", "cal_error": "error",
 def parse_calibration(text):
     """The testbench's printed lines. A known line that does not parse fails, as does a missing one."""
     result = Calibration()
-    for number_, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
@@ -443,7 +445,7 @@ def parse_calibration(text):
                     raise ValueError
                 result.states[fields[1]][state] = finite(fields[3], fields[4])
         except ValueError:
-            raise ModelError(f"line {number_}: cannot read {line.strip()!r}") from None
+            raise ModelError(f"line {line_number}: cannot read {line.strip()!r}") from None
     missing = [name for name, attribute in SCALARS.items()
                if (result.trims.get(attribute) if name.startswith("trim_") else getattr(result, attribute)) is None]
     missing += [f"iq {path}" for path in ("i", "q") if path not in result.iq]
