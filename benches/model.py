@@ -12,6 +12,7 @@ from vmps.model import ModelError, calibrate, noise_seed   # noqa: E402
 from vmps.spice import SpiceError                          # noqa: E402
 from vmps.trim import Shifter                              # noqa: E402
 
+
 def main():
     env = bench.signoff_env()
     seed = noise_seed()
