@@ -11,10 +11,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import function_post                                          # noqa: E402
-from vmps import bench, codes, measure, stimulus              # noqa: E402
+from vmps import bench, codes, measure, model, stimulus       # noqa: E402
 from vmps.measure import MeasureError                         # noqa: E402
-from vmps.trim import (EQUAL, EQUAL_NEG, GAIN_TRIM, PHASE_TRIM,  # noqa: E402
-                       Shifter, trim_search)
+from vmps.trim import EQUAL, EQUAL_NEG, GAIN_TRIM, PHASE_TRIM, Shifter  # noqa: E402
 
 GAIN_STEP_DB = 0.3
 PHASE_STEP_DEG = 1.5
@@ -173,9 +172,9 @@ def echoed(text, name):
 def main():
     env = bench.signoff_env()
     workdir = Path(env["SIGNOFF_DIR"])
+    trims = model.calibrate(env)[0].trims
     shifter = Shifter(env, name="function_ac")
     try:
-        trims = trim_search(shifter)
         pairs = decision_pairs(shifter, trims)
     finally:
         shifter.close()
