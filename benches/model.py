@@ -41,6 +41,12 @@ def main():
 
     for clock, step, first, second in result.decisions:
         print(f"decision at clock {clock}: {step} {first} {second}")
+    for clock, rs1, rc in result.traces:
+        print(f"trace {clock} {rs1} {rc}")
+    for table in ("max", "backoff"):
+        for state in range(codes.STATES):
+            value = result.states[table][state]
+            print(f"state {table} {state} {value.real:.6e} {value.imag:.6e}")
     print(f"drive_single_mv = {records['drive'] * 1e3:.2f}")
     held = dict(records["det_held_a"])
     amplitudes = sorted(held)

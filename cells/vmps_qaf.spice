@@ -65,14 +65,14 @@ XRCQNA fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 XRCQNB fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 
 * RC, I SIDE BASE
-XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37 $ four in parallel, 75 ohm, centres the gain trim over the phase trim's range
-XRCIPB li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
-XRCIPC li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
-XRCIPD li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
-XRCINA li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
-XRCINB li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
-XRCINC li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
-XRCIND li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.37
+XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.16 $ four in parallel, about 69 ohm, puts the gain nulls of the four corners at RC codes 2 to 13
+XRCIPB li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.16
+XRCIPC li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.16
+XRCIPD li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.16
+XRCINA li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.16
+XRCINB li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.16
+XRCINC li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.16
+XRCIND li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.16
 
 * RC TRIM LEGS
 * Switches sit at the vss end, where the signal is small. Legs are binary from 248 ohm with the switch.

@@ -27,13 +27,12 @@ module vmps_cal #(
   localparam logic [2:0] SELECT_SUM        = 3'd3;
   localparam logic [2:0] SELECT_DIFFERENCE = 3'd4;
   localparam logic [2:0] SELECT_I_STEP     = 3'd5;
-  localparam logic [2:0] SELECT_Q_STEP     = 3'd6;
   localparam logic [3:0] CENTRE            = 4'd8;
   localparam logic [3:0] LAST_SLOT         = 4'd9;
 
   typedef enum logic [3:0] {
-    IDLE, WAKE, TONE_I, TONE_Q, PHASE_FIRST, GAIN_FIRST, PHASE_SECOND, GAIN_SECOND, GAIN_LIMIT,
-    PHASE_THIRD, PHASE_LIMIT
+    IDLE, WAKE, TONE, PHASE_FIRST, GAIN_FIRST, PHASE_SECOND, GAIN_SECOND, PHASE_THIRD, PHASE_LIMIT,
+    GAIN_THIRD, GAIN_LIMIT
   } step_t;
 
   // slots of a decision, one bit each
@@ -70,7 +69,11 @@ module vmps_cal #(
   endfunction
 
   function automatic logic later_pass(input step_t s);
-    return s == PHASE_SECOND || s == GAIN_SECOND || s == PHASE_THIRD;
+    return s == PHASE_SECOND || s == GAIN_SECOND || s == PHASE_THIRD || s == GAIN_THIRD;
+  endfunction
+
+  function automatic logic last_pass(input step_t s);
+    return s == PHASE_THIRD || s == GAIN_THIRD;
   endfunction
 
   function automatic logic [3:0] below(input logic [3:0] code, input logic [3:0] span);
@@ -127,7 +130,7 @@ module vmps_cal #(
 
       WAKE:
         if (slot == 4'(WAKE_CLOCKS - 1)) begin
-          step_d = TONE_I;
+          step_d = TONE;
           slot_d = '0;
         end else begin
           slot_d = slot + 4'd1;
@@ -140,14 +143,12 @@ module vmps_cal #(
 
         if (slot == LAST_SLOT)
           case (step)
-            // Each path must resolve one unit of 31 (0.58 dB) in both orders, which no
-            // tone, a weak tone or a dead path cannot do.
-            TONE_I, TONE_Q:
+            // The I path must resolve one unit of 31 (0.58 dB) in both orders, which no
+            // tone or a weak tone cannot do. A dead Q path ends the gain trim beyond its reach.
+            TONE:
               if (!a_louder) begin
                 step_d  = IDLE;
                 error_d = 1'b1;
-              end else if (step == TONE_I) begin
-                step_d = TONE_Q;
               end else begin
                 step_d   = PHASE_FIRST;
                 search_d = '0;
@@ -173,10 +174,10 @@ module vmps_cal #(
               end
             end
 
-            // Windows of two codes, then one code for the last phase pass, which takes up
-            // the angle that the gain trim's second pass turns. A raise at code 15 puts the
-            // null beyond the trim.
-            PHASE_SECOND, GAIN_SECOND, PHASE_THIRD: begin
+            // Windows of two codes, then of one code for a last pass of each trim, which takes
+            // up what the other trim's second pass turned. A raise at code 15 in a last pass
+            // puts the null beyond the trim.
+            PHASE_SECOND, GAIN_SECOND, PHASE_THIRD, GAIN_THIRD: begin
               if (tie) begin
                 low_d  = trial;
                 high_d = trial;
@@ -185,7 +186,7 @@ module vmps_cal #(
               end else begin
                 high_d = trial - 4'd1;
               end
-              if (step != PHASE_SECOND && trial == 4'd15 && raise)
+              if (last_pass(step) && trial == 4'd15 && raise)
                 beyond_d = 1'b1;
               if (low_d == high_d)
                 case (step)
@@ -197,18 +198,24 @@ module vmps_cal #(
                   end
                   GAIN_SECOND: begin
                     gain_code_d = low_d;
-                    if (low_d == 4'd0) begin
-                      step_d = GAIN_LIMIT;
-                    end else begin
-                      step_d = PHASE_THIRD;
-                      low_d  = below(phase_code, 4'd1);
-                      high_d = above(phase_code, 4'd1);
-                    end
+                    step_d      = PHASE_THIRD;
+                    low_d       = below(phase_code, 4'd1);
+                    high_d      = above(phase_code, 4'd1);
                   end
-                  default: begin
+                  PHASE_THIRD: begin
                     phase_code_d = low_d;
                     if (low_d == 4'd0) begin
                       step_d = PHASE_LIMIT;
+                    end else begin
+                      step_d = GAIN_THIRD;
+                      low_d  = below(gain_code, 4'd1);
+                      high_d = above(gain_code, 4'd1);
+                    end
+                  end
+                  default: begin
+                    gain_code_d = low_d;
+                    if (low_d == 4'd0) begin
+                      step_d = GAIN_LIMIT;
                     end else begin
                       step_d  = IDLE;
                       error_d = beyond_d;
@@ -220,14 +227,14 @@ module vmps_cal #(
 
             // A trim that ends at code 0 never decided there: the null may lie within its
             // first step, or beyond the trim's reach.
-            GAIN_LIMIT: begin
+            PHASE_LIMIT: begin
               beyond_d = beyond || lower;
-              step_d   = PHASE_THIRD;
-              low_d    = below(phase_code, 4'd1);
-              high_d   = above(phase_code, 4'd1);
+              step_d   = GAIN_THIRD;
+              low_d    = below(gain_code, 4'd1);
+              high_d   = above(gain_code, 4'd1);
             end
 
-            PHASE_LIMIT: begin
+            GAIN_LIMIT: begin
               beyond_d = beyond || lower;
               step_d   = IDLE;
               error_d  = beyond_d;
@@ -248,14 +255,14 @@ module vmps_cal #(
     trial_d = first_pass(step_d) ? (search_d | mask_d) :
               later_pass(step_d) ? middle(low_d, high_d) : 4'd0;
     phase_trim_d = phase_step(step_d) && step_d != PHASE_LIMIT ? trial_d : phase_code_d;
-    gain_trim_d  = (step_d == GAIN_FIRST || step_d == GAIN_SECOND) ? trial_d : gain_code_d;
+    gain_trim_d  = (step_d == GAIN_FIRST || step_d == GAIN_SECOND || step_d == GAIN_THIRD) ? trial_d
+                                                                                            : gain_code_d;
 
     a_slot_d = A_CODE_SLOTS[slot_d];
     if (!deciding(step_d))
       code_select = SELECT_TABLE;
     else case (step_d)
-      TONE_I:  code_select = a_slot_d ? SELECT_I : SELECT_I_STEP;
-      TONE_Q:  code_select = a_slot_d ? SELECT_Q : SELECT_Q_STEP;
+      TONE:    code_select = a_slot_d ? SELECT_I : SELECT_I_STEP;
       PHASE_FIRST, PHASE_SECOND, PHASE_THIRD, PHASE_LIMIT:
                code_select = a_slot_d ? SELECT_SUM : SELECT_DIFFERENCE;
       default: code_select = a_slot_d ? SELECT_I : SELECT_Q;

@@ -19,7 +19,6 @@ module vmps_codes (
   localparam logic [2:0] SELECT_SUM        = 3'd3;
   localparam logic [2:0] SELECT_DIFFERENCE = 3'd4;
   localparam logic [2:0] SELECT_I_STEP     = 3'd5;
-  localparam logic [2:0] SELECT_Q_STEP     = 3'd6;
 
   // path code: {negative, b0, units steered straight (16..31)}
   localparam logic [6:0] FULL      = {1'b0, 1'b1, 5'd31};   // weight 31
@@ -109,7 +108,6 @@ module vmps_codes (
       SELECT_SUM:        {code_i, code_q} = {EQUAL, EQUAL};
       SELECT_DIFFERENCE: {code_i, code_q} = {EQUAL, EQUAL_NEG};
       SELECT_I_STEP:     {code_i, code_q} = {STEP, LEAK};
-      SELECT_Q_STEP:     {code_i, code_q} = {LEAK, STEP};
       default:           {code_i, code_q} = entry;
     endcase
 

@@ -47,7 +47,6 @@ DECISION_CLOCK = "  tran 5p 55n\n"
 SOURCES = [ROOT / "model" / "vmps_model.sv", ROOT / "rtl" / "vmps_codes.sv",
            ROOT / "rtl" / "vmps_cal.sv", ROOT / "rtl" / "vmps_ctrl.sv",
            ROOT / "benches" / "model" / "tb_cal.sv"]
-CAL_SECONDS = 120
 NOISE_SEED = 1              # comparator noise seed where signoff sets none
 
 
@@ -478,12 +477,11 @@ def run_calibration(workdir, params, seed):
              ["vvp", "-n", str(image), f"+params={params}", f"+seed={seed}"]]
     outputs = []
     for step in steps:
+        # the testbench bounds its own run by a count of clocks
         try:
-            result = subprocess.run(step, cwd=workdir, capture_output=True, text=True, timeout=CAL_SECONDS)
+            result = subprocess.run(step, cwd=workdir, capture_output=True, text=True)
         except FileNotFoundError:
             raise ModelError(f"{step[0]} is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise ModelError(f"{step[0]} did not end within {CAL_SECONDS} s") from None
         outputs.append(result.stdout + result.stderr)
         (workdir / f"{step[0]}.log").write_text(outputs[-1])
         if result.returncode:

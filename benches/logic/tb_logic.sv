@@ -71,7 +71,7 @@ module tb_logic;
     return {~1'(q_b0), 1'(q_b0), ~1'(i_b0), 1'(i_b0), ~q, q, ~i, i};
   endfunction
 
-  logic [43:0] i_only, q_only, sum, difference, i_step, q_step;
+  logic [43:0] i_only, q_only, sum, difference, i_step;
 
   initial begin
     i_only = pattern(1, 1, 31, 1, 0, 16);
@@ -79,7 +79,6 @@ module tb_logic;
     sum = pattern(1, 1, 27, 1, 1, 27);
     difference = pattern(1, 1, 27, -1, 1, 27);
     i_step = pattern(1, 1, 30, 1, 0, 16);
-    q_step = pattern(1, 0, 16, 1, 1, 30);
   end
 
   function automatic string code_name(logic [43:0] value);
@@ -88,7 +87,6 @@ module tb_logic;
     if (value === sum) return "sum";
     if (value === difference) return "difference";
     if (value === i_step) return "I-step";
-    if (value === q_step) return "Q-step";
     return $sformatf("%h", value);
   endfunction
 
@@ -160,8 +158,8 @@ module tb_logic;
         if (!second) begin
           first_a = held_a;
           first_b = held_b;
-          check((held_a === i_only && held_b === i_step) || (held_a === q_only && held_b === q_step)
-                || (held_a === sum && held_b === difference) || (held_a === i_only && held_b === q_only),
+          check((held_a === i_only && held_b === i_step) || (held_a === sum && held_b === difference)
+                || (held_a === i_only && held_b === q_only),
                 $sformatf("decision %0d compares %s against %s", decisions, code_name(held_a),
                           code_name(held_b)));
           if (held_a[40] === 1'b1 && held_a[42] === 1'b1) begin   // phase step: b0 = 1 on both paths
@@ -261,7 +259,7 @@ module tb_logic;
   // CASES
   task automatic perfect_case(real rs1_null, real rc_null);
     check_converged(rs1_null, rc_null);
-    check(decisions <= 18, $sformatf("%0d decisions, more than the 18 of the tone check and all passes",
+    check(decisions <= 19, $sformatf("%0d decisions, more than the 19 of the tone check and all passes",
                                      decisions));
   endtask
 

@@ -134,7 +134,8 @@ module tb_cal;
     second = 1'b0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    repeat (2) @(negedge clk);
+    // the reset is released through two synchronising flops
+    repeat (4) @(negedge clk);
 
     // start
     cal_start = 1'b1;
