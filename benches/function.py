@@ -180,9 +180,14 @@ def main():
     finally:
         shifter.close()
 
-    text, schedule, stop = stimulus.build(trims, [pair for pair, *_ in pairs])
+    text, vectors, schedule, stop = stimulus.build(trims, [pair for pair, *_ in pairs])
     (workdir / "function_stimulus.spice").write_text(text)
     stimulus.write_schedule(schedule, workdir / "function_schedule.csv")
+    try:
+        stimulus.write_logic(workdir, vectors)
+    except (OSError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     states_end = next(row[3] for row in schedule if row[0] == "power")
     deck = workdir / "function.sp"
     deck.write_text(DECK.format(

@@ -1,14 +1,17 @@
 """Control-line waveforms and the decision schedule of the transient function bench."""
 
 import argparse
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from vmps import bench, codes
+from vmps.trim import EQUAL, EQUAL_NEG
 
 ROOT = Path(__file__).resolve().parent.parent
 STATIC_PATH = ROOT / "benches" / "p1db_codes.spice"
+CODES_RTL = ROOT / "rtl" / "vmps_codes.sv"
 
 NS = 1e-9
 EDGE = 80e-12
@@ -22,6 +25,62 @@ COMPARE = 25 * NS         # one 40 MHz clock, high for half of it
 BEFORE = 0.5 * NS
 SAMPLE = 20 * NS          # comparator output read after the clock falls, from its SR latch
 MID = 8
+LOGIC_DELAY = 100e-12     # output delay of the logic and edge of its bridges
+
+# LOGIC INPUTS
+# select values of vmps_codes for the pairs' codes; 0 reads the phase-state table
+SELECT_TABLE = 0
+SELECT = {codes.I_ONLY: 1, codes.Q_ONLY: 2, (EQUAL, EQUAL): 3, (EQUAL, EQUAL_NEG): 4}
+CODE_PREFIXES = ("i_s", "i_sb", "q_s", "q_sb", "bi0", "bq0")
+LOGIC_INPUTS = [f"logic_phase_state{k}" for k in range(4, -1, -1)] + ["logic_backoff"] + \
+    [f"logic_select{k}" for k in range(2, -1, -1)]
+LOGIC_VECTORS = "function_logic.txt"
+LOGIC_VVP = "function_logic.vvp"
+LOGIC_TOP = "function_logic.sv"
+
+# The wrapper hands the kit inverters the inverted lines, and its ports stay within the
+# 32 bits that ngspice's Icarus interface passes for one port.
+LOGIC_WRAPPER = """`timescale 1ps/1ps
+// Inverted code lines of vmps_codes for the kit inverters of the function testbench.
+module vmps_codes_lines (
+  input  logic [4:0] phase_state,
+  input  logic       backoff,
+  input  logic [2:0] select,
+  output logic [9:0] i_s_n,
+  output logic [9:0] i_sb_n,
+  output logic [9:0] q_s_n,
+  output logic [9:0] q_sb_n,
+  output logic [3:0] b0_n     // bi0 bi0b bq0 bq0b
+);
+  logic [9:0] i_s, i_sb, q_s, q_sb;
+  logic bi0, bi0b, bq0, bq0b;
+
+  vmps_codes codes (
+    .phase_state(phase_state), .backoff(backoff), .select(select),
+    .i_s(i_s), .i_sb(i_sb), .q_s(q_s), .q_sb(q_sb),
+    .bi0(bi0), .bi0b(bi0b), .bq0(bq0), .bq0b(bq0b)
+  );
+
+  assign i_s_n = ~i_s;
+  assign i_sb_n = ~i_sb;
+  assign q_s_n = ~q_s;
+  assign q_sb_n = ~q_sb;
+  assign b0_n = ~{bi0, bi0b, bq0, bq0b};
+endmodule
+"""
+
+
+def logic_outputs():
+    """Code lines in the order of the wrapper's output bits, most significant bit first."""
+    names = [f"{prefix}{k}" for prefix in ("i_s", "i_sb", "q_s", "q_sb") for k in range(9, -1, -1)]
+    return names + ["bi0", "bi0b", "bq0", "bq0b"]
+
+
+def select_of(pair_codes):
+    try:
+        return SELECT[tuple(pair_codes)]
+    except KeyError:
+        raise ValueError(f"codes {pair_codes} have no select value in vmps_codes") from None
 
 
 @dataclass(frozen=True)
@@ -32,6 +91,34 @@ class Pair:
     second: tuple
     trims: dict           # {"rs1": code, "rc": code}
     first_larger: bool
+
+
+class Inputs:
+    """Steps of the logic's inputs (phase_state, backoff, select) for ngspice's d_source."""
+
+    def __init__(self):
+        self.rows = [(0.0, 0, 0, SELECT_TABLE)]
+
+    def set(self, time, state=None, backoff=None, select=None):
+        _, *now = self.rows[-1]
+        new = [now[0] if state is None else state, now[1] if backoff is None else backoff,
+               now[2] if select is None else select]
+        if new == now:
+            return
+        if time == 0 and len(self.rows) == 1:
+            self.rows = [(0.0, *new)]
+            return
+        if time <= self.rows[-1][0]:
+            raise ValueError("steps out of order")
+        self.rows.append((time, *new))
+
+    def text(self):
+        rows = ["* phase_state[4:0] backoff select[2:0]"]
+        for time, state, backoff, select in self.rows:
+            bits = [(state >> k) & 1 for k in range(4, -1, -1)] + [backoff]
+            bits += [(select >> k) & 1 for k in range(2, -1, -1)]
+            rows.append(f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits))
+        return "\n".join(rows) + "\n"
 
 
 class Line:
@@ -54,23 +141,26 @@ class Line:
 
 
 def build(trims, pairs, vdd_symbol="vdd"):
-    """Stimulus text, schedule rows and stop time for the states at trims, then the pairs."""
+    """Stimulus text, logic input steps, schedule rows and stop time for the states, then the pairs."""
     if not pairs:
         raise ValueError("no decision pairs")
-    names = bench.control_lines()
+    names = [name for name in bench.control_lines() if not name.startswith(CODE_PREFIXES)]
     lines = {name: Line(0) for name in names}
+    inputs = Inputs()
     schedule = []
 
-    def apply(time, code_i, code_q, setting):
-        for name, level in bench.code_levels(code_i, code_q, setting["rs1"], setting["rc"], 1).items():
-            lines[name].set(time, int(level))
+    def apply(time, setting, state=None, select=SELECT_TABLE):
+        inputs.set(time, state=state, select=select)
+        for k in range(4):
+            lines[f"rs1_t{k}"].set(time, (setting["rs1"] >> k) & 1)
+            lines[f"rc_t{k}"].set(time, (setting["rc"] >> k) & 1)
 
     table = codes.read_table(name="max")
-    apply(0.0, *table[0], trims)
-    for state, (code_i, code_q) in enumerate(table):
+    apply(0.0, trims, state=0)
+    for state in range(len(table)):
         begin = START + state * STATE
         if state:
-            apply(begin, code_i, code_q, trims)
+            apply(begin, trims, state=state)
         schedule.append(("state", state, begin + SETTLE, begin + STATE, ""))
     time = START + len(table) * STATE
     schedule.append(("power", 0, START, time, ""))
@@ -81,8 +171,8 @@ def build(trims, pairs, vdd_symbol="vdd"):
     def compare(time, kind, name, first, second, setting, expect):
         for hold, code in (("hold_a", first), ("hold_b", second)):
             # reset overlaps the start of the hold, so the level is approached from
-            # below with the hold capacitor cleared too
-            apply(time, *code, setting)
+            # the reset level with the hold capacitor cleared too
+            apply(time, setting, select=select_of(code))
             lines["det_reset"].set(time, 1)
             lines[hold].set(time, 1)
             lines["det_reset"].set(time + RESET, 0)
@@ -112,11 +202,37 @@ def build(trims, pairs, vdd_symbol="vdd"):
             last = expect
     schedule.append(("end", 0, time, time, ""))
 
-    text = ["* Every control line is driven by a kit inverter on vdd_logic from its inverted level."]
-    for name in names:
-        text.append(f"V_{name} {name}_src 0 PWL({lines[name].pwl('{' + vdd_symbol + '}', invert=True)})")
+    delay = f"{LOGIC_DELAY * 1e12:.0f}p"
+    text = ["* LOGIC",
+            "* vmps_codes runs in Icarus, its inputs stepped by a digital source.",
+            f"Alogic_inputs [{' '.join(LOGIC_INPUTS)}] logic_inputs",
+            f'.model logic_inputs d_source(input_file="{LOGIC_VECTORS}")',
+            f"Alogic [{' '.join(LOGIC_INPUTS)}] [{' '.join(f'{n}_d' for n in logic_outputs())}] logic",
+            f'.model logic d_cosim(simulation="ivlng" sim_args=["{LOGIC_VVP}"] delay={delay})',
+            f"Abridge [{' '.join(f'{n}_d' for n in logic_outputs())}] "
+            f"[{' '.join(f'{n}_src' for n in logic_outputs())}] logic_bridge",
+            f".model logic_bridge dac_bridge(out_low=0 out_high={{{vdd_symbol}}} "
+            f"out_undef={{{vdd_symbol}/2}} t_rise={delay} t_fall={delay})",
+            "",
+            "* DRIVERS",
+            "* Every control line is driven by a kit inverter on vdd_logic from its inverted level."]
+    for name in bench.control_lines():
+        if name in lines:
+            text.append(f"V_{name} {name}_src 0 PWL({lines[name].pwl('{' + vdd_symbol + '}', invert=True)})")
         text.append(f"Xdrv_{name} {name}_src 0 0 vdd_logic vdd_logic {name} sky130_fd_sc_hd__inv_2")
-    return "\n".join(text) + "\n", schedule, time
+    return "\n".join(text) + "\n", inputs.text(), schedule, time
+
+
+def write_logic(workdir, vectors, codes_rtl=CODES_RTL):
+    """Input steps, wrapper and compiled Icarus image of the logic, in the run folder."""
+    workdir = Path(workdir)
+    (workdir / LOGIC_VECTORS).write_text(vectors)
+    (workdir / LOGIC_TOP).write_text(LOGIC_WRAPPER)
+    result = subprocess.run(["iverilog", "-g2012", "-o", LOGIC_VVP, LOGIC_TOP, str(codes_rtl)],
+                            cwd=workdir, capture_output=True, text=True)
+    if result.returncode:
+        raise RuntimeError(f"iverilog failed on {codes_rtl}: {result.stderr.strip()}")
+    return workdir / LOGIC_VVP
 
 
 def write_schedule(schedule, path):
