@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db layout crossings r16 datasheet clean
+.PHONY: all phase tables test unit signoff blocks function p1db flow layout crossings r16 datasheet clean
 
 all: phase
 
@@ -21,6 +21,9 @@ function: tables layout
 
 p1db: tables layout
 	signoff sim $(CONFIG) p1db --corner tt --out build/sim/p1db_tt
+
+flow: tables
+	signoff sim $(CONFIG) flow --out build/sim/flow
 
 tables: codes/vmps_codes.csv rtl/vmps_codes.sv benches/p1db_codes.spice cells/vmps_steer.spice
 
