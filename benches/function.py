@@ -49,18 +49,20 @@ Xcmp_load cmp_out 0 0 vdd_logic vdd_logic cmp_q sky130_fd_sc_hd__buf_2
 
 .save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(cmp_out) v(vdd) i(vdd) v(xdut.i_p) v(xdut.q_p)
 + v(xdut.out_p) v(xdut.out_n) v(xdut.xi_p) v(xdut.xi_n) v(xdut.xq_p) v(xdut.xq_n)
++ @m.xdut.xbias.xst.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
 option klu
 
-* SATURATION VOLTAGE OF A CONDUCTING UNIT, STATE 0
-* The extracted array renumbers its devices, so the steering replica in the bias cell,
-* one unit device at the unit current, stands in for the unit.
-op
-let vdsat = @m.xdut.xbias.xst.msky130_fd_pr__nfet_01v8[vdsat]
-
 tran 5p {stop_ns:.1f}n 0 20p
+
+* SATURATION VOLTAGE OF A CONDUCTING UNIT, END OF STATE 0
+* The extracted array renumbers its devices, so the steering replica in the bias cell,
+* one unit device at the unit current, stands in for the unit. It is read from the
+* transient because a second analysis would restart the logic's Icarus run, which fails.
+let vdsat_replica = @m.xdut.xbias.xst.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran vdsat find vdsat_replica at={state_end_ns:.2f}n
 wrdata function.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(cmp_out) v(vdd) i(vdd)
 meas tran gm_gate_i avg v(xdut.i_p) from={gate_from_ns:.1f}n to={gate_to_ns:.1f}n
 meas tran gm_gate_q avg v(xdut.q_p) from={gate_from_ns:.1f}n to={gate_to_ns:.1f}n
@@ -81,7 +83,7 @@ let vds_next = vecmin(v(xdut.out_p) - v(xdut.xq_n))
 if vds_next < vds_min
   let vds_min = vds_next
 end
-let steer_margin_mv = (vds_min - op1.vdsat) * 1000
+let steer_margin_mv = (vds_min - vdsat) * 1000
 echo "steer_margin_mv = $&steer_margin_mv"
 .endc
 .end
@@ -149,8 +151,10 @@ def run_deck(workdir, deck):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = workdir / "function.log"
     log.write_text(result.stdout + result.stderr)
+    # the logic's warnings (a co-simulator that found no ports, say) void the run too
     failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower()]
+              if (re.search(r"\berror\b", line, re.I) and "no error" not in line.lower())
+              or re.search(r"Instance: alogic|co-simulator|Icarus shim|cannot open", line, re.I)]
     if result.returncode or failed:
         raise MeasureError(f"transient failed (exit {result.returncode}): "
                            f"{failed[0] if failed else 'see ' + str(log)}")
@@ -194,7 +198,8 @@ def main():
         header=env["SIGNOFF_HEADER"], cells=STANDARD_CELLS, netlist=env["SIGNOFF_NETLIST"], top=bench.TOP,
         stimulus=workdir / "function_stimulus.spice", vdd=env["SIGNOFF_VDD"],
         dut=bench.dut_line(), stop_ns=stop * 1e9 + 2,
-        gate_from_ns=states_end * 1e9 - 40, gate_to_ns=states_end * 1e9))
+        gate_from_ns=states_end * 1e9 - 40, gate_to_ns=states_end * 1e9,
+        state_end_ns=next(row[3] for row in schedule if row[0] == "state") * 1e9 - 0.1))
 
     try:
         output = run_deck(workdir, deck)
