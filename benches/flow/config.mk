@@ -7,14 +7,15 @@ export SDC_FILE = $(VMPS_ROOT)/benches/flow/vmps_ctrl.sdc
 export VMPS_SDC = $(SDC_FILE)
 
 # CORNERS
-# Slowest and fastest Liberty of the kit around the 1.7 to 1.9 V, -40 to 125 C range
+# The kit has no 125 C Liberty, so the slow corner is ss at 100 C and 1.6 V, 0.1 V under the
+# IP's lowest supply. The fast corner is ff at -40 C and 1.95 V.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-# Low utilisation leaves the die edge long enough for the 70 pins
+# Low utilisation leaves the die edge long enough for the 69 pins
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 

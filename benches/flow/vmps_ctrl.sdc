@@ -15,10 +15,11 @@ set_load 0.02 [all_outputs]
 # PORT BUDGETS
 set outside [at_mean_arrival clk]
 set receiver [get_ports {rst_n cal_start phase_state[*] backoff}]
+# the receiver drives these from its own clk registers, rst_n released the same way
 set_input_delay {*}$outside -max 5.0 $receiver
 set_input_delay {*}$outside -min 0.5 $receiver
-# cmp_out moves only after cmp_clk rises, so it leaves at least a clock-to-output delay
-# plus the comparator's own decision after an edge, and it has settled 10 ns after it.
+# cmp_out moves only after cmp_clk rises, a clock-to-output delay and a comparator decision
+# after an edge, and it has settled 10 ns after that edge.
 set_input_delay {*}$outside -max 10.0 [get_ports cmp_out]
 set_input_delay {*}$outside -min 1.0 [get_ports cmp_out]
 set_output_delay {*}$outside -max 5.0 [all_outputs]
