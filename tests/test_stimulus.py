@@ -53,10 +53,14 @@ def test_static_file_is_current(tmp_path):
 
 def test_every_control_line_is_driven():
     text, _, _, _ = stimulus.build(TRIMS, [GAIN, PHASE])
-    bridge = next(row for row in text.splitlines() if row.startswith("Abridge ")).replace("[", " ").replace("]", " ").split()
+    bridges = {row.split()[0]: row.replace("[", " ").replace("]", " ").split()
+               for row in text.splitlines() if row.startswith("Abridge")}
+    reset = stimulus.reset_levels()
     for line in bench.control_lines():
         assert f"\nXdrv_{line} {line}_src 0 0 vdd_logic vdd_logic {line} " in text
         if line in code_lines():
+            # a line low after reset is bridged inverted
+            bridge = bridges["Abridge" if reset[line] else "Abridge_inverting"]
             assert f"{line}_src" in bridge and f"\nV_{line} " not in text
         else:
             assert f"\nV_{line} {line}_src 0 PWL(" in "\n" + text
@@ -120,30 +124,32 @@ def test_inputs_refuse_steps_out_of_order():
 
 
 def test_logic_gives_the_table_and_pair_codes(tmp_path):
-    """The wrapper around vmps_codes hands out the inverted lines of vmps/codes.py."""
+    """The wrapper around vmps_codes hands out the lines of vmps/codes.py relative to state 0."""
     cases = [(state, 0, 0, codes.read_table(name="max")[state]) for state in range(codes.STATES)]
     cases += [(state, 1, 0, codes.read_table(name="backoff")[state]) for state in range(codes.STATES)]
     cases += [(5, 0, stimulus.select_of(pair), pair)
               for pair in (codes.I_ONLY, codes.Q_ONLY, (EQUAL, EQUAL), (EQUAL, EQUAL_NEG))]
     lines = ["module check;", "  logic [4:0] phase_state; logic backoff; logic [2:0] select;",
-             "  wire [9:0] i_s_n, i_sb_n, q_s_n, q_sb_n; wire [3:0] b0_n;",
+             "  wire [9:0] i_s_x, i_sb_x, q_s_x, q_sb_x; wire [3:0] b0_x;",
              "  vmps_codes_lines dut (.*);", "  initial begin"]
     for state, backoff, select, _ in cases:
         lines.append(f"    phase_state = {state}; backoff = {backoff}; select = {select}; #1;")
-        lines.append('    $display("%b %b %b %b %b", i_s_n, i_sb_n, q_s_n, q_sb_n, b0_n);')
+        lines.append('    $display("%b %b %b %b %b", i_s_x, i_sb_x, q_s_x, q_sb_x, b0_x);')
     lines += ["  end", "endmodule"]
     (tmp_path / "check.sv").write_text("\n".join(lines) + "\n")
-    (tmp_path / "wrapper.sv").write_text(stimulus.LOGIC_WRAPPER)
+    (tmp_path / "wrapper.sv").write_text(stimulus.logic_wrapper())
     subprocess.run(["iverilog", "-g2012", "-o", "check.vvp", "wrapper.sv", str(stimulus.CODES_RTL), "check.sv"],
                    cwd=tmp_path, check=True)
     printed = subprocess.run(["vvp", "-n", "check.vvp"], cwd=tmp_path, check=True,
                              capture_output=True, text=True).stdout.split("\n")
     outputs = stimulus.logic_outputs()
+    reset = stimulus.reset_levels()
+    assert set(printed[0]) == {"0", " "}
     for (state, backoff, select, pair), row in zip(cases, printed):
         bits = row.replace(" ", "")
         assert len(bits) == len(outputs)
         levels = bench.code_levels(*pair, 0, 0, 1)
-        assert {name: 1 - int(bit) for name, bit in zip(outputs, bits)} == \
+        assert {name: int(bit) ^ reset[name] for name, bit in zip(outputs, bits)} == \
             {name: levels[name] for name in outputs}, (state, backoff, select)
 
 

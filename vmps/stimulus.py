@@ -38,19 +38,23 @@ LOGIC_VECTORS = "function_logic.txt"
 LOGIC_VVP = "function_logic.vvp"
 LOGIC_TOP = "function_logic.sv"
 
-# The wrapper hands the kit inverters the inverted lines, and its ports stay within the
+# d_cosim holds every output at 0 until Icarus first runs, which is after the operating
+# point. The wrapper therefore hands out each line relative to its level after reset (state 0
+# of the maximum-gain table), and a line that is low there is bridged inverted, so the operating
+# point sees the codes of the reset state. A uniform start (every line high) gave an operating
+# point with no current in the arrays, which took 50 ns to recover. The ports stay within the
 # 32 bits that ngspice's Icarus interface passes for one port.
 LOGIC_WRAPPER = """`timescale 1ps/1ps
-// Inverted code lines of vmps_codes for the kit inverters of the function testbench.
+// Code lines of vmps_codes relative to their reset levels, for the function testbench.
 module vmps_codes_lines (
   input  logic [4:0] phase_state,
   input  logic       backoff,
   input  logic [2:0] select,
-  output logic [9:0] i_s_n,
-  output logic [9:0] i_sb_n,
-  output logic [9:0] q_s_n,
-  output logic [9:0] q_sb_n,
-  output logic [3:0] b0_n     // bi0 bi0b bq0 bq0b
+  output logic [9:0] i_s_x,
+  output logic [9:0] i_sb_x,
+  output logic [9:0] q_s_x,
+  output logic [9:0] q_sb_x,
+  output logic [3:0] b0_x     // bi0 bi0b bq0 bq0b
 );
   logic [9:0] i_s, i_sb, q_s, q_sb;
   logic bi0, bi0b, bq0, bq0b;
@@ -61,13 +65,27 @@ module vmps_codes_lines (
     .bi0(bi0), .bi0b(bi0b), .bq0(bq0), .bq0b(bq0b)
   );
 
-  assign i_s_n = ~i_s;
-  assign i_sb_n = ~i_sb;
-  assign q_s_n = ~q_s;
-  assign q_sb_n = ~q_sb;
-  assign b0_n = ~{bi0, bi0b, bq0, bq0b};
+  assign i_s_x = i_s ^ {i_s};
+  assign i_sb_x = i_sb ^ {i_sb};
+  assign q_s_x = q_s ^ {q_s};
+  assign q_sb_x = q_sb ^ {q_sb};
+  assign b0_x = {{bi0, bi0b, bq0, bq0b}} ^ {b0};
 endmodule
 """
+
+
+def reset_levels():
+    """Code-line levels of the reset state, which the logic's outputs start from."""
+    return {name: int(level) for name, level in
+            bench.code_levels(*codes.read_table(name="max")[0], MID, MID, 1).items()}
+
+
+def logic_wrapper():
+    levels = reset_levels()
+    groups = {prefix: "10'b" + "".join(str(levels[f"{prefix}{k}"]) for k in range(9, -1, -1))
+              for prefix in ("i_s", "i_sb", "q_s", "q_sb")}
+    groups["b0"] = "4'b" + "".join(str(levels[name]) for name in ("bi0", "bi0b", "bq0", "bq0b"))
+    return LOGIC_WRAPPER.format(**groups)
 
 
 def logic_outputs():
@@ -208,14 +226,22 @@ def build(trims, pairs, vdd_symbol="vdd"):
             f"Alogic_inputs [{' '.join(LOGIC_INPUTS)}] logic_inputs",
             f'.model logic_inputs d_source(input_file="{LOGIC_VECTORS}")',
             f"Alogic [{' '.join(LOGIC_INPUTS)}] [{' '.join(f'{n}_d' for n in logic_outputs())}] logic",
-            f'.model logic d_cosim(simulation="ivlng" sim_args=["{LOGIC_VVP}"] delay={delay})',
-            f"Abridge [{' '.join(f'{n}_d' for n in logic_outputs())}] "
-            f"[{' '.join(f'{n}_src' for n in logic_outputs())}] logic_bridge",
-            f".model logic_bridge dac_bridge(out_low=0 out_high={{{vdd_symbol}}} "
-            f"out_undef={{{vdd_symbol}/2}} t_rise={delay} t_fall={delay})",
-            "",
-            "* DRIVERS",
-            "* Every control line is driven by a kit inverter on vdd_logic from its inverted level."]
+            f'.model logic d_cosim(simulation="ivlng" sim_args=["{LOGIC_VVP}"] delay={delay})']
+
+    # a kit inverter takes the inverted line, which is the wrapper's output for a line high
+    # after reset and its complement for a line low after reset
+    levels = reset_levels()
+    for instance, model, high, low, reset in (("Abridge", "logic_bridge", vdd_symbol, "0", 1),
+                                              ("Abridge_inverting", "logic_bridge_inverting", "0",
+                                               vdd_symbol, 0)):
+        bridged = [name for name in logic_outputs() if levels[name] == reset]
+        if bridged:
+            text.append(f"{instance} [{' '.join(f'{n}_d' for n in bridged)}] "
+                        f"[{' '.join(f'{n}_src' for n in bridged)}] {model}")
+        text.append(f".model {model} dac_bridge(out_low={{{low}}} out_high={{{high}}} "
+                    f"out_undef={{{vdd_symbol}/2}} t_rise={delay} t_fall={delay})")
+    text += ["", "* DRIVERS",
+             "* Every control line is driven by a kit inverter on vdd_logic from its inverted level."]
     for name in bench.control_lines():
         if name in lines:
             text.append(f"V_{name} {name}_src 0 PWL({lines[name].pwl('{' + vdd_symbol + '}', invert=True)})")
@@ -227,7 +253,7 @@ def write_logic(workdir, vectors, codes_rtl=CODES_RTL):
     """Input steps, wrapper and compiled Icarus image of the logic, in the run folder."""
     workdir = Path(workdir)
     (workdir / LOGIC_VECTORS).write_text(vectors)
-    (workdir / LOGIC_TOP).write_text(LOGIC_WRAPPER)
+    (workdir / LOGIC_TOP).write_text(logic_wrapper())
     result = subprocess.run(["iverilog", "-g2012", "-o", LOGIC_VVP, LOGIC_TOP, str(codes_rtl)],
                             cwd=workdir, capture_output=True, text=True)
     if result.returncode:
