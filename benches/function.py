@@ -53,8 +53,8 @@ Xcmp_load cmp_out 0 0 vdd_logic vdd_logic cmp_q sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-* The logic's XSPICE devices lower trtol from 7 to 1 for the whole circuit, which slows
-* the run by half; the 20 ps step limit bounds the step anyway.
+* The logic's XSPICE devices lower trtol from 7 to 1 for the whole circuit, which made the
+* transient about 40% longer at tt; the 20 ps step limit bounds the step anyway.
 set xtrtol=7
 option klu
 
