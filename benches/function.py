@@ -66,6 +66,7 @@ tran 5p {stop_ns:.1f}n 0 20p
 * transient because a second analysis would restart the logic's Icarus run, which fails.
 let vdsat_replica = @m.xdut.xbias.xst.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran vdsat find vdsat_replica at={state_end_ns:.2f}n
+
 wrdata function.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(cmp_out) v(vdd) i(vdd)
 meas tran gm_gate_i avg v(xdut.i_p) from={gate_from_ns:.1f}n to={gate_to_ns:.1f}n
 meas tran gm_gate_q avg v(xdut.q_p) from={gate_from_ns:.1f}n to={gate_to_ns:.1f}n
