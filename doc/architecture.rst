@@ -125,7 +125,7 @@ Calibration logic
 -----------------
 
 The logic is synthesisable SystemVerilog on sky130_fd_sc_hd at the 40 MHz reference
-clock. ``vmps_codes`` maps a phase state and ``backoff`` (or one of six calibration
+clock. ``vmps_codes`` maps a phase state and ``backoff`` (or one of five calibration
 vectors) to the segments and b0 of both paths. Its table is a generated block inside
 the file, made by ``vmps/codes.py`` from ``codes/vmps_codes.csv``. ``vmps_cal`` is the
 sequencer and ``vmps_ctrl`` the top, which synchronises ``cal_start`` and the release of
@@ -136,9 +136,8 @@ edge as the holds open.
 Vector            I path                Q path              Used by
 ================  ====================  ==================  ===============
 I-only            +1, b0 1, N_P 31      +1, b0 0, N_P 16    tone and gain
-Q-only            +1, b0 0, N_P 16      +1, b0 1, N_P 31    tone and gain
+Q-only            +1, b0 0, N_P 16      +1, b0 1, N_P 31    gain
 I-step            +1, b0 1, N_P 30      +1, b0 0, N_P 16    tone
-Q-step            +1, b0 0, N_P 16      +1, b0 1, N_P 30    tone
 sum               +1, b0 1, N_P 27      +1, b0 1, N_P 27    phase
 difference        +1, b0 1, N_P 27      -1, b0 1, N_P 27    phase
 ================  ====================  ==================  ===============
@@ -150,25 +149,25 @@ of its second clock, so no edge of another hold, the reset, the codes or the com
 clock coincides with a closing hold. Two compares that disagree name the louder vector,
 and two that agree are a tie, on which the search ends its pass at the code it is trying.
 
-The sequence is the tone check (I-only against I-step, then Q-only against Q-step), the
-phase trim from code 0 over bits 8, 4, 2 and 1 (sum against difference), the gain trim
-the same way (I-only against Q-only), a second pass of each within two codes, and a
-third phase pass within one code. A trim whose null lies beyond code 0 or 15 raises
-``cal_error``: code 15 is decided within the passes, and a trim that ends at code 0 is
-decided once more there. A failed tone check also gives ``cal_error``, with both trims
+The sequence is the tone check (I-only against I-step), the phase trim from code 0 over
+bits 8, 4, 2 and 1 (sum against difference), the gain trim the same way (I-only against
+Q-only), a second pass of each within two codes, and a third pass of each within one
+code. A trim whose null lies beyond code 0 or 15 raises
+``cal_error``: code 15 is decided within the last passes, and a trim whose last pass ends at
+code 0 is decided once more there. A failed tone check also gives ``cal_error``, with both trims
 at 8.
 
 The plan differs in four places, each found on the way:
 
 - The plan compared the tone against the detector's reset level. Our held level falls
   with the tone and the reset pulls it above every level, so the reset level is not the
-  no-tone level. The tone check asks each path to resolve one unit in 31 instead, which
-  also catches a weak tone and a dead path.
+  no-tone level. The tone check asks the I path to resolve one unit in 31 instead, which
+  also catches a weak tone.
 - RS1 moves the I/Q gain by 2 to 3 dB over its range, so the phase trim goes first, and
-  a third phase pass takes up the angle that the gain trim's second pass turns.
-- A trim that ended at code 0 or 15 raised ``cal_error`` in the plan, but the nulls at
-  ss_hot and ff_cold lie within the first step of RS1, so only a null beyond the reach
-  raises it.
+  a third pass of each trim takes up what the other trim's second pass turned.
+- A trim that ended at code 0 or 15 raised ``cal_error`` in the plan, but the phase nulls
+  at ss_hot and ff_cold lie within the first steps of RS1, so only a null beyond the
+  reach raises it.
 - The holds close half a clock early, so the held level tracks for one clock after a
   half-clock reset instead of the plan's two clocks. The model takes the settling that
   this leaves from the detector deck.

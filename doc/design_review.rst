@@ -214,22 +214,24 @@ found in the first version of ``vmps_cal`` and what became of them.
        gain trim's second pass. With RS1 at 0.5 deg a step, the gain pass took RC from 8
        to 0 and left -2.04 deg with cal_done.
      - serious
-     - A third phase pass within one code after the gain trim's second pass.
+     - A third pass of each trim within one code after both second passes. The third
+       gain pass takes up the I/Q gain that RS1's third pass moves (up to 0.25 dB a
+       code at ss_hot).
      - Rows cal_phase at four corners with four samples each; the 100-sample record.
    * - C2
      - A weak tone made every decision a tie, and a tie ends a pass, so the trims stayed
        at 8 with 7 deg of error and cal_done.
      - serious
-     - The tone check asks each path to resolve one unit in 31 (0.58 dB) in both
+     - The tone check asks the I path to resolve one unit in 31 (0.58 dB) in both
        orders, else cal_error.
      - The logic bench's no-tone case; rows cal_phase and cal_gain.
    * - C3
      - With no tone, one decision of offset and noise passed the tone check in 6.5% of
        parts (comparator offset 1 mV, noise 0.3 mV), and the trims then wandered.
      - moderate
-     - The tone check now takes two decisions, one a path, which brings the estimate to
-       about 1.2%. More decisions would pass the 200-clock limit. The residual risk is
-       written in the datasheet.
+     - None. A second tone decision would bring the estimate to about 1.2%, but with the
+       third passes of C1 it would pass the 200-clock limit, and the rows need the
+       third gain pass more. The residual risk is written in the datasheet.
      - Not covered by a bench: the logic bench's no-tone case runs one seed.
    * - C4
      - cal_error does not follow the rows: a null 0.3 step below code 0 raises it with

@@ -97,19 +97,20 @@ its pass on the code it is trying.
 
 | Step | A against B | Trim | Decisions |
 |---|---|---|---|
-| Tone check | I-only (31) against I at 29, then Q-only against Q at 29 | | 2 |
+| Tone check | I-only (31) against I at 29 | | 1 |
 | Phase | I+Q against I-Q, both at weight 23 | RS1, binary from code 0 | 4 |
 | Gain | I-only against Q-only | RC, binary from code 0 | 4 |
 | Second pass | the same, within 2 codes of the first result, clamped to 0..15 | RS1, then RC | up to 3 + 3 |
-| Third pass | phase again, within 1 code | RS1 | up to 2 |
-| Limit check | the same, at code 0, for a trim that ended there | RC, RS1 | within the passes' count |
+| Third pass | the same, within 1 code | RS1, then RC | up to 2 + 2 |
+| Limit check | the same, at code 0, for a trim whose third pass ended there | RS1, RC | within the passes' count |
 
-The tone check asks each path to resolve one unit in 31 (0.58 dB, about 17 mV of held
-level) in both orders, so no tone, a weak tone or a dead path gives cal_error with both
-trims at 8. With no tone at all, each decision is the comparator's offset against its
-noise, and two decisions still pass by chance in about 1.2% of parts (an estimate for
-1 mV of offset and 0.3 mV of noise), after which the trims wander. The third phase pass takes up the angle that the gain trim's second pass
-turns (RC moves the angle by 3 to 5 deg over its range). A trim whose last decision at
+The tone check asks the I path to resolve one unit in 31 (0.58 dB, about 17 mV of held
+level) in both orders, so no tone or a weak tone gives cal_error with both trims at 8,
+and a dead Q path ends the gain trim beyond its reach. With no tone at all, the decision
+is the comparator's offset against its noise, and it passes by chance in about 6% of
+parts (an estimate for 1 mV of offset and 0.3 mV of noise), after which the trims
+wander. The third passes take up what the other trim's second pass turned: RC moves the
+angle by 3 to 5 deg and RS1 the gain by 2 to 3 dB over their ranges. A trim whose last decision at
 code 15 still asks for more, or which ends at code 0 and asks for less when decided
 there, has its null beyond its reach and raises cal_error. A null within the last step
 gives cal_done. The search keeps the largest code whose decision asks for more, so the
@@ -128,8 +129,8 @@ cmp_clk, half a clock after the second hold closed, and the sequencer reads cmp_
 clock later. cal_start passes two synchronising flops and rst_n is released through two,
 so cal_start must rise three clocks or more after rst_n, and a level held high through
 reset starts nothing. With two wake-up clocks for the detector after det_en, the whole
-calibration takes at most 185 clocks (4.6 us at 40 MHz) from the edge of cal_start to
-cal_done or cal_error by the count of its steps, and 166 or fewer in a sweep of both
+calibration takes at most 195 clocks (4.9 us at 40 MHz) from the edge of cal_start to
+cal_done or cal_error by the count of its steps, and 176 or fewer in a sweep of both
 nulls over the codes. det_en is low again at the end.
 
 ![calibration trace](datasheet_calibration.png)
