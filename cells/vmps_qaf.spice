@@ -65,7 +65,7 @@ XRCQNA fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 XRCQNB fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 
 * RC, I SIDE BASE
-XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.16 $ four in parallel, about 69 ohm, puts the gain nulls of the four corners at RC codes 2 to 13
+XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.16 $ four in parallel, about 69 ohm, puts the gain nulls of the four corners at RC codes 1 to 13
 XRCIPB li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.16
 XRCIPC li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.16
 XRCIPD li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.16
