@@ -111,7 +111,8 @@ calrecord: tables layout
 	  signoff sim $(CONFIG) model --corner $$corner --samples $(CAL_SAMPLES) -j $(JOBS) \
 	  --out build/calrecord/$$corner > build/calrecord/$$corner.log 2>&1; \
 	  echo "$$corner exit $$?"; done
-	$(PYTHON) -m vmps.records cal build/calrecord > build/calrecord/table.rst && mv build/calrecord/table.rst $(CAL_RECORD)
+	$(PYTHON) -m vmps.records cal build/calrecord --commit "$$(git rev-parse --short HEAD)" \
+	  > build/calrecord/table.rst && mv build/calrecord/table.rst $(CAL_RECORD)
 
 # DATASHEET
 # The results table and curves of doc/datasheet.md from a finished signoff run of

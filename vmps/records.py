@@ -207,7 +207,7 @@ def cal_failures(values):
     return reasons
 
 
-def cal(folder):
+def cal(folder, commit=None):
     folder = Path(folder)
     corners = [corner for corner in CAL_CORNERS if (folder / corner).is_dir()]
     if not corners:
@@ -243,7 +243,10 @@ def cal(folder):
              "every corner into ``build/calrecord/CORNER`` and this table is written from those runs",
              "by ``python3 -m vmps.records cal build/calrecord``. A sample passes when it ends with",
              "cal_done and no cal_error, with cal_phase at most 2 deg, cal_gain at most 0.4 dB and",
-             "cal_clocks at most 200. A run that failed counts as a failure.", ""]
+             "cal_clocks at most 200. A run that failed counts as a failure."]
+    if commit:
+        lines.append(f"The runs below were made on commit {commit}.")
+    lines.append("")
     lines += table(["corner", "samples", "cal_done", "phase", "gain", "clocks", "all",
                     "worst deg", "worst dB", "most clocks"], body)
     lines += ["", "Failures", "--------", ""]
@@ -255,9 +258,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=("crossings", "r16", "cal"))
     parser.add_argument("folder")
+    parser.add_argument("--commit", help="the commit whose runs the record holds (cal)")
     args = parser.parse_args(argv)
     try:
-        text = {"crossings": crossings, "r16": r16, "cal": cal}[args.record](args.folder)
+        if args.record == "cal":
+            text = cal(args.folder, args.commit)
+        else:
+            text = {"crossings": crossings, "r16": r16}[args.record](args.folder)
     except (RecordError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
