@@ -180,15 +180,16 @@ def plots(run, out):
     plt.close(figure)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(4.2, 4.4), sharex=True)
+    # each error about its mean, as the RMS figures take it
     for corner in CORNERS:
+        errors = [e for _, _, e in states[corner]]
         gains = [g for g, _, _ in states[corner]]
-        mean = sum(gains) / len(gains)
-        top.plot(range(32), [e for _, _, e in states[corner]], ".-", linewidth=0.6, label=corner)
-        bottom.plot(range(32), [g - mean for g in gains], ".-", linewidth=0.6, label=corner)
+        top.plot(range(32), [e - sum(errors) / 32 for e in errors], ".-", linewidth=0.6, label=corner)
+        bottom.plot(range(32), [g - sum(gains) / 32 for g in gains], ".-", linewidth=0.6, label=corner)
     top.set_ylabel("phase error (deg)", fontsize=8)
     bottom.set_ylabel("gain error (dB)", fontsize=8)
     bottom.set_xlabel("phase state", fontsize=8)
-    top.legend(fontsize=6, ncol=4)
+    top.legend(fontsize=6, ncol=4, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
     for axes in (top, bottom):
         axes.grid(linewidth=0.3)
         axes.tick_params(labelsize=7)

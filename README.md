@@ -108,37 +108,45 @@ are not built yet.
 | `cells/` | one SPICE subcircuit per block, and the top level `vmps.spice` |
 | `cells/gen/` | the generator of the steering array's netlist |
 | `layout/` | the klayout.db script that draws the steering array, its picture and a capacitance report |
-| `benches/` | the sign-off benches (`phase`, `function`, `p1db`) and their scripts |
+| `rtl/` | the calibration logic: `vmps_codes`, `vmps_cal` and the top `vmps_ctrl` |
+| `model/` | the real-number model `vmps_model` and its own testbench |
+| `benches/` | the sign-off benches (`phase`, `function`, `p1db`, `model`) and their scripts |
+| `benches/model/`, `benches/logic/`, `benches/flow/` | the calibration testbench, the logic's self-checking bench, and the OpenROAD flow of `vmps_ctrl` |
 | `benches/blocks/` | block benches used in design, with their configuration `blocks.toml` |
 | `benches/steer/` | the DNL bench of the drawn steering array |
 | `benches/crossings/`, `benches/r16/` | configurations of the records kept outside CI |
 | `codes/` | the generated code tables of the phase states |
-| `vmps/` | the code-table generator, the trim search, the phase and gain error measurement, bench helpers and the records' table writer |
+| `vmps/` | the code-table generator, the model's characterisation, the trim search, the phase and gain error measurement, bench helpers, the records' and datasheet's writers |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | architecture, design review, design failures, crossings and feed-resistance records |
+| `tests/` | unit tests, test inputs (`cases/`, with the logic bench's parameter files) and planted faults (`faults/`) |
+| `doc/` | datasheet, architecture, design review, design failures, and the calibration, crossings and feed-resistance records |
 
 ## Tools
 
-The project needs ngspice (45), Python 3 (pytest goes into a virtual environment),
-KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python), Magic, netgen,
-GNU make and `signoff`, the project's sign-off command. `signoff run CONFIG` simulates
-every row of the specification at its corners, checks a drawn block's DRC and LVS, and
-ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending`.
+The project needs ngspice (45), Icarus Verilog (13), Yosys with its slang front end, the
+stock OpenROAD flow (`$FLOW_HOME`, OpenROAD-flow-scripts with the sky130hd platform),
+Python 3 (pytest and matplotlib go into a virtual environment), KLayout's Python module
+(`$PYTHON_EXE`, by default /opt/eda/bin/python), Magic, netgen, GNU make and `signoff`,
+the project's sign-off command. `signoff run CONFIG` simulates every row of the
+specification at its corners, checks a drawn block's DRC and LVS, and ends with one
+verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`.
 
 ## Use
 
 ```
 make            # simulates the shifter at tt and prints the 32-state table
 make test       # what CI runs: tables, the drawn array, unit tests, then signoff run on each configuration
+make model      # the model's calibration at one corner (CORNER=ss_hot and so on)
+make logic      # the logic's self-checking bench in Icarus
+make flow       # vmps_ctrl through the OpenROAD flow, with its slack at the slow and fast corners
 make layout     # draws the steering array into build/gds/vmps_steer.gds
-make blocks     # the block benches at one corner (CORNER=ss_hot and so on)
+make blocks     # the block benches at one corner
+make calrecord  # the calibration of 100 mismatch samples at each corner, into doc/calibration_record.rst
 make crossings  # each block's shortest bench at the crossings, into doc/crossings.rst
 make r16        # DNL and phase with the drawn feeds' resistance, into doc/feed_resistance.rst
+make datasheet  # the datasheet's results table and curves from a signoff run (RUN, RUN_NAME)
 ```
 
-`make` keeps the exit status of `signoff sim`, which is non-zero while a row of the
-phase bench has no figure (model_agreement, until the model exists). `.ci/run`
-installs what the tests use and runs `make test`. The two records take about 15 and 5
-minutes on 8 cores and are not part of CI.
+`make` keeps the exit status of `signoff sim`. `.ci/run` installs what the tests use and
+runs `make test`. The records are not part of CI.
