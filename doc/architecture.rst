@@ -174,6 +174,39 @@ The plan differs in four places, each found on the way:
 
 The findings of the review of this logic are in ``doc/design_review.rst``.
 
+Real-number model
+-----------------
+
+``model/vmps_model.sv`` is a real-number model of the whole shifter for Icarus. Every
+transfer in it is referred to the source's open-circuit voltage at 2.45 GHz, and every
+parameter comes from block simulations of the same corner and mismatch sample, made by
+``vmps/model.py`` each time a bench runs:
+
+- The QAF's I and Q node transfers over the 16 codes of each trim, with the other at 8,
+  and at the four corners of both. The model multiplies the two tables and corrects them
+  by the corners' log ratio, interpolated in each quadrant. These come from one .ac
+  session of the whole shifter, so the QAF is loaded as the shifter loads it.
+- Each path's ten segment weights, as half the change when one segment alone is crossed,
+  with the other path at +0.5 and -0.5 on the same units so that its share cancels. A
+  mismatch sample therefore acts through every segment of the extracted array.
+- Each path's b0 ratio and the buffer's ratio, from the same session.
+- The detector's held level on both holds over five drives up to 1.3 times the I-only
+  drive, its settling after the reset and its droop, from a deck of the detector block
+  with the logic's hold timing.
+- The comparator's trip point and an estimate of its input noise from .noise, from the
+  comparator block deck. The block decks draw their own devices' mismatch for the seed.
+
+A path's output is the sum of its segments, each signed by its s and sb lines, times
+the b0 ratio at b0 = 0 and the trims' ratio. The detector holds the level of the summed
+output's amplitude and the comparator decides on ``cmp_clk`` with its trip point and a
+seeded noise draw. Codes that are not complementary, an X or Z on any input, or a hold
+with the detector off give NaN or X and are counted as faults.
+
+The model bench characterises, runs ``vmps_ctrl`` against the model in Icarus and solves
+the I/Q imbalance left at the found trims from the I-only and Q-only transfers with
+their leak weights. The phase and function benches take their trims from the same
+calibration, and the phase bench compares the model's 32 states with the transistors'.
+
 Bias
 ----
 
