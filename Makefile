@@ -88,7 +88,8 @@ crossings: tables layout
 	  'if [ $$0 = vga ]; then view=--schematic; else view=; fi; \
 	   signoff sim benches/crossings/crossings.toml $$0 --corner $$1 --samples 0 $$view \
 	   --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
-	$(PYTHON) -m vmps.records crossings build/crossings > build/crossings/table.rst && mv build/crossings/table.rst doc/crossings.rst
+	$(PYTHON) -m vmps.records crossings build/crossings --commit "$$(git rev-parse --short HEAD)" \
+	  > build/crossings/table.rst && mv build/crossings/table.rst doc/crossings.rst
 
 r16: tables layout
 	@mkdir -p build/r16

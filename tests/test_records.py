@@ -58,6 +58,18 @@ def test_crossings_garbled_output_fails(tmp_path, monkeypatch):
         records.crossings(tmp_path)
 
 
+def test_crossings_list_a_run_that_stopped_with_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(records, "CROSSING_FIGURES", {"dnl": ["dnl_lsb"]})
+    monkeypatch.setattr(records, "CROSSING_CORNERS", {"a": "first", "b": "second"})
+    write_run(tmp_path, "dnl", "a", "dnl_lsb = 0.02\n", "row dnl, met on the schematic\n")
+    write_run(tmp_path, "dnl", "b", "error: measure t_out out of interval\n",
+              "row dnl, not measured: 1 of 1 runs gave no value\n")
+    text = records.crossings(tmp_path)
+    assert "- dnl at b: error: measure t_out out of interval" in text
+    assert "failed" in text and "0.02" in text
+    assert "- dnl: row dnl at b" in text
+
+
 def test_r16_needs_every_run(tmp_path):
     for case in ("dnl_without", "dnl_with", "phase_without"):
         bench = case.split("_")[0]
