@@ -223,12 +223,11 @@ module tb_logic;
     @(negedge clk);
     cal_start = 1'b0;
     clocks = -1;
-    while (edges - start_edge < TIMEOUT) begin
-      if (cal_done === 1'b1 || cal_error === 1'b1) begin
+    while (clocks < 0 && edges - start_edge < TIMEOUT) begin
+      if (cal_done === 1'b1 || cal_error === 1'b1)
         clocks = edges - start_edge;
-        break;
-      end
-      @(negedge clk);
+      else
+        @(negedge clk);
     end
     check(clocks >= 0, $sformatf("no cal_done or cal_error within %0d clocks", TIMEOUT));
     $display("case %s: cal_clocks %0d, cal_done %b, cal_error %b, trims %0d/%0d", case_name,
