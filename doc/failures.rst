@@ -379,3 +379,73 @@ A held level sampled after the codes changed
 - Fix: the model keeps the level of the time step before the edge, because registered
   lines arrive one after another within a time step. The holds now also close on the
   falling edge, half a clock before the codes change.
+
+Detector deck too slow for the calibration record
+-------------------------------------------------
+
+- Symptom: the model's detector deck took 71 s of CPU for twelve holds at a 10 ps step,
+  which the 400 runs of the calibration record could not afford.
+- Cause: too many holds at too fine a step.
+- Fix: the same five drives on both holds, a 20 ps step and 50 ns of droop, 26 s. The
+  levels moved by 1.5 mV at most, and the difference of the two holds by 0.01 mV.
+
+Comparator deck found no decision away from 0.6 V
+-------------------------------------------------
+
+- Symptom: the comparator deck's decision-time measures fell out of their interval at
+  ss_cold and ss_hot.
+- Cause: the deck read the decision 6 ns after the edge, but at the held levels' common
+  mode the comparator takes 8.4 ns (0.77 V, ss_cold) and 5.9 ns (1.16 V, ss_hot).
+- Fix: the decision run lasts the one clock that the logic gives it. At the crossing
+  (ss, 1.7 V, -40 C, low passives) the comparator still does not decide, which is the
+  open item crossing_det_decision.
+
+Detector settling read wrongly at ss_cold
+-----------------------------------------
+
+- Symptom: a three-point fit of the held level's settling reported only 0.46 of the step
+  covered in a hold at ss_cold.
+- Cause: at ss_cold the approach is slower than one exponential and does not finish in
+  the hold.
+- Fix: the time constant is the 1/e crossing (20.6 ns at ss_cold), and the tables hold
+  final levels found back through the model's own settling, so the model ends each hold
+  where the transistors do.
+
+Logic restarted by a second analysis
+------------------------------------
+
+- Symptom: with the code lines from the logic in d_cosim, the function bench found 2
+  states and 4 wrong decisions at tt, and the log said ``mismatched XSPICE/co-simulator
+  input counts``, while the run ended normally.
+- Cause: the deck ran ``op`` before ``tran``. The second analysis restarts d_cosim, and
+  Icarus cannot start again in the same process, so every code line sat low. The bench
+  only looked for lines with "error".
+- Fix: one analysis only, the replica's saturation voltage saved during the transient,
+  and any warning from the logic voids the run.
+
+Operating point without current in the arrays
+---------------------------------------------
+
+- Symptom: 30 states, state 0 at -27.8 dB, and power rising from 17 to 38 mW over
+  80 ns.
+- Cause: d_cosim holds its outputs at 0 until after the operating point, so every line
+  started high and the solver found a state with the x nodes at 0 V.
+- Fix: the wrapper gives each line relative to its reset level (state 0), and lines that
+  are low after reset are bridged inverted, so the operating point sees state 0's codes.
+
+Logic made the transient slower
+-------------------------------
+
+- Symptom: the function transient took about 40% longer with d_cosim in it.
+- Cause: XSPICE devices lower trtol from 7 to 1 for the whole circuit.
+- Fix: ``set xtrtol=7``, with the 20 ps step limit kept.
+
+Old Icarus first on PATH in CI
+------------------------------
+
+- Symptom: CI with the distribution's directories first on PATH stopped in the unit
+  tests with ``break statements not supported``.
+- Cause: /usr/bin holds Icarus 12, which lacks statements the model uses, while ngspice's
+  d_cosim loads the runtime of Icarus 13.
+- Fix: ``.ci/run`` puts the first Icarus of version 13 or newer on PATH ahead of the
+  rest, and stops if there is none.
