@@ -449,3 +449,17 @@ Old Icarus first on PATH in CI
   d_cosim loads the runtime of Icarus 13.
 - Fix: ``.ci/run`` puts the first Icarus of version 13 or newer on PATH ahead of the
   rest, and stops if there is none.
+
+Comparator without a decision at ss_cold under mismatch (open)
+--------------------------------------------------------------
+
+- Symptom: in CI, the model bench at ss_cold, mismatch sample 3, stopped with no figure.
+  The comparator deck's bisection ended at its 8 mV limit and the decision-time run
+  found no transition.
+- Cause: that sample's detector holds its levels near 0.91 V at the I-only drive, where
+  the comparator's PMOS input pair has too little gate drive at ss_cold. The other
+  samples there hold 0.75 to 0.80 V, and the nominal ss_cold 0.74 V. It is the case of
+  crossing_det_decision, met at a locked corner through mismatch.
+- Fix: not done. The held levels need to sit lower at ss_cold, or the comparator needs a
+  wider input range. The model rows stand in ``signoff/pending`` for that sample, and
+  ``doc/calibration_record.rst`` counts the runs that fail so.
