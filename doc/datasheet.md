@@ -146,6 +146,17 @@ noise analysis. Rows with seeded mismatch give the worst of their samples.
 <!-- RESULTS -->
 <!-- END OF RESULTS -->
 
+### Known limitations
+
+- At ss_cold the detector's held level at the calibration drive moves with mismatch
+  from about 0.68 to 0.95 V, and above about 0.88 V the comparator's PMOS input pair does
+  not decide there. Such a part cannot calibrate at ss_cold. The calibration record
+  counts these samples, and the model rows of the table above have no figure for one of
+  their four ss_cold samples.
+- The trims' nulls sit near the ends of their codes at ss_hot, ss_cold and ff_cold, so a
+  mismatch sample can put a null beyond its trim, which raises cal_error.
+- With no tone at all, the tone check passes by chance in about 6% of parts (an estimate).
+
 ### Curves
 
 The 32 states at maximum gain, and their phase and gain errors, from the phase bench at
