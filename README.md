@@ -26,44 +26,71 @@ a path is G = s (1 + b0)/2 (2 N_P - 31) LSB, and the sign swaps every unit, so +
 The steering array vmps_steer is drawn and simulated as extracted from its layout
 (capacitance only); every other block is on its schematic. The configuration
 `signoff/vmps.toml` runs the shifter's rows on that netlist (signoff's row lines call
-such a run "on the schematic"). The first figure of each cell comes from the CI run of
-commit e61f0ff (`signoff run signoff/vmps.toml` and `signoff run signoff/steer.toml`,
-inside `make test`). The figures in parentheses come from
-`signoff sim signoff/vmps.toml phase --schematic --corner C --samples 0` on the same
-commit, with the array's schematic, which has carried no wire loads since it was drawn.
+such a run "on the schematic"), and the model's rows on the real-number model, whose
+parameters are characterised from that netlist at the same corner and sample. Every
+figure below comes from the CI run of commit 96e5c54 (`.ci/run` on a clean clone, which
+runs `signoff run` on both configurations inside `make test`), unless it names another
+run. `doc/datasheet.md` gives every row of the specification per corner with its source,
+and the main curves.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| RMS phase error, 32 states, after the trim search | 2.5 deg | 0.78 (0.71) | 0.71 (0.59) | 0.94 (0.73) | 0.77 (0.70) |
-| RMS gain error, the same states | 0.5 dB | 0.20 (0.21) | 0.20 (0.20) | 0.20 (0.20) | 0.20 (0.21) |
-| Worst RMS phase error, 2.2 to 2.7 GHz, codes and trims fixed | 3.5 deg | 2.39 (2.32) | 2.16 (1.99) | 2.77 (2.52) | 2.24 (2.18) |
-| Lowest gain of the 32 states, input pins to the 50 ohm loads | -6 dB at ss_hot | +0.55 (+1.84) | -5.05 (-3.59) | +2.92 (+4.32) | +1.83 (+2.81) |
+| RMS phase error, 32 states, extracted array | 2.5 deg | 0.57 | 0.59 | 0.74 | 0.56 |
+| RMS gain error, the same states | 0.5 dB | 0.20 | 0.20 | 0.20 | 0.21 |
+| Worst RMS phase error, 2.2 to 2.7 GHz, codes and trims fixed | 3.5 deg | 2.04 | 1.94 | 2.52 | 1.82 |
+| Lowest gain of the 32 states, input pins to the 50 ohm loads | -6 dB at ss_hot | | -5.12 | | |
 | States within 5.625 deg in the transient sweep | 32 | 32 | 32 | 32 | 32 |
-| Swapped decisions wrong or without a transition | 0 | 0 | 0 | 0 | 0 |
-| Power of core and buffer | 45 mW at tt | 38.75 | 36.73 | 35.89 | 40.90 |
+| Swapped decisions wrong or without a transition | 0 | 0 | 0 | **2** | 0 |
+| Power of core and buffer | 45 mW at tt | 38.75 | | | |
+| I/Q phase left by the calibration, model, worst sample | 2 deg | 0.52 | 0.75 | 0.37 (3 of 4) | 0.76 |
+| I/Q gain left by the calibration, model, worst sample | 0.4 dB | 0.092 | 0.071 | 0.117 (3 of 4) | 0.094 |
+| Calibration clocks, model, worst sample | 200 | 174 | 164 | 194 (3 of 4) | 144 |
+| RMS phase error at 9 dB back-off, model, worst sample | 3 deg | 1.66 | 1.57 | 1.69 (3 of 4) | 1.59 |
 
 The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 125 C, low
 passives), ss_cold (ss, 1.7 V, -40 C, high passives) and ff_cold (ff, 1.9 V, -40 C, low
-passives). The power at the three other corners comes from the same function runs and is
-not a row there. The trims found at tt, ss_hot, ss_cold and ff_cold are RC 10, 3, 14, 3
-and RS1 7, 0, 13, 0.
+passives). The model rows run four seeded mismatch samples at each corner and give the
+worst. The phase and function benches take their trims from the model's calibration of
+their own corner: RS1 8, 0, 14, 1 and RC 10, 1, 13, 3 at tt, ss_hot, ss_cold and ff_cold.
 
-| Row at tt, seeded mismatch | Limit | Figure | Run |
+| Row | Limit | Figure | Source |
 |---|---|---|---|
-| RMS phase error, worst of six samples | 2.5 deg | 1.12 deg | CI run, phase |
-| RMS gain error, worst of six samples | 0.5 dB | 0.21 dB | CI run, phase |
-| Input P1dB (stretch) | -10 dBm | -4.52 dBm | CI run, p1db |
-| Largest DNL of the extracted weights, no mismatch | 0.25 LSB | 0.015 to 0.025 LSB over the corners | CI run, steer dnl |
-| Sigma of the last-carry DNL, 30 samples | 0.25 LSB | 0.036 LSB | CI run, steer dnl |
+| Model against transistors, RMS phase difference over the 32 states, tt | 1 deg | 0.34 deg | phase bench |
+| RMS phase error, worst of six mismatch samples, tt | 2.5 deg | 0.89 deg | phase bench |
+| RMS gain error, worst of six mismatch samples, tt | 0.5 dB | 0.21 dB | phase bench |
+| Input P1dB, tt (stretch) | -10 dBm | -4.27 dBm | p1db bench |
+| Logic bench failures, in Icarus | 0 | 0 | logic bench |
+| Outputs unknown after reset, in Icarus | 0 | 0 | logic bench |
+| Routing violations, OpenROAD flow on sky130hd | 0 | 0 | flow bench |
+| Worst setup and hold slack, slow and fast corners, 5% derate | 0 ns | 5.07 ns, 0.067 ns | flow bench |
 
-The function bench finds the trims of its corner with the same search as the phase bench,
-then steps the 32 states every 6 ns from a 50 ohm source at 0 V DC with -10 dBm of tone,
-the control lines driven by kit inverters. Its two swapped-order decision pairs apply
-0.20 to 0.30 dB of I/Q gain and 1.20 to 1.41 deg of quadrature error around the found
-trims, sized from .ac runs of the same netlist (CI run, function).
+The function bench takes its code lines from `rtl/vmps_codes.sv` in ngspice's d_cosim
+(Icarus), through bridges and kit inverters, and steps the 32 states every 6 ns from a
+50 ohm source at 0 V DC with -10 dBm of tone. Its two swapped-order decision pairs apply
+at most 0.3 dB of I/Q gain and 1.5 deg of quadrature error around the calibrated trims.
+
+### Calibration over 100 mismatch samples
+
+`make calrecord` runs the model's calibration on 100 seeded mismatch samples at each
+corner, each characterised from its own transistors (`doc/calibration_record.rst`, runs
+on commit f1c35c6, which has the same cells, logic and model as the CI run):
+
+| Corner | Samples run | cal_done | Within the cal rows | Worst phase | Worst gain | Most clocks |
+|---|---|---|---|---|---|---|
+| tt | 100 | 100 | 100 | 0.63 deg | 0.20 dB | 174 |
+| ss_hot | 100 | 94 | 94 | 1.35 deg | 0.21 dB | 174 |
+| ss_cold | 100 | 50 | 50 | 0.79 deg | 0.13 dB | 194 |
+| ff_cold | 7 | 7 | 7 | 0.96 deg | 0.21 dB | 124 |
+
+At ss_hot five samples end with cal_error (a trim's null beyond code 0) and one run
+stopped in ngspice. At ss_cold 49 runs find no comparator decision at the held level
+(below), and one sample ends with cal_error at codes 15 and 15. The ff_cold run was
+stopped after 7 samples to leave the machine to CI, and 93 samples there were not run.
+
+### Block figures
 
 Block figures, each from `signoff sim benches/blocks/blocks.toml BENCH` on commit
-e61f0ff:
+e61f0ff, before the RC base was re-centred:
 
 | Figure | Target | Figure | Bench |
 |---|---|---|---|
@@ -72,12 +99,15 @@ e61f0ff:
 | Comparator offset, one sigma of eight samples | 1 mV | 0.93 mV (tt) | cmp_offset |
 | Current mismatch of one steering unit, six samples | 0.06 LSB | 0.044 to 0.056 LSB | unit_sigma |
 
-The detector figures come from the runs of commit a16b9b0, which has the same cells.
+The detector figures come from the runs of commit a16b9b0, which has the same detector.
 The comparator's offset at ss_cold (0.94 mV over eight samples) was read on the
 detector's own branch before it was merged, with the same comparator.
 
-The whole CI run (`.ci/run` on a clean clone of e61f0ff, with the distribution's python3
-first on PATH and an empty HOME) took 920 s (15.3 minutes) on 8 cores.
+The model rows have no value in signoff's own table, because their ss_cold run of mismatch
+sample 3 stopped (see Open items); the figures above are read from the logs of the other
+15 runs of the same CI run. The bold figure misses its row. The CI run of commit 96e5c54
+was stopped during its faults check, after its spec check had taken 1451 s, and CI was
+run again on commit 9bee571, which lists that miss in `signoff/pending`.
 
 ### Drawn steering array
 
@@ -86,20 +116,30 @@ first on PATH and an empty HOME) took 920 s (15.3 minutes) on 8 cores.
 The array is 230 x 62 um. `signoff/steer.toml` passes DRC in KLayout and Magic, LVS in
 netgen and both DNL rows at every corner, and catches its planted layout fault. The
 layout script prints each feed's resistance (4.3 to 5.5 ohm from the centre tap), and
-`make r16` puts them into the schematic: at tt they move the DNL from 0.033 to 0.046 LSB
-and the RMS phase error from 0.71 to 0.74 deg (`doc/feed_resistance.rst`).
+`make r16` puts them into the schematic: at tt they moved the DNL from 0.033 to
+0.046 LSB and the RMS phase error from 0.71 to 0.74 deg on commit 0a10a86, before the RC
+base was re-centred (`doc/feed_resistance.rst`).
 
 ### Open items
 
-The rows above are met, but four items are open and stand in `signoff/pending`. The
-trim search ends at code 0 of RS1 at ss_hot and ff_cold, and at codes 13 and 14 at
-ss_cold, because each trim also moves the other figure. At the crossings outside the
-locked corners (`doc/crossings.rst`, `make crossings`) the phase null lies 0.69 deg
-beyond the RS1 trim at (ff, 1.7 V, 125 C, high passives), the Q path's b0 gain error
-reads 0.111 dB against 0.1 dB at (ss, 1.7 V, 125 C, high passives), and at (ss, 1.7 V,
--40 C, low passives) the detector holds its levels at 0.93 to 1.01 V, where the
-comparator does not decide. The model, the calibration logic, the flow and the datasheet
-are not built yet.
+Everything that is not met stands in `signoff/pending`, and CI ends SIGNOFF OPEN for
+`signoff/vmps.toml`:
+
+- At ss_cold the detector's held level depends strongly on mismatch (0.68 to 0.95 V at
+  the I-only drive), and above about 0.88 V the comparator's PMOS input pair does not
+  decide there. The model bench then has no figure, which is the case of mismatch
+  sample 3 in CI (rows cal_phase, cal_gain, cal_clocks and backoff_rms_phase) and of
+  49 of the 100 samples of the calibration record. The planted fault that aims at
+  cal_gain is therefore not caught by signoff, although it moves cal_gain to 0.84 dB at
+  ss_cold on a patched copy. The held levels must sit lower at ss_cold, or the
+  comparator must take a higher common mode.
+- The trims' nulls sit near their ends at ss_hot, ss_cold and ff_cold (trim_centre), so
+  mismatch can put a null beyond a trim: cal_error ends five of 100 samples at ss_hot and one at ss_cold with cal_error in the calibration record.
+- At the crossings outside the locked corners (`doc/crossings.rst`, `make crossings`,
+  runs on commit f1c35c6) the phase null lies 0.91 deg beyond RS1 at (ff, 1.7 V, 125 C,
+  high passives), the Q path's b0 gain error reads 0.109 dB against 0.1 dB at (ss, 1.7 V,
+  125 C, high passives), and at (ss, 1.7 V, -40 C, low passives) the comparator does not
+  decide at the held levels, so the phase bench has no figure there.
 
 ## Layout of the repository
 
