@@ -11,7 +11,7 @@ XP0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd
 XPCM vcm pref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ 50 uA
 XPST vsteer pref vdd vdd sky130_fd_pr__pfet_01v8 w=624 l=0.5 nf=104 ad=90.48 as=91.35 pd=655.08 ps=661.5 $ 520 uA, eight units
 XPBF vbuf pref vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 $ 60 uA
-XPDT vdet pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 10 uA
+XPDT vdet pref vdd vdd sky130_fd_pr__pfet_01v8 w=156 l=0.5 nf=26 ad=22.62 as=24.36 pd=163.54 ps=176.12 $ 130 uA, sets the detector's slope at ss_cold to 33 mV/dB
 
 * VCM REPLICA STACK
 * The gm replica sits under a switch and a steering device like the real cells, because
@@ -40,7 +40,11 @@ XCST vsteer vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF
 
 * BUFFER AND DETECTOR REFERENCES
 XBF vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 uA/um
-XDT vdet vdet vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA/um
+* The detector's reference is ten 1 um fingers: narrow fingers, whose threshold the
+* detector's tails were sized against, and ten of them for a third of the mismatch. A
+* single 1 um device put about 13 mV of threshold mismatch on vdet, which moved the
+* detector's tails by 15 to 20% and its held level at ss_cold by up to 0.18 V.
+XDT vdet vdet vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ 13 uA/um
 XCBF vbuf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCDT vdet vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends

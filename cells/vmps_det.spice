@@ -28,7 +28,7 @@ XM5 d2_p d1_n t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd
 XM6 d2_n d1_p t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
 XR5 vdd d2_p vss sky130_fd_pr__res_high_po_5p73 l=13.9 $ 800 ohm
 XR6 vdd d2_n vss sky130_fd_pr__res_high_po_5p73 l=13.9
-XM7 t2 vdet s2 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=139 ps=139 $ 1.2 mA tail
+XM7 t2 vdet s2 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=139 ps=139 $ 1.55 mA tail at tt
 XM8 s2 en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=69.5 ps=69.5
 
 * INTERSTAGE COUPLING
@@ -42,7 +42,7 @@ XM9 d3_p g3_n t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 p
 XM10 d3_n g3_p t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5
 XR9 vdd d3_p vss sky130_fd_pr__res_high_po_5p73 l=9.8 $ 570 ohm, the drains sit midway in their swing at ss_cold
 XR10 vdd d3_n vss sky130_fd_pr__res_high_po_5p73 l=9.8
-XM11 t3 vdet s3 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=231 ps=231 $ 2 mA tail
+XM11 t3 vdet s3 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=231 ps=231 $ 1.7 mA tail at tt
 XM12 s3 en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=115.8 ps=115.8
 
 * PULL-UP BIAS
@@ -53,13 +53,16 @@ XMPE spb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * RECTIFIER
 * A clamp diode holds the top of each coupled drain one diode above vss, and a second
 * diode pulls rect down to the bottom, so rect falls by twice the amplitude a side.
-* The bottom dips a little under vss at the largest drives.
+* The bottom dips a little under vss at the largest drives. The diodes are low-threshold
+* devices: with pfet_01v8 the comparator's PMOS pair decides only under about 0.8 V at
+* ss_cold, and two nfet_01v8 drops put the held levels at 0.70 to 0.87 V there under
+* mismatch. The low-threshold drops move them down by about 0.15 V at every corner.
 XCX1 d3_p x_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 $ 1 pF, well above the diodes' capacitance
 XCX2 d3_n x_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1
-XMC1 x_p x_p vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6 $ wide, so the diode drops move little with current
-XMC2 x_n x_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
-XMD1 rect rect x_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
-XMD2 rect rect x_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
+XMC1 x_p x_p vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6 $ wide, so the diode drops move little with current
+XMC2 x_n x_n vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
+XMD1 rect rect x_p vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
+XMD2 rect rect x_n vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMUP rect pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=15.48 ps=20.64 $ 120 uA pull-up, small against the diodes' current at the smallest drive
 XC5 rect vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF
 

@@ -450,16 +450,38 @@ Old Icarus first on PATH in CI
 - Fix: ``.ci/run`` puts the first Icarus of version 13 or newer on PATH ahead of the
   rest, and stops if there is none.
 
-Comparator without a decision at ss_cold under mismatch (open)
---------------------------------------------------------------
+Comparator without a decision at ss_cold under mismatch
+-------------------------------------------------------
 
 - Symptom: in CI, the model bench at ss_cold, mismatch sample 3, stopped with no figure.
   The comparator deck's bisection ended at its 8 mV limit and the decision-time run
-  found no transition.
-- Cause: that sample's detector holds its levels near 0.91 V at the I-only drive, where
-  the comparator's PMOS input pair has too little gate drive at ss_cold. The other
-  samples there hold 0.75 to 0.80 V, and the nominal ss_cold 0.74 V. It is the case of
-  crossing_det_decision, met at a locked corner through mismatch.
-- Fix: not done. The held levels need to sit lower at ss_cold, or the comparator needs a
-  wider input range. The model rows stand in ``signoff/pending`` for that sample, and
-  ``doc/calibration_record.rst`` counts the runs that fail so.
+  found no transition. The calibration record found the same at 49 of 100 ss_cold
+  samples, and the function bench read a tie on its gain pair at ss_cold.
+- Cause: two faults added up. The detector's tails mirror vdet from a single 1 um
+  device in vmps_bias, whose threshold mismatch (about 13 mV) moved stage 2's and
+  stage 3's currents by 15 to 20%; at sample 3 stage 2 went into triode and the held
+  level at the I-only drive rose to 0.91 V. And two nfet_01v8 diode drops put even the
+  nominal held levels at 0.71 to 0.74 V at ss_cold, while the comparator's PMOS pair
+  decides within its clock only under about 0.8 V there (0.82 V already failed at
+  sample 15 of 16 seeded samples, 0.78 V took 8.7 ns).
+- Attempts, on the model bench's detector deck of seeded ss_cold samples: a reference of
+  two 5 um fingers lowered vdet by 55 mV through the narrow-width threshold, which
+  starved the tails and left the levels at 0.95 V (four samples); ten 1 um fingers at
+  the old current density held the comparator's common mode at 0.70 to 0.87 V, and the
+  model bench found no decision at 2 of 16 samples; the same with low-threshold
+  rectifier diodes and 130 uA of reference put it at 0.50 to 0.71 V (16 samples).
+- Fix: vdet's reference is ten 1 um fingers at 130 uA, and the four rectifier diodes are
+  nfet_01v8_lvt. The block bench det_slope then reads 33 to 45 mV/dB at the four
+  corners with held levels of 0.50 to 1.01 V, and the model bench at ss_cold finds the
+  comparator at 0.54 to 0.68 V of common mode, deciding in 5.3 to 6.3 ns.
+
+Shifter sessions slow at ff_cold
+--------------------------------
+
+- Symptom: the model bench took about six minutes a sample at ff_cold in CI, against
+  under two at the other corners, and the planted model fault took 13 minutes.
+- Cause: each .ac run solves a new operating point, and at ff_cold both dynamic and true
+  gmin stepping failed for 54 of the 64 points before source stepping found them.
+- Fix: the shifter's sessions start with ``.option gminsteps=0``, so ngspice goes to
+  source stepping at once. The ff_cold session of sample 1 took 74 s against 350 s, and
+  its records agree with the earlier run's within 0.05%.
