@@ -473,7 +473,10 @@ Comparator without a decision at ss_cold under mismatch
 - Fix: vdet's reference is ten 1 um fingers at 130 uA, and the four rectifier diodes are
   nfet_01v8_lvt. The block bench det_slope then reads 33 to 45 mV/dB at the four
   corners with held levels of 0.50 to 1.01 V, and the model bench at ss_cold finds the
-  comparator at 0.54 to 0.68 V of common mode, deciding in 5.3 to 6.3 ns.
+  comparator at 0.54 to 0.68 V of common mode, deciding in 5.3 to 6.3 ns. At the
+  crossing (ss, 1.7 V, -40 C, low passives) the levels fell from 0.93 to 1.01 V to 0.82
+  to 0.87 V, still above the comparator's range there, so crossing_det_decision stays
+  open (``doc/crossings.rst``).
 
 Shifter sessions slow at ff_cold
 --------------------------------
@@ -484,4 +487,8 @@ Shifter sessions slow at ff_cold
   gmin stepping failed for 54 of the 64 points before source stepping found them.
 - Fix: the shifter's sessions start with ``.option gminsteps=0``, so ngspice goes to
   source stepping at once. The ff_cold session of sample 1 took 74 s against 350 s, and
-  its records agree with the earlier run's within 0.05%.
+  its records agree with the earlier run's within 0.05%. The crossings run on commit
+  1cd0186 reads the largest steps at (ss, 1.7 V, 125 C, high passives) as 1.44 deg for
+  RS1 and 0.173 dB for RC, where the run on commit f1c35c6 with gmin stepping read
+  2.59 deg and 0.227 dB; the other figures of the qaf_trim and vga_b0 benches at the
+  crossings moved by 0.001 or less.

@@ -73,19 +73,18 @@ at most 0.3 dB of I/Q gain and 1.5 deg of quadrature error around the calibrated
 
 `make calrecord` runs the model's calibration on 100 seeded mismatch samples at each
 corner, each characterised from its own transistors (`doc/calibration_record.rst`, runs
-on commit f1c35c6, which has the same cells, logic and model as the CI run):
+on commit 1cd0186, which has the same cells, logic and model as the CI run):
 
 | Corner | Samples run | cal_done | Within the cal rows | Worst phase | Worst gain | Most clocks |
 |---|---|---|---|---|---|---|
-| tt | 100 | 100 | 100 | 0.63 deg | 0.20 dB | 174 |
-| ss_hot | 100 | 94 | 94 | 1.35 deg | 0.21 dB | 174 |
-| ss_cold | 100 | 50 | 50 | 0.79 deg | 0.13 dB | 194 |
-| ff_cold | 7 | 7 | 7 | 0.96 deg | 0.21 dB | 124 |
+| tt | 100 | 100 | 100 | 0.49 deg | 0.14 dB | 164 |
+| ss_hot | 100 | 91 | 91 | 1.08 deg | 0.18 dB | 174 |
+| ss_cold | 100 | 99 | 99 | 0.80 deg | 0.14 dB | 194 |
+| ff_cold | 100 | 100 | 100 | 1.71 deg | 0.20 dB | 154 |
 
-At ss_hot five samples end with cal_error (a trim's null beyond code 0) and one run
-stopped in ngspice. At ss_cold 49 runs find no comparator decision at the held level
-(below), and one sample ends with cal_error at codes 15 and 15. The ff_cold run was
-stopped after 7 samples to leave the machine to CI, and 93 samples there were not run.
+At ss_hot nine samples end with cal_error at codes 0 and 0 (a null beyond code 0), and
+at ss_cold one sample ends with cal_error at codes 15 and 15 (trim_centre, below). Every
+run gave a figure.
 
 ### Block figures
 
@@ -95,19 +94,14 @@ e61f0ff, before the RC base was re-centred:
 | Figure | Target | Figure | Bench |
 |---|---|---|---|
 | b0 split against an exact half, worst path and code | 0.5 deg, 0.1 dB | 0.25 deg, 0.07 dB (ss_cold) | vga_b0, four corners |
-| Detector slope at both code pairs' drive | 30 mV/dB | 30.4 mV/dB (ss_cold) to 37.1 | det_slope, four corners |
+| Detector slope at both code pairs' drive | 30 mV/dB | 33.1 mV/dB (ss_cold) to 44.8 | det_slope, four corners |
+| Detector's held levels at both code pairs' drive | under about 0.8 V at ss_cold | 0.54 to 0.57 V (ss_cold), 0.50 to 1.01 V at the four corners | det_slope, four corners |
 | Comparator offset, one sigma of eight samples | 1 mV | 0.93 mV (tt) | cmp_offset |
 | Current mismatch of one steering unit, six samples | 0.06 LSB | 0.044 to 0.056 LSB | unit_sigma |
 
-The detector figures come from the runs of commit a16b9b0, which has the same detector.
-The comparator's offset at ss_cold (0.94 mV over eight samples) was read on the
+The detector figures come from the runs of commit 1cd0186, which has the same detector
+and bias. The comparator's offset at ss_cold (0.94 mV over eight samples) was read on the
 detector's own branch before it was merged, with the same comparator.
-
-The model rows have no value in signoff's own table, because their ss_cold run of mismatch
-sample 3 stopped (see Open items); the figures above are read from the logs of the other
-15 runs of the same CI run. The bold figure misses its row. The CI run of commit 96e5c54
-was stopped during its faults check, after its spec check had taken 1451 s, and CI was
-run again on commit 9bee571, which lists that miss in `signoff/pending`.
 
 ### Drawn steering array
 
