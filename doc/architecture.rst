@@ -37,7 +37,8 @@ va, vb         0.57 to 1.2 V            detector hold capacitors, lower for a
 =============  =======================  ===========================================
 
 vbuf and vdet are the gate-source voltages of an nfet_01v8 with L = 0.15 um at 60 and
-10 uA per um of width, and the buffer and detector mirror them.
+13 uA per um of width (vdet's from ten 1 um fingers, for its mismatch), and the buffer
+and detector mirror them.
 
 Cells
 -----
@@ -114,12 +115,14 @@ Detector and comparator
 The detector has three gain stages, AC-coupled from out_p/out_n through 100 fF, and a
 rectifier that takes the full swing of each side: a clamp diode holds the top of each
 coupled drain one diode above vss and a second diode pulls ``rect`` down to the
-bottom. The held level therefore falls as the tone grows, by 30 mV per dB or more at
+bottom. The diodes are nfet_01v8_lvt, so that the held levels stay under the
+comparator's PMOS input range at ss_cold (about 0.8 V there). The held level therefore falls as the tone grows, by 30 mV per dB or more at
 both code pairs' drive, and the comparator takes vb on its positive input so that
 ``cmp_out`` is high when the code held on va gives the larger tone. A hold takes two
 40 MHz clocks (48 ns) with its settling, and a 2 kohm filter ahead of the hold
-switches keeps the tone's ripple off the held level. The detector draws 3.3 to 4.9 mA
-while ``en`` is high and nothing after calibration.
+switches keeps the tone's ripple off the held level. The detector draws 3.4 to 5.6 mA
+while ``en`` is high (block bench det_slope at the four corners, commit 1cd0186) and
+nothing after calibration.
 
 Calibration logic
 -----------------

@@ -239,7 +239,7 @@ found in the first version of ``vmps_cal`` and what became of them.
        so a mismatch sample can raise cal_error at those corners.
      - moderate
      - None in the logic. The trims' centring is an open item (trim_centre in
-       ``signoff/pending``), with one recorded attempt in ``doc/failures.rst``.
+       ``signoff/pending``), with its attempts in ``doc/failures.rst``.
      - The 100-sample record counts cal_error at each corner.
    * - C5
      - A hold opened on the edge where the other closed, with the reset and the codes,

@@ -472,11 +472,13 @@ Comparator without a decision at ss_cold under mismatch
   rectifier diodes and 130 uA of reference put it at 0.50 to 0.71 V (16 samples).
 - Fix: vdet's reference is ten 1 um fingers at 130 uA, and the four rectifier diodes are
   nfet_01v8_lvt. The block bench det_slope then reads 33 to 45 mV/dB at the four
-  corners with held levels of 0.50 to 1.01 V, and the model bench at ss_cold finds the
-  comparator at 0.54 to 0.68 V of common mode, deciding in 5.3 to 6.3 ns. At the
-  crossing (ss, 1.7 V, -40 C, low passives) the levels fell from 0.93 to 1.01 V to 0.82
-  to 0.87 V, still above the comparator's range there, so crossing_det_decision stays
-  open (``doc/crossings.rst``).
+  corners with held levels of 0.50 to 1.01 V. The model bench at ss_cold (four samples)
+  finds the comparator at 0.54 to 0.68 V of common mode, deciding in 5.3 to 6.3 ns, and
+  over the 100 ss_cold samples of the calibration record on commit 1cd0186 at 0.48 to
+  0.75 V, deciding in 5.2 to 7.8 ns, with a figure from every run. At the crossing (ss,
+  1.7 V, -40 C, low passives) the levels fell from 0.93 to 1.01 V to 0.82 to 0.87 V,
+  still above the comparator's range there, so crossing_det_decision stays open
+  (``doc/crossings.rst``).
 
 Shifter sessions slow at ff_cold
 --------------------------------

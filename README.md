@@ -28,10 +28,13 @@ The steering array vmps_steer is drawn and simulated as extracted from its layou
 `signoff/vmps.toml` runs the shifter's rows on that netlist (signoff's row lines call
 such a run "on the schematic"), and the model's rows on the real-number model, whose
 parameters are characterised from that netlist at the same corner and sample. Every
-figure below comes from the CI run of commit 96e5c54 (`.ci/run` on a clean clone, which
+figure below comes from the CI run of commit 8804c48 (`.ci/run` on a clean clone, which
 runs `signoff run` on both configurations inside `make test`), unless it names another
-run. `doc/datasheet.md` gives every row of the specification per corner with its source,
-and the main curves.
+run. That run ended SIGNOFF PASS for both configurations, with the three planted faults
+of `signoff/vmps.toml` and the layout fault of `signoff/steer.toml` caught, and took 31
+minutes on the 8 cores of this machine (spec check 1064 s, faults check 633 s).
+`doc/datasheet.md` gives every row of the specification per corner with its source, and
+the main curves.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -40,12 +43,12 @@ and the main curves.
 | Worst RMS phase error, 2.2 to 2.7 GHz, codes and trims fixed | 3.5 deg | 2.04 | 1.94 | 2.52 | 1.82 |
 | Lowest gain of the 32 states, input pins to the 50 ohm loads | -6 dB at ss_hot | | -5.12 | | |
 | States within 5.625 deg in the transient sweep | 32 | 32 | 32 | 32 | 32 |
-| Swapped decisions wrong or without a transition | 0 | 0 | 0 | **2** | 0 |
-| Power of core and buffer | 45 mW at tt | 38.75 | | | |
-| I/Q phase left by the calibration, model, worst sample | 2 deg | 0.52 | 0.75 | 0.37 (3 of 4) | 0.76 |
-| I/Q gain left by the calibration, model, worst sample | 0.4 dB | 0.092 | 0.071 | 0.117 (3 of 4) | 0.094 |
-| Calibration clocks, model, worst sample | 200 | 174 | 164 | 194 (3 of 4) | 144 |
-| RMS phase error at 9 dB back-off, model, worst sample | 3 deg | 1.66 | 1.57 | 1.69 (3 of 4) | 1.59 |
+| Swapped decisions wrong or without a transition | 0 | 0 | 0 | 0 | 0 |
+| Power of core and buffer | 45 mW at tt | 38.96 | | | |
+| I/Q phase left by the calibration, model, worst sample | 2 deg | 0.45 | 0.40 | 0.39 | 0.59 |
+| I/Q gain left by the calibration, model, worst sample | 0.4 dB | 0.076 | 0.050 | 0.087 | 0.164 |
+| Calibration clocks, model, worst sample | 200 | 154 | 174 | 184 | 154 |
+| RMS phase error at 9 dB back-off, model, worst sample | 3 deg | 1.67 | 1.59 | 1.62 | 1.69 |
 
 The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 125 C, low
 passives), ss_cold (ss, 1.7 V, -40 C, high passives) and ff_cold (ff, 1.9 V, -40 C, low
@@ -56,7 +59,7 @@ their own corner: RS1 8, 0, 14, 1 and RC 10, 1, 13, 3 at tt, ss_hot, ss_cold and
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | Model against transistors, RMS phase difference over the 32 states, tt | 1 deg | 0.34 deg | phase bench |
-| RMS phase error, worst of six mismatch samples, tt | 2.5 deg | 0.89 deg | phase bench |
+| RMS phase error, worst of six mismatch samples, tt | 2.5 deg | 0.86 deg | phase bench |
 | RMS gain error, worst of six mismatch samples, tt | 0.5 dB | 0.21 dB | phase bench |
 | Input P1dB, tt (stretch) | -10 dBm | -4.27 dBm | p1db bench |
 | Logic bench failures, in Icarus | 0 | 0 | logic bench |
@@ -116,24 +119,18 @@ base was re-centred (`doc/feed_resistance.rst`).
 
 ### Open items
 
-Everything that is not met stands in `signoff/pending`, and CI ends SIGNOFF OPEN for
-`signoff/vmps.toml`:
+Every row of the specification is met in CI. What stays open is the project's own, and
+stands in `signoff/pending` (CI prints it first):
 
-- At ss_cold the detector's held level depends strongly on mismatch (0.68 to 0.95 V at
-  the I-only drive), and above about 0.88 V the comparator's PMOS input pair does not
-  decide there. The model bench then has no figure, which is the case of mismatch
-  sample 3 in CI (rows cal_phase, cal_gain, cal_clocks and backoff_rms_phase) and of
-  49 of the 100 samples of the calibration record. The planted fault that aims at
-  cal_gain is therefore not caught by signoff, although it moves cal_gain to 0.84 dB at
-  ss_cold on a patched copy. The held levels must sit lower at ss_cold, or the
-  comparator must take a higher common mode.
 - The trims' nulls sit near their ends at ss_hot, ss_cold and ff_cold (trim_centre), so
-  mismatch can put a null beyond a trim: cal_error ends five of 100 samples at ss_hot and one at ss_cold with cal_error in the calibration record.
+  mismatch can put a null beyond a trim: cal_error ends nine of 100 samples at ss_hot
+  and one at ss_cold in the calibration record. Its attempts are in `doc/failures.rst`.
 - At the crossings outside the locked corners (`doc/crossings.rst`, `make crossings`,
-  runs on commit f1c35c6) the phase null lies 0.91 deg beyond RS1 at (ff, 1.7 V, 125 C,
+  runs on commit 1cd0186) the phase null lies 0.91 deg beyond RS1 at (ff, 1.7 V, 125 C,
   high passives), the Q path's b0 gain error reads 0.109 dB against 0.1 dB at (ss, 1.7 V,
-  125 C, high passives), and at (ss, 1.7 V, -40 C, low passives) the comparator does not
-  decide at the held levels, so the phase bench has no figure there.
+  125 C, high passives), and at (ss, 1.7 V, -40 C, low passives) the held levels sit at
+  0.82 to 0.87 V, where the comparator does not decide, so the phase bench has no figure
+  there. Each of these has one recorded attempt so far, not three.
 
 ## Layout of the repository
 
