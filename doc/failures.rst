@@ -494,3 +494,40 @@ Shifter sessions slow at ff_cold
   RS1 and 0.173 dB for RC, where the run on commit f1c35c6 with gmin stepping read
   2.59 deg and 0.227 dB; the other figures of the qaf_trim and vga_b0 benches at the
   crossings moved by 0.001 or less.
+
+Crossings outside the locked corners (open)
+-------------------------------------------
+
+Three rows of ``benches/crossings/crossings.toml`` stay missed after three recorded
+attempts each. The attempts below were run on copies of commit 15fdf40 with one change
+each, with ``signoff sim benches/crossings/crossings.toml BENCH --corner CORNER
+--samples 0`` (and ``benches/blocks/blocks.toml`` for the locked corners), and none of
+them is in the design.
+
+- det_decision at (ss, 1.7 V, -40 C, low passives). The shifter's drive there is
+  61 mV a side against 102 mV at ss_cold, so the held levels sit higher.
+
+  1. Low-threshold rectifier diodes and the ten-finger vdet reference (in the design):
+     0.82 to 0.87 V, no decision.
+  2. vdet's reference at 150 uA instead of 130 uA: 0.85 to 0.90 V, no decision, so more
+     tail current raised the levels there rather than lowering them.
+  3. Stage 1 loads of about 700 ohm (l = 12 instead of 8.5): 0.73 to 0.77 V, the
+     comparator decides, 41 mV/dB. At the locked ss_cold corner, though, the pair
+     slope falls to 29.2 mV/dB, under the plan's 30 mV/dB, so it was not taken.
+
+- b0_gain_q at (ss, 1.7 V, 125 C, high passives), best figure 0.109 dB against 0.1 dB.
+
+  1. The 13.4 fF neutralisation of the gm cells (in the design): 0.109 dB.
+  2. 14.6 fF: 0.132 dB.
+  3. 12.0 fF: 0.081 dB there, but the I path's b0 gain error rises to 0.114 dB at
+     (ff, 1.7 V, 125 C, low passives), so the miss only moves.
+
+- rs1_reach at (ff, 1.7 V, 125 C, high passives), best figure in the design -0.91 deg.
+
+  1. RS1's base raised and its legs shortened by 0.77, under "Trims coupled through each
+     other end at their limits": the direct search then ended at the codes' ends at
+     ss_hot and ss_cold, and it was taken back.
+  2. RS1's legs at 0.9 of their length: -0.82 deg.
+  3. RS1's legs at 0.8 of their length: -0.72 deg. The margin moves by about 0.1 deg
+     for each 10% of leg conductance, so the legs alone cannot bring the null inside;
+     the phase trim needs a wider base range, which is the open trim_centre item.

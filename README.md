@@ -130,7 +130,8 @@ stands in `signoff/pending` (CI prints it first):
   high passives), the Q path's b0 gain error reads 0.109 dB against 0.1 dB at (ss, 1.7 V,
   125 C, high passives), and at (ss, 1.7 V, -40 C, low passives) the held levels sit at
   0.82 to 0.87 V, where the comparator does not decide, so the phase bench has no figure
-  there. Each of these has one recorded attempt so far, not three.
+  there. Each of these has three recorded attempts in `doc/failures.rst` (Crossings
+  outside the locked corners); none met its row without missing another figure.
 
 ## Layout of the repository
 
