@@ -41,9 +41,9 @@ XCST vsteer vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF
 * BUFFER AND DETECTOR REFERENCES
 XBF vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 60 uA/um
 * The detector's reference is ten 1 um fingers: narrow fingers, whose threshold the
-* detector's tails were sized against, and ten of them for a third of the mismatch. A
-* single 1 um device put about 13 mV of threshold mismatch on vdet, which moved the
-* detector's tails by 15 to 20% and its held level at ss_cold by up to 0.18 V.
+* detector's tails were sized against, and ten times the area for less mismatch. With a
+* single 1 um device, vdet differed by 17 mV between two seeded samples at ss_cold,
+* stage 2's current by 18%, and the comparator's common mode reached 0.91 V in one.
 XDT vdet vdet vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ 13 uA/um
 XCBF vbuf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCDT vdet vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -3,7 +3,7 @@
 * GATE BIAS
 XRGB vdd vgb vss sky130_fd_pr__res_high_po_0p35 l=17 $ 16 kohm, vgb near 1 V
 XMGB vgb vgb tgb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGT tgb vdet sgb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA
+XMGT tgb vdet sgb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 43 uA at tt
 XMGS sgb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT COUPLING
@@ -47,23 +47,23 @@ XM12 s3 en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd
 
 * PULL-UP BIAS
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPS pb vdet spb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
+XMPS pb vdet spb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 23 uA at tt
 XMPE spb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RECTIFIER
 * A clamp diode holds the top of each coupled drain one diode above vss, and a second
 * diode pulls rect down to the bottom, so rect falls by twice the amplitude a side.
 * The bottom dips a little under vss at the largest drives. The diodes are low-threshold
-* devices: with pfet_01v8 the comparator's PMOS pair decides only under about 0.8 V at
-* ss_cold, and two nfet_01v8 drops put the held levels at 0.70 to 0.87 V there under
-* mismatch. The low-threshold drops move them down by about 0.15 V at every corner.
+* devices: the comparator's PMOS pair decides within a clock only under about 0.8 V at
+* ss_cold, and with nfet_01v8 diodes the comparator met 0.70 to 0.87 V there over 16
+* seeded samples. The low-threshold drops sit 0.17 to 0.19 V lower at tt and ss_cold.
 XCX1 d3_p x_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 $ 1 pF, well above the diodes' capacitance
 XCX2 d3_n x_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1
 XMC1 x_p x_p vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6 $ wide, so the diode drops move little with current
 XMC2 x_n x_n vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMD1 rect rect x_p vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMD2 rect rect x_n vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
-XMUP rect pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=15.48 ps=20.64 $ 120 uA pull-up, small against the diodes' current at the smallest drive
+XMUP rect pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=15.48 ps=20.64 $ 128 uA pull-up at tt, small against the diodes' current at the smallest drive
 XC5 rect vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF
 
 * RIPPLE FILTER

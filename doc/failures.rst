@@ -458,9 +458,10 @@ Comparator without a decision at ss_cold under mismatch
   found no transition. The calibration record found the same at 49 of 100 ss_cold
   samples, and the function bench read a tie on its gain pair at ss_cold.
 - Cause: two faults added up. The detector's tails mirror vdet from a single 1 um
-  device in vmps_bias, whose threshold mismatch (about 13 mV) moved stage 2's and
-  stage 3's currents by 15 to 20%; at sample 3 stage 2 went into triode and the held
-  level at the I-only drive rose to 0.91 V. And two nfet_01v8 diode drops put even the
+  device in vmps_bias. Between seeded samples 1 and 3 at ss_cold, vdet differed by
+  17 mV and stage 2's current by 18% (operating points of the model's detector deck);
+  at sample 3 stage 2 sat at the edge of triode and the comparator's common mode rose
+  to 0.91 V. And two nfet_01v8 diode drops put even the
   nominal held levels at 0.71 to 0.74 V at ss_cold, while the comparator's PMOS pair
   decides within its clock only under about 0.8 V there (0.82 V already failed at
   sample 15 of 16 seeded samples, 0.78 V took 8.7 ns).
@@ -491,9 +492,11 @@ Shifter sessions slow at ff_cold
   source stepping at once. The ff_cold session of sample 1 took 74 s against 350 s, and
   its records agree with the earlier run's within 0.05%. The crossings run on commit
   1cd0186 reads the largest steps at (ss, 1.7 V, 125 C, high passives) as 1.44 deg for
-  RS1 and 0.173 dB for RC, where the run on commit f1c35c6 with gmin stepping read
-  2.59 deg and 0.227 dB; the other figures of the qaf_trim and vga_b0 benches at the
-  crossings moved by 0.001 or less.
+  RS1 and 0.173 dB for RC, where the run on commit f1c35c6 read 2.59 deg and 0.227 dB.
+  The option is not the cause: the qaf_trim bench there with gmin stepping back on gives
+  the same 32 code lines and 1.437 deg. What moved those two steps on f1c35c6 was not
+  found; the other figures of the qaf_trim and vga_b0 benches at the crossings moved by
+  0.001 or less.
 
 Crossings outside the locked corners (open)
 -------------------------------------------

@@ -40,7 +40,8 @@ class Shifter:
             f".include {bench.TOP}\n"
             # Each .ac run solves a fresh operating point. At ff_cold both kinds of gmin
             # stepping failed for most of them before source stepping found the point, so
-            # the session goes to source stepping at once: the records agree within 0.05%, five times faster.
+            # the session goes to source stepping at once (ff_cold, one sample: the
+            # records agree within 0.05%, in a fifth of the time).
             ".option gminsteps=0\n"
             + bench.ac_harness(self.vdd) + extra + ".end\n")
         self.session = Session(deck, workdir, workdir / f"{name}.log")
