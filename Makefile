@@ -1,31 +1,51 @@
 # Phase shifter IP: tables, benches and sign-off.
 
+SHELL := /bin/bash
 CONFIG := signoff/vmps.toml
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings r16 calrecord datasheet logic cases clean
+.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings r16 calrecord datasheet logic cases clean icarus
 
 all: phase
 
+# ICARUS
+# The model, the logic bench and the function bench's d_cosim need Icarus Verilog 13 or newer,
+# and d_cosim loads the runtime of the Icarus it was built with. A distribution may put an older
+# one first on PATH, so the first iverilog of version 13 or newer is linked into build/tools with
+# its own vvp, and build/tools goes first on PATH for every recipe.
+ICARUS := $(shell for candidate in $$(type -ap iverilog); do \
+  version=$$("$$candidate" -V 2>/dev/null | sed -n 's/^Icarus Verilog version \([0-9]*\)\..*/\1/p' | head -n 1); \
+  if [ -n "$$version" ] && [ "$$version" -ge 13 ]; then echo "$$candidate"; break; fi; done)
+export PATH := $(CURDIR)/build/tools:$(PATH)
+
+icarus:
+	@if [ -z "$(ICARUS)" ]; then \
+	  echo "error: no Icarus Verilog 13 or newer on PATH; the model, the logic bench and the function bench need it" >&2; \
+	  exit 1; fi
+	@mkdir -p build/tools
+	@ln -sf "$(ICARUS)" build/tools/iverilog
+	@ln -sf "$$(dirname "$(ICARUS)")/vvp" build/tools/vvp
+	@echo "Icarus Verilog: $(ICARUS)"
+
 # The state table is printed even where a row is missed, and signoff's status is kept.
-phase: tables layout
+phase: tables layout icarus
 	@signoff sim $(CONFIG) phase --corner $(CORNER) --samples 0 --out build/sim/phase_$(CORNER); \
 	status=$$?; \
 	grep -E '^(state|band) ' build/sim/phase_$(CORNER)/spec/phase/$(CORNER)/command.log; \
 	exit $$status
 
-function: tables layout
+function: tables layout icarus
 	signoff sim $(CONFIG) function --corner $(CORNER) --samples 0 --out build/sim/function_$(CORNER)
 
-model: tables layout
+model: tables layout icarus
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/sim/model_$(CORNER)
 
 p1db: tables layout
 	signoff sim $(CONFIG) p1db --corner tt --out build/sim/p1db_tt
 
-flow: tables
+flow: tables icarus
 	signoff sim $(CONFIG) flow --out build/sim/flow
 
 tables: codes/vmps_codes.csv rtl/vmps_codes.sv benches/p1db_codes.spice cells/vmps_steer.spice
@@ -36,7 +56,7 @@ cells/vmps_steer.spice: cells/gen/vmps_steer.py
 codes/vmps_codes.csv rtl/vmps_codes.sv &: vmps/codes.py
 	$(PYTHON) -m vmps.codes
 
-benches/p1db_codes.spice: vmps/stimulus.py vmps/bench.py codes/vmps_codes.csv cells/vmps.spice
+benches/p1db_codes.spice: vmps/stimulus.py vmps/bench.py codes/vmps_codes.csv cells/vmps.spice | icarus
 	$(PYTHON) -m vmps.stimulus
 
 # LOGIC BENCH
@@ -44,10 +64,10 @@ benches/p1db_codes.spice: vmps/stimulus.py vmps/bench.py codes/vmps_codes.csv ce
 cases:
 	$(PYTHON) -m vmps.cases
 
-logic: cases
+logic: cases icarus
 	$(PYTHON) benches/logic/run.py --work build/logic
 
-test: tables layout unit signoff
+test: tables layout icarus unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -81,7 +101,7 @@ CROSSING_BENCHES := qaf_trim vga_b0 vga buf det_slope cmp_range dnl phase
 CROSSING_CORNERS := ss_cold_lowres ss_hot_highres ff_hot_lowv ff_hot_lowv_lowres ff_cold_highres
 JOBS ?= 3
 
-crossings: tables layout
+crossings: tables layout icarus
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -n 2 sh -c \
@@ -91,7 +111,7 @@ crossings: tables layout
 	$(PYTHON) -m vmps.records crossings build/crossings --commit "$$(git rev-parse --short HEAD)" \
 	  > build/crossings/table.rst && mv build/crossings/table.rst doc/crossings.rst
 
-r16: tables layout
+r16: tables layout icarus
 	@mkdir -p build/r16
 	$(PYTHON_EXE) layout/vmps_steer.py --feeds build/r16/vmps_steer.spice > build/r16/feeds.txt
 	signoff sim signoff/steer.toml dnl --schematic --corner tt --samples 0 --out build/r16/dnl_without > build/r16/dnl_without.log 2>&1
@@ -106,7 +126,7 @@ CAL_CORNERS ?= tt ss_hot ss_cold ff_cold
 CAL_SAMPLES ?= 100
 CAL_RECORD ?= doc/calibration_record.rst
 
-calrecord: tables layout
+calrecord: tables layout icarus
 	@mkdir -p build/calrecord
 	@for corner in $(CAL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --samples $(CAL_SAMPLES) -j $(JOBS) \

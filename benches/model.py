@@ -13,6 +13,39 @@ from vmps.spice import SpiceError                          # noqa: E402
 from vmps.trim import Shifter                              # noqa: E402
 
 
+def converged(result):
+    return result.done == 1 and result.error == 0
+
+
+def report(result, h_i, h_q):
+    """Figure lines of one calibration. One that ended without cal_done gives no
+    calibration figure, because the system rejects or retries such a part."""
+    transistor_gain, transistor_phase = measure.iq_imbalance(h_i, h_q)
+    lines = [f"cal_done = {result.done}", f"cal_error = {result.error}",
+             f"trim_rs1_code = {result.trims['rs1']}", f"trim_rc_code = {result.trims['rc']}",
+             f"transistor_iq_phase_deg = {transistor_phase:.3f}",
+             f"transistor_iq_gain_db = {transistor_gain:.3f}"]
+    if not converged(result):
+        lines.append(f"calibration failed (cal_done {result.done}, cal_error {result.error}"
+                     f" after {result.clocks} clocks): no calibration figure")
+        return lines
+
+    cal_gain, cal_phase = measure.iq_imbalance(result.iq["i"], result.iq["q"])
+    backoff_phase, backoff_gain, _ = measure.rms_errors(
+        [result.states["backoff"][k] for k in range(codes.STATES)])
+    max_phase, max_gain, _ = measure.rms_errors([result.states["max"][k] for k in range(codes.STATES)])
+    lines += [f"cal_clocks = {result.clocks}",
+              f"cal_phase_deg = {abs(cal_phase):.3f}",
+              f"cal_gain_db = {abs(cal_gain):.3f}",
+              f"cal_phase_signed_deg = {cal_phase:.3f}",
+              f"cal_gain_signed_db = {cal_gain:.3f}",
+              f"model_rms_phase_deg = {max_phase:.3f}",
+              f"model_rms_gain_db = {max_gain:.3f}",
+              f"backoff_rms_phase_deg = {backoff_phase:.3f}",
+              f"backoff_rms_gain_db = {backoff_gain:.3f}"]
+    return lines
+
+
 def main():
     env = bench.signoff_env()
     seed = noise_seed()
@@ -30,15 +63,10 @@ def main():
         return 2
 
     try:
-        cal_gain, cal_phase = measure.iq_imbalance(result.iq["i"], result.iq["q"])
-        backoff_phase, backoff_gain, _ = measure.rms_errors(
-            [result.states["backoff"][k] for k in range(codes.STATES)])
-        max_phase, max_gain, _ = measure.rms_errors([result.states["max"][k] for k in range(codes.STATES)])
-        transistor_gain, transistor_phase = measure.iq_imbalance(h_i, h_q)
+        lines = report(result, h_i, h_q)
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-
     for clock, step, first, second in result.decisions:
         print(f"decision at clock {clock}: {step} {first} {second}")
     for clock, rs1, rc in result.traces:
@@ -61,21 +89,7 @@ def main():
     print(f"cmp_common_v = {records['cmp_common']:.2f}")
     print(f"cmp_decision_ns = {records['cmp_decision'] * 1e9:.2f}")
     print(f"seed = {seed}")
-    print(f"cal_done = {result.done}")
-    print(f"cal_error = {result.error}")
-    print(f"cal_clocks = {result.clocks}")
-    print(f"trim_rs1_code = {trims['rs1']}")
-    print(f"trim_rc_code = {trims['rc']}")
-    print(f"cal_phase_deg = {abs(cal_phase):.3f}")
-    print(f"cal_gain_db = {abs(cal_gain):.3f}")
-    print(f"cal_phase_signed_deg = {cal_phase:.3f}")
-    print(f"cal_gain_signed_db = {cal_gain:.3f}")
-    print(f"transistor_iq_phase_deg = {transistor_phase:.3f}")
-    print(f"transistor_iq_gain_db = {transistor_gain:.3f}")
-    print(f"model_rms_phase_deg = {max_phase:.3f}")
-    print(f"model_rms_gain_db = {max_gain:.3f}")
-    print(f"backoff_rms_phase_deg = {backoff_phase:.3f}")
-    print(f"backoff_rms_gain_db = {backoff_gain:.3f}")
+    print("\n".join(lines))
     return 0
 
 

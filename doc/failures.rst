@@ -534,3 +534,26 @@ them is in the design.
   3. RS1's legs at 0.8 of their length: -0.72 deg. The margin moves by about 0.1 deg
      for each 10% of leg conductance, so the legs alone cannot bring the null inside;
      the phase trim needs a wider base range, which is the open trim_centre item.
+
+b0 neutralisation followed the passive corner
+---------------------------------------------
+
+- Symptom: the Q path's two b0 states differed by 0.109 dB from an exact half at
+  (ss, 1.7 V, 125 C, high passives), against 0.1 dB. Three attempts on the size of the
+  13.4 fF MIM neutralisation only moved the miss to the I path at another crossing.
+- Cause: the MIM capacitor follows the passive corner (+/-11.5%), while the gm device's
+  Cgd (14.3 to 15.4 fF) follows the MOS corner and its bias.
+- Fix: the MIMs are replaced by off nfet_01v8 dummies of the gm cell's own finger, one on
+  every gm drain, gated from the opposite input with the source tied to the gate, so
+  their drain overlap sees the gm device's own Vgd. We tried 54, 50 and 52 um (vga_b0
+  at the four locked corners and five crossings, uncommitted cells on commit 2afd78f):
+  54 um gave 0.43 deg at (ff, 1.7 V, 125 C, high passives), 50 um 0.080 dB at (ff,
+  1.9 V, -40 C, high passives), and 52 um, which we keep, gives at most 0.34 deg and
+  0.097 dB over all nine points. The tied sources add about 8 fF of junction to each gm
+  gate per cell.
+- Open: at (ff, 1.7 V, 125 C, high passives) the I path at N_P 31 alone reads 0.097 dB
+  and -0.15 deg, where N_P 25 and 21 read 0.056 and 0.060 dB and +0.23 deg, and its gm
+  gate turns 0.39 deg between the b0 states for that code only. The figure repeats
+  within one session and is 0.060 dB with the dummies' source area 0.58 um2 smaller, so
+  it looks like an ill-conditioned operating point rather than a circuit effect. It was
+  not investigated further.

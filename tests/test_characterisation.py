@@ -157,6 +157,10 @@ FIGURES = "cal_done = {done}\ncal_error = 0\ncal_phase_deg = {phase}\ncal_gain_d
           "cal_clocks = {clocks}\ntrim_rs1_code = 7\ntrim_rc_code = 9\n"
 
 
+OUTCOME = "cal_done = {done}\ncal_error = {error}\ntrim_rs1_code = 0\ntrim_rc_code = 0\n" \
+          "calibration failed: no calibration figure\n"
+
+
 def write_sample(folder, corner, seed, text):
     run = folder / corner / "spec" / "model" / f"{corner}_sample_{seed}"
     run.mkdir(parents=True)
@@ -167,14 +171,25 @@ def test_cal_record_counts_and_lists_failures(tmp_path):
     write_sample(tmp_path, "tt", 1, FIGURES.format(done=1, phase=0.4, gain=0.05, clocks=171))
     write_sample(tmp_path, "tt", 2, FIGURES.format(done=1, phase=2.6, gain=0.05, clocks=171))
     write_sample(tmp_path, "tt", 3, "error: ngspice ended early\n")
-    write_sample(tmp_path, "ss_hot", 1, FIGURES.format(done=0, phase=0.1, gain=0.45, clocks=171))
+    write_sample(tmp_path, "ss_hot", 1, OUTCOME.format(done=0, error=1))
+    write_sample(tmp_path, "ss_hot", 2, FIGURES.format(done=1, phase=0.1, gain=0.45, clocks=171))
     text = records.cal(tmp_path)
     row = next(line for line in text.splitlines() if line.startswith("tt "))
     assert row.split()[:7] == ["tt", "3", "2", "1", "2", "2", "1"]
+    row = next(line for line in text.splitlines() if line.startswith("ss_hot "))
+    assert row.split()[:10] == ["ss_hot", "2", "1", "1", "0", "1", "0", "0.1", "0.45", "171"]
     assert "- tt, sample 2 at RS1 7, RC 9: cal_phase_deg 2.6 (limit 2)" in text
     assert "- tt, sample 3: run failed (error: ngspice ended early)" in text
-    assert "cal_done 0, cal_error 0" in text and "cal_gain_db 0.45 (limit 0.4)" in text
+    assert "- ss_hot, sample 1 at RS1 0, RC 0: cal_done 0, cal_error 1" in text
+    assert "- ss_hot, sample 2 at RS1 7, RC 9: cal_gain_db 0.45 (limit 0.4)" in text
     assert "- tt, sample 1" not in text
+
+
+def test_cal_record_converged_sample_without_figures_fails(tmp_path):
+    write_sample(tmp_path, "tt", 1, OUTCOME.format(done=1, error=0))
+    text = records.cal(tmp_path)
+    assert "- tt, sample 1: run failed" in text
+    assert next(line for line in text.splitlines() if line.startswith("tt ")).split()[2] == "0"
 
 
 def test_cal_record_without_runs_fails(tmp_path):

@@ -174,16 +174,17 @@ def r16(folder):
 # CALIBRATION RECORD
 CAL_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CAL_LIMITS = {"cal_phase_deg": 2.0, "cal_gain_db": 0.4, "cal_clocks": 200}
-CAL_FIGURES = ("cal_done", "cal_error", "cal_phase_deg", "cal_gain_db", "cal_clocks",
-               "trim_rs1_code", "trim_rc_code")
+CAL_OUTCOME = ("cal_done", "cal_error", "trim_rs1_code", "trim_rc_code")
+CAL_FIGURES = CAL_OUTCOME + ("cal_phase_deg", "cal_gain_db", "cal_clocks")
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 
 
 def cal_samples(folder, corner):
     """Figures of every sample run of the model bench at one corner, by seed.
 
-    A run that printed none of the figures keeps the last line of its log, so the record
-    can list it as a failure with its cause.
+    A run that printed no outcome, or a converged one without its figures, keeps the last
+    line of its log, so the record can list it as a failure with its cause. A calibration
+    that ended without cal_done prints no calibration figure.
     """
     runs = Path(folder) / corner / "spec" / "model"
     if not runs.is_dir():
@@ -196,7 +197,8 @@ def cal_samples(folder, corner):
         log = run / "command.log"
         text = log.read_text() if log.is_file() else ""
         values = figures(text)
-        missing = [name for name in CAL_FIGURES if name not in values]
+        needed = CAL_FIGURES if converged(values) else CAL_OUTCOME
+        missing = [name for name in needed if name not in values]
         if missing:
             lines = [line.strip() for line in text.splitlines() if line.strip()]
             values = {"fault": lines[-1] if lines else "no output"}
@@ -206,13 +208,17 @@ def cal_samples(folder, corner):
     return samples
 
 
+def converged(values):
+    return values.get("cal_done") == 1 and values.get("cal_error") == 0
+
+
 def cal_failures(values):
     """Reasons a sample misses the calibration rows, empty when it meets them all."""
     if "fault" in values:
         return [f"run failed ({values['fault']})"]
     reasons = []
-    if values["cal_done"] != 1 or values["cal_error"] != 0:
-        reasons.append(f"cal_done {values['cal_done']:.0f}, cal_error {values['cal_error']:.0f}")
+    if not converged(values):
+        return [f"cal_done {values['cal_done']:.0f}, cal_error {values['cal_error']:.0f}"]
     for name, limit in CAL_LIMITS.items():
         if not values[name] <= limit:
             reasons.append(f"{name} {format_value(values[name])} (limit {format_value(limit)})")
@@ -227,15 +233,14 @@ def cal(folder, commit=None):
     body, failed = [], []
     for corner in corners:
         samples = cal_samples(folder, corner)
-        ran = [values for values in samples.values() if "fault" not in values]
+        ran = [values for values in samples.values() if converged(values)]
 
         def count(test):
             return str(sum(1 for values in ran if test(values)))
 
         worst = [format_value(max(values[name] for values in ran)) if ran else "none"
                  for name in CAL_LIMITS]
-        body.append([corner, str(len(samples)),
-                     count(lambda v: v["cal_done"] == 1 and v["cal_error"] == 0),
+        body.append([corner, str(len(samples)), str(len(ran)),
                      count(lambda v: v["cal_phase_deg"] <= CAL_LIMITS["cal_phase_deg"]),
                      count(lambda v: v["cal_gain_db"] <= CAL_LIMITS["cal_gain_db"]),
                      count(lambda v: v["cal_clocks"] <= CAL_LIMITS["cal_clocks"]),
@@ -255,7 +260,9 @@ def cal(folder, commit=None):
              "every corner into ``build/calrecord/CORNER`` and this table is written from those runs",
              "by ``python3 -m vmps.records cal build/calrecord``. A sample passes when it ends with",
              "cal_done and no cal_error, with cal_phase at most 2 deg, cal_gain at most 0.4 dB and",
-             "cal_clocks at most 200. A run that failed counts as a failure."]
+             "cal_clocks at most 200. A run that failed counts as a failure, and a calibration that",
+             "ended without cal_done gives no figure, so the phase, gain and clock columns and the",
+             "worst figures count converged samples only."]
     if commit:
         lines.append(f"The runs below were made on commit {commit}.")
     lines.append("")

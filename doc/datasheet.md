@@ -39,7 +39,7 @@ serve the calibration and are powered down after it.
 
 | Pin | Direction | Function |
 |---|---|---|
-| rfin_p, rfin_n | in | RF input, 0 V DC, from a 50 ohm source a side; 10 pF MIM DC blocks inside |
+| rfin_p, rfin_n | in | RF input, 0 V DC, from a 50 ohm source a side; 12.8 pF MIM DC blocks inside (80 x 80 um cap_mim_m3_1) |
 | rfout_p, rfout_n | out | RF output, open drains, each loaded by 50 ohm to vdd |
 | iref | in | bias reference, 20 uA into the pin |
 | i_s0..9, i_sb0..9, q_s0..9, q_sb0..9 | in | steering segments of each path (0..2 LSB units, 3..9 MSB cells of four), straight and crossed |
