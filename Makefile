@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings r16 calrecord datasheet logic cases clean icarus
+.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings r16 calrecord drift datasheet logic cases clean icarus
 
 all: phase
 
@@ -134,6 +134,18 @@ calrecord: tables layout icarus
 	  echo "$$corner exit $$?"; done
 	$(PYTHON) -m vmps.records cal build/calrecord --commit "$$(git rev-parse --short HEAD)" \
 	  > build/calrecord/table.rst && mv build/calrecord/table.rst $(CAL_RECORD)
+
+# The model calibrates at one temperature and the transistors run at another, at 1.7 V,
+# for each process: the trims' drift with temperature, into doc/drift_record.rst.
+DRIFT_CORNERS := tt_m40 tt_27 tt_125 ss_m40 ss_27 ss_125 ff_m40 ff_27 ff_125
+
+drift: tables layout icarus
+	@mkdir -p build/drift
+	@for corner in $(DRIFT_CORNERS); do echo $$corner; done | xargs -P $(JOBS) -I{} sh -c \
+	  'signoff sim benches/drift/drift.toml drift --corner {} --samples 0 --out build/drift/{} \
+	   > build/drift/{}.log 2>&1; echo "{} exit $$?"'
+	$(PYTHON) -m vmps.records drift build/drift --commit "$$(git rev-parse --short HEAD)" \
+	  > build/drift/table.rst && mv build/drift/table.rst doc/drift_record.rst
 
 # DATASHEET
 # The results table and curves of doc/datasheet.md from a finished signoff run of

@@ -24,6 +24,13 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 2
     trims = calibration.trims
+    print(f"cal_done = {calibration.done}")
+    print(f"cal_error = {calibration.error}")
+    if calibration.done != 1 or calibration.error != 0:
+        # a part whose calibration fails is rejected, so its residual is no figure of the design
+        print(f"error: the calibration ended without cal_done (cal_done {calibration.done},"
+              f" cal_error {calibration.error}, RS1 {trims['rs1']}, RC {trims['rc']})", file=sys.stderr)
+        return 1
 
     shifter = Shifter(env)
     try:
@@ -63,8 +70,6 @@ def main():
     for f in frequencies:
         print(f"band {f / 1e9:.2f} GHz: rms phase {by_frequency[f]:.2f} deg")
     qaf, vga, out = blocks["qaf"], blocks["vga"], blocks["out"]
-    print(f"cal_done = {calibration.done}")
-    print(f"cal_error = {calibration.error}")
     print(f"trim_{GAIN_TRIM}_code = {trims[GAIN_TRIM]}")
     print(f"trim_{PHASE_TRIM}_code = {trims[PHASE_TRIM]}")
     print(f"iq_gain_db = {iq_gain:.3f}")
@@ -77,6 +82,8 @@ def main():
     print(f"band_rms_phase_deg = {band_worst:.3f}")
     print(f"band_worst_ghz = {band_frequency / 1e9:.2f}")
     print(f"gain_db = {measure.lowest_gain_db(centre):.2f}")
+    print(f"element_gain_db = {20 * math.log10(abs(centre[0])):.3f}")
+    print(f"element_phase_deg = {math.degrees(cmath.phase(centre[0])):.3f}")
     print(f"model_agreement_deg = {agreement:.3f}")
     print(f"ac_runs = {shifter.runs}")
     return 0

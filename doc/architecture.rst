@@ -221,7 +221,11 @@ Bias
 vcm is not a plain diode. A diode at Vds = vcm would set the L = 0.15 um gm cells about
 30% low, because their drains sit near 0.4 V, so vcm is taken from a replica stack of
 gm fingers, a switch and a steering device whose top drain is tied to vcm. This is a
-local loop whose one pole is the vcm decoupling capacitor. The vga block bench ramps
+local loop whose one pole is the vcm decoupling capacitor. The replica's threshold draw
+moves every gm cell of both paths together, so the replica has 54 gm fingers at the gm
+cells' density, and the buffer's reference 16 of the buffer's fingers. With the reference
+mirror at 80 uA, the gain and insertion phase of state 0 spread by 0.16 dB and 0.35 deg
+over six mismatch samples at tt (rows element_gain_sigma and element_phase_sigma). The vga block bench ramps
 the supply from 0 V and checks that vcm and vsteer reach their operating point.
 
 Layout

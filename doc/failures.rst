@@ -557,3 +557,19 @@ b0 neutralisation followed the passive corner
   within one session and is 0.060 dB with the dummies' source area 0.58 um2 smaller, so
   it looks like an ill-conditioned operating point rather than a circuit effect. It was
   not investigated further.
+
+Elements of an array did not match
+----------------------------------
+
+- Symptom: over six mismatch samples at tt the gain of state 0 spread by 0.47 dB and its
+  insertion phase by 0.87 deg (one sigma, phase bench ``--samples 6`` on commit f662dc5),
+  which the I/Q calibration does not touch.
+- Cause: every gm cell of both paths takes its bias from one vcm replica of three 2 um
+  fingers, so the replica's threshold draw moves all of them together. The buffer's
+  reference was a single 1 um finger for its 92, and the reference mirror a 4/1 um pair.
+- Fix: the replica has 54 fingers at the gm cells' density (900 uA), the buffer's
+  reference 16 fingers (960 uA), the input mirror 16/4 um and the PMOS reference 96 um at
+  80 uA. A first step (27 replica fingers, 8 buffer fingers, PMOS reference unchanged)
+  gave 0.29 dB and 0.54 deg. The final sizes give 0.16 dB and 0.35 deg over the same six
+  samples (phase bench ``--samples 6`` at tt, uncommitted cells on commit f662dc5), for
+  1.8 mA more from the supply: the idle power at tt reads 41.9 mW (block bench powerup).

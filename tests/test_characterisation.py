@@ -267,3 +267,32 @@ def test_cal_record_worst_in_either_order(tmp_path, first, second):
         write_sample(tmp_path, "ff_cold", seed, FIGURES.format(done=1, phase=phase, gain=gain, clocks=150 + seed))
     row = next(line for line in records.cal(tmp_path).splitlines() if line.startswith("ff_cold "))
     assert row.split()[7:] == ["2.6", "0.3", "152"]
+
+
+# DRIFT RECORD
+
+DRIFT = "cal_done = {done}\nrms_phase_at_m40_deg = {cold}\nrms_phase_at_27_deg = 0.7\nrms_phase_at_125_deg = {hot}\n"
+
+
+def write_drift(folder, corner, text):
+    run = folder / corner / "spec" / "drift" / corner
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(text)
+
+
+def test_drift_record_rows_and_misses(tmp_path):
+    write_drift(tmp_path, "tt_27", DRIFT.format(done=1, cold=0.9, hot=2.6))
+    write_drift(tmp_path, "ss_m40", DRIFT.format(done=0, cold=0.5, hot=0.5))
+    write_drift(tmp_path, "ff_125", "error: ngspice ended early\n")
+    text = records.drift(tmp_path)
+    assert next(line for line in text.splitlines() if line.startswith("tt ")).split() == \
+        ["tt", "27", "C", "0.9", "0.7", "2.6"]
+    assert "- tt, calibrated at 27 C, run at 125 C: 2.6 deg" in text
+    assert "- tt, calibrated at 27 C, run at -40 C" not in text
+    assert "- ss_m40: no figure (cal_done 0.0)" in text
+    assert "- ff_125: no figure (cal_done none)" in text
+
+
+def test_drift_record_without_runs_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.drift(tmp_path)

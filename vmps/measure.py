@@ -145,6 +145,30 @@ def tone_phasor(times, values, frequency, start, stop):
     return 2 * total / (stop - start)
 
 
+def settle_time(times, values, tolerance, tail):
+    """Last time a waveform leaves a band of +/-tolerance about its final value, which is
+    the mean over the last tail seconds. A waveform still moving over that tail fails."""
+    if len(times) != len(values) or len(times) < 10:
+        raise MeasureError("settle_time needs matching time and value lists of 10 points or more")
+    if tolerance <= 0 or tail <= 0:
+        raise MeasureError("settle_time needs a positive tolerance and tail")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasureError("settle_time: the waveform is not finite")
+    end = times[-1]
+    last = [v for t, v in zip(times, values) if t >= end - tail]
+    if len(last) < 3 or times[0] > end - tail:
+        raise MeasureError("settle_time: the tail holds fewer than three points")
+    if max(last) - min(last) > tolerance:
+        raise MeasureError(f"settle_time: still moving by {max(last) - min(last):.3g} over the tail")
+    final = sum(last) / len(last)
+    settled = times[0]
+    for t, v in zip(times, values):
+        if abs(v - final) > tolerance:
+            settled = t
+    return settled, final
+
+
 def read_wrdata(path, count, least=100):
     """ngspice wrdata output of count vectors: a time column before every value column."""
     try:
