@@ -12,12 +12,14 @@ module vmps_model (
   input  logic       bq0b,
   input  logic [3:0] rs1_t,
   input  logic [3:0] rc_t,
+  input  logic [1:0] cp_t,
   input  logic       hold_a,
   input  logic       hold_b,
   input  logic       det_reset,
   input  logic       det_en,
   input  logic       cmp_clk,
-  output logic       cmp_out
+  output logic       cmp_out,
+  output logic       cmp_valid
 );
 
   // BENCH VARIABLES
@@ -30,11 +32,13 @@ module vmps_model (
   real nan;
   localparam int I = 0, Q = 1;
   localparam int MAX_POINTS = 512;
+  localparam int MAX_LEVELS = 16;
 
   // PARAMETERS
   real rs1_db [0:1][0:15], rs1_deg [0:1][0:15];   // qaf_rs1, RC at 8
   real rc_db [0:1][0:15], rc_deg [0:1][0:15];     // qaf_rc, RS1 at 8
   real corner_db [0:1][0:1][0:1], corner_deg [0:1][0:1][0:1];
+  real coarse_db [0:1][0:3], coarse_deg [0:1][0:3];   // qaf_cp, over code 2; 0 where absent
   real seg_re [0:1][0:9], seg_im [0:1][0:9];
   real b0_re [0:1], b0_im [0:1];
   real buf_re, buf_im;
@@ -42,6 +46,8 @@ module vmps_model (
   int  det_points [0:1];
   real det_reset_level, det_tau, det_droop;
   real cmp_trip, cmp_noise;
+  real resolve_level [0:MAX_LEVELS-1], resolve_difference [0:MAX_LEVELS-1], resolve_time [0:MAX_LEVELS-1];
+  int  resolve_points = 0;
   int  seed = 1;
   bit  loaded = 0;
 
@@ -51,7 +57,7 @@ module vmps_model (
   string words [0:15];
   int    word_count;
   string kind;                    // first word of the record
-  bit    seen_rs1 [0:15], seen_rc [0:15], seen_corner [0:1][0:1];
+  bit    seen_rs1 [0:15], seen_rc [0:15], seen_corner [0:1][0:1], seen_coarse [0:3];
   bit    seen_seg [0:1][0:9], seen_b0 [0:1];
   bit    seen_buf, seen_det_reset, seen_det_tau, seen_det_droop, seen_cmp_trip, seen_cmp_noise;
 
@@ -174,6 +180,15 @@ module vmps_model (
       corner_deg[I][first / 15][second / 15] = deg_of(number(3), number(4));
       corner_db[Q][first / 15][second / 15] = db_of(number(5), number(6));
       corner_deg[Q][first / 15][second / 15] = deg_of(number(5), number(6));
+    end else if (kind == "qaf_cp") begin
+      expect_fields(6);
+      first = code(1, 0, 3);
+      if (seen_coarse[first]) $fatal(1, "%s:%0d: qaf_cp %0d twice", params_file, line_number, first);
+      seen_coarse[first] = 1;
+      coarse_db[I][first] = db_of(number(2), number(3));
+      coarse_deg[I][first] = deg_of(number(2), number(3));
+      coarse_db[Q][first] = db_of(number(4), number(5));
+      coarse_deg[Q][first] = deg_of(number(4), number(5));
     end else if (kind == "seg_i" || kind == "seg_q") begin
       expect_fields(4);
       node = kind == "seg_i" ? I : Q;
@@ -236,6 +251,20 @@ module vmps_model (
       seen_cmp_noise = 1;
       cmp_noise = number(1);
       if (cmp_noise < 0.0) $fatal(1, "%s:%0d: cmp_noise must not be negative", params_file, line_number);
+    end else if (kind == "cmp_resolve") begin
+      expect_fields(4);
+      first = resolve_points;
+      if (first == MAX_LEVELS) $fatal(1, "%s:%0d: more than %0d cmp_resolve levels", params_file,
+                                      line_number, MAX_LEVELS);
+      resolve_level[first] = number(1);
+      resolve_difference[first] = number(2);
+      resolve_time[first] = number(3);
+      if (first > 0 && resolve_level[first] <= resolve_level[first - 1])
+        $fatal(1, "%s:%0d: cmp_resolve levels must rise", params_file, line_number);
+      if (resolve_difference[first] < 0.0 || resolve_time[first] <= 0.0)
+        $fatal(1, "%s:%0d: cmp_resolve takes a difference of 0 or more and a positive time",
+               params_file, line_number);
+      resolve_points = first + 1;
     end else begin
       $fatal(1, "%s:%0d: unknown record '%s'", params_file, line_number, kind);
     end
@@ -300,6 +329,7 @@ module vmps_model (
     require(seen_det_droop, "det_droop");
     require(seen_cmp_trip, "cmp_trip");
     require(seen_cmp_noise, "cmp_noise");
+    require(resolve_points >= 1, "cmp_resolve");
 
     // corners over the product of the tables
     for (int node = 0; node < 2; node++)
@@ -337,7 +367,7 @@ module vmps_model (
   // Every segment and b0 line against its complement, and no X or Z. The reduction XOR
   // stands in for $isunknown, which reads all-ones vectors of some widths as unknown in Icarus.
   function automatic bit codes_valid();
-    return (^{i_s, i_sb, q_s, q_sb, bi0, bi0b, bq0, bq0b, rs1_t, rc_t}) !== 1'bx
+    return (^{i_s, i_sb, q_s, q_sb, bi0, bi0b, bq0, bq0b, rs1_t, rc_t, cp_t}) !== 1'bx
            && (i_s ^ i_sb) == 10'h3ff && (q_s ^ q_sb) == 10'h3ff && (bi0 ^ bi0b) && (bq0 ^ bq0b);
   endfunction
 
@@ -360,8 +390,9 @@ module vmps_model (
       steer_im = y;
     end
 
-    gain = $pow(10.0, trim_db(node, rs1_t, rc_t) / 20.0);
-    angle = trim_deg(node, rs1_t, rc_t) * 3.141592653589793 / 180.0;
+    // trims, then the coarse range
+    gain = $pow(10.0, (trim_db(node, rs1_t, rc_t) + coarse_db[node][cp_t]) / 20.0);
+    angle = (trim_deg(node, rs1_t, rc_t) + coarse_deg[node][cp_t]) * 3.141592653589793 / 180.0;
     re = gain * (steer_re * $cos(angle) - steer_im * $sin(angle));
     im = gain * (steer_re * $sin(angle) + steer_im * $cos(angle));
   endtask
@@ -442,7 +473,7 @@ module vmps_model (
     evaluate();
   end
 
-  always @(i_s, i_sb, q_s, q_sb, bi0, bi0b, bq0, bq0b, rs1_t, rc_t,
+  always @(i_s, i_sb, q_s, q_sb, bi0, bi0b, bq0, bq0b, rs1_t, rc_t, cp_t,
            hold_a, hold_b, det_reset, det_en, tone_v)
     if (loaded) evaluate();
 
@@ -454,7 +485,7 @@ module vmps_model (
 
   // FAULTS
   // Checked 1 ps after each change, once every line of the time step has arrived.
-  always @(i_s, i_sb, q_s, q_sb, bi0, bi0b, bq0, bq0b, rs1_t, rc_t,
+  always @(i_s, i_sb, q_s, q_sb, bi0, bi0b, bq0, bq0b, rs1_t, rc_t, cp_t,
            hold_a, hold_b, det_reset, det_en) begin
     #0.001;
     if (!codes_valid() || next_mode(hold_a) == FAULTED || next_mode(hold_b) == FAULTED)
@@ -463,17 +494,59 @@ module vmps_model (
 
   // COMPARATOR
   // StrongARM with its SR latch. The trip point comes from the comparator deck's bisection,
-  // and the input noise is an estimate from its .noise run, drawn once a decision.
+  // and the input noise is an estimate from its .noise run, drawn once a decision. The latch
+  // fires only where the difference past the trip point reaches the smallest one that decides
+  // at that held level, and only if its decision time ends while cmp_clk is still high.
+  // Otherwise cmp_valid stays low and cmp_out keeps its last state.
+  function automatic real resolve_at(real held, bit time_column);
+    int  k = 1;
+    real low, high;
+    if (resolve_points == 1 || held <= resolve_level[0])
+      return time_column ? resolve_time[0] : resolve_difference[0];
+    if (held >= resolve_level[resolve_points - 1])
+      return time_column ? resolve_time[resolve_points - 1] : resolve_difference[resolve_points - 1];
+    while (held > resolve_level[k]) k++;
+    low = time_column ? resolve_time[k - 1] : resolve_difference[k - 1];
+    high = time_column ? resolve_time[k] : resolve_difference[k];
+    return low + (high - low) * (held - resolve_level[k - 1]) / (resolve_level[k] - resolve_level[k - 1]);
+  endfunction
+
+  int  compares = 0;
+  real decision_delay;
+  bit  decision;
+
+  initial cmp_valid = 1'b0;
+
   always @(posedge cmp_clk) begin
-    real difference, noise;
+    real difference, noise, held, past_trip;
+    int  this_compare;
+    compares++;
+    this_compare = compares;
     difference = level_at(1, $realtime * 1e-9) - level_at(0, $realtime * 1e-9);
+    held = (level_at(0, $realtime * 1e-9) + level_at(1, $realtime * 1e-9)) / 2.0;
     noise = cmp_noise * $dist_normal(seed, 0, 1000000) * 1e-6;
     if (cmp_clk !== 1'b1 || difference != difference) begin
       cmp_out <= 1'bx;
+      cmp_valid <= 1'bx;
       faults += 1;
     end else begin
-      cmp_out <= difference > cmp_trip + noise;
+      past_trip = difference - cmp_trip - noise;
+      if ((past_trip < 0.0 ? -past_trip : past_trip) >= resolve_at(held, 0)) begin
+        decision = past_trip > 0.0;
+        decision_delay = resolve_at(held, 1) * 1e9;
+        fork
+          begin
+            #(decision_delay);
+            if (cmp_clk === 1'b1 && compares == this_compare) begin
+              cmp_out = decision;
+              cmp_valid = 1'b1;
+            end
+          end
+        join_none
+      end
     end
   end
+
+  always @(negedge cmp_clk) cmp_valid = 1'b0;
 
 endmodule

@@ -1,4 +1,4 @@
-// Control of the phase shifter: phase-state codes, trims and the start-up calibration.
+// Control of the phase shifter: phase-state codes, trims, coarse phase range and the start-up calibration.
 module vmps_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -6,6 +6,7 @@ module vmps_ctrl (
   input  logic [4:0] phase_state,
   input  logic       backoff,
   input  logic       cmp_out,
+  input  logic       cmp_valid,
   output logic [9:0] i_s,
   output logic [9:0] i_sb,
   output logic [9:0] q_s,
@@ -16,6 +17,7 @@ module vmps_ctrl (
   output logic       bq0b,
   output logic [3:0] rs1_t,
   output logic [3:0] rc_t,
+  output logic [1:0] cp_t,
   output logic       hold_a,
   output logic       hold_b,
   output logic       det_reset,
@@ -28,7 +30,7 @@ module vmps_ctrl (
   logic [1:0]  reset_sync;
   logic        rst_n_sync;
   logic [2:0]  start_sync;
-  logic [2:0]  code_select;
+  logic [3:0]  code_select;
   logic [43:0] codes_d, codes_reset;
 
   // RESET AND START
@@ -53,9 +55,11 @@ module vmps_ctrl (
     .rst_n       (rst_n_sync),
     .start       (start_sync[1] & ~start_sync[2]),
     .cmp_out     (cmp_out),
+    .cmp_valid   (cmp_valid),
     .code_select (code_select),
     .rs1         (rs1_t),
     .rc          (rc_t),
+    .cp          (cp_t),
     .hold_a      (hold_a),
     .hold_b      (hold_b),
     .det_reset   (det_reset),
@@ -85,7 +89,7 @@ module vmps_ctrl (
   vmps_codes u_reset_codes (
     .phase_state (5'd0),
     .backoff     (1'b0),
-    .select      (3'd0),
+    .select      (4'd0),
     .i_s         (codes_reset[9:0]),
     .i_sb        (codes_reset[19:10]),
     .q_s         (codes_reset[29:20]),

@@ -1,4 +1,5 @@
 import filecmp
+import re
 
 import pytest
 
@@ -81,3 +82,47 @@ def test_rtl_table_block_must_exist(tmp_path):
     tables = {name: codes.read_table(name=name) for name in ("max", "backoff")}
     with pytest.raises(ValueError):
         codes.write_rtl(broken, tables)
+
+
+def test_limit_pairs_balance_inside_the_rows():
+    # the angle pairs within 2 deg of quadrature and the gain pairs within 0.4 dB, on the
+    # safe side, wherever the other imbalance lies within its own row
+    for gain_db in (-0.4, 0.0, 0.4):
+        obtuse = codes.residual_balance(codes.vector("obtuse sum"), codes.vector("obtuse difference"),
+                                        gain_db=gain_db)
+        acute = codes.residual_balance(codes.vector("acute sum"), codes.vector("acute difference"),
+                                       gain_db=gain_db)
+        assert 91.5 < obtuse < 92.0 and 88.0 < acute < 88.5
+    for angle_deg in (88.0, 90.0, 92.0):
+        above = codes.residual_balance(codes.vector("gain above I"), codes.vector("gain above Q"),
+                                       angle_deg=angle_deg)
+        below = codes.residual_balance(codes.vector("gain below I"), codes.vector("gain below Q"),
+                                       angle_deg=angle_deg)
+        assert 0.3 < above < 0.4 and -0.4 < below < -0.3
+
+
+def test_limit_pairs_name_the_passing_side():
+    # obtuse sum louder below its balance, gain above I louder while Q is not too strong
+    assert codes.level_difference(codes.vector("obtuse sum"), codes.vector("obtuse difference"), 91.0, 0) > 0
+    assert codes.level_difference(codes.vector("obtuse sum"), codes.vector("obtuse difference"), 93.0, 0) < 0
+    assert codes.level_difference(codes.vector("acute difference"), codes.vector("acute sum"), 89.0, 0) > 0
+    assert codes.level_difference(codes.vector("acute difference"), codes.vector("acute sum"), 87.0, 0) < 0
+    assert codes.level_difference(codes.vector("gain above I"), codes.vector("gain above Q"), 90, 0.2) > 0
+    assert codes.level_difference(codes.vector("gain above I"), codes.vector("gain above Q"), 90, 0.6) < 0
+    assert codes.level_difference(codes.vector("gain below Q"), codes.vector("gain below I"), 90, -0.2) > 0
+    assert codes.level_difference(codes.vector("gain below Q"), codes.vector("gain below I"), 90, -0.6) < 0
+
+
+def test_residual_balance_refuses_a_pair_that_never_balances():
+    with pytest.raises(ValueError):
+        codes.residual_balance(codes.I_ONLY, codes.vector("tone weak"), gain_db=0.0)
+
+
+def test_sequencer_selects_match_the_vectors():
+    text = (codes.RTL_PATH.parent / "vmps_cal.sv").read_text()
+    found = {name.lower().replace("_", " "): int(value) for name, value in
+             re.findall(r"localparam logic \[3:0\] SELECT_(\w+)\s*=\s*4'd(\d+);", text)}
+    found["i-only"] = found.pop("i")
+    found["q-only"] = found.pop("q")
+    assert found.pop("table") == 0
+    assert found == {name.lower(): value for name, value, _ in codes.CALIBRATION}

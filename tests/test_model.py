@@ -61,17 +61,63 @@ def test_transfers_and_detector_known_answers(program, tmp_path):
         assert abs(values[f"sum {name}"] - expected) < 1e-7 * abs(expected), name
         assert abs(values[f"out {name}"] - cases.BUFFER_GAIN * expected) < 1e-7 * abs(expected), name
 
-    # I-only held on a after 37.5 ns of settling from reset, then 51 ns of droop
+    # I-only held on a after 25 ns of settling from reset, then 38.5 ns of droop
     amplitude = cases.TONE_V / 2 * abs(cases.summed(*cases.I_ONLY, 3, 12, CASE))
     target = interpolated_level(amplitude)
-    held = target + (cases.DET_RESET - target) * math.exp(-37.5e-9 / cases.DET_TAU)
+    held = target + (cases.DET_RESET - target) * math.exp(-25e-9 / cases.DET_TAU)
     assert float(values["va_held"]) == pytest.approx(held, abs=1e-6)
     assert float(values["va_later"]) - float(values["va_held"]) == pytest.approx(
-        cases.DET_DROOP * 51e-9, abs=1e-9)
+        cases.DET_DROOP * 38.5e-9, abs=1e-9)
     assert float(values["vb_held"]) == pytest.approx(
-        cases.DET_TOP + (cases.DET_RESET - cases.DET_TOP) * math.exp(-37.5e-9 / cases.DET_TAU), abs=1e-6)
-    assert values["cmp_out_louder_on_a"] == "1"
+        cases.DET_TOP + (cases.DET_RESET - cases.DET_TOP) * math.exp(-25e-9 / cases.DET_TAU), abs=1e-6)
     assert values["faults_valid"] == "0"
+
+
+def test_comparator_decides_within_its_time(program, tmp_path):
+    params = tmp_path / "perfect.txt"
+    params.write_text(cases.parameter_text(CASE))
+    result = run(program, params)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    # valid only after the decision time and while the clock is high; the latch keeps its state
+    assert values["cmp_valid_early"] == "0"
+    assert values["cmp_out_louder_on_a"] == "1"
+    assert values["cmp_valid_decided"] == "1"
+    assert values["cmp_valid_clock_low"] == "0" and values["cmp_out_clock_low"] == "1"
+    # a clock that falls before the decision time ends leaves no decision and the old state
+    assert values["cmp_valid_cut"] == "0" and values["cmp_out_cut"] == "1"
+    assert values["cmp_out_louder_on_b"] == "0" and values["cmp_valid_louder_on_b"] == "1"
+
+
+def test_comparator_below_its_resolution_never_decides(program, tmp_path):
+    case = next(case for case in cases.cases() if case.name == "no_decision")
+    params = tmp_path / "no_decision.txt"
+    params.write_text(cases.parameter_text(case))
+    result = run(program, params)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    for name in ("cmp_valid_early", "cmp_valid_decided", "cmp_valid_cut", "cmp_valid_louder_on_b"):
+        assert values[name] == "0", name
+    assert values["cmp_out_louder_on_a"] == "x"
+
+
+def test_coarse_code_turns_both_nodes(program, tmp_path):
+    params = tmp_path / "perfect.txt"
+    params.write_text(cases.parameter_text(CASE))
+    found = {}
+    for cp in (0, 2, 3):
+        result = run(program, params, f"+cp={cp}")
+        assert result.returncode == 0, result.stdout + result.stderr
+        found[cp] = figures(result.stdout)
+    for cp in (0, 3):
+        for name, (code_i, code_q) in (("i_only", cases.I_ONLY), ("difference", (cases.EQUAL, cases.EQUAL_NEG))):
+            expected = cases.summed(code_i, code_q, 8, 8, CASE, cp=cp)
+            assert abs(found[cp][f"sum {name}"] - expected) < 1e-7 * abs(expected), (cp, name)
+    # one coarse step raises the I/Q angle by its own step; the leaks move it by a few hundredths of a degree
+    def angle(values):
+        return math.degrees(cmath.phase(values["sum q_only"] / values["sum i_only"]))
+    assert angle(found[3]) - angle(found[2]) == pytest.approx(cases.COARSE_STEP_DEG, abs=0.05)
+    assert angle(found[0]) - angle(found[2]) == pytest.approx(-2 * cases.COARSE_STEP_DEG, abs=0.1)
 
 
 def test_invalid_control_gives_no_number(program, tmp_path):
@@ -122,6 +168,9 @@ def test_trim_interaction_from_the_corners(program, tmp_path):
     (lambda text: text.replace("buf 1.4 0", "buf 1.4"), "takes 2 fields"),
     (lambda text: text.replace("det_tau 6e-09", "det_tau 6e-09e"), "garbled number"),
     (lambda text: text.replace("cmp_noise 0.0001", "cmp_noise nan"), "garbled number"),
+    (lambda text: re.sub(r"^cmp_resolve .*\n", "", text, flags=re.M), "no cmp_resolve"),
+    (lambda text: text.replace("cmp_resolve 1.0 ", "cmp_resolve 0.1 ", 1), "levels must rise"),
+    (lambda text: text.replace("qaf_cp 3 ", "qaf_cp 4 ", 1), "outside 0..3"),
 ])
 def test_bad_parameter_file_stops(program, tmp_path, change, message):
     params = tmp_path / "bad.txt"

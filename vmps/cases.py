@@ -14,6 +14,8 @@ QAF_NODE = 0.35            # |I| and |Q| at the null, over the source voltage
 UNIT_GAIN = 0.05           # one steering unit, QAF node to the summed node
 BUFFER_GAIN = 1.4
 PHASE_STEP_DEG = 1.5       # I/Q angle per RS1 code
+COARSE_STEP_DEG = 6.0      # I/Q angle per coarse code, four RS1 codes
+COARSE_RESET = 2
 GAIN_STEP_DB = 0.25        # I/Q gain per RC code
 
 # DETECTOR
@@ -30,6 +32,8 @@ DET_POINT_DB = 0.25
 
 CMP_TRIP = 0.4e-3
 CMP_NOISE = 0.1e-3
+CMP_RESOLVE = 0.2e-3       # smallest difference past the trip point that decides
+CMP_DECISION = 5e-9        # decision time from the rise of cmp_clk
 TONE_V = 0.2828
 
 I_ONLY = ((1, 1, 31), (1, 0, 16))
@@ -39,15 +43,44 @@ EQUAL_NEG = (-1, 1, 27)
 
 @dataclass(frozen=True)
 class Case:
+    """A logic bench case. The phase null lies at RS1 rs1_null with the coarse code at reset."""
     name: str
     rs1_null: float
     rc_null: float
     trip: float = CMP_TRIP
+    resolve: float = CMP_RESOLVE
     note: str = ""
+
+    def coarse_code(self):
+        """Coarse code of the first pass: bit 1 then bit 0, raised while I+Q is louder at RS1 8.
+
+        A level difference inside the trip point reads as a tie, which ends the pass on the
+        code on trial.
+        """
+        code = 0
+        for bit in (2, 1):
+            trial = code + bit
+            louder_sum = (level(EQUAL, EQUAL_NEG, 8, 8, self, cp=trial)
+                          - level(EQUAL, EQUAL, 8, 8, self, cp=trial))
+            if abs(louder_sum) < self.trip:
+                return trial
+            if louder_sum > 0:
+                code = trial
+        return code
+
+    def phase_null(self):
+        """RS1 null at the coarse code that the first pass finds."""
+        return self.rs1_null - COARSE_STEP_DEG / PHASE_STEP_DEG * (self.coarse_code() - COARSE_RESET)
+
+
+def coarse(cp):
+    """I and Q node ratios of a coarse code over the reset code, half the angle on each."""
+    half = math.radians(COARSE_STEP_DEG * (cp - COARSE_RESET) / 2)
+    return cmath.exp(-1j * half), cmath.exp(1j * half)
 
 
 def qaf(rs1, rc, case):
-    """I and Q node transfers: the angle moves with RS1, the gain ratio with RC."""
+    """I and Q node transfers at the reset coarse code: the angle moves with RS1, the gain ratio with RC."""
     angle = PHASE_STEP_DEG * (rs1 - case.rs1_null)
     gain_db = GAIN_STEP_DB * (case.rc_null - rc)
     half = math.radians(45 + angle / 2)
@@ -60,8 +93,10 @@ def weight(sign, b0, np_count):
     return sign * (1 + b0) / 2 * (2 * np_count - 31)
 
 
-def summed(code_i, code_q, rs1, rc, case, transfer=qaf):
+def summed(code_i, code_q, rs1, rc, case, transfer=qaf, cp=COARSE_RESET):
     i, q = transfer(rs1, rc, case)
+    ratio_i, ratio_q = coarse(cp)
+    i, q = i * ratio_i, q * ratio_q
     return UNIT_GAIN * (weight(*code_i) * i + weight(*code_q) * q)
 
 
@@ -84,8 +119,8 @@ def detector_table():
     return points
 
 
-def level(code_i, code_q, rs1, rc, case, tone=TONE_V):
-    return detector(tone / 2 * abs(summed(code_i, code_q, rs1, rc, case)))
+def level(code_i, code_q, rs1, rc, case, tone=TONE_V, cp=COARSE_RESET):
+    return detector(tone / 2 * abs(summed(code_i, code_q, rs1, rc, case, cp=cp)))
 
 
 def step_levels(case):
@@ -120,6 +155,9 @@ def parameter_text(case, transfer=qaf):
         for rc in (0, 15):
             i, q = transfer(rs1, rc, case)
             lines.append(f"qaf_corner {rs1} {rc} {complex_text(i)} {complex_text(q)}")
+    for cp in range(4):
+        i, q = coarse(cp)
+        lines.append(f"qaf_cp {cp} {complex_text(i)} {complex_text(q)}")
 
     i, q = transfer(8, 8, case)
     for path, node in (("i", i), ("q", q)):
@@ -137,6 +175,8 @@ def parameter_text(case, transfer=qaf):
     lines.append(f"det_droop {DET_DROOP}")
     lines.append(f"cmp_trip {case.trip:.6g}")
     lines.append(f"cmp_noise {CMP_NOISE}")
+    for held in (DET_BOTTOM, DET_TOP):
+        lines.append(f"cmp_resolve {held} {case.resolve:.6g} {CMP_DECISION}")
     return "\n".join(lines) + "\n"
 
 
@@ -146,7 +186,7 @@ def cases():
     trip = 1.25 * max(phase_step, gain_step)
     return [
         centre,
-        Case("limits", -2.5, 17.5),
+        Case("limits", -10.5, 17.5, note="Both nulls lie beyond the trims' reach by more than the rows."),
         Case("no_tone", 7.4, 9.6, note="The bench sets tone_v to 0."),
         Case("trip", 7.4, 9.6, trip,
              note=f"Trip point 1.25 times the larger step of a decision's level difference "
@@ -154,6 +194,15 @@ def cases():
         Case("sign", 7.4, 9.6),
         Case("table", 7.4, 9.6),
         Case("reset", 10.3, 5.7),
+        Case("beyond_low", -8.8, 15.9,
+             note="Nulls beyond RS1 0 and RC 15, with residuals of 1.2 deg and 0.23 dB there."),
+        Case("beyond_high", 19.6, -0.5,
+             note="Nulls beyond RS1 15 and RC 0, with residuals of 0.9 deg and 0.13 dB there."),
+        Case("gain_limit", 7.4, 17.0, note="The gain null lies 0.5 dB beyond RC 15."),
+        Case("no_decision", 7.4, 9.6, resolve=2.0, note="The comparator never decides."),
+        Case("one_order", 7.4, 9.6, trip=10e-3, resolve=9e-3,
+             note="A 10 mV trip point against a 9 mV resolution: between about 1 and 19 mV "
+                  "only the order that the offset helps decides."),
     ]
 
 

@@ -28,7 +28,7 @@ def run_case(program, case, params_dir):
     params = Path(params_dir) / f"{case.name}.txt"
     command = ["vvp", "-n", str(program), f"+params={params}", f"+seed={SEED}",
                f"+case={case.name}", f"+codes={ROOT / CODES}",
-               f"+rs1_null={case.rs1_null}", f"+rc_null={case.rc_null}"]
+               f"+rs1_null={case.phase_null()}", f"+rc_null={case.rc_null}", f"+coarse={case.coarse_code()}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     return result.returncode, result.stdout + result.stderr
 
