@@ -15,7 +15,7 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-# Low utilisation leaves the die edge long enough for the 69 pins
+# Low utilisation leaves the die edge long enough for the 72 pins
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 
