@@ -7,9 +7,11 @@ from vmps import measure, model, records
 
 
 def printed(states=32, clocks=171, extra=""):
-    lines = ["trace 0 8 8", "decision 5 tone 1 0", "decision 15 rs1 1 0", "decision 45 rc 0 1",
-             "trace 171 9 7", f"cal_clocks = {clocks}", "cal_done = 1", "cal_error = 0",
-             "trim_rs1_code = 9", "trim_rc_code = 7", "iq i 31.0 0.5", "iq q 0.5 31.0"]
+    lines = ["trace 0 8 8", "coarse 0 2", "decision 5 tone 1 0", "decision 15 coarse 0 1",
+             "coarse 15 1", "undecided 19 rs1", "decision 37 rs1 1 0", "decision 67 rc 0 1",
+             "decision 171 rc_limit 1 0", "trace 171 9 7", f"cal_clocks = {clocks}", "cal_done = 1",
+             "cal_error = 0", "trim_rs1_code = 9", "trim_rc_code = 7", "trim_cp_code = 1",
+             "iq i 31.0 0.5", "iq q 0.5 31.0"]
     for k in range(states):
         lines.append(f"state max {k} {math.cos(k * math.pi / 16):.6f} {math.sin(k * math.pi / 16):.6f}")
         lines.append(f"state backoff {k} {0.3 * math.cos(k * math.pi / 16):.6f} "
@@ -22,9 +24,12 @@ def printed(states=32, clocks=171, extra=""):
 def test_calibration_known_answer():
     result = model.parse_calibration(printed())
     assert result.clocks == 171 and result.done == 1 and result.error == 0
-    assert result.trims == {"rs1": 9, "rc": 7}
-    assert result.decisions[2] == (45, "rc", 0, 1)
+    assert result.trims == {"rs1": 9, "rc": 7} and result.coarse == 1
+    assert result.decisions[3] == (67, "rc", 0, 1)
+    assert result.decisions[-1] == (171, "rc_limit", 1, 0)
+    assert result.undecided == [(19, "rs1")]
     assert result.traces[-1] == (171, 9, 7)
+    assert result.coarse_traces == [(0, 2), (15, 1)]
     gain, phase = measure.iq_imbalance(result.iq["i"], result.iq["q"])
     assert abs(gain) < 1e-9 and abs(phase) < 1e-9
     assert measure.rms_errors([result.states["max"][k] for k in range(32)])[0] < 1e-3
@@ -37,7 +42,8 @@ def test_calibration_ignores_simulator_chatter():
 
 @pytest.mark.parametrize("bad", ["cal_done = 2", "cal_clocks = many", "trim_rs1_code = 16",
                                  "iq i 1.0", "state max 40 1 0", "state max 3 1 0",
-                                 "decision 5 gain 1 0", "iq q nan 0"])
+                                 "decision 5 gain 1 0", "iq q nan 0", "trim_cp_code = 4",
+                                 "coarse 15", "undecided 19 phase"])
 def test_calibration_garbled_line_fails(bad):
     with pytest.raises(model.ModelError):
         model.parse_calibration(printed() + bad + "\n")
@@ -51,6 +57,12 @@ def test_calibration_missing_state_fails():
 def test_calibration_missing_scalar_fails():
     text = "\n".join(line for line in printed().splitlines() if not line.startswith("cal_error"))
     with pytest.raises(model.ModelError, match="cal_error"):
+        model.parse_calibration(text)
+
+
+def test_calibration_without_coarse_code_fails():
+    text = "\n".join(line for line in printed().splitlines() if not line.startswith("trim_cp_code"))
+    with pytest.raises(model.ModelError, match="trim_cp_code"):
         model.parse_calibration(text)
 
 
@@ -74,6 +86,7 @@ def synthetic_records():
         "det_b": [(0.0, 1.38), (0.06, 0.87), (0.08, 0.77)],
         "det_reset": 0.94, "det_tau": 7.6e-9, "det_droop": 0.5,
         "cmp_trip": -3e-7, "cmp_noise": 4.4e-5, "cmp_common": 0.74, "drive": 0.0826,
+        "cmp_resolve": [(0.74, 2e-4, 6.1e-9)],
     }
 
 
@@ -86,7 +99,35 @@ def test_parameter_file_reads_back():
     assert found["buf"] == [pytest.approx([-1.4, 0.2])]
     assert found["det_b"][0] == [0.0, 1.38]
     assert found["cmp_noise"] == [pytest.approx([4.4e-5])]
-    assert sum(1 for line in text.splitlines() if line and not line.startswith("#")) == 16 + 16 + 4 + 20 + 3 + 6 + 5
+    assert found["cmp_resolve"] == [pytest.approx([0.74, 2e-4, 6.1e-9])]
+    assert "qaf_cp" not in found
+    assert sum(1 for line in text.splitlines() if line and not line.startswith("#")) == 16 + 16 + 4 + 20 + 3 + 6 + 5 + 1
+
+
+def test_parameter_file_coarse_ratios_read_back():
+    records_ = synthetic_records()
+    records_["qaf_cp"] = [(0, 0.99 - 0.1j, 0.99 + 0.1j), (3, 0.99 + 0.05j, 0.99 - 0.05j)]
+    found = model.read_parameters(model.parameter_text(records_))
+    assert found["qaf_cp"][1] == pytest.approx([3, 0.99, 0.05, 0.99, -0.05])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r.update(cmp_resolve=[]), "cmp_resolve"),
+    (lambda r: r.update(cmp_resolve=[(0.8, 2e-4, 6e-9), (0.7, 2e-4, 6e-9)]), "ascending"),
+    (lambda r: r.update(cmp_resolve=[(0.8, 2e-4, 0.0)]), "positive time"),
+    (lambda r: r.update(qaf_cp=[(4, 1 + 0j, 1 + 0j)]), "qaf_cp"),
+    (lambda r: r.update(qaf_cp=[(1, 1 + 0j, 1 + 0j), (1, 1 + 0j, 1 + 0j)]), "qaf_cp"),
+])
+def test_parameter_file_bad_comparator_or_coarse_fails(change, message):
+    records_ = synthetic_records()
+    change(records_)
+    with pytest.raises(model.ModelError, match=message):
+        model.read_parameters(model.parameter_text(records_))
+
+
+def test_comparator_deck_step_past_the_trip_point():
+    found = model.OVERDRIVE.findall(model.CMP_DECK.read_text())
+    assert [float(value) for value in found] == [pytest.approx(2e-4)]
 
 
 def test_parameter_file_short_table_fails():
@@ -232,10 +273,12 @@ def test_detector_schedule_follows_the_logic():
     lines, windows, stop = model.detector_schedule(0.08, 1.8)
     assert [side for side, *_ in windows] == ["a", "b"] * len(model.FRACTIONS)
     assert [fraction for _, fraction, *_ in windows[::2]] == list(model.FRACTIONS)
+    # holds open for 37.5 ns every two clocks, with the logic's 12.5 ns reset
     first = windows[0]
-    assert first[2] == pytest.approx(100e-9) and first[3] - first[2] == pytest.approx(50e-9)
-    assert all(b[2] == pytest.approx(a[3]) for a, b in zip(windows, windows[1:]))
-    assert stop == pytest.approx(windows[-1][3] + 50e-9)
+    assert first[2] == pytest.approx(100e-9) and first[3] - first[2] == pytest.approx(37.5e-9)
+    assert all(b[2] - a[2] == pytest.approx(50e-9) for a, b in zip(windows, windows[1:]))
+    assert stop == pytest.approx(windows[-1][2] + 100e-9)
+    assert model.TRACK == pytest.approx(25e-9)
     reset = [float(word[:-1]) for word in lines["reset"].split()[::2]]
     assert reset[1:5] == pytest.approx([100.0, 100.08, 112.5, 112.58])
     assert lines["clock"] == "0.0000n 0"

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vmps import bench, codes, measure
+from vmps import bench, codes, measure, timing
 from vmps.codes import PathCode
 from vmps.measure import MeasureError
 from vmps.trim import SPICEINIT, Shifter
@@ -26,10 +26,13 @@ FULL = PathCode(1, 1, 31)
 FULL_HALF = PathCode(1, 0, 31)
 
 NS = 1e-9
-CLOCK = 25 * NS
+# The deck's holds open, reset and close as the logic's do, taken from its RTL.
+LOGIC = timing.calibration_timing()
+CLOCK = LOGIC.clock
 WAKE = 4 * CLOCK
-HOLD = 2 * CLOCK
-RESET = CLOCK / 2
+HOLD = LOGIC.hold
+RESET = LOGIC.reset
+TRACK = LOGIC.track
 DROOP = 2 * CLOCK
 MAX_STEP = 20e-12            # 20 points a cycle of the tone
 # Held-level points as fractions of the I-only drive at mid trims. Both holds take the same
@@ -43,6 +46,7 @@ CMP_DECK = ROOT / "benches" / "blocks" / "cmp_offset.sp"
 CMP_SEARCH_MV = 8.0         # bisection limits of the comparator deck
 DECISION_RUN = "  tran 5p 36n\n"
 DECISION_CLOCK = "  tran 5p 55n\n"
+OVERDRIVE = re.compile(r"^\s*let start = trip \+ ([0-9.eE+-]+)\s*$", re.M)
 
 SOURCES = [ROOT / "model" / "vmps_model.sv", ROOT / "rtl" / "vmps_codes.sv",
            ROOT / "rtl" / "vmps_cal.sv", ROOT / "rtl" / "vmps_ctrl.sv",
@@ -160,7 +164,7 @@ def detector_schedule(drive, vdd):
         reset.set(time + RESET, 0)
         lines[side].set(time + HOLD, 0)
         windows.append((side, fraction, time, time + HOLD))
-        time += HOLD
+        time += LOGIC.hold_period
     stop = time + DROOP
     texts = {"level": level, "hold_a": hold_a, "hold_b": hold_b, "reset": reset,
              "en": enable, "clock": clock}
@@ -221,7 +225,7 @@ def detector_parameters(env, drive, dc_out):
         if (side, fraction) == TAU_HOLD:
             reset_level = det_slope.cycle_mean(times, waves[side], start + RESET)
             tau = settle_tau(times, waves[side], start + RESET, end)
-    levels = {side: [(amplitude, final_level(level, reset_level, tau, HOLD - RESET))
+    levels = {side: [(amplitude, final_level(level, reset_level, tau, TRACK))
                      for amplitude, level in points] for side, points in held.items()}
     end = windows[-1][3]
     droops = [(det_slope.cycle_mean(times, wave, stop) - det_slope.cycle_mean(times, wave, end + 2 * NS))
@@ -262,8 +266,18 @@ def comparator_parameters(env, common):
         raise ModelError(f"the comparator's trip point {offset_mv:.2f} mV lies at the search limit")
     if not noise_mv > 0:
         raise ModelError(f"the comparator's noise estimate {noise_mv} mV is not positive")
-    return {"cmp_trip": offset_mv * 1e-3, "cmp_noise": noise_mv * 1e-3, "cmp_common": int(tag) / 100,
-            "cmp_decision": decision_ns * 1e-9}
+    if not decision_ns > 0:
+        raise ModelError(f"the comparator's decision time {decision_ns} ns is not positive")
+
+    # The deck times one decision at a fixed step past the trip point, so the model decides
+    # from that step up, in that time, at this one held level.
+    overdrive = OVERDRIVE.findall(rest)
+    if len(overdrive) != 1:
+        raise ModelError(f"{CMP_DECK}: no single step past the trip point for the decision time")
+    common = int(tag) / 100
+    return {"cmp_trip": offset_mv * 1e-3, "cmp_noise": noise_mv * 1e-3, "cmp_common": common,
+            "cmp_decision": decision_ns * 1e-9,
+            "cmp_resolve": [(common, float(overdrive[0]), decision_ns * 1e-9)]}
 
 
 def run_deck(deck, log):
@@ -314,12 +328,17 @@ def parameter_text(records):
     lines = [f"# tone {TONE_V} V open circuit, I-only drive {records['drive'] * 1e3:.2f} mV a side, "
              f"comparator at {records['cmp_common']:.2f} V common mode",
              "# det_a, det_b: final levels, from which det_reset and det_tau give the transistors'"
-             " level at the end of a two-clock hold"]
+             f" level after {RESET * 1e9:g} ns of reset and {TRACK * 1e9:g} ns of tracking",
+             "# cmp_resolve: placeholder of one held level, the comparator deck's decision time at its"
+             " fixed step past the trip point, not a search of the smallest difference that decides"]
     for trim in ("rs1", "rc"):
         for code, h_i, h_q in records[f"qaf_{trim}"]:
             lines.append(f"qaf_{trim} {code} " + " ".join(number(v) for v in (h_i.real, h_i.imag, h_q.real, h_q.imag)))
     for rs1, rc, h_i, h_q in records["qaf_corner"]:
         lines.append(f"qaf_corner {rs1} {rc} " + " ".join(number(v) for v in (h_i.real, h_i.imag, h_q.real, h_q.imag)))
+    # coarse codes over the reset code; the model takes 1 for a code without a line
+    for cp, h_i, h_q in records.get("qaf_cp", []):
+        lines.append(f"qaf_cp {cp} " + " ".join(number(v) for v in (h_i.real, h_i.imag, h_q.real, h_q.imag)))
     for path in ("i", "q"):
         for k, weight in records[f"seg_{path}"]:
             lines.append(f"seg_{path} {k} {number(weight.real)} {number(weight.imag)}")
@@ -330,14 +349,16 @@ def parameter_text(records):
             lines.append(f"det_{side} {number(amplitude)} {number(level)}")
     for name in ("det_reset", "det_tau", "det_droop", "cmp_trip", "cmp_noise"):
         lines.append(f"{name} {number(records[name])}")
+    for held, difference, decision in records["cmp_resolve"]:
+        lines.append(f"cmp_resolve {number(held)} {number(difference)} {number(decision)}")
     return "\n".join(lines) + "\n"
 
 
 # PARAMETER FILE CHECK
 # The counts of each record, so that a file cut short or garbled fails before the model reads it.
-RECORD_FIELDS = {"qaf_rs1": 5, "qaf_rc": 5, "qaf_corner": 6, "seg_i": 3, "seg_q": 3, "b0_i": 2,
-                 "b0_q": 2, "buf": 2, "det_a": 2, "det_b": 2, "det_reset": 1, "det_tau": 1,
-                 "det_droop": 1, "cmp_trip": 1, "cmp_noise": 1}
+RECORD_FIELDS = {"qaf_rs1": 5, "qaf_rc": 5, "qaf_corner": 6, "qaf_cp": 5, "seg_i": 3, "seg_q": 3,
+                 "b0_i": 2, "b0_q": 2, "buf": 2, "det_a": 2, "det_b": 2, "det_reset": 1, "det_tau": 1,
+                 "det_droop": 1, "cmp_trip": 1, "cmp_noise": 1, "cmp_resolve": 3}
 RECORD_COUNTS = {"qaf_rs1": 16, "qaf_rc": 16, "qaf_corner": 4, "seg_i": 10, "seg_q": 10, "b0_i": 1,
                  "b0_q": 1, "buf": 1, "det_reset": 1, "det_tau": 1, "det_droop": 1, "cmp_trip": 1,
                  "cmp_noise": 1}
@@ -373,6 +394,15 @@ def read_parameters(text):
     for trim in ("qaf_rs1", "qaf_rc"):
         if [int(values[0]) for values in found[trim]] != list(range(16)):
             raise ModelError(f"{trim}: codes are not 0..15 in order")
+    coarse = [values[0] for values in found.get("qaf_cp", [])]
+    if any(code not in (0, 1, 2, 3) for code in coarse) or len(set(coarse)) != len(coarse):
+        raise ModelError("qaf_cp: codes must be 0..3, each once")
+    resolve = found.get("cmp_resolve", [])
+    levels = [held for held, _, _ in resolve]
+    if not resolve or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ModelError("cmp_resolve: needs one level or more, ascending")
+    if any(difference < 0 or decision <= 0 for _, difference, decision in resolve):
+        raise ModelError("cmp_resolve: a difference of 0 or more and a positive time")
     return found
 
 
@@ -395,10 +425,14 @@ class Calibration:
     states: dict = field(default_factory=lambda: {"max": {}, "backoff": {}})
     decisions: list = field(default_factory=list)
     traces: list = field(default_factory=list)
+    coarse: int = None
+    coarse_traces: list = field(default_factory=list)
+    undecided: list = field(default_factory=list)
 
 
 SCALARS = {"cal_clocks": "clocks", "cal_done": "done", "cal_error": "error",
            "trim_rs1_code": "rs1", "trim_rc_code": "rc"}
+STEPS = ("tone", "coarse", "rs1", "rc", "rs1_limit", "rc_limit")
 
 
 def parse_calibration(text):
@@ -424,14 +458,26 @@ def parse_calibration(text):
                     if head != "cal_clocks" and value not in (0, 1):
                         raise ValueError
                     setattr(result, SCALARS[head], value)
+            elif head == "trim_cp_code":
+                if len(fields) != 3 or fields[1] != "=" or int(fields[2]) not in range(4):
+                    raise ValueError
+                result.coarse = int(fields[2])
             elif head == "trace":
                 if len(fields) != 4:
                     raise ValueError
                 result.traces.append(tuple(int(v) for v in fields[1:]))
+            elif head == "coarse":
+                if len(fields) != 3 or int(fields[2]) not in range(4):
+                    raise ValueError
+                result.coarse_traces.append((int(fields[1]), int(fields[2])))
             elif head == "decision":
-                if len(fields) != 5 or fields[2] not in ("tone", "rs1", "rc"):
+                if len(fields) != 5 or fields[2] not in STEPS:
                     raise ValueError
                 result.decisions.append((int(fields[1]), fields[2], int(fields[3]), int(fields[4])))
+            elif head == "undecided":
+                if len(fields) != 3 or fields[2] not in STEPS:
+                    raise ValueError
+                result.undecided.append((int(fields[1]), fields[2]))
             elif head == "iq":
                 if len(fields) != 4 or fields[1] not in ("i", "q"):
                     raise ValueError
@@ -447,6 +493,7 @@ def parse_calibration(text):
             raise ModelError(f"line {line_number}: cannot read {line.strip()!r}") from None
     missing = [name for name, attribute in SCALARS.items()
                if (result.trims.get(attribute) if name.startswith("trim_") else getattr(result, attribute)) is None]
+    missing += ["trim_cp_code"] if result.coarse is None else []
     missing += [f"iq {path}" for path in ("i", "q") if path not in result.iq]
     for table, found in result.states.items():
         if sorted(found) != list(range(codes.STATES)):
