@@ -217,14 +217,15 @@ module vmps_cal #(
                   default: begin
                     gain_code_d = search_d;
                     step_d      = PHASE_SECOND;
-                    low_d       = below(phase_code, 4'd2);
-                    high_d      = above(phase_code, 4'd2);
+                    low_d       = below(phase_code, 4'd3);
+                    high_d      = above(phase_code, 4'd3);
                   end
                 endcase
             end
 
-            // A window of two codes for the phase trim, which takes up what the gain trim's
-            // first pass turned, then one of one code for the gain trim.
+            // Windows of three codes either side, which cost no more decisions than two: the
+            // phase trim takes up what the gain trim's first pass turned, then the gain trim
+            // what the phase trim's second pass turned.
             PHASE_SECOND, GAIN_SECOND: begin
               if (tie) begin
                 low_d  = trial;
@@ -238,8 +239,8 @@ module vmps_cal #(
                 if (step == PHASE_SECOND) begin
                   phase_code_d = low_d;
                   step_d       = GAIN_SECOND;
-                  low_d        = below(gain_code, 4'd1);
-                  high_d       = above(gain_code, 4'd1);
+                  low_d        = below(gain_code, 4'd3);
+                  high_d       = above(gain_code, 4'd3);
                 end else begin
                   gain_code_d = low_d;
                   if (end_code(phase_code)) begin

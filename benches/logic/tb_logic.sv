@@ -6,7 +6,7 @@ module tb_logic;
   localparam real PERIOD = 25.0;
   localparam int  TIMEOUT = 400;
   localparam int  CLOCK_LIMIT = 200;
-  localparam int  MAX_DECISIONS = 18;   // tone, coarse 2, first passes 4 and 4, windows 3 and 2, limits 2
+  localparam int  MAX_DECISIONS = 19;   // tone, coarse 2, first passes 4 and 4, windows 3 and 3, limits 2
 
   logic       clk = 1'b0;
   logic       rst_n;
