@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings r16 calrecord datasheet logic cases clean
+.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings r16 calrecord datasheet logic logic_sweep cases clean
 
 all: phase
 
@@ -46,6 +46,10 @@ cases:
 
 logic: cases
 	$(PYTHON) benches/logic/run.py --work build/logic
+
+# Clock counts and outcomes over a grid of nulls, outside CI.
+logic_sweep:
+	$(PYTHON) benches/logic/sweep.py --work build/logic_sweep
 
 test: tables layout unit signoff
 

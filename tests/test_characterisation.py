@@ -86,7 +86,7 @@ def synthetic_records():
         "det_b": [(0.0, 1.38), (0.06, 0.87), (0.08, 0.77)],
         "det_reset": 0.94, "det_tau": 7.6e-9, "det_droop": 0.5,
         "cmp_trip": -3e-7, "cmp_noise": 4.4e-5, "cmp_common": 0.74, "drive": 0.0826,
-        "cmp_resolve": [(0.74, 2e-4, 6.1e-9)],
+        "cmp_resolve": [(0.74, 2e-5, 6.1e-9)], "cmp_step": 2e-4,
     }
 
 
@@ -99,7 +99,8 @@ def test_parameter_file_reads_back():
     assert found["buf"] == [pytest.approx([-1.4, 0.2])]
     assert found["det_b"][0] == [0.0, 1.38]
     assert found["cmp_noise"] == [pytest.approx([4.4e-5])]
-    assert found["cmp_resolve"] == [pytest.approx([0.74, 2e-4, 6.1e-9])]
+    assert found["cmp_resolve"] == [pytest.approx([0.74, 2e-5, 6.1e-9])]
+    assert "20 uV, not characterised" in text and "0.2 mV past the trip point" in text
     assert "qaf_cp" not in found
     assert sum(1 for line in text.splitlines() if line and not line.startswith("#")) == 16 + 16 + 4 + 20 + 3 + 6 + 5 + 1
 

@@ -32,7 +32,7 @@ DET_POINT_DB = 0.25
 
 CMP_TRIP = 0.4e-3
 CMP_NOISE = 0.1e-3
-CMP_RESOLVE = 0.2e-3       # smallest difference past the trip point that decides
+CMP_RESOLVE = 20e-6        # smallest difference past the trip point that decides
 CMP_DECISION = 5e-9        # decision time from the rise of cmp_clk
 TONE_V = 0.2828
 

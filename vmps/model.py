@@ -47,6 +47,9 @@ CMP_SEARCH_MV = 8.0         # bisection limits of the comparator deck
 DECISION_RUN = "  tran 5p 36n\n"
 DECISION_CLOCK = "  tran 5p 55n\n"
 OVERDRIVE = re.compile(r"^\s*let start = trip \+ ([0-9.eE+-]+)\s*$", re.M)
+# Smallest held difference past the trip point that decides within cmp_clk's high phase: a
+# placeholder, because the comparator deck times one step only and searches no smaller one.
+RESOLVE_PLACEHOLDER = 20e-6
 
 SOURCES = [ROOT / "model" / "vmps_model.sv", ROOT / "rtl" / "vmps_codes.sv",
            ROOT / "rtl" / "vmps_cal.sv", ROOT / "rtl" / "vmps_ctrl.sv",
@@ -269,15 +272,15 @@ def comparator_parameters(env, common):
     if not decision_ns > 0:
         raise ModelError(f"the comparator's decision time {decision_ns} ns is not positive")
 
-    # The deck times one decision at a fixed step past the trip point, so the model decides
-    # from that step up, in that time, at this one held level.
+    # The deck times one decision at a fixed step past the trip point and at one held level;
+    # the model takes that time for every difference that decides.
     overdrive = OVERDRIVE.findall(rest)
     if len(overdrive) != 1:
         raise ModelError(f"{CMP_DECK}: no single step past the trip point for the decision time")
     common = int(tag) / 100
     return {"cmp_trip": offset_mv * 1e-3, "cmp_noise": noise_mv * 1e-3, "cmp_common": common,
-            "cmp_decision": decision_ns * 1e-9,
-            "cmp_resolve": [(common, float(overdrive[0]), decision_ns * 1e-9)]}
+            "cmp_decision": decision_ns * 1e-9, "cmp_step": float(overdrive[0]),
+            "cmp_resolve": [(common, RESOLVE_PLACEHOLDER, decision_ns * 1e-9)]}
 
 
 def run_deck(deck, log):
@@ -329,8 +332,9 @@ def parameter_text(records):
              f"comparator at {records['cmp_common']:.2f} V common mode",
              "# det_a, det_b: final levels, from which det_reset and det_tau give the transistors'"
              f" level after {RESET * 1e9:g} ns of reset and {TRACK * 1e9:g} ns of tracking",
-             "# cmp_resolve: placeholder of one held level, the comparator deck's decision time at its"
-             " fixed step past the trip point, not a search of the smallest difference that decides"]
+             f"# cmp_resolve: placeholder, one held level; the smallest difference that decides is a fixed"
+             f" {RESOLVE_PLACEHOLDER * 1e6:g} uV, not characterised, and the decision time is the comparator"
+             f" deck's at its step of {records.get('cmp_step', 0) * 1e3:g} mV past the trip point"]
     for trim in ("rs1", "rc"):
         for code, h_i, h_q in records[f"qaf_{trim}"]:
             lines.append(f"qaf_{trim} {code} " + " ".join(number(v) for v in (h_i.real, h_i.imag, h_q.real, h_q.imag)))
