@@ -128,52 +128,122 @@ Calibration logic
 -----------------
 
 The logic is synthesisable SystemVerilog on sky130_fd_sc_hd at the 40 MHz reference
-clock. ``vmps_codes`` maps a phase state and ``backoff`` (or one of five calibration
-vectors) to the segments and b0 of both paths. Its table is a generated block inside
-the file, made by ``vmps/codes.py`` from ``codes/vmps_codes.csv``. ``vmps_cal`` is the
+clock. ``vmps_codes`` maps a phase state and ``backoff`` (or one of fourteen calibration
+vectors) to the segments and b0 of both paths. Its phase-state table and its calibration
+vectors are generated blocks inside the file, made by ``vmps/codes.py`` from
+``codes/vmps_codes.csv`` and the vector list in the script. ``vmps_cal`` is the
 sequencer and ``vmps_ctrl`` the top, which synchronises ``cal_start`` and the release of
 ``rst_n`` and registers every code line, so that the codes change on the same clock
 edge as the holds open.
 
-================  ====================  ==================  ===============
-Vector            I path                Q path              Used by
-================  ====================  ==================  ===============
-I-only            +1, b0 1, N_P 31      +1, b0 0, N_P 16    tone and gain
-Q-only            +1, b0 0, N_P 16      +1, b0 1, N_P 31    gain
-I-step            +1, b0 1, N_P 30      +1, b0 0, N_P 16    tone
-sum               +1, b0 1, N_P 27      +1, b0 1, N_P 27    phase
-difference        +1, b0 1, N_P 27      -1, b0 1, N_P 27    phase
-================  ====================  ==================  ===============
+=================  =======  ====================================================
+vmps_ctrl port     Dir      Function
+=================  =======  ====================================================
+cmp_out            in       1 when the code held on hold_a drove the larger tone
+cmp_valid          in       1 once the latch has decided while cmp_clk is high, 0
+                            while cmp_clk is low
+cp_t[1:0]          out      coarse phase range, 2 after reset, a higher code
+                            raises the I/Q angle as a higher RS1 code does
+rs1_t, rc_t [3:0]  out      QAF trims, 8 after reset
+=================  =======  ====================================================
+
+The other ports are unchanged and listed in the datasheet. ``cmp_out`` and ``cmp_valid``
+are sampled together on the rising edge on which ``cmp_clk`` falls.
+
+A path's weight is G = s (1 + b0)/2 (2 N_P - 31). The vectors are:
+
+==================  ====================  ====================  ==========================
+Vector              I path (s, b0, N_P)   Q path (s, b0, N_P)   Used by
+==================  ====================  ====================  ==========================
+I-only              +1, 1, 31             +1, 0, 16             gain passes
+Q-only              +1, 0, 16             +1, 1, 31             gain passes
+sum                 +1, 1, 27             +1, 1, 27             coarse and phase passes
+difference          +1, 1, 27             -1, 1, 27             coarse and phase passes
+tone strong         +1, 1, 27             +1, 0, 16             tone check
+tone weak           +1, 1, 26             +1, 0, 16             tone check
+obtuse sum          +1, 1, 31             +1, 1, 29             phase limit, angle above
+obtuse difference   +1, 1, 31             -1, 1, 28             phase limit, angle above
+acute sum           +1, 1, 31             +1, 1, 28             phase limit, angle below
+acute difference    +1, 1, 31             -1, 1, 29             phase limit, angle below
+gain above I        +1, 1, 31             +1, 1, 23             gain limit, Q above I
+gain above Q        +1, 1, 24             +1, 1, 30             gain limit, Q above I
+gain below I        +1, 1, 30             +1, 1, 24             gain limit, Q below I
+gain below Q        +1, 1, 23             +1, 1, 31             gain limit, Q below I
+==================  ====================  ====================  ==========================
 
 A decision holds vector A on hold_a and B on hold_b, compares, then holds them the other
-way round and compares again, in ten clocks. A hold opens with ``det_reset`` on a
-rising edge, the reset ends on the falling edge and the hold closes on the falling edge
-of its second clock, so no edge of another hold, the reset, the codes or the comparator
-clock coincides with a closing hold. Two compares that disagree name the louder vector,
-and two that agree are a tie, on which the search ends its pass at the code it is trying.
+way round and compares again, in ten clocks. A hold opens with ``det_reset`` on a rising
+edge, the reset ends on the falling edge and the hold closes on the falling edge of its
+second clock, so the held level tracks for one clock (25 ns) after a 12.5 ns reset, and
+no edge of another hold, the reset, the codes or the comparator clock coincides with a
+closing hold. Two compares that disagree name the louder vector. Two that agree are a
+tie, on which a pass ends at the code it is trying.
 
-The sequence is the tone check (I-only against I-step), the phase trim from code 0 over
-bits 8, 4, 2 and 1 (sum against difference), the gain trim the same way (I-only against
-Q-only), a second pass of each within two codes, and a third pass of each within one
-code. A trim whose null lies beyond code 0 or 15 raises
-``cal_error``: code 15 is decided within the last passes, and a trim whose last pass ends at
-code 0 is decided once more there. A failed tone check also gives ``cal_error``, with both trims
-at 8.
+A compare counts only with ``cmp_valid`` high. A StrongARM that does not fire leaves its
+SR latch in its last state, which would otherwise read as a decision. A compare without
+a decision is repeated once on the same holds, two clocks later (``cmp_clk`` low for one
+clock, then high for one). If the repeat finds no decision either, the calibration ends
+with ``cal_error``, never with ``cal_done``.
 
-The plan differs in four places, each found on the way:
+The sequence is:
+
+1. the tone check, tone strong against tone weak (23 and 21 units of I, 0.79 dB apart),
+   which must name tone strong in both orders;
+2. the coarse pass at RS1 8 and RC 8, sum against difference, bit 1 then bit 0 from code 0;
+3. the phase trim from code 0 over bits 8, 4, 2 and 1 (sum against difference);
+4. the gain trim the same way (I-only against Q-only);
+5. a second phase pass within three codes of the first result, which takes up what the
+   gain trim turned;
+6. a second gain pass within three codes, which takes up what the phase trim turned;
+7. a limit decision for each trim that ended at code 0 or 15.
+
+The tone check runs at 23 units, under the search's near-null drives (31 units for
+I-only, 32.5 for the sum at quadrature), so it runs at a held level above theirs. The
+held level falls as the drive rises, and the highest level is the hardest one for the
+comparator's input range. A failed tone check gives ``cal_error`` with the trims at 8
+and 8 and the coarse code at 2.
+
+A trim that ends at code 0 or 15 may have its null beyond its reach, and whether that
+fails the part depends on the residual, not on the direction of the last decision. The
+limit decision compares, at the found codes, a pair that balances just inside the
+calibration row's limit: the obtuse pair at an I/Q angle of 91.85 deg, the acute pair
+at 88.15 deg, and the gain pairs at Q 0.378 dB above or below I. The pairs move by less
+than 0.09 deg and 0.013 dB over the other imbalance's own row. The vector on the passing
+side must win in both orders, so a tie also gives ``cal_error``. Which pair is used
+follows from the end code and the trim's direction. ``tests/test_codes.py`` checks the
+balance points against ideal paths.
+
+A passing calibration takes at most 19 decisions (tone 1, coarse 2, first passes 4 and
+4, second passes 3 and 3, limits 2), which is 194 clocks from the ``cal_start`` clock to
+``cal_done`` with the two synchronising clocks and two wake-up clocks. A window of seven
+codes costs the same three decisions as one of five, so the second passes reach three
+codes either side. Each repeated compare adds two clocks, so a passing calibration with
+up to three repeats ends within 200 clocks. The logic bench's passing cases end within
+84 to 174 clocks and its failing ones within 11 to 174. Over a sweep of 1242 pairs of
+nulls on the same ideal blocks, RS1's null from -10.5 to 21 at coarse code 2 and RC's
+from -1.5 to 16.7, the calibration ends with cal_done on 1050 within at most 174 clocks.
+No part with residuals under 1.8 deg and 0.36 dB ends with cal_error, and none past
+2 deg or 0.4 dB ends with cal_done (logic bench and ``make logic_sweep``, commit
+a35e4ed). On the transistor-characterised model at tt without mismatch the calibration
+ends with cal_done after 174 clocks and leaves 0.45 deg and 0.16 dB. Its coarse code
+ends at 0, which moves nothing there until the QAF has a coarse range (model bench, tt,
+commit a35e4ed).
+
+The plan differs in these places, each found on the way:
 
 - The plan compared the tone against the detector's reset level. Our held level falls
   with the tone and the reset pulls it above every level, so the reset level is not the
-  no-tone level. The tone check asks the I path to resolve one unit in 31 instead, which
-  also catches a weak tone.
-- RS1 moves the I/Q gain by 2 to 3 dB over its range, so the phase trim goes first, and
-  a third pass of each trim takes up what the other trim's second pass turned.
-- A trim that ended at code 0 or 15 raised ``cal_error`` in the plan, but the phase nulls
-  at ss_hot and ff_cold lie within the first steps of RS1, so only a null beyond the
-  reach raises it.
+  no-tone level. The tone check compares two tones instead.
+- RS1 moves the I/Q gain by 2 to 3 dB over its range, so the phase trim goes first and
+  a second pass of each trim takes up what the other trim turned. The coarse pass and
+  the limit decisions took the time of the earlier third passes, and the second passes
+  widened from two codes to three either side at no cost in decisions.
+- A trim that ended at code 0 or 15 raised ``cal_error`` in the plan, and later the
+  direction of a decision at code 0 did. Both flagged parts that met the rows, so the
+  limit decision now judges the residual.
 - The holds close half a clock early, so the held level tracks for one clock after a
   half-clock reset instead of the plan's two clocks. The model takes the settling that
-  this leaves from the detector deck.
+  this leaves from the detector deck, with the hold times read from this RTL.
 
 The findings of the review of this logic are in ``doc/design_review.rst``.
 
@@ -195,19 +265,36 @@ parameter comes from block simulations of the same corner and mismatch sample, m
 - Each path's b0 ratio and the buffer's ratio, from the same session.
 - The detector's held level on both holds over five drives up to 1.3 times the I-only
   drive, its settling after the reset and its droop, from a deck of the detector block
-  with the logic's hold timing.
+  with the logic's hold timing. ``vmps/timing.py`` reads that timing (a 12.5 ns reset,
+  25 ns of tracking, a hold every two clocks) from the slot masks of ``vmps_cal`` and the
+  clock of the flow's constraints, so the deck follows the RTL.
 - The comparator's trip point and an estimate of its input noise from .noise, from the
   comparator block deck. The block decks draw their own devices' mismatch for the seed.
+- The comparator's resolution (``cmp_resolve``): over held level, the smallest
+  difference past the trip point that decides within the high phase of ``cmp_clk``, and
+  the decision time. For now this is a placeholder of one level, the I-only drive's held
+  level: a fixed 20 uV as the smallest difference, which nothing has characterised, and
+  the comparator deck's decision time at its step of 0.2 mV past the trip point. A bench
+  of the comparator on its floating holds over the held-level range is to replace it.
+- The coarse code's ratio of the I and Q nodes over code 2 (``qaf_cp``), one record a
+  code. A code without a record takes a ratio of 1, which is what the characterisation
+  writes until the QAF has a coarse range.
 
 A path's output is the sum of its segments, each signed by its s and sb lines, times
-the b0 ratio at b0 = 0 and the trims' ratio. The detector holds the level of the summed
-output's amplitude and the comparator decides on ``cmp_clk`` with its trip point and a
-seeded noise draw. Codes that are not complementary, an X or Z on any input, or a hold
-with the detector off give NaN or X and are counted as faults.
+the b0 ratio at b0 = 0, the trims' ratio and the coarse code's ratio. The detector holds
+the level of the summed output's amplitude. On the rising edge of ``cmp_clk`` the
+comparator takes the held difference less its trip point and a seeded noise draw. It
+decides only where that exceeds the resolution at the mean held level, and only if its
+decision time ends while ``cmp_clk`` is still high. Then ``cmp_out`` takes the decision
+and ``cmp_valid`` rises; otherwise ``cmp_valid`` stays low and ``cmp_out`` keeps its last
+state, as the SR latch does. ``cmp_valid`` falls with ``cmp_clk``. Codes that are not
+complementary, an X or Z on any input, or a hold with the detector off give NaN or X and
+are counted as faults.
 
 The model bench characterises, runs ``vmps_ctrl`` against the model in Icarus and solves
-the I/Q imbalance left at the found trims from the I-only and Q-only transfers with
-their leak weights. The phase and function benches take their trims from the same
+the I/Q imbalance left at the found trims and coarse code from the I-only and Q-only
+transfers with their leak weights. Its testbench prints every decision with its step,
+each compare that found no decision, the trims and the coarse code. The phase and function benches take their trims from the same
 calibration, and the phase bench compares the model's 32 states with the transistors'.
 
 Bias

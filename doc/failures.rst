@@ -49,9 +49,64 @@ Trims coupled through each other end at their limits (open)
   (qaf_trim at the four corners). The direct search then ended at RS1 0 and RC 1 at
   ss_hot and at RS1 13 and RC 15 at ss_cold, so RC reached its ends too, and the change
   was taken back.
-- The calibration now decides a trim that ends at code 0 once more at that code, so a
-  null within the first step gives cal_done and only a null beyond the reach raises
-  cal_error.
+- The calibration now judges a trim that ends at code 0 or 15 by the residual it leaves
+  there (see "cal_error on parts whose residual met the rows").
+
+Missing comparator decisions read as decisions
+----------------------------------------------
+
+- Symptom: a StrongARM that does not fire leaves its SR latch in its last state. With
+  neither order resolved the pair read as a tie, and the pass ended with cal_done; with
+  only the order helped by the offset resolved, the other order read a stale state and
+  the offset cancellation failed. The tone check asked for 0.58 dB at the I-only drive,
+  the easiest compare, so it showed nothing of the near-null ones.
+- Cause: the logic had no way to tell a decision from a latch that kept its state.
+- Fix: the comparator reports ``cmp_valid``, sampled with ``cmp_out``. A compare without
+  a decision is repeated once, and a second miss ends with cal_error. The tone check
+  runs at the search's highest held level (23 against 21 units of I). The logic bench
+  keeps a comparator that never decides and one that decides in one order only, both of
+  which must end with cal_error, and the planted fault ``cal_ignores_valid`` fails it.
+
+cal_error on parts whose residual met the rows
+----------------------------------------------
+
+- Symptom: 9 of 100 ss_hot samples of the calibration record ended with cal_error at
+  RS1 0, though their residuals met the 2 deg and 0.4 dB rows.
+- Cause: cal_error came from the direction of one more decision at the end code, which
+  says only that the null lies beyond the code, not how far.
+- Fix: a trim that ends at code 0 or 15 gets one decision at the found codes on a vector
+  pair that balances just inside the row's limit (91.85 or 88.15 deg, Q 0.378 dB above
+  or below I), and only a residual past it raises cal_error. A coarse phase pass ahead
+  of the trims lets the filter bring the phase null inside RS1's reach once it has its
+  coarse range.
+
+First gain limit pair could not resolve its limit
+-------------------------------------------------
+
+- Symptom: in the logic bench case beyond_low (gain null 0.9 code beyond RC 15) the gain
+  limit decision found no decision in either compare, and the calibration ended with
+  cal_error on a residual of 0.23 dB.
+- Cause: the first pairs, sum (23, 23) against (25, 21) or (21, 25), balance at 0.378 dB, but
+  all three vectors carry nearly the same I and Q, so their levels move by only 0.09 dB per dB of
+  gain residual, 0.4 mV at that residual against the model comparator's 0.2 mV
+  resolution and 0.4 mV trip point.
+- Fix: gain pairs of an I-heavy against a Q-heavy vector, (31, 23) against (24, 30) and
+  their mirror, which move by 0.56 dB per dB and balance at 0.365 to 0.391 dB over a
+  2 deg angle residual.
+
+Placeholder comparator resolution failed parts near their nulls
+----------------------------------------------------------------
+
+- Symptom: in a sweep of both nulls over the logic bench's ideal blocks (``make
+  logic_sweep``), 215 of 1242 parts missed their expected outcome, nearly all with
+  cal_error on residuals inside the rows. The compare at a trial code next to a null
+  found no decision, and neither did its repeat.
+- Cause: the model took the comparator deck's 0.2 mV step as the smallest difference
+  that decides. Around the trip point that leaves a 0.4 mV band without decisions,
+  against about 7 mV of level a trim step, so a trial close to a null fell into it.
+- Fix: the deck says only that 0.2 mV decides, in its decision time, so the smallest
+  deciding difference is now a stated 20 uV placeholder until a comparator bench over
+  the held-level range gives it.
 
 b0 commutator turned its path
 -----------------------------

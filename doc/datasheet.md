@@ -64,11 +64,13 @@ driven by a sky130_fd_sc_hd cell on vdd.
 | phase_state[4:0] | in | phase state, 11.25 deg a step |
 | backoff | in | 1 selects the 9 dB back-off table |
 | cmp_out | in | from the analog block |
+| cmp_valid | in | from the analog block: 1 once the comparator has decided while cmp_clk is high, 0 while cmp_clk is low |
 | i_s, i_sb, q_s, q_sb [9:0], bi0, bi0b, bq0, bq0b | out | codes, registered |
 | rs1_t[3:0], rc_t[3:0] | out | trims, 8 and 8 after reset |
+| cp_t[1:0] | out | coarse phase range, 2 after reset; a higher code raises the I/Q angle |
 | hold_a, hold_b, det_reset, det_en, cmp_clk | out | detector and comparator control |
-| cal_done | out | the calibration ended with both nulls inside the trims' reach |
-| cal_error | out | no tone was found (trims left at 8 and 8), or a null lies beyond code 0 or 15 of its trim |
+| cal_done | out | the calibration ended with a residual inside the calibration rows |
+| cal_error | out | the tone check failed (trims at 8 and 8, coarse code 2), a compare found no decision twice, or a trim at code 0 or 15 leaves a residual past the rows' limits |
 
 A change of phase_state or backoff reaches the code outputs one clock later. During a
 calibration the codes follow the sequencer, and phase_state takes effect again when it
@@ -97,24 +99,25 @@ its pass on the code it is trying.
 
 | Step | A against B | Trim | Decisions |
 |---|---|---|---|
-| Tone check | I-only (31) against I at 29 | | 1 |
+| Tone check | I at 23 against I at 21 | | 1 |
+| Coarse | I+Q against I-Q, both at weight 23, RS1 and RC at 8 | cp, binary from code 0 | 2 |
 | Phase | I+Q against I-Q, both at weight 23 | RS1, binary from code 0 | 4 |
 | Gain | I-only against Q-only | RC, binary from code 0 | 4 |
-| Second pass | the same, within 2 codes of the first result, clamped to 0..15 | RS1, then RC | up to 3 + 3 |
-| Third pass | the same, within 1 code | RS1, then RC | up to 2 + 2 |
-| Limit check | the same, at code 0, for a trim whose third pass ended there | RS1, RC | within the passes' count |
+| Second pass | the same, within 3 codes of the first result, clamped to 0..15 | RS1, then RC | up to 3 + 3 |
+| Limit check | a pair balanced just inside the row's limit, at the found codes | RS1, RC, each at code 0 or 15 | up to 2 |
 
-The tone check asks the I path to resolve one unit in 31 (0.58 dB, about 17 mV of held
-level) in both orders, so no tone or a weak tone gives cal_error with both trims at 8,
-and a dead Q path ends the gain trim beyond its reach. With no tone at all, the decision
-is the comparator's offset against its noise, and it passes by chance in about 6% of
-parts (an estimate for 1 mV of offset and 0.3 mV of noise), after which the trims
-wander. The third passes take up what the other trim's second pass turned: RC moves the
-angle by 3 to 5 deg and RS1 the gain by 2 to 3 dB over their ranges. A trim whose last decision at
-code 15 still asks for more, or which ends at code 0 and asks for less when decided
-there, has its null beyond its reach and raises cal_error. A null within the last step
-gives cal_done. The search keeps the largest code whose decision asks for more, so the
-residual is up to one step of each trim (RS1 0.5 to 1.4 deg, RC 0.15 to 0.23 dB).
+cmp_out and cmp_valid are read together. A compare without a decision is repeated once
+on the same holds, and a second miss ends with cal_error, because a comparator that did
+not fire keeps the state of its last decision. The tone check needs both orders to name
+I at 23 units, the weakest drive that the search compares near its nulls and so its
+highest held level. No tone or a weak tone gives cal_error with the trims at 8 and 8.
+The second passes take up what the other trim's first pass turned: RC moves the angle by
+3 to 5 deg and RS1 the gain by 2 to 3 dB over their ranges. The search keeps the largest
+code whose decision asks for more, so the residual is up to one step of each trim (RS1
+0.5 to 1.4 deg, RC 0.15 to 0.23 dB). A trim that ends at code 0 or 15 gets one more
+decision on a vector pair that balances at an I/Q angle of 91.85 or 88.15 deg, or at Q
+0.378 dB above or below I, and the vector on the passing side must win in both orders,
+so only a residual past the rows' limits raises cal_error.
 
 The phase step comes before the gain step because RS1 moves the I/Q gain by 2 to 3 dB
 over its range. The tone check compares two tones rather than a tone against the reset
@@ -124,14 +127,13 @@ held level, with or without a tone.
 A decision takes ten clocks: two for each hold and one for each compare. A hold opens
 with det_reset on a rising edge, the reset ends half a clock later, and the hold closes
 on the falling edge of its second clock, so the held level tracks for one clock and no
-other edge coincides with a closing hold. The comparator decides on the rising edge of
-cmp_clk, half a clock after the second hold closed, and the sequencer reads cmp_out one
-clock later. cal_start passes two synchronising flops and rst_n is released through two,
+other edge coincides with a closing hold. The comparator decides while cmp_clk is high, from
+half a clock after the second hold closed, and the sequencer reads cmp_out and cmp_valid
+one clock later, on the edge where cmp_clk falls. cal_start passes two synchronising flops and rst_n is released through two,
 so cal_start must rise three clocks or more after rst_n, and a level held high through
-reset starts nothing. With two wake-up clocks for the detector after det_en, the whole
-calibration takes at most 195 clocks (4.9 us at 40 MHz) from the edge of cal_start to
-cal_done or cal_error by the count of its steps, and 176 or fewer in a sweep of both
-nulls over the codes. det_en is low again at the end.
+reset starts nothing. With two wake-up clocks for the detector after det_en, a calibration
+takes at most 194 clocks (4.9 us at 40 MHz) from the edge of cal_start to cal_done or
+cal_error by the count of its 19 decisions, and two more for each repeated compare. det_en is low again at the end.
 
 ![calibration trace](datasheet_calibration.png)
 
