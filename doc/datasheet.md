@@ -45,9 +45,11 @@ serve the calibration and are powered down after it.
 | i_s0..9, i_sb0..9, q_s0..9, q_sb0..9 | in | steering segments of each path (0..2 LSB units, 3..9 MSB cells of four), straight and crossed |
 | bi0, bi0b, bq0, bq0b | in | b0 of each path and its complement |
 | rs1_t0..3, rc_t0..3 | in | QAF trims, binary, RS1 sets the I/Q angle and RC the I/Q gain |
+| cp_t0..1 | in | coarse phase range of the QAF, binary; a higher code raises the I/Q angle |
 | hold_a, hold_b, det_reset, det_en | in | detector holds, reset of the held level, detector enable |
 | cmp_clk | in | comparator clock, a decision on each rising edge |
 | cmp_out | out | 1 when the code held on hold_a drove the larger tone |
+| cmp_valid | out | 1 once the comparator has decided while cmp_clk is high, 0 while cmp_clk is low |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
 The QAF coil (4.7 nH, Q = 10 at 2.45 GHz) sits outside the core between lc_p/li_p and
