@@ -227,7 +227,9 @@ No part with residuals under 1.8 deg and 0.36 dB ends with cal_error, and none p
 a35e4ed). On the transistor-characterised model at tt without mismatch the calibration
 ends with cal_done after 174 clocks and leaves 0.45 deg and 0.16 dB. Its coarse code
 ends at 0, which moves nothing there until the QAF has a coarse range (model bench, tt,
-commit a35e4ed).
+commit a35e4ed). At ss_hot without mismatch both trims end at code 0, both limit
+decisions pass, and the calibration ends with cal_done after 174 clocks, leaving
+0.40 deg and 0.11 dB (model bench, ss_hot, commit e3a439d).
 
 The plan differs in these places, each found on the way:
 
