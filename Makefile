@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings r16 calrecord drift datasheet logic cases clean icarus
+.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings r16 calrecord drift datasheet logic logic_sweep cases clean icarus
 
 all: phase
 
@@ -66,6 +66,10 @@ cases:
 
 logic: cases icarus
 	$(PYTHON) benches/logic/run.py --work build/logic
+
+# Clock counts and outcomes over a grid of nulls, outside CI.
+logic_sweep: icarus
+	$(PYTHON) benches/logic/sweep.py --work build/logic_sweep
 
 test: tables layout icarus unit signoff
 
