@@ -23,6 +23,7 @@ def report(result, h_i, h_q):
     transistor_gain, transistor_phase = measure.iq_imbalance(h_i, h_q)
     lines = [f"cal_done = {result.done}", f"cal_error = {result.error}",
              f"trim_rs1_code = {result.trims['rs1']}", f"trim_rc_code = {result.trims['rc']}",
+             f"trim_cp_code = {result.trims['cp']}", f"undecided_compares = {len(result.undecided)}",
              f"transistor_iq_phase_deg = {transistor_phase:.3f}",
              f"transistor_iq_gain_db = {transistor_gain:.3f}"]
     if not converged(result):
@@ -71,6 +72,10 @@ def main():
         print(f"decision at clock {clock}: {step} {first} {second}")
     for clock, rs1, rc in result.traces:
         print(f"trace {clock} {rs1} {rc}")
+    for clock, coarse in result.coarse_traces:
+        print(f"coarse {clock} {coarse}")
+    for clock, step in result.undecided:
+        print(f"undecided at clock {clock}: {step}")
     for table in ("max", "backoff"):
         for state in range(codes.STATES):
             value = result.states[table][state]

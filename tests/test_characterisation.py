@@ -24,7 +24,7 @@ def printed(states=32, clocks=171, extra=""):
 def test_calibration_known_answer():
     result = model.parse_calibration(printed())
     assert result.clocks == 171 and result.done == 1 and result.error == 0
-    assert result.trims == {"rs1": 9, "rc": 7} and result.coarse == 1
+    assert result.trims == {"rs1": 9, "rc": 7, "cp": 1} and result.coarse == 1
     assert result.decisions[3] == (67, "rc", 0, 1)
     assert result.decisions[-1] == (171, "rc_limit", 1, 0)
     assert result.undecided == [(19, "rs1")]

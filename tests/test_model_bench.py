@@ -22,7 +22,7 @@ def trace(done, error, rs1=0, rc=0):
     """Printed lines of a calibration whose residual alone would meet every row."""
     lines = ["trace 0 8 8", "decision 5 tone 1 0", f"trace 174 {rs1} {rc}", "cal_clocks = 174",
              f"cal_done = {done}", f"cal_error = {error}", f"trim_rs1_code = {rs1}",
-             f"trim_rc_code = {rc}", "iq i 31.0 0.5", "iq q 0.6 30.9"]
+             f"trim_rc_code = {rc}", "trim_cp_code = 2", "iq i 31.0 0.5", "iq q 0.6 30.9"]
     for k in range(32):
         angle = k * math.pi / 16
         lines.append(f"state max {k} {math.cos(angle):.6f} {math.sin(angle):.6f}")

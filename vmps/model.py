@@ -466,6 +466,7 @@ def parse_calibration(text):
                 if len(fields) != 3 or fields[1] != "=" or int(fields[2]) not in range(4):
                     raise ValueError
                 result.coarse = int(fields[2])
+                result.trims["cp"] = result.coarse
             elif head == "trace":
                 if len(fields) != 4:
                     raise ValueError
