@@ -1,5 +1,7 @@
 // Control of the phase shifter: phase-state codes, trims, coarse phase range and the start-up calibration.
-module vmps_ctrl (
+module vmps_ctrl #(
+  parameter int unsigned POWER_UP_CLOCKS = 64  // gm gate bias within 1 mV after a 100 ns supply ramp: 50 clocks at ss_cold
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cal_start,
@@ -30,6 +32,8 @@ module vmps_ctrl (
   logic [1:0]  reset_sync;
   logic        rst_n_sync;
   logic [2:0]  start_sync;
+  logic [6:0]  power_up;
+  logic        powered, pending;
   logic [3:0]  code_select;
   logic [43:0] codes_d, codes_reset;
 
@@ -50,10 +54,28 @@ module vmps_ctrl (
     else
       start_sync <= {start_sync[1:0], cal_start};
 
+  // POWER-UP WAIT
+  // The gm gates take their bias through 20 kohm behind 6 pF, so a start edge that comes
+  // before the count has run out is kept and passed on when it has.
+  always_ff @(posedge clk or negedge rst_n_sync)
+    if (!rst_n_sync) begin
+      power_up <= '0;
+      pending  <= 1'b0;
+    end else begin
+      if (!powered)
+        power_up <= power_up + 7'd1;
+      if (start_sync[1] & ~start_sync[2] & !powered)
+        pending <= 1'b1;
+      else if (powered)
+        pending <= 1'b0;
+    end
+
+  assign powered = power_up == 7'(POWER_UP_CLOCKS);
+
   vmps_cal u_cal (
     .clk         (clk),
     .rst_n       (rst_n_sync),
-    .start       (start_sync[1] & ~start_sync[2]),
+    .start       (powered & ((start_sync[1] & ~start_sync[2]) | pending)),
     .cmp_out     (cmp_out),
     .cmp_valid   (cmp_valid),
     .code_select (code_select),

@@ -252,6 +252,35 @@ module tb_logic;
     for (int k = 0; k < 61; k++) unknown += ever_unknown[k];
     $display("reset_unknowns = %0d", unknown);
     check_idle("after reset", 8, 8, 2);
+    early_start();
+  endtask
+
+  // A cal_start soon after reset waits for the power-up count, and is then honoured. A
+  // second reset follows, and the case starts once its count has run out.
+  task automatic early_start();
+    int waited;
+    cal_start = 1'b1;
+    @(negedge clk);
+    cal_start = 1'b0;
+    waited = 2;
+    while (det_en !== 1'b1 && waited < dut.POWER_UP_CLOCKS + 10) begin
+      @(negedge clk);
+      waited++;
+    end
+    check(det_en === 1'b1, "a cal_start during the power-up count was lost");
+    // five clocks have passed since the release, two of them in the synchronising flops
+    check(waited + 5 >= dut.POWER_UP_CLOCKS + 2,
+          $sformatf("the detector was enabled %0d clocks after reset, inside the power-up count of %0d",
+                    waited + 5, dut.POWER_UP_CLOCKS));
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    wait_power_up();
+    check_idle("after the power-up count", 8, 8, 2);
+  endtask
+
+  task automatic wait_power_up();
+    repeat (dut.POWER_UP_CLOCKS + 4) @(negedge clk);
   endtask
 
   function automatic void check_idle(string when, int rs1, int rc, int coarse);
@@ -474,6 +503,7 @@ module tb_logic;
     // the reset is released through two synchronising flops, then phase_state is loaded
     repeat (4) @(negedge clk);
     check_idle("after the second reset", 8, 8, 2);
+    wait_power_up();
     check_converged(rs1_null, rc_null, coarse);
   endtask
 

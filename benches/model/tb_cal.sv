@@ -150,8 +150,8 @@ module tb_cal;
     second = 1'b0;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    // the reset is released through two synchronising flops
-    repeat (4) @(negedge clk);
+    // the reset is released through two synchronising flops, then the power-up count runs
+    repeat (4 + dut.POWER_UP_CLOCKS) @(negedge clk);
 
     // start
     cal_start = 1'b1;

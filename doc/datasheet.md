@@ -62,7 +62,7 @@ driven by a sky130_fd_sc_hd cell on vdd.
 |---|---|---|
 | clk | in | 40 MHz reference clock, rising edge |
 | rst_n | in | asynchronous reset, active low |
-| cal_start | in | a rising edge starts the calibration, three clocks or more after rst_n rises |
+| cal_start | in | a rising edge starts the calibration; one that comes less than 66 clocks after rst_n rises waits for the power-up count |
 | phase_state[4:0] | in | phase state, 11.25 deg a step |
 | backoff | in | 1 selects the 9 dB back-off table |
 | cmp_out | in | from the analog block |
@@ -132,8 +132,15 @@ on the falling edge of its second clock, so the held level tracks for one clock 
 other edge coincides with a closing hold. The comparator decides while cmp_clk is high, from
 half a clock after the second hold closed, and the sequencer reads cmp_out and cmp_valid
 one clock later, on the edge where cmp_clk falls. cal_start passes two synchronising flops and rst_n is released through two,
-so cal_start must rise three clocks or more after rst_n, and a level held high through
-reset starts nothing. With two wake-up clocks for the detector after det_en, a calibration
+and a level held high through reset starts nothing.
+
+After rst_n is released the logic counts 64 clocks (1.6 us) before it lets a calibration
+start, because the gm gates take their bias through 20 kohm behind 6 pF. A cal_start edge
+within the count is kept and acted on when the count ends. The block bench powerup ramps
+the supply and the reference from 0 in 100 ns with the logic held in reset, and reads the
+gm gates within 1 mV of their final level 888 ns after the ramp at tt and 1244 ns at
+ss_cold (36 and 50 clocks). The calibration clock counts below are taken from the
+cal_start edge after the count. With two wake-up clocks for the detector after det_en, a calibration
 takes at most 194 clocks (4.9 us at 40 MHz) from the edge of cal_start to cal_done or
 cal_error by the count of its 19 decisions, and two more for each repeated compare. det_en is low again at the end.
 
