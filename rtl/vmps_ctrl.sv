@@ -1,6 +1,6 @@
 // Control of the phase shifter: phase-state codes, trims, coarse phase range and the start-up calibration.
 module vmps_ctrl #(
-  parameter int unsigned POWER_UP_CLOCKS = 64  // gm gate bias within 1 mV after a 100 ns supply ramp: 50 clocks at ss_cold
+  parameter int unsigned POWER_UP_CLOCKS = 64  // gm gate bias within 1 mV after a 100 ns supply ramp: 46 clocks at ss_cold
 ) (
   input  logic       clk,
   input  logic       rst_n,
