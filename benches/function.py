@@ -44,6 +44,7 @@ Rsn sn rfin_n 50
 Rlp vdd rfout_p 50
 Rln vdd rfout_n 50
 Xcmp_load cmp_out 0 0 vdd_logic vdd_logic cmp_q sky130_fd_sc_hd__buf_2
+Cvalid cmp_valid 0 5f
 
 {dut}
 

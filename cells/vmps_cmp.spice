@@ -1,54 +1,82 @@
-.subckt vmps_cmp in_p in_n clk out vdd vss
+.subckt vmps_cmp in_p in_n clk out valid vdd vss
 
 * CLOCK INVERTERS
 * The tail gate is driven two inverters after the reset switches, so the switches are open
 * before the pair draws current. Releasing both on one edge let the switch mismatch add to
 * the offset.
-XM1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XM2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM26 clk_mid clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM27 clk_mid clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM28 clkb_tail clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XM29 clkb_tail clk_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3 clk_reset clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM4 clk_reset clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5 clk_mid clk_reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 clk_mid clk_reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7 clk_tail clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XM8 clk_tail clk_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL
-XM3 tail clkb_tail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XM9 tail clk_tail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 
 * INPUT PAIR
-XM4 fp in_p tail vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=96 ad=83.52 as=83.52 pd=604 ps=604 $ shortest L for the lowest |Vt| at vcm 0.8 V and ss_cold, width for 1 mV offset
-XM5 fn in_n tail vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=96 ad=83.52 as=83.52 pd=604 ps=604
+* nfet_01v8 matches 1.7 times better than pfet_01v8, so the pair needs a fifth of the
+* earlier PMOS pair's area for its offset, and its kick on the floating holds is smaller.
+XM10 d_p in_p tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7 $ 19 um2 for 0.8 mV of offset at one sigma
+XM11 d_n in_n tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7
+
+* KICK NEUTRALISATION
+* As the tail turns on, the pair pulls both floating holds down by 0.09 to 0.15 V. A clock
+* edge through 0.1 pF into each input, in step with the tail, lifts them back to within
+* 25 mV at ss_cold.
+XCK1 clk_kick in_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ 0.1 pF
+XCK2 clk_kick in_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
+XM43 clk_kick clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ fast, so the edge lands with the tail's
+XM44 clk_kick clk_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * CROSS-COUPLED LATCH
-XM6 on op fp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XM7 op on fn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=4 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XM8 on op vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XM9 op on vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XM12 on op d_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XM13 op on d_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XM14 on op vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XM15 op on vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 
 * RESET SWITCHES
-* The tail is pulled to vss as well. Left floating, it drifted during reset and coupled
-* through the pair into the held detector levels.
-XM30 tail clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM10 on clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM11 op clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM12 fp clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM13 fn clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The tail is pulled to vdd as well. Left floating, it drifted during reset and coupled
+* through the pair into the held levels.
+XM16 tail clk_reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM17 on clk_reset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM18 op clk_reset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM19 d_p clk_reset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM20 d_n clk_reset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT INVERTERS
 * Each latch node drives one inverter, so both see the same load whatever state the SR
 * latch holds. Loading them with the latch directly gave a state-dependent offset.
-XM14 set_b op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM15 set_b op vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM16 rst_b on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM17 rst_b on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM21 set on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM22 set on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM23 rst op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM24 rst op vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SR LATCH
-* NAND pair with active-low inputs, because the latch nodes rest low during reset
-XM18 out set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM19 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM20 out set_b out_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM21 out_mid outb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM22 outb rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM23 outb out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM24 outb rst_b outb_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM25 outb_mid out vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NOR pair with active-high inputs, because the latch nodes rest high during reset
+XM25 out_mid rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM26 out outb out_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM27 out rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM28 out outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM29 outb_mid set vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM30 outb out outb_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM31 outb set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM32 outb out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DECISION FLAG
+* valid = set XOR rst, an AOI21 of both and their NOR. Both latch nodes sit high in reset
+* and fall together early in the evaluation, so only a resolved latch raises valid, and
+* valid falls again with the reset.
+XM33 neither set vdd_nor vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM34 vdd_nor rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM35 neither set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM36 neither rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM37 aoi_top set vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM38 aoi_top rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM39 valid neither aoi_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM40 valid set aoi_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM41 aoi_mid rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM42 valid neither vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

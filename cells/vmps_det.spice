@@ -46,34 +46,38 @@ XM11 t3 vdet s3 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=23
 XM12 s3 en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=115.8 ps=115.8
 
 * PULL-UP BIAS
-XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=10.32 ps=12.9
 XMPS pb vdet spb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 23 uA at tt
 XMPE spb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RECTIFIER
-* A clamp diode holds the top of each coupled drain one diode above vss, and a second
+* A clamp diode holds the top of each coupled drain one diode above the base, and a second
 * diode pulls rect down to the bottom, so rect falls by twice the amplitude a side.
-* The bottom dips a little under vss at the largest drives. The diodes are low-threshold
-* devices: the comparator's PMOS pair decides within a clock only under about 0.8 V at
-* ss_cold, and with nfet_01v8 diodes the comparator met 0.70 to 0.87 V there over 16
-* seeded samples. The low-threshold drops sit 0.17 to 0.19 V lower at tt and ss_cold.
+* The diodes are low-threshold devices. The clamps return to a base above vss, which puts
+* the held levels above the threshold of the comparator's NMOS pair.
 XCX1 d3_p x_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 $ 1 pF, well above the diodes' capacitance
 XCX2 d3_n x_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1
-XMC1 x_p x_p vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6 $ wide, so the diode drops move little with current
-XMC2 x_n x_n vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
+XMC1 x_p x_p base base sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6 $ wide, so the diode drops move little with current
+XMC2 x_n x_n base base sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMD1 rect rect x_p vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMD2 rect rect x_n vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
-XMUP rect pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=15.48 ps=20.64 $ 128 uA pull-up at tt, small against the diodes' current at the smallest drive
+XMUP rect pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.25 pd=55.2 ps=57.5 $ 138 uA pull-up at tt, small against the diodes' current at the smallest drive, wide for a low saturation voltage under vdd
 XC5 rect vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF
+
+* RECTIFIER BASE
+XMB base base vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=82.6 ps=92.9 $ wide, so the reset's current moves the base little
+XCB base vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 $ 1 pF
 
 * RIPPLE FILTER
 * The hold edge falls at any phase of the tone, so the ripple on the held level must stay
 * well under the comparator's offset. 2 kohm ahead of the hold switches makes a pole of
 * about 3 ns with the hold and comparator input capacitance.
 XRF rect filt vss sky130_fd_pr__res_high_po_1p41 l=8.4 $ 2 kohm
-XMRS vdd reset filt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resets the held level to a threshold under vdd, above every level
+XMRS filt reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resets the held level to vdd, above every level
 
-* HOLD CONTROL INVERTERS
+* CONTROL INVERTERS
+XM16 reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM17 reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM18 hold_a_b hold_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM19 hold_a_b hold_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM20 hold_b_b hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -70,6 +70,7 @@ def ac_harness(vdd):
         f"Rlp vdd rfout_p {LOAD_OHMS}",
         f"Rln vdd rfout_n {LOAD_OHMS}",
         "Ccmp cmp_out 0 5f",
+        "Cvalid cmp_valid 0 5f",
     ]
     lines += [f"V_{line} {line} 0 dc 0" for line in control_lines()]
     return "\n".join(lines) + "\n"

@@ -25,7 +25,9 @@ CROSSING_FIGURES = {
     "buf": ["buf_current_ma", "gain_db", "cin_ff"],
     "det_slope": ["slope_mv_per_db_single", "slope_mv_per_db_pair", "settle_ns", "droop_mv",
                   "cmp_right"],
-    "cmp_range": ["offset_mv_cm050", "offset_mv_cm080", "decision_ns_cm050", "decision_ns_cm080"],
+    "cmp_range": ["offset_mv_cm110", "offset_mv_cm155", "decision_ns_cm110", "decision_ns_cm155"],
+    "cmp_decision": ["level_sum_v", "level_single_v", "decision_ns_pos", "decision_ns_neg", "decision_margin_ns",
+                     "smallest_mv", "kick_mv", "kick_common_mv"],
     "dnl": ["dnl_lsb", "carry_dnl_lsb"],
     "phase": ["trim_rs1_code", "trim_rc_code", "rms_phase_deg", "rms_gain_db", "gain_db"],
 }

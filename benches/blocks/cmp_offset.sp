@@ -14,7 +14,7 @@ xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 * The common mode is set in .control to each held detector level in turn. The step source
 * is zero during the search and moves the input between the two edges for the decision-time
 * run. Each input sees a 0.5 pF hold capacitor behind 1 kohm.
-vcm cm 0 0.60
+vcm cm 0 1.30
 vdiff dp cm 0
 vstep ds dp pulse(0 0 20n 100p 100p 100n 200n)
 ehalf_p src_p cm ds cm 0.5
@@ -25,25 +25,26 @@ chp in_p 0 0.5p
 chn in_n 0 0.5p
 
 * COMPARATOR
-xcmp in_p in_n clk out vdd 0 vmps_cmp
+xcmp in_p in_n clk out valid vdd 0 vmps_cmp
 cload out 0 5f
+cvalid valid 0 5f
 
 * NOISE REPLICA
 * The input pair and tail with the current they carry early in the preamp phase, into
 * resistors that hold the drains near where they start. Used only for the .noise estimate.
-vrep_meter vdd vdd_rep 0
-vnn rep_n 0 0.60
+vrep_meter rep_src 0 0
+vnn rep_n 0 1.30
 vnp rep_p rep_n 0 ac 1
-XN1 rep_dn rep_p rep_tail vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=96 ad=83.52 as=83.52 pd=604 ps=604
-XN2 rep_dp rep_n rep_tail vdd sky130_fd_pr__pfet_01v8 w=576 l=0.15 nf=96 ad=83.52 as=83.52 pd=604 ps=604
-XN3 rep_tail 0 vdd_rep vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-rrep_p rep_dp 0 300
-rrep_n rep_dn 0 300
+XN1 rep_dn rep_p rep_tail 0 sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7
+XN2 rep_dp rep_n rep_tail 0 sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7
+XN3 rep_tail vdd rep_src 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+rrep_p vdd rep_dp 300
+rrep_n vdd rep_dn 300
 
 .control
 set num_threads=1
 
-foreach tag 060
+foreach tag 130
   let common = $tag/100
   alter vcm dc = common
   alter vnn dc = common
@@ -79,7 +80,7 @@ foreach tag 060
   meas tran first_low find v(out) at=29n
   meas tran t_clk when v(clk)=0.85 rise=2
   meas tran t_out when v(out)=0.85 rise=1 from=29n
-  meas tran t_preamp when v(xcmp.op)=0.5 rise=1 from=30n
+  meas tran t_preamp when v(xcmp.on)=1.2 fall=1 from=30n
   let decision_ns = (t_out - t_clk)*1e9
   let preamp_ns = (t_preamp - t_clk)*1e9
   echo "first_decision_v_cm$tag = $&first_low"

@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+"""Comparator decisions on the detector's floating holds, with the calibration's clock phases."""
+
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from vmps import bench, measure                               # noqa: E402
+from vmps.measure import MeasureError                         # noqa: E402
+from vmps.trim import Shifter, trim_search                    # noqa: E402
+
+import det_slope                                              # noqa: E402
+
+NS = 1e-9
+CLOCK = 25 * NS
+WAKE = 2 * CLOCK
+EDGE = 80e-12
+DIFFERENCE = 2e-3
+PRIME = 20e-3             # opposite difference ahead of a lone compare, so that out must switch
+POINTS = 5
+SMALLEST_STOP = 0.05e-3   # the search for the smallest difference ends here
+SMALLEST_STEPS = 8
+REGENERATION = 0.1        # latch nodes apart by this fraction of vdd: the latch has committed
+
+DECK = """* cmp_decision: vmps_cmp on the detector's floating holds
+.include {header}
+.include {cells}
+.include {netlist}
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* DETECTOR HOLDS
+* The detector's gain stages are off, and a source on its filter node stands in for the
+* rectifier, so each hold takes an exact level. The hold switches, hold capacitors and
+* comparator are the cells' own, and the holds float while the comparator decides.
+Vrf rf 0 0
+Vdet vdet 0 0
+Ven en 0 0
+Xdet rf rf hold_a hold_b reset en va vb vdet vdd 0 vmps_det
+Vlevel xdet.filt 0 pwl({level})
+
+* CONTROL LINES
+Vhold_a hold_a_src 0 pwl({hold_a})
+Vhold_b hold_b_src 0 pwl({hold_b})
+Vreset reset_src 0 pwl({reset})
+Vclk clk_src 0 pwl({clock})
+Xbha hold_a_src 0 0 vdd vdd hold_a sky130_fd_sc_hd__buf_2
+Xbhb hold_b_src 0 0 vdd vdd hold_b sky130_fd_sc_hd__buf_2
+Xbrs reset_src 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
+Xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+
+* COMPARATOR AND THE LOGIC'S INPUTS
+Xcmp vb va clk out valid vdd 0 vmps_cmp
+Xbout out 0 0 vdd vdd out_q sky130_fd_sc_hd__buf_2
+Xbvalid valid 0 0 vdd vdd valid_q sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save v(va) v(vb) v(clk) v(out) v(valid) v(xcmp.op) v(xcmp.on)
+tran 5p {stop_ns:.2f}n 0 20p
+wrdata {name}.txt v(va) v(vb) v(clk) v(out) v(valid) v(xcmp.op) v(xcmp.on)
+.endc
+.end
+"""
+
+
+@dataclass
+class Decision:
+    level: float              # mean of the two held levels, V
+    difference: float         # vb - va asked for, V
+    held: float               # vb - va on the holds just before cmp_clk rises, V
+    decided: bool             # valid high and out right at the sampling edge
+    out: bool                 # out at the sampling edge
+    valid: bool               # valid at the sampling edge
+    decision: float           # cmp_clk rising to out and valid settled, s (inf if never)
+    margin: float             # sampling edge less the decision, s
+    kick: float               # change of vb - va from before the edge to the latch's commit, V
+    kick_common: float        # change of the holds' mean over the same time, V
+
+
+def schedule(pairs, vdd):
+    """Hold A, hold B and a compare for each (level, difference), ten clocks a pair of compares.
+
+    A hold opens with det_reset on a rising edge, the reset ends on the falling edge, the
+    hold closes on the falling edge of its second clock, and cmp_clk is high for the fifth
+    clock. The level source steps as its hold opens, as the codes do.
+    """
+    level, hold_a, hold_b, reset, clock = (det_slope.Line() for _ in range(5))
+    time = WAKE
+    edges = []
+    for mean, difference in pairs:
+        for hold, value in ((hold_a, mean - difference / 2), (hold_b, mean + difference / 2)):
+            level.set(time, value, EDGE)
+            hold.set(time, vdd, EDGE)
+            reset.set(time, vdd, EDGE)
+            reset.set(time + CLOCK / 2, 0, EDGE)
+            hold.set(time + 1.5 * CLOCK, 0, EDGE)
+            time += 2 * CLOCK
+        clock.set(time, vdd, EDGE)
+        clock.set(time + CLOCK, 0, EDGE)
+        edges.append(time)
+        time += CLOCK
+    lines = {"level": level, "hold_a": hold_a, "hold_b": hold_b, "reset": reset, "clock": clock}
+    return {k: v.text() for k, v in lines.items()}, edges, time + CLOCK
+
+
+def crossing(times, values, threshold, start, stop, rising=True):
+    for k in range(1, len(times)):
+        if times[k] <= start:
+            continue
+        if times[k - 1] >= stop:
+            break
+        a, b = values[k - 1], values[k]
+        if (a < threshold <= b) if rising else (a > threshold >= b):
+            return times[k - 1] + (threshold - a) / (b - a) * (times[k] - times[k - 1])
+    return None
+
+
+def value_at(times, values, time):
+    for k in range(1, len(times)):
+        if times[k] >= time:
+            span = times[k] - times[k - 1]
+            return values[k - 1] + (values[k] - values[k - 1]) * (time - times[k - 1]) / span if span else values[k]
+    raise MeasureError(f"waveform ends before {time:.3e} s")
+
+
+def compares(env, pairs, name="cmp_decision"):
+    """Run one deck over the (level, difference) pairs in order and read each decision."""
+    workdir = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    lines, edges, stop = schedule(pairs, vdd)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(DECK.format(
+        header=env["SIGNOFF_HEADER"], cells=det_slope.STANDARD_CELLS, netlist=env["SIGNOFF_NETLIST"],
+        vdd=vdd, stop_ns=stop * 1e9, name=name, **lines))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(text)
+    failed = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode or failed:
+        raise MeasureError(f"{name}: transient failed: {failed[0] if failed else result.returncode}")
+
+    times, (va, vb, clk, out, valid, op, on) = measure.read_wrdata(workdir / f"{name}.txt", 7)
+    half = vdd / 2
+    found = []
+    for (mean, difference), edge in zip(pairs, edges):
+        sample = edge + CLOCK
+        rise = crossing(times, clk, half, edge - 1 * NS, edge + CLOCK / 2)
+        if rise is None:
+            raise MeasureError(f"cmp_clk does not rise near {edge * 1e9:.1f} ns")
+        before = rise - 0.2 * NS
+        held = value_at(times, vb, before) - value_at(times, va, before)
+        common = (value_at(times, vb, before) + value_at(times, va, before)) / 2
+        out_value = value_at(times, out, sample) > half
+        valid_value = value_at(times, valid, sample) > half
+        out_before = value_at(times, out, rise) > half
+
+        # settled when valid has risen and out, if it switches, has crossed too
+        settled = crossing(times, valid, half, rise, sample + 2 * NS)
+        if settled is not None and out_value != out_before:
+            switched = crossing(times, out, half, rise, sample + 2 * NS, rising=out_value)
+            settled = None if switched is None else max(settled, switched)
+        decision = math.inf if settled is None else settled - rise
+
+        apart = [abs(p - n) for p, n in zip(op, on)]
+        commit = crossing(times, apart, REGENERATION * vdd, rise, sample)
+        probe = commit if commit is not None else sample
+        kick = value_at(times, vb, probe) - value_at(times, va, probe) - held
+        kick_common = (value_at(times, vb, probe) + value_at(times, va, probe)) / 2 - common
+
+        right = out_value == (difference > 0)
+        found.append(Decision(level=mean, difference=difference, held=held,
+                              decided=valid_value and right and decision < sample - rise,
+                              out=out_value, valid=valid_value, decision=decision,
+                              margin=sample - rise - decision, kick=kick, kick_common=kick_common))
+    return found
+
+
+def compare(env, level, difference, name="cmp_compare"):
+    """One decision at a held level and difference, after a compare that leaves out opposite."""
+    prime = -math.copysign(PRIME, difference)
+    return compares(env, [(level, prime), (level, difference)], name=name)[1]
+
+
+def both_signs(env, level, difference, name):
+    """Decisions at +difference and -difference, each with out starting opposite."""
+    pairs = [(level, -PRIME), (level, difference), (level, -difference)]
+    return compares(env, pairs, name=name)[1:]
+
+
+def detector_range(env):
+    """Held levels that the detector gives at the I-only and sum drives, with the logic's phases."""
+    workdir = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    shifter = Shifter(env, name="drive")
+    try:
+        trims = trim_search(shifter)
+        amplitudes, dc_out = det_slope.drives(shifter, trims)
+    finally:
+        shifter.close()
+
+    level, hold_a, hold_b, reset, enable, clock = (det_slope.Line() for _ in range(6))
+    enable.set(0.0, vdd)
+    time = det_slope.WAKE
+    windows = {}
+    for hold, code in ((hold_a, "single_i"), (hold_b, "pair_sum")):
+        level.set(time - 1 * NS, amplitudes[code])
+        reset.set(time, vdd)
+        hold.set(time, vdd)
+        reset.set(time + CLOCK / 2, 0)
+        hold.set(time + 1.5 * CLOCK, 0)
+        windows[code] = time + 1.5 * CLOCK
+        time += 2 * CLOCK
+    stop = time + 2 * NS
+    lines = {"level": level, "hold_a": hold_a, "hold_b": hold_b, "reset": reset,
+             "en": enable, "clock": clock}
+    transient = (f"save v(va) v(vb)\ntran 5p {stop * 1e9:.1f}n 0 10p\n"
+                 "wrdata det_range.txt v(va) v(vb)\n")
+    deck = workdir / "det_range.sp"
+    deck.write_text(det_slope.DECK.format(
+        header=env["SIGNOFF_HEADER"], cells=det_slope.STANDARD_CELLS, netlist=env["SIGNOFF_NETLIST"],
+        vdd=vdd, dc=f"{dc_out:.4f}", frequency=f"{bench.FREQUENCY:g}", transient=transient,
+        **{k: v.text() for k, v in lines.items()}))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (workdir / "det_range.log").write_text(text)
+    failed = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode or failed:
+        raise MeasureError(f"det_range: transient failed: {failed[0] if failed else result.returncode}")
+    times, (va, vb) = measure.read_wrdata(workdir / "det_range.txt", 2)
+    # the hold has closed; the level a clock after stands for the held one
+    single = det_slope.cycle_mean(times, va, windows["single_i"] + 1 * NS + det_slope.PERIOD)
+    summed = det_slope.cycle_mean(times, vb, windows["pair_sum"] + 1 * NS + det_slope.PERIOD)
+    return single, summed
+
+
+def smallest(env, level):
+    """Smallest difference, on a log scale from 2 mV down, that decides both signs in time."""
+    high, low = DIFFERENCE, SMALLEST_STOP
+    if not all(d.decided for d in both_signs(env, level, high, "cmp_smallest")):
+        return math.inf
+    if all(d.decided for d in both_signs(env, level, low, "cmp_smallest")):
+        return low
+    for _ in range(SMALLEST_STEPS):
+        middle = math.sqrt(high * low)
+        if all(d.decided for d in both_signs(env, level, middle, "cmp_smallest")):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def main():
+    env = bench.signoff_env()
+    try:
+        single, summed = detector_range(env)
+        low, high = min(single, summed), max(single, summed)
+        levels = [low + (high - low) * k / (POINTS - 1) for k in range(POINTS)]
+        pairs = [(levels[0], -PRIME)]
+        for level in levels:
+            pairs += [(level, DIFFERENCE), (level, -DIFFERENCE)]
+        decisions = compares(env, pairs)[1:]
+        by_level = [decisions[2 * k:2 * k + 2] for k in range(POINTS)]
+        for level, (positive, negative) in zip(levels, by_level):
+            print(f"level {level:.4f} V: decision {positive.decision * 1e9:.2f} ns and "
+                  f"{negative.decision * 1e9:.2f} ns, held {positive.held * 1e3:.3f} mV and "
+                  f"{negative.held * 1e3:.3f} mV, kick {positive.kick * 1e3:.2f} mV and "
+                  f"{negative.kick * 1e3:.2f} mV, common kick {positive.kick_common * 1e3:.1f} mV, "
+                  f"decided {int(positive.decided)} {int(negative.decided)}")
+        worst_level, (positive, negative) = min(
+            zip(levels, by_level), key=lambda item: min(d.margin for d in item[1]))
+        least = smallest(env, worst_level)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    print(f"level_single_v = {single:.4f}")
+    print(f"level_sum_v = {summed:.4f}")
+    print(f"level_worst_v = {worst_level:.4f}")
+    print(f"decision_ns_pos = {positive.decision * 1e9:.3f}")
+    print(f"decision_ns_neg = {negative.decision * 1e9:.3f}")
+    print(f"decision_margin_ns = {min(positive.margin, negative.margin) * 1e9:.3f}")
+    print(f"decided = {int(all(d.decided for pair in by_level for d in pair))}")
+    print(f"smallest_mv = {least * 1e3:.4f}")
+    print(f"kick_mv = {max(positive.kick, negative.kick, key=abs) * 1e3:.3f}")
+    print(f"kick_common_mv = {max(positive.kick_common, negative.kick_common, key=abs) * 1e3:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
