@@ -55,13 +55,13 @@ XMPE spb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * diode pulls rect down to the bottom, so rect falls by twice the amplitude a side.
 * The diodes are low-threshold devices. The clamps return to a base above vss, which puts
 * the held levels above the threshold of the comparator's NMOS pair.
-XCX1 d3_p x_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 $ 1 pF, well above the diodes' capacitance
-XCX2 d3_n x_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1
+XCX1 d3_p x_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17 mf=1 $ 0.58 pF, well above the diodes' capacitance; 1 pF settled too slowly on the pull-up's current
+XCX2 d3_n x_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17 mf=1
 XMC1 x_p x_p base base sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6 $ wide, so the diode drops move little with current
 XMC2 x_n x_n base base sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMD1 rect rect x_p vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
 XMD2 rect rect x_n vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=41.3 ps=51.6
-XMUP rect pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=6.96 as=7.25 pd=55.2 ps=57.5 $ 138 uA pull-up at tt, small against the diodes' current at the smallest drive, wide for a low saturation voltage under vdd
+XMUP rect pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5 $ 69 uA at tt, small against the diodes' current at the smallest drive; more lifts the levels against vdd at ss_hot
 XC5 rect vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 $ 0.3 pF
 
 * RECTIFIER BASE
@@ -85,9 +85,9 @@ XM21 hold_b_b hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * HOLD SWITCHES AND CAPACITORS
 XM22 filt hold_a va vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
-XM23 filt hold_a_b va vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XC6 va vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1 $ 0.8 pF, holds the comparator's kick to about 0.1 V
+XM23 filt hold_a_b va vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.06 pd=27.8 ps=32.5 $ wide, for the held levels near 1.2 V at ss_cold where the nfet is off
+XC6 va vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1 $ 0.8 pF
 XM24 filt hold_b vb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.32 ps=20.64
-XM25 filt hold_b_b vb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XM25 filt hold_b_b vb vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.06 pd=27.8 ps=32.5
 XC7 vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
 .ends

@@ -48,6 +48,7 @@ serve the calibration and are powered down after it.
 | hold_a, hold_b, det_reset, det_en | in | detector holds, reset of the held level, detector enable |
 | cmp_clk | in | comparator clock, a decision on each rising edge |
 | cmp_out | out | 1 when the code held on hold_a drove the larger tone |
+| cmp_valid | out | 1 once the comparator has decided while cmp_clk is high, 0 while cmp_clk is low |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
 The QAF coil (4.7 nH, Q = 10 at 2.45 GHz) sits outside the core between lc_p/li_p and
