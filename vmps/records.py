@@ -25,7 +25,7 @@ CROSSING_FIGURES = {
     "buf": ["buf_current_ma", "gain_db", "cin_ff"],
     "det_slope": ["slope_mv_per_db_single", "slope_mv_per_db_pair", "settle_ns", "droop_mv",
                   "cmp_right"],
-    "cmp_range": ["offset_mv_cm110", "offset_mv_cm155", "decision_ns_cm110", "decision_ns_cm155"],
+    "cmp_range": ["offset_mv_cm100", "offset_mv_cm155", "decision_ns_cm100", "decision_ns_cm155"],
     "cmp_decision": ["level_sum_v", "level_single_v", "decision_ns_pos", "decision_ns_neg", "decision_margin_ns",
                      "smallest_mv", "kick_mv", "kick_common_mv"],
     "dnl": ["dnl_lsb", "carry_dnl_lsb"],

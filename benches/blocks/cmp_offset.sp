@@ -14,7 +14,7 @@ xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 * The common mode is set in .control to each held detector level in turn. The step source
 * is zero during the search and moves the input between the two edges for the decision-time
 * run. Each input sees a 0.5 pF hold capacitor behind 1 kohm.
-vcm cm 0 1.30
+vcm cm 0 1.20
 vdiff dp cm 0
 vstep ds dp pulse(0 0 20n 100p 100p 100n 200n)
 ehalf_p src_p cm ds cm 0.5
@@ -33,7 +33,7 @@ cvalid valid 0 5f
 * The input pair and tail with the current they carry early in the preamp phase, into
 * resistors that hold the drains near where they start. Used only for the .noise estimate.
 vrep_meter rep_src 0 0
-vnn rep_n 0 1.30
+vnn rep_n 0 1.20
 vnp rep_p rep_n 0 ac 1
 XN1 rep_dn rep_p rep_tail 0 sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7
 XN2 rep_dp rep_n rep_tail 0 sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7
@@ -44,7 +44,7 @@ rrep_n vdd rep_dn 300
 .control
 set num_threads=1
 
-foreach tag 130
+foreach tag 120
   let common = $tag/100
   alter vcm dc = common
   alter vnn dc = common

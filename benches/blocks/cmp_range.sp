@@ -11,7 +11,7 @@ vclk clk_src 0 pulse(0 {vdd} 5n 80p 80p 12.42n 25n)
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * INPUTS
-vcm cm 0 1.1
+vcm cm 0 1.0
 vdiff dp cm 0
 vstep ds dp pulse(0 0 20n 100p 100p 100n 200n)
 ehalf_p src_p cm ds cm 0.5
@@ -29,7 +29,7 @@ cvalid valid 0 5f
 .control
 set num_threads=1
 
-foreach tag 110 155
+foreach tag 100 155
   let common = $tag/100
   alter vcm dc = common
   alter @vstep[pulse] = [ 0 0 20n 100p 100p 100n 200n ]
