@@ -18,18 +18,10 @@ XM9 tail clk_tail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.1
 
 * INPUT PAIR
 * nfet_01v8 matches 1.7 times better than pfet_01v8, so the pair needs a fifth of the
-* earlier PMOS pair's area for its offset, and its kick on the floating holds is smaller.
-XM10 d_p in_p tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7 $ 19 um2 for 0.8 mV of offset at one sigma
+* earlier PMOS pair's area for its offset. It still pulls both floating holds down by about
+* 0.1 V as the tail turns on, where the pair keeps more than 0.3 V of overdrive.
+XM10 d_p in_p tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7 $ 19 um2 for 0.7 mV of offset at one sigma
 XM11 d_n in_n tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7
-
-* KICK NEUTRALISATION
-* As the tail turns on, the pair pulls both floating holds down by 0.09 to 0.15 V. A clock
-* edge through 0.1 pF into each input, in step with the tail, lifts them back to within
-* 25 mV at ss_cold.
-XCK1 clk_kick in_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 $ 0.1 pF
-XCK2 clk_kick in_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1
-XM43 clk_kick clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ fast, so the edge lands with the tail's
-XM44 clk_kick clk_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * CROSS-COUPLED LATCH
 XM12 on op d_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
