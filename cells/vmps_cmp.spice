@@ -18,8 +18,9 @@ XM9 tail clk_tail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.1
 
 * INPUT PAIR
 * nfet_01v8 matches 1.7 times better than pfet_01v8, so the pair needs a fifth of the
-* earlier PMOS pair's area for its offset. It still pulls both floating holds down by about
-* 0.1 V as the tail turns on, where the pair keeps more than 0.3 V of overdrive.
+* earlier PMOS pair's area for its offset. It still pulls both floating holds down by 0.09
+* to 0.17 V as the tail turns on, and with the held levels at 1 V or more it decides within
+* 1 ns all the same.
 XM10 d_p in_p tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7 $ 19 um2 for 0.7 mV of offset at one sigma
 XM11 d_n in_n tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7
 

@@ -32,7 +32,7 @@ vsteer         1.42 V                   steering replica on a res_high_po in
                                         vmps_bias, decoupled
 out_p, out_n   1.31 V                   8 mA of the two VGAs in 122 ohm
 rfout_p/n      1.47 V                   buffer drains into the 50 ohm loads to vdd
-va, vb         0.57 to 1.2 V            detector hold capacitors, lower for a
+va, vb         1.02 to 1.06 V           detector hold capacitors, lower for a
                                         larger tone
 =============  =======================  ===========================================
 
@@ -59,7 +59,7 @@ vmps_load    out_p out_n vdd                                             res_hig
 vmps_bias    iref vcm vsteer vbuf vdet vdd vss                           mirrors and replicas from the 20 uA reference
 vmps_buf     in_p in_n rfout_p rfout_n vbuf vdd vss                      AC-coupled common-source buffer, open drains
 vmps_det     in_p in_n hold_a hold_b reset en va vb vdet vdd vss         gain stage, rectifier, two held levels
-vmps_cmp     in_p in_n clk out vdd vss                                   StrongARM comparator and SR latch
+vmps_cmp     in_p in_n clk out valid vdd vss                             StrongARM comparator, SR latch, decision flag
 ===========  ==========================================================  =================================================
 
 Two ports differ from the first plan:
@@ -113,16 +113,100 @@ Detector and comparator
 -----------------------
 
 The detector has three gain stages, AC-coupled from out_p/out_n through 100 fF, and a
-rectifier that takes the full swing of each side: a clamp diode holds the top of each
-coupled drain one diode above vss and a second diode pulls ``rect`` down to the
-bottom. The diodes are nfet_01v8_lvt, so that the held levels stay under the
-comparator's PMOS input range at ss_cold (about 0.8 V there). The held level therefore falls as the tone grows, by 30 mV per dB or more at
-both code pairs' drive, and the comparator takes vb on its positive input so that
-``cmp_out`` is high when the code held on va gives the larger tone. A hold takes two
-40 MHz clocks (48 ns) with its settling, and a 2 kohm filter ahead of the hold
-switches keeps the tone's ripple off the held level. The detector draws 3.4 to 5.6 mA
-while ``en`` is high (block bench det_slope at the four corners, commit 1cd0186) and
-nothing after calibration.
+rectifier that takes the full swing of each side. A clamp diode holds the top of each
+coupled drain one diode above a base node, and a second diode pulls ``rect`` down to
+the bottom, so the held level falls by twice the amplitude a side as the tone grows.
+The base is a diode of its own, so with no tone ``rect`` sits three diode drops above
+vss. All five diodes are nfet_01v8_lvt, and the two clamps have their body tied to the
+base, which means they must be drawn in an isolated p-well. The held levels then sit
+where the comparator's NMOS pair conducts well at every corner, and both rise when cold.
+
+A 69 uA pfet pulls ``rect`` up. More current lifts the held levels towards vdd at
+ss_hot, where the detector's gain and the held levels' distance from vdd are smallest,
+and less lets the levels settle too slowly at ss_cold. A 2 kohm filter ahead of the
+hold switches keeps the tone's ripple off the held level, and ``reset`` pulls the
+filter node to vdd through a pfet, above every held level. The hold switches are
+transmission gates with 24 um pfets, because at ss_cold the levels sit near 1.2 V,
+where the nfets are off. Each hold is a 0.8 pF MIM capacitor. The held level falls as
+the tone grows, so the comparator takes vb on its positive input and ``cmp_out`` is high
+when the code held on va gives the larger tone.
+
+The comparator is a StrongARM with an NMOS pair of 64/0.3 um (nfet_01v8) and an NMOS
+tail switch. The reset pfets release two inverter delays before the tail turns on. Each
+latch node drives one inverter, the inverters set a NOR SR latch, and their exclusive OR
+is the decision flag ``valid``. Both latch nodes rest high during reset and fall together
+early in the evaluation, so ``valid`` rises only once the latch has resolved, and a
+compare without a decision leaves ``valid`` low while ``out`` keeps its last state.
+
+As the tail turns on, the pair's channel charge and its falling source and drains pull
+both floating holds down together by 89 to 168 mV over the nine corners in the
+block bench cmp_decision. The held levels sit at 1.0 V or more at every corner, so the
+pair still decides within 1 ns under that kick, and the kick that differs between the two
+inputs is cancelled by the swapped order of the calibration's compares, as the offset
+is. A neutralisation by a clock edge through MIM capacitors was tried and dropped,
+because the capacitors' mismatch raised the offset (Design failures, Comparator kick on
+the floating holds).
+
+=====  =========  ==========================================================================
+Port   Direction  Function
+=====  =========  ==========================================================================
+in_p   in         positive input (vb at the top level)
+in_n   in         negative input (va at the top level)
+clk    in         decides while high, resets while low
+out    out        SR latch, 1 when in_p was above in_n at the last decision
+valid  out        1 once the latch has decided while clk is high, 0 while clk is low,
+                  full swing, drives one sky130_fd_sc_hd__buf_2
+=====  =========  ==========================================================================
+
+The block bench cmp_decision drives the comparator from the detector's own hold
+switches and capacitors, with the detector's gain stages off and a source on its filter
+node, so each hold takes an exact level and then floats. The control lines come through
+sky130_fd_sc_hd__buf_2 cells with the logic's phases: a hold opens with ``det_reset`` on
+a rising edge of the 40 MHz clock, the reset ends on the falling edge and the hold
+closes 25 ns later, B follows A, and cmp_clk is high for the fifth clock. ``out`` and
+``valid`` are read at the rising edge on which cmp_clk falls. The bench first runs the
+whole shifter and the detector with the same phases to find the held levels at the
+I-only and sum drives, and then decides 2 mV of both signs at five levels across that
+range. A decision must switch ``out`` from the state the compare before it left. Its
+functions ``compares`` and ``compare`` take a held level and a difference and return the
+decision, its time, ``out`` and ``valid``, for the model's characterisation.
+
+The figures below come from the block benches det_slope and cmp_decision at the four
+locked corners and the five crossings, with no mismatch, on commit fc28e3c (crossings
+as in the Crossings record: ss_cold_lr is ss, 1.7 V, -40 C with low passives, ss_hot_hr
+ss, 1.7 V, 125 C with high passives, ff_hot_lv ff, 1.7 V, 125 C with high passives,
+ff_hot_lv_lr the same with low passives, ff_cold_hr ff, 1.9 V, -40 C with high
+passives). det_slope holds each level for 48 ns after a 2 ns reset, and cmp_decision
+holds with the logic's phases, which leave the levels up to 0.05 V higher. The figures of
+cmp_decision are those at the held level with the least margin. The common kick is
+the move of both holds from before the edge to the latch's commit, and the differential
+kick the change of their difference over the same time with 2 mV held.
+
+==============================  =========  =========  =========  =========  ==========  =========  =========  ============  ==========
+Figure                          tt         ss_hot     ss_cold    ff_cold    ss_cold_lr  ss_hot_hr  ff_hot_lv  ff_hot_lv_lr  ff_cold_hr
+==============================  =========  =========  =========  =========  ==========  =========  =========  ============  ==========
+Held levels, det_slope (V)      1.02-1.06  1.43-1.46  1.14-1.17  1.01-1.06  1.42-1.47   1.29-1.33  1.11-1.15  1.17-1.21     1.50-1.56
+Slope, single codes (mV/dB)     40.9       33.6       32.3       43.2       47.8        47.4       38.1       38.0          53.0
+Slope, code pairs (mV/dB)       38.2       35.9       30.6       42.0       46.6        48.2       38.5       39.2          55.6
+Settling (ns)                   42.7       36.1       44.0       36.3       34.0        43.9       43.3       35.5          38.4
+Droop, five clocks (mV)         0.000      0.008      0.000      0.000      0.000       0.006      0.005      0.007         0.000
+Detector current (mA)           3.92       3.66       3.31       5.55       3.89        3.13       3.40       3.91          4.76
+Held levels, logic phases (V)   1.06-1.08  1.47-1.48  1.18-1.19  1.04-1.06  1.47-1.48   1.34-1.36  1.15-1.17  1.21-1.22     1.55-1.57
+Decision, +2 mV (ns)            0.74       0.93       0.89       0.59       0.90        0.93       0.71       0.71          0.57
+Decision, -2 mV (ns)            0.72       0.92       0.88       0.58       0.88        0.92       0.70       0.70          0.55
+Margin to cmp_clk falling (ns)  24.1       23.9       24.0       24.3       24.0        23.9       24.2       24.2          24.3
+Common kick on the holds (mV)   -102       -168       -89        -113       -149        -124       -110       -143          -149
+Differential kick (mV)          -0.73      -0.16      0.41       -1.21      0.09        -0.17      -0.38      -0.41         0.02
+==============================  =========  =========  =========  =========  ==========  =========  =========  ============  ==========
+
+Every 2 mV decision over the held levels was valid and right at the sampling edge, and
+the search for the smallest difference that decides in time reached its end at 0.05 mV
+at every corner. The comparator's offset is 0.71 mV at one sigma over eight seeded
+samples at tt and 0.70 mV at ss_cold (block bench cmp_offset at 1.2 V, commit
+fc28e3c). Over four seeded samples at ss_hot, det_slope reads 28.2 to 36.3 mV/dB at the
+single codes' drive and 30.6 to 38.0 mV/dB at the code pairs' (commit fc28e3c), so the
+30 mV/dB of the plan is not yet held under mismatch there (Design failures, Detector
+slope under 30 mV/dB at ss_hot under mismatch).
 
 Calibration logic
 -----------------

@@ -534,3 +534,116 @@ them is in the design.
   3. RS1's legs at 0.8 of their length: -0.72 deg. The margin moves by about 0.1 deg
      for each 10% of leg conductance, so the legs alone cannot bring the null inside;
      the phase trim needs a wider base range, which is the open trim_centre item.
+
+PMOS comparator out of its input range cold
+-------------------------------------------
+
+- Symptom: at (ss, 1.7 V, -40 C, low passives) the comparator barely decided on the
+  schematic array and not at all on the extracted one. The latch resolved 12.0 ns after
+  the edge, with the clock falling at 12.54 ns.
+- Cause: the held levels sat two low-threshold drops above vss (0.77 to 0.87 V there),
+  and they rise when cold, while the PMOS pair's input ceiling falls when cold and at
+  1.7 V. The 576/0.15 um pair also lifted both floating 0.8 pF holds by 0.128 V as the
+  tail turned on, which left 0.77 V of |Vgs| against a threshold near 0.85 V. Over the
+  four locked corners the held levels spanned 0.50 to 1.01 V, wider than the range of
+  either kind of input pair at ss_cold.
+- Fix: an NMOS-input StrongARM (nfet_01v8, 64/0.3 um), whose threshold rises cold as the
+  detector's diode drops do, and a rectifier whose clamps return to a base one
+  low-threshold drop above vss, so the held levels sit well above the pair's threshold
+  at every corner and its kick no longer takes the pair out of range. The figures are in
+  the architecture notes.
+
+Rectifier base: attempts on the way
+-----------------------------------
+
+Each attempt was run with the block bench det_slope on an uncommitted variant of the
+cells between commits 2afd78f and 1018742, with the NMOS comparator in place.
+
+- A low-threshold diode of 32 um under the clamps, with the 12/0.5 um pull-up: 1.33 to
+  1.36 V at ss_cold and 31.5 mV/dB, but 1.51 to 1.54 V at (ss, 1.7 V, -40 C, low
+  passives), where the pull-up left saturation under vdd and the slope fell to
+  25.4 mV/dB.
+- A 2.2 kohm base resistor: 1.04 to 1.07 V at (ss, 1.7 V, -40 C, low passives), inside
+  the band where neither device of the hold switch conducts well at ss, 1.7 V and -40 C.
+  The slope fell to 29.5 mV/dB there with 46.8 ns of settling, and a 2 mV difference
+  held at 0.95 V reached the comparator as -18.6 mV.
+- A 4.3 kohm base resistor with a 48/0.5 um pull-up: the reset's current lifted the base
+  through the resistor and the levels recovered slowly (single-code slope -21 mV/dB at
+  ss_cold, 18.9 mV/dB at tt), and hot the resistor put the levels at 1.54 V with
+  4.1 mV/dB at (ff, 1.7 V, 125 C, high passives). With a 64 um diode across the
+  resistor the ss_cold slope still read 13.2 mV/dB.
+- A 64 um diode base with the body of all four rectifier diodes tied to their sources:
+  1.46 to 1.49 V and 35.5 mV/dB at (ss, 1.7 V, -40 C, low passives), but 26.9 mV/dB at
+  ss_cold. The body effect of the diode that pulls rect down adds to the slope, because
+  its source follows the coupled drain's bottom.
+
+The design keeps the 64 um diode base with the 48/0.5 um pull-up, and ties the body of
+the two clamps to the base only. That took the ss_cold_lowres levels from 1.55 to 1.58 V
+(25.6 mV/dB) to 1.50 to 1.54 V (33.8 mV/dB), with 30.8 mV/dB at ss_cold. The clamps must
+be drawn in an isolated p-well.
+
+Comparator kick on the floating holds
+-------------------------------------
+
+- Symptom: with the first NMOS pair (192/0.15 um) both floating holds fell by 150 to
+  196 mV at tt before the latch committed, more than the 128 mV of the PMOS pair.
+- Cause: the pair's channel forms and its source and drains fall from vdd as the tail
+  turns on, and all of that charge comes from the holds. The channel charge grows with
+  the held level. A 96/0.3 um pair still pulled 116 to 159 mV at ss_cold, and 64/0.3 um
+  91 to 152 mV.
+- Attempts, on uncommitted variants of the comparator with the comparator decision
+  deck at ss_cold: two dummy transistors of 64/0.3 um whose channel the clock releases
+  gave -44 to -85 mV and loaded each hold with about 0.2 pF while it tracked; a 50 fF
+  capacitor from a clock edge on a small inverter took back only 26 mV because its edge
+  was late; 0.1 pF on a strong inverter left +7 to -24 mV at ss_cold and -26 to +45 mV over
+  the nine corners (block bench cmp_decision, commit eb5ceb7), but the
+  mismatch of the two capacitors adds a differential kick, and the offset over eight
+  samples at tt and 1.2 V rose to 1.31 mV at one sigma (block bench cmp_offset, commit
+  eb5ceb7).
+- Fix: a 64/0.3 um pair with no neutralisation, 0.71 mV of offset at one sigma over
+  eight samples at tt (cmp_offset, commit fc28e3c). The common kick stays, and the
+  NMOS pair keeps more than 0.3 V of overdrive under it at every corner. The swapped
+  order of the calibration's compares cancels a kick that differs between the two
+  inputs, as it cancels the offset.
+
+Stale decisions read as ties
+----------------------------
+
+- Symptom: a StrongARM that does not fire leaves its SR latch in its last state, so the
+  calibration could not tell a missing decision from a tie.
+- Cause: the SR latch keeps its state through a clock without a decision.
+- Fix: ``valid`` is the exclusive OR of the two latch nodes' inverters. Both nodes rest
+  high during reset and fall together early in the evaluation, so ``valid`` rises only
+  once the latch has resolved, and falls with every reset.
+
+Held levels against vdd at ss_hot
+---------------------------------
+
+- Symptom: with the first cut of the rectifier base (commit 1018742) the block bench
+  det_slope read 1.55 to 1.57 V and 17.1 mV/dB at ss_hot, and 1.66 to 1.71 V at (ff,
+  1.9 V, -40 C, high passives).
+- Cause: the detector's gain is lowest at ss_hot, so its held levels sit highest there,
+  and the 138 uA pull-up had only 0.13 V left under vdd and left saturation.
+- Attempts, with det_slope on uncommitted variants of commit 1018742: 69 uA with the
+  1 pF coupling capacitors gave 35.5 mV/dB at ss_hot but 24.8 mV/dB at ss_cold, where
+  the held level settled in 45.9 ns; 104 uA with 0.58 pF coupling capacitors gave
+  30.3 mV/dB at ss_cold and 22.4 mV/dB at ss_hot; 86 uA from a mirror of half the
+  density, for a lower saturation voltage, gave 30.1 mV/dB at ss_hot; 69 uA with
+  0.58 pF gave 33.6 mV/dB at ss_hot and 29.8 mV/dB at ss_cold.
+- Fix: 69 uA, 0.58 pF coupling capacitors, and hold pfets of 24 um, because at ss_cold
+  the held levels sit near 1.15 V where the hold nfets are off. Figures in the
+  architecture notes.
+
+Detector slope under 30 mV/dB at ss_hot under mismatch (open)
+-------------------------------------------------------------
+
+- Symptom: over four seeded mismatch samples at ss_hot the block bench det_slope reads
+  28.2 to 36.3 mV/dB at the single codes' drive and 30.6 to 38.0 mV/dB at the code
+  pairs' (commit fc28e3c). Sample 3 misses the plan's 30 mV/dB with held levels of 1.46
+  to 1.49 V, and sample 1 reads 30.2 mV/dB at 1.45 to 1.48 V.
+- Cause: the detector's gain is lowest at ss_hot, so the held levels sit highest there,
+  and a sample with less gain brings them close enough to vdd that the pull-up leaves
+  saturation and the slope compresses. The nominal ss_hot levels sit 0.24 V under vdd.
+- Fix: not done yet. The pull-up's current trades the ss_hot headroom against the
+  settling at ss_cold (Held levels against vdd at ss_hot), so the way out is a
+  detector gain that spreads less over the corners, or a base that sits lower hot.
