@@ -550,8 +550,11 @@ PMOS comparator out of its input range cold
 - Fix: an NMOS-input StrongARM (nfet_01v8, 64/0.3 um), whose threshold rises cold as the
   detector's diode drops do, and a rectifier whose clamps return to a base one
   low-threshold drop above vss, so the held levels sit well above the pair's threshold
-  at every corner and its kick no longer takes the pair out of range. The figures are in
-  the architecture notes.
+  at every corner and its kick no longer takes the pair out of range. At (ss, 1.7 V,
+  -40 C, low passives) on the extracted array the held levels sit at 1.42 to 1.47 V and
+  both compares of det_slope switch the right way, and the comparator decides 2 mV in
+  0.90 ns there on the floating holds (det_slope and cmp_decision of the crossings,
+  commit fc28e3c). The figures are in the architecture notes.
 
 Rectifier base: attempts on the way
 -----------------------------------
