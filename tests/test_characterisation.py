@@ -86,7 +86,7 @@ def synthetic_records():
         "det_b": [(0.0, 1.38), (0.06, 0.87), (0.08, 0.77)],
         "det_reset": 0.94, "det_tau": 7.6e-9, "det_droop": 0.5,
         "cmp_trip": -3e-7, "cmp_noise": 4.4e-5, "cmp_common": 0.74, "drive": 0.0826,
-        "cmp_resolve": [(0.74, 2e-5, 6.1e-9)], "cmp_step": 2e-4,
+        "cmp_resolve": [(0.74, 2e-4, 6.1e-9)],
     }
 
 
@@ -99,8 +99,8 @@ def test_parameter_file_reads_back():
     assert found["buf"] == [pytest.approx([-1.4, 0.2])]
     assert found["det_b"][0] == [0.0, 1.38]
     assert found["cmp_noise"] == [pytest.approx([4.4e-5])]
-    assert found["cmp_resolve"] == [pytest.approx([0.74, 2e-5, 6.1e-9])]
-    assert "20 uV, not characterised" in text and "0.2 mV past the trip point" in text
+    assert found["cmp_resolve"] == [pytest.approx([0.74, 2e-4, 6.1e-9])]
+    assert "0.05, 0.1, 0.2, 0.5, 1, 2 mV" in text
     assert "qaf_cp" not in found
     assert sum(1 for line in text.splitlines() if line and not line.startswith("#")) == 16 + 16 + 4 + 20 + 3 + 6 + 5 + 1
 
@@ -126,9 +126,48 @@ def test_parameter_file_bad_comparator_or_coarse_fails(change, message):
         model.read_parameters(model.parameter_text(records_))
 
 
-def test_comparator_deck_step_past_the_trip_point():
-    found = model.OVERDRIVE.findall(model.CMP_DECK.read_text())
-    assert [float(value) for value in found] == [pytest.approx(2e-4)]
+class Decision:
+    def __init__(self, decided, decision=5e-9):
+        self.decided = decided
+        self.decision = decision
+
+
+def ladder(trip, resolve, slow=None):
+    """Decisions of an ideal comparator on the ladder: a rung decides in a sign where it
+    passes the trip point by the resolution."""
+    rungs = {}
+    for rung in model.RESOLVE_LADDER:
+        rungs[rung] = [Decision(rung - trip >= resolve, slow if rung == slow else 5e-9),
+                       Decision(rung + trip >= resolve)]
+    return rungs
+
+
+def test_resolution_known_answer():
+    trip, difference, decision = model.resolution(ladder(0.15e-3, 0.3e-3))
+    # +0.5 mV is the first positive rung past 0.45 mV, -0.2 mV the first negative past 0.15 mV
+    assert trip == pytest.approx(0.15e-3) and difference == pytest.approx(0.35e-3)
+    assert decision == pytest.approx(5e-9)
+
+
+@pytest.mark.parametrize("trip", [0.15e-3, -0.15e-3])
+def test_resolution_trip_sign_either_way(trip):
+    assert model.resolution(ladder(trip, 0.3e-3))[0] == pytest.approx(trip)
+
+
+def test_resolution_takes_the_slowest_edge():
+    rungs = ladder(0.0, 0.3e-3)
+    rungs[0.5e-3][1].decision = 9e-9
+    assert model.resolution(rungs)[2] == pytest.approx(9e-9)
+
+
+def test_resolution_without_a_decision_in_one_sign():
+    assert model.resolution(ladder(3e-3, 0.1e-3)) is None
+
+
+def test_resolution_ignores_a_lucky_small_rung():
+    rungs = ladder(0.0, 0.8e-3)
+    rungs[0.05e-3] = [Decision(True), Decision(True)]
+    assert model.resolution(rungs)[1] == pytest.approx(1e-3)
 
 
 def test_parameter_file_short_table_fails():

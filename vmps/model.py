@@ -16,6 +16,7 @@ from vmps.trim import SPICEINIT, Shifter
 ROOT = bench.ROOT
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
+import cmp_decision                                         # noqa: E402
 import det_slope                                            # noqa: E402
 
 TONE_V = 0.2828             # open-circuit differential amplitude of -10 dBm from 50 ohm a side
@@ -43,13 +44,10 @@ HOLDS = tuple((side, fraction) for fraction in FRACTIONS for side in ("a", "b"))
 TAU_HOLD = ("a", 0.9)
 
 CMP_DECK = ROOT / "benches" / "blocks" / "cmp_offset.sp"
-CMP_SEARCH_MV = 8.0         # bisection limits of the comparator deck
-DECISION_RUN = "  tran 5p 36n\n"
-DECISION_CLOCK = "  tran 5p 55n\n"
-OVERDRIVE = re.compile(r"^\s*let start = trip \+ ([0-9.eE+-]+)\s*$", re.M)
-# Smallest held difference past the trip point that decides within cmp_clk's high phase: a
-# placeholder, because the comparator deck times one step only and searches no smaller one.
-RESOLVE_PLACEHOLDER = 20e-6
+# Held differences of the resolution ladder, each in both signs at each held level
+RESOLVE_LADDER = (0.05e-3, 0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3)
+RESOLVE_LEVELS = 3
+NO_DECISION = 1.0           # a level where no rung decides: no difference the search meets decides
 
 SOURCES = [ROOT / "model" / "vmps_model.sv", ROOT / "rtl" / "vmps_codes.sv",
            ROOT / "rtl" / "vmps_cal.sv", ROOT / "rtl" / "vmps_ctrl.sv",
@@ -239,48 +237,83 @@ def detector_parameters(env, drive, dc_out):
 
 # COMPARATOR DECK
 
-def comparator_parameters(env, common):
-    """Trip point and input noise estimate of the comparator at one input common mode."""
+def comparator_noise(env, common):
+    """Input noise estimate of the comparator from .noise at one input common mode."""
     workdir = Path(env["SIGNOFF_DIR"])
     tag = f"{round(common * 100):03d}"
     text = CMP_DECK.read_text().replace("{vdd}", env["SIGNOFF_VDD"])
     title, rest = text.split("\n", 1)
-    if "foreach tag 060\n" not in rest:
-        raise ModelError(f"{CMP_DECK}: no common-mode loop to set")
-    rest = rest.replace("foreach tag 060\n", f"foreach tag {tag}\n")
-
-    # The block deck reads the decision within 6 ns of the edge. At the held levels' common
-    # mode the comparator takes 8 ns at ss_cold and longer at ss_hot, and the logic gives it
-    # a whole clock, so the decision run is stretched to 25 ns after the edge.
-    if DECISION_RUN not in rest:
-        raise ModelError(f"{CMP_DECK}: no decision-time run to stretch")
-    rest = rest.replace(DECISION_RUN, DECISION_CLOCK)
-    deck = workdir / "cmp_trip.sp"
+    loops = re.findall(r"^foreach tag \d+$", rest, re.M)
+    if len(loops) != 1:
+        raise ModelError(f"{CMP_DECK}: no single common-mode loop to set")
+    rest = rest.replace(loops[0], f"foreach tag {tag}")
+    deck = workdir / "cmp_noise.sp"
     deck.write_text(f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{rest}")
-    output = run_deck(deck, workdir / "cmp_trip.log")
-    found = measure_lines(output)
+    found = measure_lines(run_deck(deck, workdir / "cmp_noise.log"))
     try:
-        offset_mv = found[f"offset_mv_cm{tag}"]
         noise_mv = found[f"noise_estimate_mv_rms_cm{tag}"]
-        decision_ns = found[f"decision_ns_cm{tag}"]
     except KeyError as error:
         raise ModelError(f"the comparator deck printed no {error.args[0]}") from None
-    if abs(offset_mv) > 0.99 * CMP_SEARCH_MV:
-        raise ModelError(f"the comparator's trip point {offset_mv:.2f} mV lies at the search limit")
     if not noise_mv > 0:
         raise ModelError(f"the comparator's noise estimate {noise_mv} mV is not positive")
-    if not decision_ns > 0:
-        raise ModelError(f"the comparator's decision time {decision_ns} ns is not positive")
+    return noise_mv * 1e-3
 
-    # The deck times one decision at a fixed step past the trip point and at one held level;
-    # the model takes that time for every difference that decides.
-    overdrive = OVERDRIVE.findall(rest)
-    if len(overdrive) != 1:
-        raise ModelError(f"{CMP_DECK}: no single step past the trip point for the decision time")
-    common = int(tag) / 100
-    return {"cmp_trip": offset_mv * 1e-3, "cmp_noise": noise_mv * 1e-3, "cmp_common": common,
-            "cmp_decision": decision_ns * 1e-9, "cmp_step": float(overdrive[0]),
-            "cmp_resolve": [(common, RESOLVE_PLACEHOLDER, decision_ns * 1e-9)]}
+
+def ladder_edges(rungs):
+    """Smallest positive and negative rung from which every larger rung decides, or None."""
+    edges = []
+    for sign in (0, 1):
+        found = None
+        for rung, pair in sorted(rungs.items(), reverse=True):
+            if not pair[sign].decided:
+                break
+            found = (rung, pair[sign].decision)
+        edges.append(found)
+    return edges
+
+
+def resolution(rungs):
+    """Trip point, smallest difference past it that decides and the decision time there,
+    from one held level's ladder of decisions in both signs. Where either sign never
+    decides, the level has no decision."""
+    positive, negative = ladder_edges(rungs)
+    if positive is None or negative is None:
+        return None
+    trip = (positive[0] - negative[0]) / 2
+    return trip, (positive[0] + negative[0]) / 2, max(positive[1], negative[1])
+
+
+def comparator_parameters(env, levels):
+    """The comparator on the detector's floating holds, with the logic's clock phases:
+    trip point and resolution over the held levels, and its noise estimate."""
+    low, high = min(levels), max(levels)
+    points = [low + (high - low) * k / (RESOLVE_LEVELS - 1) for k in range(RESOLVE_LEVELS)]
+    pairs = [(points[0], -cmp_decision.PRIME)]
+    for level in points:
+        for rung in RESOLVE_LADDER:
+            pairs += [(level, rung), (level, -rung)]
+    try:
+        found = cmp_decision.compares(env, pairs, name="cmp_resolve")[1:]
+    except MeasureError as error:
+        raise ModelError(f"comparator ladder: {error}") from None
+    width = 2 * len(RESOLVE_LADDER)
+    table, trips = [], []
+    for index, level in enumerate(points):
+        rows = found[index * width:(index + 1) * width]
+        rungs = {rung: rows[2 * k:2 * k + 2] for k, rung in enumerate(RESOLVE_LADDER)}
+        resolved = resolution(rungs)
+        if resolved is None:
+            table.append((level, NO_DECISION, CLOCK))
+            continue
+        trip, difference, decision = resolved
+        trips.append(trip)
+        table.append((level, difference, decision))
+    if not trips:
+        raise ModelError(f"the comparator decides at no held level from {low:.3f} to {high:.3f} V")
+    middle = points[len(points) // 2]
+    decided = [decision for level, difference, decision in table if difference < NO_DECISION]
+    return {"cmp_trip": sum(trips) / len(trips), "cmp_noise": comparator_noise(env, middle),
+            "cmp_common": middle, "cmp_decision": max(decided), "cmp_resolve": table}
 
 
 def run_deck(deck, log):
@@ -317,8 +350,10 @@ def characterise(env):
     # so they draw mismatch for this seed, but in their own instance order: their devices
     # get their own draws, not the session's. The swapped-order decisions cancel the offset.
     records.update(detector_parameters(env, drive, dc_out))
-    at_drive = [level for amplitude, level in records["det_held_a"] if amplitude > 0.85 * drive]
-    records.update(comparator_parameters(env, sum(at_drive) / len(at_drive)))
+    # the held levels of the drives that the search compares, from 0.7 of the I-only drive up
+    searched = [level for amplitude, level in records["det_held_a"] + records["det_held_b"]
+                if amplitude > 0.6 * drive]
+    records.update(comparator_parameters(env, searched))
     records["drive"] = drive
     return records
 
@@ -332,9 +367,10 @@ def parameter_text(records):
              f"comparator at {records['cmp_common']:.2f} V common mode",
              "# det_a, det_b: final levels, from which det_reset and det_tau give the transistors'"
              f" level after {RESET * 1e9:g} ns of reset and {TRACK * 1e9:g} ns of tracking",
-             f"# cmp_resolve: placeholder, one held level; the smallest difference that decides is a fixed"
-             f" {RESOLVE_PLACEHOLDER * 1e6:g} uV, not characterised, and the decision time is the comparator"
-             f" deck's at its step of {records.get('cmp_step', 0) * 1e3:g} mV past the trip point"]
+             "# cmp_resolve: held level, smallest difference past the trip point that decides both signs"
+             " within cmp_clk's high phase on the floating holds (a ladder of "
+             + ", ".join(f"{rung * 1e3:g}" for rung in RESOLVE_LADDER)
+             + f" mV), and the decision time there; {NO_DECISION:g} V where no rung decides"]
     for trim in ("rs1", "rc"):
         for code, h_i, h_q in records[f"qaf_{trim}"]:
             lines.append(f"qaf_{trim} {code} " + " ".join(number(v) for v in (h_i.real, h_i.imag, h_q.real, h_q.imag)))
