@@ -44,11 +44,11 @@ Rsn sn rfin_n 50
 Rlp vdd rfout_p 50
 Rln vdd rfout_n 50
 Xcmp_load cmp_out 0 0 vdd_logic vdd_logic cmp_q sky130_fd_sc_hd__buf_2
-Cvalid cmp_valid 0 5f
+Xvalid_load cmp_valid 0 0 vdd_logic vdd_logic valid_q sky130_fd_sc_hd__buf_2
 
 {dut}
 
-.save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(cmp_out) v(vdd) i(vdd) v(xdut.i_p) v(xdut.q_p)
+.save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(cmp_out) v(cmp_valid) v(vdd) i(vdd) v(xdut.i_p) v(xdut.q_p)
 + v(xdut.out_p) v(xdut.out_n) v(xdut.xi_p) v(xdut.xi_n) v(xdut.xq_p) v(xdut.xq_n)
 + @m.xdut.xbias.xst.msky130_fd_pr__nfet_01v8[vdsat]
 
@@ -68,7 +68,7 @@ tran 5p {stop_ns:.1f}n 0 20p
 let vdsat_replica = @m.xdut.xbias.xst.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran vdsat find vdsat_replica at={state_end_ns:.2f}n
 
-wrdata function.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(cmp_out) v(vdd) i(vdd)
+wrdata function.txt v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(cmp_out) v(cmp_valid) v(vdd) i(vdd)
 meas tran gm_gate_i avg v(xdut.i_p) from={gate_from_ns:.1f}n to={gate_to_ns:.1f}n
 meas tran gm_gate_q avg v(xdut.q_p) from={gate_from_ns:.1f}n to={gate_to_ns:.1f}n
 echo "gm_gate_v = $&gm_gate_i"

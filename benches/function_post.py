@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vmps import bench, measure                              # noqa: E402
 from vmps.measure import MeasureError                        # noqa: E402
 
-COLUMNS = ("rfin_p", "rfin_n", "rfout_p", "rfout_n", "cmp_out", "vdd", "i_vdd")
+COLUMNS = ("rfin_p", "rfin_n", "rfout_p", "rfout_n", "cmp_out", "cmp_valid", "vdd", "i_vdd")
 
 
 def read_waveforms(path):
@@ -76,8 +76,8 @@ def figures(times, data, schedule, invalid=()):
     _, _, errors = measure.rms_errors(transfers)
     mean = sum(errors) / len(errors)
 
-    def read(time):
-        level = value_at(times, data["cmp_out"], time)
+    def read(time, column="cmp_out"):
+        level = value_at(times, data[column], time)
         supply = value_at(times, data["vdd"], time)
         if 0.2 * supply < level < 0.8 * supply:
             return None, level
@@ -90,12 +90,14 @@ def figures(times, data, schedule, invalid=()):
             continue
         before, _ = read(start)
         decided, level = read(stop)
+        valid, _ = read(stop, "cmp_valid")
         decisions += 1
-        # a decision that matches the level already held shows nothing
-        if decided != expect or before == expect or name[:-1] in invalid:
+        # a decision that matches the level already held shows nothing, and one without
+        # the comparator's flag is no decision to the logic
+        if decided != expect or before == expect or valid != "1" or name[:-1] in invalid:
             wrong += 1
         errors_out.append(f"decision {name}: expected {expect}, read {decided} ({level:.3f} V), "
-                          f"held {before} before the clock")
+                          f"valid {valid}, held {before} before the clock")
 
     power = None
     for kind, name, start, stop, expect in schedule:

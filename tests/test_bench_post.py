@@ -23,7 +23,8 @@ FREQUENCY = 2.45e9
 STATE = 2e-9
 
 
-def synthetic(step_deg=11.25, flip=None, decisions=("1", "0", "1", "0"), read=None, initial=0):
+def synthetic(step_deg=11.25, flip=None, decisions=("1", "0", "1", "0"), read=None, initial=0,
+              valid=("1", "1", "1", "1")):
     """Waveforms of an ideal shifter: state k shifted k steps, a decision level each."""
     schedule = [("state", k, k * STATE + 0.4e-9, (k + 1) * STATE, "") for k in range(32)]
     schedule.append(("power", 0, 0.0, 32 * STATE, ""))
@@ -47,6 +48,7 @@ def synthetic(step_deg=11.25, flip=None, decisions=("1", "0", "1", "0"), read=No
         slot = int((t - 32 * STATE) / 1e-9) if t > 32 * STATE else 0
         level = read[min(slot, 3)] == "1" if t > 32 * STATE else initial
         data["cmp_out"].append(1.8 if level else 0.0)
+        data["cmp_valid"].append(1.8 if t > 32 * STATE and valid[min(slot, 3)] == "1" else 0.0)
         data["vdd"].append(1.8)
         data["i_vdd"].append(-0.015)
         t += 10e-12
@@ -69,6 +71,10 @@ def test_ideal_states_and_decisions(capsys):
     assert found["states_ok"] == 32
     assert found["decision_errors"] == 0
     assert found["power_mw"] == pytest.approx(27.0, rel=1e-3)
+
+
+def test_decision_without_its_flag_is_an_error(capsys):
+    assert figures_of(capsys, valid=("1", "0", "1", "1"))["decision_errors"] == 1
 
 
 def test_flipped_state_is_counted(capsys):

@@ -33,7 +33,7 @@ def inputs_at(vectors, time):
         if row.startswith("*"):
             continue
         fields = row.split()
-        assert len(fields) == 10 and all(f in ("0s", "1s") for f in fields[1:])
+        assert len(fields) == 11 and all(f in ("0s", "1s") for f in fields[1:])
         if float(fields[0]) > time:
             break
         bits = [int(f[0]) for f in fields[1:]]
@@ -94,8 +94,9 @@ def test_pairs_hold_their_codes_at_their_own_trims():
         if kind != "decision":
             continue
         pair = GAIN if name.startswith("gain") else PHASE
-        hold_b = before - stimulus.HOLD / 2
-        hold_a = hold_b - stimulus.HOLD - stimulus.EDGE
+        # the middle of each hold: hold B opens one hold period before cmp_clk rises
+        hold_b = before + stimulus.BEFORE - stimulus.LOGIC.hold_period + stimulus.HOLD / 2
+        hold_a = hold_b - stimulus.LOGIC.hold_period
         for k in range(4):
             assert levels_at(text, f"rc_t{k}", hold_b) == ("0" if (pair.trims["rc"] >> k) & 1 else "{vdd}")
             assert levels_at(text, f"rs1_t{k}", hold_b) == ("0" if (pair.trims["rs1"] >> k) & 1 else "{vdd}")

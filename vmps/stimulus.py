@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from vmps import bench, codes
+from vmps import bench, codes, timing
 from vmps.trim import EQUAL, EQUAL_NEG
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,11 +19,15 @@ START = 4 * NS            # first state, after the operating point settles
 STATE = 6 * NS
 SETTLE = 2 * NS           # part of each state left out of the phase measurement
 DETECTOR_WAKE = 50 * NS   # two clocks for the detector's bias after det_en
-RESET = 2 * NS
-HOLD = 48 * NS           # two 40 MHz clocks less the edges, settling included
-COMPARE = 25 * NS         # one 40 MHz clock, high for half of it
+# The holds, the reset and the compare follow the logic: a hold opens with the reset on a
+# rising edge, the reset ends half a clock later, the hold closes on the falling edge of its
+# second clock, and cmp_clk is high for the clock after the second hold. The comparator's
+# output and decision flag are read just before cmp_clk falls, where the logic samples them.
+LOGIC = timing.calibration_timing()
+RESET = LOGIC.reset
+HOLD = LOGIC.hold
+COMPARE = LOGIC.compare
 BEFORE = 0.5 * NS
-SAMPLE = 20 * NS          # comparator output read after the clock falls, from its SR latch
 MID = 8
 LOGIC_DELAY = 100e-12     # output delay of the logic and edge of its bridges
 
@@ -33,7 +37,7 @@ SELECT_TABLE = 0
 SELECT = {codes.I_ONLY: 1, codes.Q_ONLY: 2, (EQUAL, EQUAL): 3, (EQUAL, EQUAL_NEG): 4}
 CODE_PREFIXES = ("i_s", "i_sb", "q_s", "q_sb", "bi0", "bq0")
 LOGIC_INPUTS = [f"logic_phase_state{k}" for k in range(4, -1, -1)] + ["logic_backoff"] + \
-    [f"logic_select{k}" for k in range(2, -1, -1)]
+    [f"logic_select{k}" for k in range(3, -1, -1)]
 LOGIC_VECTORS = "function_logic.txt"
 LOGIC_VVP = "function_logic.vvp"
 LOGIC_TOP = "function_logic.sv"
@@ -49,7 +53,7 @@ LOGIC_WRAPPER = """`timescale 1ps/1ps
 module vmps_codes_lines (
   input  logic [4:0] phase_state,
   input  logic       backoff,
-  input  logic [2:0] select,
+  input  logic [3:0] select,
   output logic [9:0] i_s_x,
   output logic [9:0] i_sb_x,
   output logic [9:0] q_s_x,
@@ -131,10 +135,10 @@ class Inputs:
         self.rows.append((time, *new))
 
     def text(self):
-        rows = ["* phase_state[4:0] backoff select[2:0]"]
+        rows = ["* phase_state[4:0] backoff select[3:0]"]
         for time, state, backoff, select in self.rows:
             bits = [(state >> k) & 1 for k in range(4, -1, -1)] + [backoff]
-            bits += [(select >> k) & 1 for k in range(2, -1, -1)]
+            bits += [(select >> k) & 1 for k in range(3, -1, -1)]
             rows.append(f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits))
         return "\n".join(rows) + "\n"
 
@@ -195,12 +199,12 @@ def build(trims, pairs, vdd_symbol="vdd"):
             lines[hold].set(time, 1)
             lines["det_reset"].set(time + RESET, 0)
             lines[hold].set(time + HOLD, 0)
-            time += HOLD + EDGE
+            time += LOGIC.hold_period
         lines["cmp_clk"].set(time, 1)
-        # the output is read just before the edge and after it, so every decision
-        # must show a transition
-        schedule.append((kind, name, time - BEFORE, time + SAMPLE, "1" if expect else "0"))
-        lines["cmp_clk"].set(time + COMPARE / 2, 0)
+        # the output is read just before the edge and before the clock falls, so every
+        # decision must show a transition
+        schedule.append((kind, name, time - BEFORE, time + COMPARE - BEFORE, "1" if expect else "0"))
+        lines["cmp_clk"].set(time + COMPARE, 0)
         return time + COMPARE
 
     # The comparator wakes up in either state. A first compare that expects the
