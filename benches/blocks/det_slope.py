@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
-from vmps import bench, codes, measure                        # noqa: E402
+from vmps import bench, codes, measure, timing                # noqa: E402
 from vmps.measure import MeasureError                         # noqa: E402
 from vmps.trim import EQUAL, EQUAL_NEG, Shifter, trim_search  # noqa: E402
 
@@ -18,8 +18,10 @@ TONE_V = 0.2828           # open-circuit differential amplitude of -10 dBm from 
 STEP_DB = 0.5
 NS = 1e-9
 WAKE = 50 * NS
-HOLD = 48 * NS           # two 40 MHz clocks less the edges
-RESET = 2 * NS
+# holds and reset as the logic drives them
+LOGIC = timing.calibration_timing()
+HOLD = LOGIC.hold
+RESET = LOGIC.reset
 DROOP = 125 * NS          # five 40 MHz clocks
 PERIOD = 1 / bench.FREQUENCY
 CODES = {"single_i": codes.I_ONLY, "single_q": codes.Q_ONLY,
@@ -139,7 +141,7 @@ def schedule(amplitudes, vdd):
             reset.set(time + RESET, 0)
             hold.set(time + HOLD, 0)
             windows.setdefault(name, []).append((time, time + HOLD))
-            time += HOLD + 1 * NS
+            time += LOGIC.hold_period
     droop = (time, time + DROOP)
     time += DROOP
     edges = []
@@ -154,7 +156,7 @@ def schedule(amplitudes, vdd):
                 hold.set(time, vdd)
                 reset.set(time + RESET, 0)
                 hold.set(time + HOLD, 0)
-                time += HOLD + 1 * NS
+                time += LOGIC.hold_period
         clock.set(time, vdd)
         clock.set(time + 12.5 * NS, 0)
         edges.append(time)
