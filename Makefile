@@ -95,6 +95,8 @@ blocks:
 	signoff sim $(BLOCKS) buf --corner $(CORNER) --samples 0 --out build/blocks/buf
 	signoff sim $(BLOCKS) det_slope --corner $(CORNER) --samples 0 --out build/blocks/det_slope
 	signoff sim $(BLOCKS) cmp_offset --corner $(CORNER) --samples 8 -j 3 --out build/blocks/cmp_offset
+	signoff sim $(BLOCKS) cmp_decision --corner $(CORNER) --samples 0 --out build/blocks/cmp_decision
+	signoff sim $(BLOCKS) powerup --corner $(CORNER) --samples 0 --out build/blocks/powerup
 
 # RECORDS OUTSIDE CI
 # Each block's shortest bench at the crossings, and the cost of the steering feeds'
