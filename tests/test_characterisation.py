@@ -100,7 +100,7 @@ def test_parameter_file_reads_back():
     assert found["det_b"][0] == [0.0, 1.38]
     assert found["cmp_noise"] == [pytest.approx([4.4e-5])]
     assert found["cmp_resolve"] == [pytest.approx([0.74, 2e-4, 6.1e-9])]
-    assert "0.05, 0.1, 0.2, 0.5, 1, 2 mV" in text
+    assert "0.05, 0.1, 0.2, 0.5, 1, 2, 5 mV" in text
     assert "qaf_cp" not in found
     assert sum(1 for line in text.splitlines() if line and not line.startswith("#")) == 16 + 16 + 4 + 20 + 3 + 6 + 5 + 1
 
@@ -127,47 +127,54 @@ def test_parameter_file_bad_comparator_or_coarse_fails(change, message):
 
 
 class Decision:
-    def __init__(self, decided, decision=5e-9):
-        self.decided = decided
+    def __init__(self, valid, out, decision=5e-9):
+        self.valid = valid
+        self.out = out
         self.decision = decision
 
 
-def ladder(trip, resolve, slow=None):
-    """Decisions of an ideal comparator on the ladder: a rung decides in a sign where it
-    passes the trip point by the resolution."""
-    rungs = {}
-    for rung in model.RESOLVE_LADDER:
-        rungs[rung] = [Decision(rung - trip >= resolve, slow if rung == slow else 5e-9),
-                       Decision(rung + trip >= resolve)]
-    return rungs
+def ladder(trip, band):
+    """Decisions of an ideal comparator on the ladder: a flag where the difference lies
+    the band or more from the trip point, and out high above it."""
+    return {rung: [Decision(abs(rung - trip) >= band, rung > trip),
+                   Decision(abs(-rung - trip) >= band, -rung > trip)] for rung in model.RESOLVE_LADDER}
 
 
 def test_resolution_known_answer():
-    trip, difference, decision = model.resolution(ladder(0.15e-3, 0.3e-3))
-    # +0.5 mV is the first positive rung past 0.45 mV, -0.2 mV the first negative past 0.15 mV
-    assert trip == pytest.approx(0.15e-3) and difference == pytest.approx(0.35e-3)
-    assert decision == pytest.approx(5e-9)
+    trip, band, decision = model.resolution(ladder(0.3e-3, 0.15e-3))
+    # out switches between +0.2 mV (no flag) and +0.5 mV, read as the midpoint of the last
+    # rungs each way that decided, +0.1 and +0.5 mV
+    assert trip == pytest.approx(0.3e-3)
+    # +0.2 mV is the one rung without a flag, 0.1 mV from the estimate
+    assert band == pytest.approx(0.1e-3) and decision == pytest.approx(5e-9)
 
 
-@pytest.mark.parametrize("trip", [0.15e-3, -0.15e-3])
-def test_resolution_trip_sign_either_way(trip):
-    assert model.resolution(ladder(trip, 0.3e-3))[0] == pytest.approx(trip)
+@pytest.mark.parametrize("trip", [0.75e-3, -0.75e-3])
+def test_resolution_offset_either_way(trip):
+    found = model.resolution(ladder(trip, 0.01e-3))
+    assert found[0] == pytest.approx(trip) and found[1] == 0.0
 
 
-def test_resolution_takes_the_slowest_edge():
-    rungs = ladder(0.0, 0.3e-3)
+def test_resolution_offset_past_the_ladder_still_decides():
+    trip, band, _ = model.resolution(ladder(8e-3, 0.01e-3))
+    assert trip == pytest.approx(max(model.RESOLVE_LADDER)) and band == 0.0
+
+
+def test_resolution_takes_the_slowest_decision():
+    rungs = ladder(0.0, 0.01e-3)
     rungs[0.5e-3][1].decision = 9e-9
     assert model.resolution(rungs)[2] == pytest.approx(9e-9)
 
 
-def test_resolution_without_a_decision_in_one_sign():
-    assert model.resolution(ladder(3e-3, 0.1e-3)) is None
+def test_resolution_late_flag_is_no_decision():
+    rungs = ladder(0.0, 0.01e-3)
+    rungs[2e-3][0].decision = 30e-9
+    assert model.resolution(rungs)[1] == pytest.approx(2e-3)
 
 
-def test_resolution_ignores_a_lucky_small_rung():
-    rungs = ladder(0.0, 0.8e-3)
-    rungs[0.05e-3] = [Decision(True), Decision(True)]
-    assert model.resolution(rungs)[1] == pytest.approx(1e-3)
+def test_resolution_without_any_decision():
+    rungs = {rung: [Decision(False, False), Decision(False, False)] for rung in model.RESOLVE_LADDER}
+    assert model.resolution(rungs) is None
 
 
 def test_parameter_file_short_table_fails():

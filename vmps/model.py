@@ -45,7 +45,7 @@ TAU_HOLD = ("a", 0.9)
 
 CMP_DECK = ROOT / "benches" / "blocks" / "cmp_offset.sp"
 # Held differences of the resolution ladder, each in both signs at each held level
-RESOLVE_LADDER = (0.05e-3, 0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3)
+RESOLVE_LADDER = (0.05e-3, 0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3)
 RESOLVE_LEVELS = 3
 NO_DECISION = 1.0           # a level where no rung decides: no difference the search meets decides
 
@@ -259,28 +259,28 @@ def comparator_noise(env, common):
     return noise_mv * 1e-3
 
 
-def ladder_edges(rungs):
-    """Smallest positive and negative rung from which every larger rung decides, or None."""
-    edges = []
-    for sign in (0, 1):
-        found = None
-        for rung, pair in sorted(rungs.items(), reverse=True):
-            if not pair[sign].decided:
-                break
-            found = (rung, pair[sign].decision)
-        edges.append(found)
-    return edges
-
-
 def resolution(rungs):
-    """Trip point, smallest difference past it that decides and the decision time there,
-    from one held level's ladder of decisions in both signs. Where either sign never
-    decides, the level has no decision."""
-    positive, negative = ladder_edges(rungs)
-    if positive is None or negative is None:
+    """Trip point, half-width of the band without a decision about it, and the slowest
+    decision, from one held level's ladder: rung -> (decision at +rung, decision at -rung).
+    A decision counts where the flag rose before cmp_clk fell, whichever way it went; a
+    trip point past the ladder is taken at its last rung. None where nothing decides."""
+    points = sorted([(rung, pair[0]) for rung, pair in rungs.items()] +
+                    [(-rung, pair[1]) for rung, pair in rungs.items()], key=lambda item: item[0])
+    decided = [(difference, found) for difference, found in points
+               if found.valid and found.decision < CLOCK]
+    if not decided:
         return None
-    trip = (positive[0] - negative[0]) / 2
-    return trip, (positive[0] + negative[0]) / 2, max(positive[1], negative[1])
+    lows = [difference for difference, found in decided if not found.out]
+    highs = [difference for difference, found in decided if found.out]
+    edge = max(rungs)
+    if lows and highs:
+        trip = (max(lows) + min(highs)) / 2 if max(lows) < min(highs) else \
+            sorted(lows + highs)[len(lows + highs) // 2]
+    else:
+        trip = edge if lows else -edge
+    undecided = [abs(difference - trip) for difference, found in points
+                 if not (found.valid and found.decision < CLOCK)]
+    return trip, max(undecided, default=0.0), max(found.decision for _, found in decided)
 
 
 def comparator_parameters(env, levels):
@@ -367,8 +367,8 @@ def parameter_text(records):
              f"comparator at {records['cmp_common']:.2f} V common mode",
              "# det_a, det_b: final levels, from which det_reset and det_tau give the transistors'"
              f" level after {RESET * 1e9:g} ns of reset and {TRACK * 1e9:g} ns of tracking",
-             "# cmp_resolve: held level, smallest difference past the trip point that decides both signs"
-             " within cmp_clk's high phase on the floating holds (a ladder of "
+             "# cmp_resolve: held level, half-width of the band about the trip point where the comparator"
+             " on the floating holds gives no decision within cmp_clk's high phase (a ladder of "
              + ", ".join(f"{rung * 1e3:g}" for rung in RESOLVE_LADDER)
              + f" mV), and the decision time there; {NO_DECISION:g} V where no rung decides"]
     for trim in ("rs1", "rc"):
