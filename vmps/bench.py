@@ -49,6 +49,16 @@ def code_levels(code_i, code_q, rs1, rc, vdd):
     return levels
 
 
+def coil_params(header):
+    """The header's .param lines of the coil, to repeat after the top level's defaults."""
+    lines = []
+    for line in header.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".param" and fields[1].lower().startswith("coil_"):
+            lines.append(line.strip())
+    return "\n".join(lines) + "\n" if lines else ""
+
+
 def signoff_env():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]

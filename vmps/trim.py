@@ -33,11 +33,14 @@ class Shifter:
         workdir = Path(env["SIGNOFF_DIR"])
         (workdir / ".spiceinit").write_text(SPICEINIT)
         deck = workdir / f"{name}.sp"
+        # The top level sets the nominal coil, so a corner's own coil lines follow it.
+        coil = bench.coil_params(Path(env["SIGNOFF_HEADER"]).read_text())
         deck.write_text(
             f"* {name}: small-signal runs of the shifter\n"
             f".include {env['SIGNOFF_HEADER']}\n"
             f".include {env['SIGNOFF_NETLIST']}\n"
             f".include {bench.TOP}\n"
+            + coil +
             # Each .ac run solves a fresh operating point. At ff_cold both kinds of gmin
             # stepping failed for most of them before source stepping found the point, so
             # the session goes to source stepping at once (ff_cold, one sample: the
