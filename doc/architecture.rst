@@ -109,6 +109,94 @@ its x node through a triode switch, so without care the gate sees a Miller load 
 changes with b0 and turns the path. A 13.4 fF MIM capacitor from each gm gate to the
 opposite drain of its cell cancels that load.
 
+Coil
+----
+
+The coil is never drawn. vmps_coil stands for a chip coil off the core with Q = 10 at
+2.45 GHz and sees the filter through a pad on each of its two pins, so the two coils
+bring four pins.
+
+=====================  ===========  =============  ==========================================
+Element                Nominal      Integrator     Source
+                                    must hold
+=====================  ===========  =============  ==========================================
+inductance             L            +/- 5%         ``coil_l_scale``, the part's tolerance
+self-capacitance       50 fF        resonance at   a chip coil of a few nH resonates near
+                                    10 GHz or      10 GHz or above; the model keeps 50 fF
+                                    above
+pin capacitance        130 fF       +/- 20 fF      ``coil_pin_c``: 79 fF from the two
+                                                   diodes of the kit's minimal-ESD analog
+                                                   pad (sky130_fd_io, read as 50 um2 and
+                                                   102 um each) at 0 V and tt, and about
+                                                   50 fF for a 75 um square met5 pad from
+                                                   the kit's area and fringe capacitance
+=====================  ===========  =============  ==========================================
+
+The loss follows L (R = wL/10). ``coil_l_scale`` and ``coil_pin_c`` are global
+parameters. The top level sets them to their nominal values, and a corner that moves
+the coil sets them in its header, which the shifter's decks repeat after the top level.
+The crossings add two coil corners, each at the crossing that already puts the I/Q
+angle nearest one end, to keep their count at two:
+
+- coil_low_ff_hot_lowv: ff, 1.7 V, 125 C, high passives, L at -5% and 110 fF a pin
+  (the least I lag).
+- coil_high_ss_cold_lowres: ss, 1.7 V, -40 C, low passives, L at +5% and 150 fF a pin
+  (the most I lag).
+
+Spread and reach of the trims
+-----------------------------
+
+The I path takes its lag from the coil's L against on-chip R, and the Q path its lead
+from on-chip R against Cc. The kit's passive corners move R and C together (about 26% in
+R C) while L stays, so the I/Q angle at mid codes spread from -6.0 to +8.4 deg over the
+crossings (qaf_trim, commit 1cd0186), against RS1's 14.2 deg. The coil adds its own
+share. On a copy of commit 2afd78f with the coil model above, 130 fF on each pin turned
+the angle at mid codes by +7.7 deg at tt, and the review read +1.9 and -2.0 deg for L at
++5% and -5% at ss_hot.
+
+A coarse range picked in a first pass only helps as far as the first pass can place
+the null. The first pass decides at RS1 = 8 and RC = 8 and keeps the highest coarse code
+whose angle there is still below zero. The phase null then lies between RS1 code 8 and
+the code where the angle has risen by one coarse step, and it must stay two codes from
+code 15. RS1's legs add conductance, so its steps shrink as the code rises: on trial
+netlists its steps fell from about 1.0 deg at code 0 to 0.4 deg at code 15, and RS1
+rose by only 2.4 to 2.6 deg from code 8 to 13. A coarse step can be no larger than
+that, so the four coarse ranges reach about four times RS1's rise from 8 to 13 plus its
+rise from 2 to 8, some 14 deg on those netlists, or 1.5 times RS1's span.
+
+We compared switched elements on trial netlists at tt (schematic array, no mismatch),
+each added at mid codes:
+
+==========================  ===========  ===========
+Element                     I/Q angle    I/Q gain
+==========================  ===========  ===========
+100 fF from li to vss       +3.4 deg     +0.06 dB
+100 fF from lc to vss       +2.5 deg     -0.06 dB
+700 ohm from fq to vss      +2.0 deg     -0.35 dB
+700 ohm from li to vss      -0.3 deg     +0.47 dB
+700 ohm from lc to vss      +0.4 deg     +0.29 dB
+==========================  ===========  ===========
+
+A MIM shunt on the I output is nearly a pure phase step, so the coarse bank is two
+binary MIM capacitors from li to vss, each through an nfet_01v8 switch at vss.
+
+The gain trim sat on the I output, where a leg also turns the angle: RC turned it by
+3 to 5 deg over its range, partly through its switches' capacitance, while RS1 moved the
+gain by 3 to 4 dB (3.3 nH trials). Together the two trims formed a loop whose gain reached 0.65 at
+(ff, 1.7 V, 125 C, high passives) on one trial, so a joint null moved about three times
+as far as any offset that caused it, and no joint null lay within the codes there. With
+RC's legs on the coil's input (lc) instead, RC turned the angle by +0.5 deg over its range
+at tt and by less than 0.1 deg at that crossing, and the trims became orthogonal. RS1
+still moves the gain by 0.17 to 0.3 dB per code, so the gain null follows the phase
+null, and RC must take up whatever span of RS1 the phase null uses.
+
+Lowering L and raising the I-side MIM makes the I path track R C, and the spread of the
+angle at mid codes between the two extreme crossings fell from 16.1 deg (3.9 nH,
+0.1 pF) to 13.7 deg (3.3 nH, 0.3 pF) and 11.5 deg (2.7 nH, 0.5 pF). RS1 acts through the
+coil's lag, though, so its span at tt fell with L in about the same ratio (12.5, 11.3
+and 9.3 deg), and its span stayed near 0.7 of the spread in all three. We take 3.3 nH with 0.3 pF, and the 130 fF pins are absorbed in the
+choice of L.
+
 Detector and comparator
 -----------------------
 
