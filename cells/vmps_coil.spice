@@ -5,9 +5,9 @@
 * The loss follows L for Q = 10 at 2.45 GHz and does not track corners. coil_l_scale and
 * coil_pin_c are global parameters, set to their nominal values in vmps.spice and moved
 * by the coil's own corners.
-L1 a mid {4.7n*coil_l_scale} $ wL = 72 ohm, with the I-side shunt pole for 45 deg less the Q lead
-R1 mid b {7.24*coil_l_scale}
-C1 a b 50f $ self-capacitance of a chip coil resonating near 11 GHz
+L1 a mid {3.3n*coil_l_scale} $ wL = 51 ohm, with the I-side shunt pole and the pins for 45 deg less the Q lead
+R1 mid b {5.08*coil_l_scale}
+C1 a b 50f $ self-capacitance, resonance near 12 GHz
 
 * PINS
 * Each pin reaches the coil through a pad with one ESD diode to each rail: 79 fF from the

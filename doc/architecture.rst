@@ -49,9 +49,11 @@ Every leaf block is one subcircuit in one file under ``cells/``. The top level
 ===========  ==========================================================  =================================================
 Cell         Ports                                                       Contents
 ===========  ==========================================================  =================================================
-vmps_coil    a b                                                         lumped off-core coil, Q = 10 at 2.45 GHz
+vmps_coil    a b vss                                                     lumped off-core coil, Q = 10 at 2.45 GHz, with its
+                                                                         self-capacitance and pin capacitance
 vmps_qaf     in_p in_n lc_p lc_n li_p li_n i_p i_n q_p q_n vcm           DC blocks, RS1 and RS2, Cc, RC, both 4-bit trims,
-             rs1_t0 .. rs1_t3 rc_t0 .. rc_t3 vss                         coupling to the gm gates
+             rs1_t0 .. rs1_t3 rc_t0 .. rc_t3 cp_t0 cp_t1 vss             the 2-bit coarse phase bank, coupling to the gm
+                                                                         gates
 vmps_gm      in_p in_n x_p x_n b0 b0b vdd vss                            four equal gm cells, one commutated by b0
 vmps_steer   xi_p xi_n xq_p xq_n out_p out_n i_s0 .. i_s9                2 x 31 steering units with segment drivers
              i_sb0 .. i_sb9 q_s0 .. q_s9 q_sb0 .. q_sb9 vsteer vss
@@ -75,14 +77,29 @@ QAF
 ---
 
 Each side has two branches from the DC-blocked input. The coil branch runs through
-RS1 and the 4.7 nH coil (``lc`` to ``li``) to the I output, and the capacitor branch
-through RS2 and Cc to the Q output. RC returns each output to vss, so the filter sits
-at 0 V DC and every trim switch has the whole supply as gate drive. The gm gates take
-the filter's outputs through 6 pF MIM capacitors and their bias from vcm through
-20 kohm. A 0.3 pF shunt on the I side makes the I path track the on-chip R and C as
-the Q path does, which keeps the I/Q angle at mid code within 11.2 deg over the four
-corners. The RC trim acts on the I-side RC resistors and the RS1 trim on RS1 of both
-sides.
+RS1 and the 3.3 nH coil (``lc`` to ``li``) to the I output, and the capacitor branch
+through RS2 and Cc to the Q output. Resistors return each output to vss, so the filter
+sits at 0 V DC and every trim switch has the whole supply as gate drive. The gm gates
+take the filter's outputs through 6 pF MIM capacitors and their bias from vcm through
+20 kohm. A 0.3 pF MIM shunt on the I output makes the I path track the on-chip R and C
+as the Q path does, and the coil's 130 fF pins add to it.
+
+Three controls act on the filter:
+
+=======  ==============  =======================================  ==========================
+Trim     Lines           Element                                  Moves
+=======  ==============  =======================================  ==========================
+RS1      rs1_t0..3       binary res_high_po legs beside RS1,      I/Q angle up with the
+                         nfet_01v8 switches at 0 V DC              code, and the gain down
+RC       rc_t0..3        binary res_high_po legs from the coil's  I/Q gain up with the code
+                         input (lc) to vss, switches at vss
+coarse   cp_t0, cp_t1    binary MIM shunts (75 and 150 fF) on     I/Q angle up with the
+                         the I output, switches at vss            code, reset code 2
+=======  ==============  =======================================  ==========================
+
+The coarse code is cp = 2 cp_t1 + cp_t0. RC's legs sit on ``lc`` rather than on the I
+output, because there they leave the angle alone (see below), and a coarse step moves
+the gain by 0.02 to 0.07 dB per deg.
 
 Codes
 -----
@@ -97,12 +114,11 @@ unit, so +G and -G use the same units.
 Trims
 -----
 
-The trim tables are taken on the whole shifter (block bench qaf_trim). RS1 is the phase
-trim: it spans 13.8 to 14.8 deg in steps of 1.53 deg or less, and a higher code raises
-the angle of Q from I. RC is the gain trim: it spans 2.4 to 2.9 dB in steps of 0.23 dB
-or less. Each trim also moves the other figure (RS1 the gain by 2 to 3 dB, RC the angle
-by 3 to 5 deg), so the search sets the phase trim first, then the gain trim, then both
-again within two steps.
+The trim tables are taken on the whole shifter (block bench qaf_trim, at every coarse
+code), and the joint nulls of both trims by the block bench reach. The calibration first
+picks the coarse code with RS1 and RC at 8, from sum against difference decisions on
+bits 1 and 0, then searches RS1 and RC as before. The search sets the phase trim first,
+because RS1 also moves the gain, then the gain trim, then both again within two steps.
 
 The b0 commutator moves one gm cell's drain between x_p and x_n. Each gm drain follows
 its x node through a triode switch, so without care the gate sees a Miller load that

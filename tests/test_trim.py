@@ -96,3 +96,15 @@ def test_search_stays_inside_its_window_on_the_second_pass():
     assert trim.search(lambda code: code <= 15, 6, 10, first=8) == 10
     assert trim.search(lambda code: code <= 0, 6, 10, first=8) == 6
     assert trim.search(lambda code: code <= 7, 6, 10, first=8) == 7
+
+
+def test_search_picks_the_coarse_code_from_bits_1_and_0():
+    for null in range(4):
+        tried = []
+
+        def above(code, null=null):
+            tried.append(code)
+            return code <= null
+        assert trim.search(above, 0, trim.COARSE_TOP) == null
+        assert tried[0] == 2 and len(tried) == 2
+

@@ -21,7 +21,7 @@ def top_ports():
     return match.group(1).replace("\n+", " ").split()
 
 
-CONTROL_PREFIXES = ("i_s", "q_s", "i_sb", "q_sb", "bi0", "bq0", "rs1_t", "rc_t")
+CONTROL_PREFIXES = ("i_s", "q_s", "i_sb", "q_sb", "bi0", "bq0", "rs1_t", "rc_t", "cp_t")
 DETECTOR_LINES = ("hold_a", "hold_b", "det_reset", "det_en", "cmp_clk")
 
 
@@ -33,7 +33,10 @@ def dut_line():
     return "Xdut " + " ".join("0" if p == "vss" else p for p in top_ports()) + " vmps"
 
 
-def code_levels(code_i, code_q, rs1, rc, vdd):
+COARSE_RESET = 2
+
+
+def code_levels(code_i, code_q, rs1, rc, vdd, cp=COARSE_RESET):
     """DC level of every control line for one pair of path codes and trims."""
     levels = {}
     for prefix, code in (("i", code_i), ("q", code_q)):
@@ -46,6 +49,8 @@ def code_levels(code_i, code_q, rs1, rc, vdd):
     for k in range(4):
         levels[f"rs1_t{k}"] = vdd * ((rs1 >> k) & 1)
         levels[f"rc_t{k}"] = vdd * ((rc >> k) & 1)
+    for k in range(2):
+        levels[f"cp_t{k}"] = vdd * ((cp >> k) & 1)
     return levels
 
 

@@ -107,7 +107,7 @@ class Pair:
     name: str
     first: tuple          # (code_i, code_q)
     second: tuple
-    trims: dict           # {"rs1": code, "rc": code}
+    trims: dict           # {"rs1": code, "rc": code}, and "cp" where the coarse code is known
     first_larger: bool
 
 
@@ -172,6 +172,8 @@ def build(trims, pairs, vdd_symbol="vdd"):
         for k in range(4):
             lines[f"rs1_t{k}"].set(time, (setting["rs1"] >> k) & 1)
             lines[f"rc_t{k}"].set(time, (setting["rc"] >> k) & 1)
+        for k in range(2):
+            lines[f"cp_t{k}"].set(time, (setting.get("cp", bench.COARSE_RESET) >> k) & 1)
 
     table = codes.read_table(name="max")
     apply(0.0, trims, state=0)

@@ -13,6 +13,7 @@ from vmps.spice import Session
 # the I/Q angle.
 GAIN_TRIM, GAIN_POLARITY = "rc", +1
 PHASE_TRIM, PHASE_POLARITY = "rs1", +1
+COARSE_TRIM, COARSE_TOP = "cp", 3          # a higher coarse code raises the angle as RS1 does
 MID_CODE = 8
 
 EQUAL = PathCode(1, 1, 27)                  # weight 23, I+Q a little over the I-only level
@@ -52,7 +53,8 @@ class Shifter:
         self.runs = 0
 
     def set_codes(self, code_i, code_q, trims):
-        levels = bench.code_levels(code_i, code_q, trims["rs1"], trims["rc"], self.vdd)
+        levels = bench.code_levels(code_i, code_q, trims["rs1"], trims["rc"], self.vdd,
+                                   trims.get("cp", bench.COARSE_RESET))
         changed = [f"alter v_{line} dc = {value:g}" for line, value in levels.items()
                    if self.levels.get(line) != value]
         if changed:
@@ -123,9 +125,26 @@ def search(null_above, start=0, stop=15, first=None):
     return low
 
 
+def phase_decision(shifter, trims, name):
+    """Decision of the sum and difference levels on one trim: is the phase null above the code?"""
+    def above(code):
+        trial = dict(trims, **{name: code})
+        sum_level = shifter.level(EQUAL, EQUAL, trial)
+        difference_level = shifter.level(EQUAL, EQUAL_NEG, trial)
+        return (sum_level > difference_level) == (PHASE_POLARITY > 0)
+    return above
+
+
+def coarse_search(shifter):
+    """Coarse phase range from bits 1 and 0, both trims at mid code."""
+    trims = {PHASE_TRIM: MID_CODE, GAIN_TRIM: MID_CODE}
+    return search(phase_decision(shifter, trims, COARSE_TRIM), 0, COARSE_TOP)
+
+
 def trim_search(shifter):
-    """Both trims from level decisions on .ac runs, in the calibration's order."""
+    """The coarse range and both trims from level decisions on .ac runs, in the calibration's order."""
     trims = {"rs1": MID_CODE, "rc": MID_CODE}
+    trims[COARSE_TRIM] = coarse_search(shifter)
 
     def gain_above(code):
         trial = dict(trims, **{GAIN_TRIM: code})
@@ -133,11 +152,7 @@ def trim_search(shifter):
         q_level = shifter.level(*codes.Q_ONLY, trial)
         return (i_level > q_level) == (GAIN_POLARITY > 0)
 
-    def phase_above(code):
-        trial = dict(trims, **{PHASE_TRIM: code})
-        sum_level = shifter.level(EQUAL, EQUAL, trial)
-        difference_level = shifter.level(EQUAL, EQUAL_NEG, trial)
-        return (sum_level > difference_level) == (PHASE_POLARITY > 0)
+    phase_above = phase_decision(shifter, trims, PHASE_TRIM)
 
     # The phase trim moves the I/Q gain by 2 to 3 dB over its range, more than a second pass
     # of the gain trim can take up, so the phase trim is found first and the gain trim then
