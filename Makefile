@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings r16 calrecord datasheet logic cases clean
+.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings reach r16 calrecord datasheet logic cases clean
 
 all: phase
 
@@ -63,11 +63,13 @@ signoff:
 
 BLOCKS := benches/blocks/blocks.toml
 
-blocks:
+# The vga and unit_sigma benches probe steering devices by their schematic names.
+blocks: tables layout
 	signoff sim $(BLOCKS) qaf_trim --corner $(CORNER) --samples 0 --out build/blocks/qaf_trim
+	signoff sim $(BLOCKS) reach --corner $(CORNER) --samples 0 --out build/blocks/reach
 	signoff sim $(BLOCKS) vga_b0 --corner $(CORNER) --samples 0 --out build/blocks/vga_b0
-	signoff sim $(BLOCKS) vga --corner $(CORNER) --samples 0 --out build/blocks/vga
-	signoff sim $(BLOCKS) unit_sigma --corner tt --samples 6 -j 3 --out build/blocks/unit_sigma
+	signoff sim $(BLOCKS) vga --corner $(CORNER) --samples 0 --schematic --out build/blocks/vga
+	signoff sim $(BLOCKS) unit_sigma --corner tt --samples 6 -j 3 --schematic --out build/blocks/unit_sigma
 	signoff sim $(BLOCKS) buf --corner $(CORNER) --samples 0 --out build/blocks/buf
 	signoff sim $(BLOCKS) det_slope --corner $(CORNER) --samples 0 --out build/blocks/det_slope
 	signoff sim $(BLOCKS) cmp_offset --corner $(CORNER) --samples 8 -j 3 --out build/blocks/cmp_offset
@@ -90,6 +92,19 @@ crossings: tables layout
 	   --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	$(PYTHON) -m vmps.records crossings build/crossings --commit "$$(git rev-parse --short HEAD)" \
 	  > build/crossings/table.rst && mv build/crossings/table.rst doc/crossings.rst
+
+# The QAF trims' reach and tables at the locked corners, the crossings and the coil corners
+REACH_LOCKED := tt ss_hot ss_cold ff_cold
+REACH_CROSSINGS := $(CROSSING_CORNERS) coil_low_ff_hot_lowv coil_high_ss_cold_lowres
+
+reach: tables layout
+	@mkdir -p build/reach
+	@{ for bench in reach qaf_trim; do \
+	    for corner in $(REACH_LOCKED); do echo "$(BLOCKS) $$bench $$corner"; done; \
+	    for corner in $(REACH_CROSSINGS); do echo "benches/crossings/crossings.toml $$bench $$corner"; done; \
+	  done; } | xargs -P 2 -n 3 sh -c \
+	  'signoff sim $$0 $$1 --corner $$2 --samples 0 --out build/reach/$$1_$$2 \
+	   > build/reach/$$1_$$2.log 2>&1; echo "$$1 $$2 exit $$?"'
 
 r16: tables layout
 	@mkdir -p build/r16

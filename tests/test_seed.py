@@ -9,7 +9,7 @@ FIGURE = re.compile(r"^unit_sigma_lsb = ([-+0-9.eE]+)\s*$", re.M)
 def unit_sigma(out):
     result = subprocess.run(
         ["signoff", "sim", "benches/blocks/blocks.toml", "unit_sigma", "--corner", "tt",
-         "--samples", "2", "--out", str(out)],
+         "--samples", "2", "--schematic", "--out", str(out)],
         cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     values = []

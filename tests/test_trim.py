@@ -108,3 +108,49 @@ def test_search_picks_the_coarse_code_from_bits_1_and_0():
         assert trim.search(above, 0, trim.COARSE_TOP) == null
         assert tried[0] == 2 and len(tried) == 2
 
+
+def linear_figures(rs1_null, rc_null):
+    """Angle that RS1 raises and RC lowers a little, gain that RC raises and RS1 lowers."""
+    def figures(rs1, rc):
+        angle = 0.9 * (rs1 - rs1_null) - 0.2 * (rc - rc_null)
+        gain = 0.15 * (rc - rc_null) - 0.1 * (rs1 - rs1_null)
+        return angle, gain
+    return figures
+
+
+def test_cell_null_solves_a_bilinear_cell():
+    figures = linear_figures(0.3, 0.6)
+    corners = {(i, j): figures(i, j) for i in (0, 1) for j in (0, 1)}
+    u, v = trim.cell_null(corners)
+    assert u == pytest.approx(0.3)
+    assert v == pytest.approx(0.6)
+
+
+def test_cell_null_swaps_with_its_figures():
+    figures = linear_figures(0.3, 0.6)
+    corners = {(j, i): figures(i, j) for i in (0, 1) for j in (0, 1)}
+    u, v = trim.cell_null(corners)
+    assert (u, v) == pytest.approx((0.6, 0.3))
+
+
+@pytest.mark.parametrize("null", [(9.4, 6.3), (2.25, 13.5), (14.6, 0.4)])
+def test_joint_null_walks_to_the_null(null):
+    assert trim.joint_null(linear_figures(*null)) == pytest.approx(null)
+
+
+def test_joint_null_beyond_the_codes_reads_beyond_the_end():
+    rs1, rc = trim.joint_null(linear_figures(17.0, 5.0))
+    assert rs1 == pytest.approx(17.0)
+    assert rc == pytest.approx(5.0)
+    assert 15 - rs1 < 0
+
+
+@pytest.mark.parametrize("corners", [
+    {(0, 0): (0.0, 0.0), (1, 0): (1.0, 0.0), (0, 1): (0.0, 1.0)},
+    {(0, 0): (float("nan"), 0.0), (1, 0): (1.0, 0.0), (0, 1): (0.0, 1.0), (1, 1): (1.0, 1.0)},
+    {(0, 0): (0.0,), (1, 0): (1.0, 0.0), (0, 1): (0.0, 1.0), (1, 1): (1.0, 1.0)},
+    {(0, 0): (0.0, 0.0), (1, 0): (1.0, 1.0), (0, 1): (2.0, 2.0), (1, 1): (3.0, 3.0)},
+])
+def test_cell_null_refuses_a_garbled_cell(corners):
+    with pytest.raises(ValueError):
+        trim.cell_null(corners)

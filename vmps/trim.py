@@ -15,6 +15,7 @@ GAIN_TRIM, GAIN_POLARITY = "rc", +1
 PHASE_TRIM, PHASE_POLARITY = "rs1", +1
 COARSE_TRIM, COARSE_TOP = "cp", 3          # a higher coarse code raises the angle as RS1 does
 MID_CODE = 8
+CELL_REACH = 3                              # codes a walk may jump from one cell
 
 EQUAL = PathCode(1, 1, 27)                  # weight 23, I+Q a little over the I-only level
 EQUAL_NEG = PathCode(-1, 1, 27)
@@ -206,6 +207,83 @@ def b0_split(full, half):
     ratio = complex(full) / complex(half)
     phase = (math.degrees(cmath.phase(ratio)) + 180.0) % 360.0 - 180.0
     return phase, 20 * math.log10(abs(ratio) / 2)
+
+
+def cell_null(corners):
+    """Point (u, v) in a unit cell of two codes where both figures of a bilinear fit are zero.
+
+    corners maps (0, 0), (1, 0), (0, 1) and (1, 1) to a pair of figures. A null more than
+    a few codes outside the cell comes from the plane through the corners instead, because
+    the bilinear fit can fold there.
+    """
+    if set(corners) != {(0, 0), (1, 0), (0, 1), (1, 1)}:
+        raise ValueError("a cell needs its four corners")
+    for key, pair in corners.items():
+        if len(pair) != 2:
+            raise ValueError(f"corner {key} needs two figures")
+        for value in pair:
+            _finite(value, f"corner {key}")
+            if isinstance(value, complex):
+                raise ValueError(f"corner {key} is complex")
+    f00, f10, f01, f11 = (corners[key] for key in ((0, 0), (1, 0), (0, 1), (1, 1)))
+
+    # plane through the corners
+    centre = [(f00[k] + f10[k] + f01[k] + f11[k]) / 4 for k in range(2)]
+    du = [(f10[k] - f00[k] + f11[k] - f01[k]) / 2 for k in range(2)]
+    dv = [(f01[k] - f00[k] + f11[k] - f10[k]) / 2 for k in range(2)]
+    det = du[0] * dv[1] - du[1] * dv[0]
+    if abs(det) < 1e-12:
+        raise ValueError("the two figures do not separate the two codes in this cell")
+    u = 0.5 - (centre[0] * dv[1] - centre[1] * dv[0]) / det
+    v = 0.5 - (du[0] * centre[1] - du[1] * centre[0]) / det
+    if max(-u, u - 1, -v, v - 1) > CELL_REACH:
+        return u, v
+
+    # bilinear fit
+    for _ in range(50):
+        value = [f00[k] * (1 - u) * (1 - v) + f10[k] * u * (1 - v) + f01[k] * (1 - u) * v
+                 + f11[k] * u * v for k in range(2)]
+        du = [(f10[k] - f00[k]) * (1 - v) + (f11[k] - f01[k]) * v for k in range(2)]
+        dv = [(f01[k] - f00[k]) * (1 - u) + (f11[k] - f10[k]) * u for k in range(2)]
+        det = du[0] * dv[1] - du[1] * dv[0]
+        if abs(det) < 1e-12:
+            break
+        step_u = (value[0] * dv[1] - value[1] * dv[0]) / det
+        step_v = (du[0] * value[1] - du[1] * value[0]) / det
+        u, v = u - step_u, v - step_v
+        if abs(step_u) < 1e-9 and abs(step_v) < 1e-9:
+            return u, v
+    raise ValueError("the bilinear fit of this cell has no null near it")
+
+
+def cell_step(position):
+    """Cells to move along one code so that the cell holds the position, at most CELL_REACH."""
+    if -1e-9 <= position <= 1 + 1e-9:
+        return 0
+    return max(min(math.floor(position), CELL_REACH), -CELL_REACH)
+
+
+def joint_null(figures, start=(MID_CODE, MID_CODE), top=15, cells=40):
+    """Fractional codes of two trims where both figures are zero, from a walk over unit cells.
+
+    figures(a, b) gives the pair of figures at integer codes, the first following a and
+    the second b. A null beyond an end of the codes is extrapolated from the last cell,
+    so it reads below 0 or above top.
+    """
+    a, b = (min(max(code, 0), top - 1) for code in start)
+    visited = set()
+    for _ in range(cells):
+        corners = {(i, j): figures(a + i, b + j) for i in (0, 1) for j in (0, 1)}
+        u, v = cell_null(corners)
+        next_a = min(max(a + cell_step(u), 0), top - 1)
+        next_b = min(max(b + cell_step(v), 0), top - 1)
+        if (next_a, next_b) == (a, b):
+            return a + u, b + v
+        if (next_a, next_b) in visited:
+            raise ValueError(f"the walk returns to cell {next_a}, {next_b} without a null")
+        visited.add((a, b))
+        a, b = next_a, next_b
+    raise ValueError(f"no null within {cells} cells")
 
 
 def worst_switch(on_resistance, leg_resistance):
