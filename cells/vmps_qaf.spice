@@ -16,7 +16,7 @@ C1 in_p vss 200f
 C2 in_n vss 200f
 
 * RS1 BASE
-XRS1PA a_p lc_p vss sky130_fd_pr__res_high_po_5p73 l=1.12 $ two in parallel, 68 ohm at code 0 puts the nulls of ss_cold and ff_cold 1.5 deg or more inside the range
+XRS1PA a_p lc_p vss sky130_fd_pr__res_high_po_5p73 l=1.12 $ two in parallel, 68 ohm at code 0
 XRS1PB a_p lc_p vss sky130_fd_pr__res_high_po_5p73 l=1.12
 XRS1NA a_n lc_n vss sky130_fd_pr__res_high_po_5p73 l=1.12
 XRS1NB a_n lc_n vss sky130_fd_pr__res_high_po_5p73 l=1.12
@@ -64,7 +64,7 @@ XRCQNA fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 XRCQNB fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 
 * RC, I SIDE BASE
-XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=0.68 $ four in parallel, centres the gain nulls on RC code 8
+XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=0.68 $ four in parallel, sets the I loss
 XRCIPB li_p vss vss sky130_fd_pr__res_high_po_2p85 l=0.68
 XRCIPC li_p vss vss sky130_fd_pr__res_high_po_2p85 l=0.68
 XRCIPD li_p vss vss sky130_fd_pr__res_high_po_2p85 l=0.68
@@ -76,7 +76,7 @@ XRCIND li_n vss vss sky130_fd_pr__res_high_po_2p85 l=0.68
 * RC TRIM LEGS
 * The legs load the coil's input (lc), not the I output. There a leg lowers the I gain and
 * turns the I/Q angle by less than 0.1 deg over the whole trim at the hot high-passive
-* crossing, where legs on the I output turned it by 4 to 5 deg against RS1. Switches sit
+* crossing, where legs on the I output turned it by 4.5 deg against RS1. Switches sit
 * at the vss end, where the signal is small.
 XRCP0 lc_p rc_p0 vss sky130_fd_pr__res_high_po_2p85 l=8.263
 XRCP1 lc_p rc_p1 vss sky130_fd_pr__res_high_po_2p85 l=3.791

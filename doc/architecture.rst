@@ -213,6 +213,53 @@ coil's lag, though, so its span at tt fell with L in about the same ratio (12.5,
 and 9.3 deg), and its span stayed near 0.7 of the spread in all three. We take 3.3 nH with 0.3 pF, and the 130 fF pins are absorbed in the
 choice of L.
 
+The reach bench (``benches/blocks/reach.py``) picks the coarse code as the first pass
+does, then finds the fractional RS1 and RC codes where the I/Q angle and gain are both
+zero. Its rows ask for two codes to each end. On commit 2a7375d (extracted array, no
+mismatch) it reads:
+
+==================================  ======  ========  ========  =========
+Point                               Coarse  RS1 null  RC null   Rows
+==================================  ======  ========  ========  =========
+tt                                  1       10.02     13.81     RC missed
+ss_hot                              0       2.15      1.56      RC missed
+ss_cold                             2       14.77     19.51     missed
+ff_cold                             0       2.30      2.68      met
+ss, 1.7 V, -40 C, low passives      0       1.37      0.98      missed
+ss, 1.7 V, 125 C, high passives     3       9.78      7.91      met
+ff, 1.7 V, 125 C, high passives     3       12.00     13.51     RC missed
+ff, 1.7 V, 125 C, low passives      0       3.77      4.80      met
+ff, 1.9 V, -40 C, high passives     3       8.90      8.55      met
+coil_low_ff_hot_lowv                3       23.67     33.09     missed
+coil_high_ss_cold_lowres            0       -0.81     -2.00     missed
+==================================  ======  ========  ========  =========
+
+The trim tables of qaf_trim on the same commit, at the four locked corners and the
+seven crossings and coil corners:
+
+=======================================  ====================  ============
+Figure                                   Range                 Budget
+=======================================  ====================  ============
+RS1 span at the picked coarse code       8.0 to 9.4 deg
+RS1 largest step, every coarse code      0.78 to 0.98 deg      1.6 deg
+RC span                                  1.6 to 2.2 dB
+RC largest step                          0.13 to 0.19 dB       0.25 dB
+coarse step                              1.6 to 2.6 deg
+I/Q gain moved by the coarse range       0.04 to 0.31 dB
+overlap of adjacent coarse ranges        11.0 to 13.3 codes    2 codes
+RS1, RC and coarse switch ratio          0.14, 0.11 and 0.11   0.2
+=======================================  ====================  ============
+
+Every trim is monotonic at every coarse code, and the rows of qaf_trim hold at the
+locked corners and crossings. At the coil corners the phase null lies 1.8 and 2.0 deg
+beyond RS1 with RC at 8. RC's largest step through the joint null reads 0.265 dB at the
+high coil corner (reach), over the budget.
+
+The RC null follows the RS1 null, because RS1 moves the gain, and the two coil corners
+lie well outside both trims. The gain null needs a coarse range of its own, and the
+phase null a first pass at a lower RS1 code; the figures are under "Trims' reach short
+of the spread of the I/Q angle" in the design failures.
+
 Detector and comparator
 -----------------------
 

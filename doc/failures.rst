@@ -52,6 +52,64 @@ Trims coupled through each other end at their limits (open)
 - The calibration now decides a trim that ends at code 0 once more at that code, so a
   null within the first step gives cal_done and only a null beyond the reach raises
   cal_error.
+- The coarse phase bank and RC's legs on the coil's input followed, under "Trims' reach
+  short of the spread of the I/Q angle".
+
+Trims' reach short of the spread of the I/Q angle (open)
+--------------------------------------------------------
+
+- Symptom: the calibration ended with both trims at one corner of the code square at
+  ss_hot, and the phase null lay beyond RS1 at (ff, 1.7 V, 125 C, high passives). With
+  the coil's pins and tolerance in its model, the spread grew by the pins' +7.7 deg at
+  mid codes (tt, trial) and by about +/-2 deg for L at +/-5%.
+- Cause: see "Spread and reach of the trims" in the architecture. The first pass of the
+  coarse range decides at RS1 = 8, so a coarse step may be no larger than RS1's rise from
+  code 8 to 13, and RS1's conductance legs make that rise only 2.4 to 2.6 deg. RS1 also
+  moves the I/Q gain by 0.17 to 0.3 dB per code, so the gain null follows wherever the
+  phase null lands, and RC's 11 usable codes cannot take up both.
+- Fix so far: a 2-bit coarse bank of MIM shunts on the I output, RC's legs moved to the
+  coil's input so that RC leaves the angle alone, a 3.3 nH coil with a 0.3 pF I-side
+  shunt for tracking, and the pins absorbed in that choice. The reach rows still miss at
+  seven of eleven points.
+
+Each attempt below ran ``benches/blocks/reach.py`` (``signoff sim CONFIG reach --corner
+CORNER --samples 0``, extracted array, no mismatch) at the four locked corners and the
+seven crossings and coil corners. The joint nulls are given as coarse code, RS1 code and
+RC code, and a miss is a code less than 2 from either end.
+
+1. Bank of 75 and 150 fF, RC legs 2.3 times the conductance of the first design with
+   1.6 times its switch width, RC base of l = 0.72 (the working copy that became commit
+   3c72859, with the cells of this attempt). Met at tt (1, 9.8, 12.8), ff_cold (0, 2.1, 2.6),
+   (ff, 1.7 V, 125 C, high passives) (3, 11.1, 10.6), (ff, 1.7 V, 125 C, low passives)
+   (0, 3.6, 4.6) and (ss, 1.7 V, 125 C, high passives) (3, 9.2, 6.4). Missed at ss_hot
+   (0, 2.0, 1.7), ss_cold (2, 13.8, 17.1), (ss, 1.7 V, -40 C, low passives)
+   (0, 1.2, 1.0), (ff, 1.9 V, -40 C, high passives) (2, 15.6, 19.9), and both coil
+   corners, (3, 22.2, 28.2) and (0, -0.9, -1.4). RC's largest step read 0.256 to
+   0.314 dB at four points, over the plan's 0.25 dB, so it was not kept.
+2. As 1, with a 0.27 pF I-side shunt, a bank of 63 and 127 fF, RC legs at 0.8 of their
+   conductance and an RC base of l = 0.68. ss_hot (0, 3.1, 2.9) and ff_cold
+   (0, 3.1, 4.2) met, but tt moved to (1, 15.5, 21.8) and ss_cold to (3, 14.1, 18.6),
+   so the other points were not run.
+3. As 1, with the RC legs and base of 2 (the design, commit 2a7375d). Met at ff_cold
+   (0, 2.3, 2.7), (ss, 1.7 V, 125 C, high passives) (3, 9.8, 7.9), (ff, 1.7 V, 125 C,
+   low passives) (0, 3.8, 4.8) and (ff, 1.9 V, -40 C, high passives) (3, 8.9, 8.6).
+   Missed at tt (1, 10.0, 13.8), ss_hot (0, 2.2, 1.6), ss_cold (2, 14.8, 19.5),
+   (ss, 1.7 V, -40 C, low passives) (0, 1.4, 1.0), (ff, 1.7 V, 125 C, high passives)
+   (3, 12.0, 13.5), and both coil corners, (3, 23.7, 33.1) and (0, -0.8, -2.0). RC's
+   largest step reads 0.265 dB at the high coil corner.
+
+Trial netlists (the qaf_trim harness on the schematic array, copies of commit c0e516b)
+also kept RC's legs on the I output. There RC turned the angle by 3 to 5 deg, the two
+trims formed a loop of gain 0.65 at (ff, 1.7 V, 125 C, high passives), and no joint
+null lay within the codes there, so RC's legs moved to the coil's input.
+
+Across attempt 3 the RC null runs from code 1.0 to 19.5 over the locked corners and
+crossings and follows the RS1 null, which runs from 1.4 to 14.8. At about 0.15 dB a code
+that is some 2.8 dB, against about 1.7 dB within two codes of RC's ends, and the coil
+corners add as much again. The gain null therefore needs a coarse range of its own
+(two bits of about 0.6 dB on the I side, decided in the first pass with I-only against
+Q-only), or a phase trim whose gain effect is cancelled. The phase null needs the first
+pass at a lower RS1 code, or an RS1 whose upper codes step as far as its lower ones.
 
 b0 commutator turned its path
 -----------------------------

@@ -53,3 +53,15 @@ def test_coil_lines_of_a_corner_header_are_kept():
 
 def test_coil_lines_ignore_other_parameters():
     assert bench.coil_params(".param coilx=1\n.param vdd=1.8\n* .param coil_l_scale=2\n") == ""
+
+
+@pytest.mark.parametrize("angles", [[-1.0, 1.0, 3.0], [-1.0, float("nan"), 3.0, 5.0], [-1.0, "1", 3.0, 5.0]])
+def test_coarse_pick_refuses_garbled_angles(angles):
+    with pytest.raises(ValueError):
+        qaf_trim.coarse_pick(angles)
+
+
+@pytest.mark.parametrize("lower, upper", [([0.0, 1.0], [0.5]), ([0.0, float("inf")], [0.5, 2.0]), ([0.0], [0.5])])
+def test_range_overlap_refuses_garbled_ranges(lower, upper):
+    with pytest.raises(ValueError):
+        qaf_trim.range_overlap(lower, upper)

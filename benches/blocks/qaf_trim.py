@@ -68,8 +68,19 @@ def is_mim(leg):
     return any("cap_mim" in model for model, _ in leg[2])
 
 
+def finite_angles(values, count=None):
+    values = list(values)
+    if count is not None and len(values) != count:
+        raise ValueError(f"expected {count} angles, got {len(values)}")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"angle is not a finite number: {value!r}")
+    return values
+
+
 def coarse_pick(angles):
     """Coarse code that the first pass picks from the angles at mid RS1 and RC, one a code."""
+    angles = finite_angles(angles, COARSE_TOP + 1)
     code = 0
     for bit in (2, 1):
         if code + bit < len(angles) and angles[code + bit] < 0:
@@ -79,6 +90,9 @@ def coarse_pick(angles):
 
 def range_overlap(lower, upper):
     """RS1 codes of one coarse range that reach angles the next range also reaches."""
+    lower, upper = finite_angles(lower), finite_angles(upper, len(lower))
+    if len(lower) < 2:
+        raise ValueError("a range needs two codes or more")
     start = upper[0]
     if start <= lower[0]:
         return float(len(lower) - 1)

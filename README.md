@@ -125,6 +125,11 @@ stands in `signoff/pending` (CI prints it first):
 - The trims' nulls sit near their ends at ss_hot, ss_cold and ff_cold (trim_centre), so
   mismatch can put a null beyond a trim: cal_error ends nine of 100 samples at ss_hot
   and one at ss_cold in the calibration record. Its attempts are in `doc/failures.rst`.
+  The QAF now has a 2-bit coarse phase range and its gain trim on the coil's input, and
+  the reach bench (`make reach`) finds both nulls at least two codes from the trims'
+  ends at four of eleven points on commit 2a7375d. The gain null follows the phase null
+  through RS1 and needs a coarse range of its own (Architecture, Spread and reach of the
+  trims). The figures above come from the design before that change.
 - At the crossings outside the locked corners (`doc/crossings.rst`, `make crossings`,
   runs on commit 1cd0186) the phase null lies 0.91 deg beyond RS1 at (ff, 1.7 V, 125 C,
   high passives), the Q path's b0 gain error reads 0.109 dB against 0.1 dB at (ss, 1.7 V,
@@ -176,6 +181,7 @@ make layout     # draws the steering array into build/gds/vmps_steer.gds
 make blocks     # the block benches at one corner
 make calrecord  # the calibration of 100 mismatch samples at each corner, into doc/calibration_record.rst
 make crossings  # each block's shortest bench at the crossings, into doc/crossings.rst
+make reach      # the QAF trims' joint nulls and tables at the locked corners, crossings and coil corners
 make r16        # DNL and phase with the drawn feeds' resistance, into doc/feed_resistance.rst
 make datasheet  # the datasheet's results table and curves from a signoff run (RUN, RUN_NAME)
 ```

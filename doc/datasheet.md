@@ -45,14 +45,21 @@ serve the calibration and are powered down after it.
 | i_s0..9, i_sb0..9, q_s0..9, q_sb0..9 | in | steering segments of each path (0..2 LSB units, 3..9 MSB cells of four), straight and crossed |
 | bi0, bi0b, bq0, bq0b | in | b0 of each path and its complement |
 | rs1_t0..3, rc_t0..3 | in | QAF trims, binary, RS1 sets the I/Q angle and RC the I/Q gain |
+| cp_t0, cp_t1 | in | QAF coarse phase range, cp = 2 cp_t1 + cp_t0, a higher code raises the I/Q angle; reset code 2 |
 | hold_a, hold_b, det_reset, det_en | in | detector holds, reset of the held level, detector enable |
 | cmp_clk | in | comparator clock, a decision on each rising edge |
 | cmp_out | out | 1 when the code held on hold_a drove the larger tone |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
-The QAF coil (4.7 nH, Q = 10 at 2.45 GHz) sits outside the core between lc_p/li_p and
+The QAF coil (3.3 nH, Q = 10 at 2.45 GHz) sits outside the core between lc_p/li_p and
 lc_n/li_n of the QAF; the benches use the lumped model `vmps_coil`. Every control pin is
-driven by a sky130_fd_sc_hd cell on vdd.
+driven by a sky130_fd_sc_hd cell on vdd. The integrator must hold:
+
+| Coil figure | Nominal | Tolerance |
+|---|---|---|
+| Inductance | 3.3 nH | +/-5% |
+| Self-resonance | 12 GHz (50 fF in the model) | 10 GHz or above |
+| Capacitance of each of the four coil pins to ground (pad, ESD, board) | 130 fF | +/-20 fF |
 
 ### Control logic (vmps_ctrl)
 
