@@ -117,7 +117,7 @@ XCSN li_n vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 mf=1
 
 * COARSE PHASE BANK
 * Switched MIM shunts on the I outputs add lag to I alone and move the I/Q gain by
-* 0.02 to 0.07 dB per deg, so the coarse code leaves the gain to RC.
+* 0.01 to 0.04 dB per deg, so the coarse code leaves the gain to RC.
 * The bottom plates face the switches, which sit at vss with the whole supply as drive.
 XCP0P cp_p0 li_p sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12 mf=1 $ 75 fF, one coarse step
 XCP1P cp_p1 li_p sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 mf=1

@@ -99,7 +99,7 @@ coarse   cp_t0, cp_t1    binary MIM shunts (75 and 150 fF) on     I/Q angle up w
 
 The coarse code is cp = 2 cp_t1 + cp_t0. RC's legs sit on ``lc`` rather than on the I
 output, because there they leave the angle alone (see below), and a coarse step moves
-the gain by 0.02 to 0.07 dB per deg.
+the gain by 0.01 to 0.04 dB per deg.
 
 Codes
 -----
