@@ -49,9 +49,11 @@ Every leaf block is one subcircuit in one file under ``cells/``. The top level
 ===========  ==========================================================  =================================================
 Cell         Ports                                                       Contents
 ===========  ==========================================================  =================================================
-vmps_coil    a b                                                         lumped off-core coil, Q = 10 at 2.45 GHz
+vmps_coil    a b vss                                                     lumped off-core coil, Q = 10 at 2.45 GHz, with its
+                                                                         self-capacitance and pin capacitance
 vmps_qaf     in_p in_n lc_p lc_n li_p li_n i_p i_n q_p q_n vcm           DC blocks, RS1 and RS2, Cc, RC, both 4-bit trims,
-             rs1_t0 .. rs1_t3 rc_t0 .. rc_t3 vss                         coupling to the gm gates
+             rs1_t0 .. rs1_t3 rc_t0 .. rc_t3 cp_t0 cp_t1 vss             the 2-bit coarse phase bank, coupling to the gm
+                                                                         gates
 vmps_gm      in_p in_n x_p x_n b0 b0b vdd vss                            four equal gm cells, one commutated by b0
 vmps_steer   xi_p xi_n xq_p xq_n out_p out_n i_s0 .. i_s9                2 x 31 steering units with segment drivers
              i_sb0 .. i_sb9 q_s0 .. q_s9 q_sb0 .. q_sb9 vsteer vss
@@ -75,14 +77,29 @@ QAF
 ---
 
 Each side has two branches from the DC-blocked input. The coil branch runs through
-RS1 and the 4.7 nH coil (``lc`` to ``li``) to the I output, and the capacitor branch
-through RS2 and Cc to the Q output. RC returns each output to vss, so the filter sits
-at 0 V DC and every trim switch has the whole supply as gate drive. The gm gates take
-the filter's outputs through 6 pF MIM capacitors and their bias from vcm through
-20 kohm. A 0.3 pF shunt on the I side makes the I path track the on-chip R and C as
-the Q path does, which keeps the I/Q angle at mid code within 11.2 deg over the four
-corners. The RC trim acts on the I-side RC resistors and the RS1 trim on RS1 of both
-sides.
+RS1 and the 3.3 nH coil (``lc`` to ``li``) to the I output, and the capacitor branch
+through RS2 and Cc to the Q output. Resistors return each output to vss, so the filter
+sits at 0 V DC and every trim switch has the whole supply as gate drive. The gm gates
+take the filter's outputs through 6 pF MIM capacitors and their bias from vcm through
+20 kohm. A 0.3 pF MIM shunt on the I output makes the I path track the on-chip R and C
+as the Q path does, and the coil's 130 fF pins add to it.
+
+Three controls act on the filter:
+
+=======  ==============  =======================================  ==========================
+Trim     Lines           Element                                  Moves
+=======  ==============  =======================================  ==========================
+RS1      rs1_t0..3       binary res_high_po legs beside RS1,      I/Q angle up with the
+                         nfet_01v8 switches at 0 V DC              code, and the gain down
+RC       rc_t0..3        binary res_high_po legs from the coil's  I/Q gain up with the code
+                         input (lc) to vss, switches at vss
+coarse   cp_t0, cp_t1    binary MIM shunts (75 and 150 fF) on     I/Q angle up with the
+                         the I output, switches at vss            code, reset code 2
+=======  ==============  =======================================  ==========================
+
+The coarse code is cp = 2 cp_t1 + cp_t0. RC's legs sit on ``lc`` rather than on the I
+output, because there they leave the angle alone (see below), and a coarse step moves
+the gain by 0.01 to 0.04 dB per deg.
 
 Codes
 -----
@@ -97,12 +114,11 @@ unit, so +G and -G use the same units.
 Trims
 -----
 
-The trim tables are taken on the whole shifter (block bench qaf_trim). RS1 is the phase
-trim: it spans 13.8 to 14.8 deg in steps of 1.53 deg or less, and a higher code raises
-the angle of Q from I. RC is the gain trim: it spans 2.4 to 2.9 dB in steps of 0.23 dB
-or less. Each trim also moves the other figure (RS1 the gain by 2 to 3 dB, RC the angle
-by 3 to 5 deg), so the search sets the phase trim first, then the gain trim, then both
-again within two steps.
+The trim tables are taken on the whole shifter (block bench qaf_trim, at every coarse
+code), and the joint nulls of both trims by the block bench reach. The calibration first
+picks the coarse code with RS1 and RC at 8, from sum against difference decisions on
+bits 1 and 0, then searches RS1 and RC as before. The search sets the phase trim first,
+because RS1 also moves the gain, then the gain trim, then both again within two steps.
 
 The b0 commutator moves one gm cell's drain between x_p and x_n. Each gm drain follows
 its x node through a triode switch, so without care the gate sees a Miller load that
@@ -113,6 +129,141 @@ the gm device's own gate-drain bias, so it follows the gm device's Cgd over proc
 supply and temperature where a MIM capacitor followed the passive corner. The two b0
 states of each path stay within 0.34 deg and 0.10 dB of an exact half at the locked
 corners and the crossings (block bench vga_b0).
+
+Coil
+----
+
+The coil is never drawn. vmps_coil stands for a chip coil off the core with Q = 10 at
+2.45 GHz and sees the filter through a pad on each of its two pins, so the two coils
+bring four pins.
+
+=====================  ===========  =============  ==========================================
+Element                Nominal      Integrator     Source
+                                    must hold
+=====================  ===========  =============  ==========================================
+inductance             L            +/- 5%         ``coil_l_scale``, the part's tolerance
+self-capacitance       50 fF        resonance at   a chip coil of a few nH resonates near
+                                    10 GHz or      10 GHz or above; the model keeps 50 fF
+                                    above
+pin capacitance        130 fF       +/- 20 fF      ``coil_pin_c``: 79 fF from the two
+                                                   diodes of the kit's minimal-ESD analog
+                                                   pad (sky130_fd_io, read as 50 um2 and
+                                                   102 um each) at 0 V and tt, and about
+                                                   50 fF for a 75 um square met5 pad from
+                                                   the kit's area and fringe capacitance
+=====================  ===========  =============  ==========================================
+
+The loss follows L (R = wL/10). ``coil_l_scale`` and ``coil_pin_c`` are global
+parameters. The top level sets them to their nominal values, and a corner that moves
+the coil sets them in its header, which the shifter's decks repeat after the top level.
+The crossings add two coil corners, each at the crossing that already puts the I/Q
+angle nearest one end, to keep their count at two:
+
+- coil_low_ff_hot_lowv: ff, 1.7 V, 125 C, high passives, L at -5% and 110 fF a pin
+  (the least I lag).
+- coil_high_ss_cold_lowres: ss, 1.7 V, -40 C, low passives, L at +5% and 150 fF a pin
+  (the most I lag).
+
+Spread and reach of the trims
+-----------------------------
+
+The I path takes its lag from the coil's L against on-chip R, and the Q path its lead
+from on-chip R against Cc. The kit's passive corners move R and C together (about 26% in
+R C) while L stays, so the I/Q angle at mid codes spread from -6.0 to +8.4 deg over the
+crossings (qaf_trim, commit 1cd0186), against RS1's 14.2 deg. The coil adds its own
+share. On a copy of commit 2afd78f with the coil model above, 130 fF on each pin turned
+the angle at mid codes by +7.7 deg at tt, and the review read +1.9 and -2.0 deg for L at
++5% and -5% at ss_hot.
+
+A coarse range picked in a first pass only helps as far as the first pass can place
+the null. The first pass decides at RS1 = 8 and RC = 8 and keeps the highest coarse code
+whose angle there is still below zero. The phase null then lies between RS1 code 8 and
+the code where the angle has risen by one coarse step, and it must stay two codes from
+code 15. RS1's legs add conductance, so its steps shrink as the code rises: on trial
+netlists its steps fell from about 1.0 deg at code 0 to 0.4 deg at code 15, and RS1
+rose by only 2.4 to 2.6 deg from code 8 to 13. A coarse step can be no larger than
+that, so the four coarse ranges reach about four times RS1's rise from 8 to 13 plus its
+rise from 2 to 8, some 14 deg on those netlists, or 1.5 times RS1's span.
+
+We compared switched elements on trial netlists at tt (schematic array, no mismatch),
+each added at mid codes:
+
+==========================  ===========  ===========
+Element                     I/Q angle    I/Q gain
+==========================  ===========  ===========
+100 fF from li to vss       +3.4 deg     +0.06 dB
+100 fF from lc to vss       +2.5 deg     -0.06 dB
+700 ohm from fq to vss      +2.0 deg     -0.35 dB
+700 ohm from li to vss      -0.3 deg     +0.47 dB
+700 ohm from lc to vss      +0.4 deg     +0.29 dB
+==========================  ===========  ===========
+
+A MIM shunt on the I output is nearly a pure phase step, so the coarse bank is two
+binary MIM capacitors from li to vss, each through an nfet_01v8 switch at vss.
+
+The gain trim sat on the I output, where a leg also turns the angle: RC turned it by
+3 to 5 deg over its range, partly through its switches' capacitance, while RS1 moved the
+gain by 3 to 4 dB (3.3 nH trials). Together the two trims formed a loop whose gain reached 0.65 at
+(ff, 1.7 V, 125 C, high passives) on one trial, so a joint null moved about three times
+as far as any offset that caused it, and no joint null lay within the codes there. With
+RC's legs on the coil's input (lc) instead, RC turned the angle by +0.5 deg over its range
+at tt and by less than 0.1 deg at that crossing, and the trims became orthogonal. RS1
+still moves the gain by 0.17 to 0.3 dB per code, so the gain null follows the phase
+null, and RC must take up whatever span of RS1 the phase null uses.
+
+Lowering L and raising the I-side MIM makes the I path track R C, and the spread of the
+angle at mid codes between the two extreme crossings fell from 16.1 deg (3.9 nH,
+0.1 pF) to 13.7 deg (3.3 nH, 0.3 pF) and 11.5 deg (2.7 nH, 0.5 pF). RS1 acts through the
+coil's lag, though, so its span at tt fell with L in about the same ratio (12.5, 11.3
+and 9.3 deg), and its span stayed near 0.7 of the spread in all three. We take 3.3 nH with 0.3 pF, and the 130 fF pins are absorbed in the
+choice of L.
+
+The reach bench (``benches/blocks/reach.py``) picks the coarse code as the first pass
+does, then finds the fractional RS1 and RC codes where the I/Q angle and gain are both
+zero. Its rows ask for two codes to each end. On commit 2a7375d (extracted array, no
+mismatch) it reads:
+
+==================================  ======  ========  ========  =========
+Point                               Coarse  RS1 null  RC null   Rows
+==================================  ======  ========  ========  =========
+tt                                  1       10.02     13.81     RC missed
+ss_hot                              0       2.15      1.56      RC missed
+ss_cold                             2       14.77     19.51     missed
+ff_cold                             0       2.30      2.68      met
+ss, 1.7 V, -40 C, low passives      0       1.37      0.98      missed
+ss, 1.7 V, 125 C, high passives     3       9.78      7.91      met
+ff, 1.7 V, 125 C, high passives     3       12.00     13.51     RC missed
+ff, 1.7 V, 125 C, low passives      0       3.77      4.80      met
+ff, 1.9 V, -40 C, high passives     3       8.90      8.55      met
+coil_low_ff_hot_lowv                3       23.67     33.09     missed
+coil_high_ss_cold_lowres            0       -0.81     -2.00     missed
+==================================  ======  ========  ========  =========
+
+The trim tables of qaf_trim on the same commit, at the four locked corners and the
+seven crossings and coil corners:
+
+=======================================  ====================  ============
+Figure                                   Range                 Budget
+=======================================  ====================  ============
+RS1 span at the picked coarse code       8.0 to 9.4 deg
+RS1 largest step, every coarse code      0.78 to 0.98 deg      1.6 deg
+RC span                                  1.6 to 2.2 dB
+RC largest step                          0.13 to 0.19 dB       0.25 dB
+coarse step                              1.6 to 2.6 deg
+I/Q gain moved by the coarse range       0.04 to 0.31 dB
+overlap of adjacent coarse ranges        11.0 to 13.3 codes    2 codes
+RS1, RC and coarse switch ratio          0.14, 0.11 and 0.11   0.2
+=======================================  ====================  ============
+
+Every trim is monotonic at every coarse code, and the rows of qaf_trim hold at the
+locked corners and crossings. At the coil corners the phase null lies 1.8 and 2.0 deg
+beyond RS1 with RC at 8. RC's largest step through the joint null reads 0.265 dB at the
+high coil corner (reach), over the budget.
+
+The RC null follows the RS1 null, because RS1 moves the gain, and the two coil corners
+lie well outside both trims. The gain null needs a coarse range of its own, and the
+phase null a first pass at a lower RS1 code; the figures are under "Trims' reach short
+of the spread of the I/Q angle" in the design failures.
 
 Detector and comparator
 -----------------------
