@@ -107,9 +107,6 @@ Placeholder comparator resolution failed parts near their nulls
 - Fix: the deck says only that 0.2 mV decides, in its decision time, so the smallest
   deciding difference is now a stated 20 uV placeholder until a comparator bench over
   the held-level range gives it.
-- The calibration now decides a trim that ends at code 0 once more at that code, so a
-  null within the first step gives cal_done and only a null beyond the reach raises
-  cal_error.
 - The coarse phase bank and RC's legs on the coil's input followed, under "Trims' reach
   short of the spread of the I/Q angle".
 
