@@ -3,7 +3,8 @@ module vmps_cal #(
   parameter int unsigned WAKE_CLOCKS      = 2,     // detector bias settles in two clocks
   parameter bit          PHASE_TRIM_RS1   = 1'b1,  // RS1 sets the I/Q angle, RC the I/Q gain
   parameter bit          PHASE_RAISE_ON_A = 1'b1,  // a higher phase code raises the angle: raise while I+Q is louder
-  parameter bit          GAIN_RAISE_ON_A  = 1'b1   // a higher gain code lowers the I gain: raise while I is louder
+  parameter bit          GAIN_RAISE_ON_A  = 1'b1,  // a higher gain code lowers the I gain: raise while I is louder
+  parameter logic [3:0]  COARSE_PHASE     = 4'd4   // phase trim code during the coarse pass
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -288,7 +289,7 @@ module vmps_cal #(
 
   always_comb begin
     trial_d = binary_pass(step_d) ? (search_d | mask_d) : middle(low_d, high_d);
-    phase_trim_d  = phase_step(step_d) ? trial_d : phase_code_d;
+    phase_trim_d  = phase_step(step_d) ? trial_d : step_d == COARSE ? COARSE_PHASE : phase_code_d;
     gain_trim_d   = gain_step(step_d) ? trial_d : gain_code_d;
     coarse_trim_d = step_d == COARSE ? 2'(trial_d) : coarse_code_d;
 

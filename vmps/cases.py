@@ -16,6 +16,7 @@ BUFFER_GAIN = 1.4
 PHASE_STEP_DEG = 1.5       # I/Q angle per RS1 code
 COARSE_STEP_DEG = 6.0      # I/Q angle per coarse code, four RS1 codes
 COARSE_RESET = 2
+COARSE_PHASE_CODE = 4      # RS1 code of the coarse pass, as vmps_cal's COARSE_PHASE
 GAIN_STEP_DB = 0.25        # I/Q gain per RC code
 
 # DETECTOR
@@ -52,7 +53,7 @@ class Case:
     note: str = ""
 
     def coarse_code(self):
-        """Coarse code of the first pass: bit 1 then bit 0, raised while I+Q is louder at RS1 8.
+        """Coarse code of the first pass: bit 1 then bit 0, raised while I+Q is louder at RS1 4.
 
         A level difference inside the trip point reads as a tie, which ends the pass on the
         code on trial.
@@ -60,8 +61,8 @@ class Case:
         code = 0
         for bit in (2, 1):
             trial = code + bit
-            louder_sum = (level(EQUAL, EQUAL_NEG, 8, 8, self, cp=trial)
-                          - level(EQUAL, EQUAL, 8, 8, self, cp=trial))
+            louder_sum = (level(EQUAL, EQUAL_NEG, COARSE_PHASE_CODE, 8, self, cp=trial)
+                          - level(EQUAL, EQUAL, COARSE_PHASE_CODE, 8, self, cp=trial))
             if abs(louder_sum) < self.trip:
                 return trial
             if louder_sum > 0:

@@ -15,6 +15,9 @@ GAIN_TRIM, GAIN_POLARITY = "rc", +1
 PHASE_TRIM, PHASE_POLARITY = "rs1", +1
 COARSE_TRIM, COARSE_TOP = "cp", 3          # a higher coarse code raises the angle as RS1 does
 MID_CODE = 8
+# The coarse pass decides at a low RS1 code, so that the phase null of a range lies between
+# that code and one coarse step above it, inside RS1 with two codes to each end.
+COARSE_PHASE_CODE = 4
 CELL_REACH = 3                              # codes a walk may jump from one cell
 
 EQUAL = PathCode(1, 1, 27)                  # weight 23, I+Q a little over the I-only level
@@ -137,8 +140,8 @@ def phase_decision(shifter, trims, name):
 
 
 def coarse_search(shifter):
-    """Coarse phase range from bits 1 and 0, both trims at mid code."""
-    trims = {PHASE_TRIM: MID_CODE, GAIN_TRIM: MID_CODE}
+    """Coarse phase range from bits 1 and 0, RS1 at the coarse pass's code and RC at mid code."""
+    trims = {PHASE_TRIM: COARSE_PHASE_CODE, GAIN_TRIM: MID_CODE}
     return search(phase_decision(shifter, trims, COARSE_TRIM), 0, COARSE_TOP)
 
 

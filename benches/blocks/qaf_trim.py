@@ -9,8 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from vmps import bench, codes, measure                      # noqa: E402
-from vmps.trim import (COARSE_TOP, COARSE_TRIM, GAIN_TRIM, MID_CODE,   # noqa: E402
-                       PHASE_TRIM, Shifter, table_figures, worst_switch)
+from vmps.trim import (COARSE_PHASE_CODE, COARSE_TOP, COARSE_TRIM, GAIN_TRIM,   # noqa: E402
+                       MID_CODE, PHASE_TRIM, Shifter, table_figures, worst_switch)
 
 QAF = bench.ROOT / "cells" / "vmps_qaf.spice"
 TRIMS = ("rs1", "rc", "cp")
@@ -79,7 +79,7 @@ def finite_angles(values, count=None):
 
 
 def coarse_pick(angles):
-    """Coarse code that the first pass picks from the angles at mid RS1 and RC, one a code."""
+    """Coarse code that the first pass picks from the angles at its RS1 code and mid RC, one a code."""
     angles = finite_angles(angles, COARSE_TOP + 1)
     code = 0
     for bit in (2, 1):
@@ -131,7 +131,8 @@ def main():
                                         shifter.transfer(*codes.Q_ONLY, trims))
 
         mid = {PHASE_TRIM: MID_CODE, GAIN_TRIM: MID_CODE}
-        coarse_rows = [imbalance(dict(mid, **{COARSE_TRIM: code})) for code in range(COARSE_TOP + 1)]
+        first_pass = dict(mid, **{PHASE_TRIM: COARSE_PHASE_CODE})
+        coarse_rows = [imbalance(dict(first_pass, **{COARSE_TRIM: code})) for code in range(COARSE_TOP + 1)]
         coarse = coarse_pick([angle for _, angle in coarse_rows])
         rs1_tables = [[imbalance(dict(mid, **{COARSE_TRIM: cp, PHASE_TRIM: code})) for code in range(16)]
                       for cp in range(COARSE_TOP + 1)]
