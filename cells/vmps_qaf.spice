@@ -76,36 +76,35 @@ XRCQNA fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 XRCQNB fq_n vss vss sky130_fd_pr__res_high_po_5p73 l=1.25
 
 * RC, I SIDE BASE
-XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.15 $ four in parallel, 69 ohm, centres RC's null
-XRCIPB li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.15
-XRCIPC li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.15
-XRCIPD li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.15
-XRCINA li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.15
-XRCINB li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.15
-XRCINC li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.15
-XRCIND li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.15
+XRCIPA li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.22 $ four in parallel, 71 ohm, centres RC's null
+XRCIPB li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.22
+XRCIPC li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.22
+XRCIPD li_p vss vss sky130_fd_pr__res_high_po_2p85 l=1.22
+XRCINA li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.22
+XRCINB li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.22
+XRCINC li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.22
+XRCIND li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.22
 
 * RC TRIM LEGS
-* The legs load the coil's input (lc), not the I output. There a leg lowers the I gain and
-* turns the I/Q angle by less than 0.1 deg over the whole trim at the hot high-passive
-* crossing, where legs on the I output turned it by 4.5 deg against RS1. Switches sit
-* at the vss end, where the signal is small. The legs are binary from 838 ohm with the
-* switch for about 0.2 dB a code, and the top leg is 5% weaker than binary, because
-* it took 0.26 dB at its step at ss_hot.
-XRCP0 lc_p rc_p0 vss sky130_fd_pr__res_high_po_2p85 l=5.659
-XRCP1 lc_p rc_p1 vss sky130_fd_pr__res_high_po_2p85 l=2.151
-XRCP2 lc_p rc_p2 vss sky130_fd_pr__res_high_po_5p73 l=2.069
-XRCP3A lc_p rc_p3 vss sky130_fd_pr__res_high_po_5p73 l=2.102
-XRCP3B lc_p rc_p3 vss sky130_fd_pr__res_high_po_5p73 l=2.102
+* The legs load the coil's input (lc), not the I output, where legs turned the I/Q angle
+* by 4.5 deg against RS1 at the hot high-passive crossing. Switches sit at the vss end,
+* where the signal is small. The legs are binary from 911 ohm with the
+* switch, for at most 0.25 dB a code at the low-passive corners, and the top leg is 5%
+* weaker than binary, because it took 0.26 dB at its step at ss_hot.
+XRCP0 lc_p rc_p0 vss sky130_fd_pr__res_high_po_2p85 l=6.302
+XRCP1 lc_p rc_p1 vss sky130_fd_pr__res_high_po_2p85 l=2.465
+XRCP2 lc_p rc_p2 vss sky130_fd_pr__res_high_po_5p73 l=2.380
+XRCP3A lc_p rc_p3 vss sky130_fd_pr__res_high_po_5p73 l=2.417
+XRCP3B lc_p rc_p3 vss sky130_fd_pr__res_high_po_5p73 l=2.417
 XMCP0 rc_p0 rc_t0 vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=4 ad=1.81 as=1.81 pd=13.66 ps=13.66
 XMCP1 rc_p1 rc_t1 vss vss sky130_fd_pr__nfet_01v8 w=25.4 l=0.15 nf=6 ad=3.68 as=3.68 pd=27.14 ps=27.14
 XMCP2 rc_p2 rc_t2 vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=10 ad=7.54 as=7.54 pd=54.90 ps=54.90
 XMCP3 rc_p3 rc_t3 vss vss sky130_fd_pr__nfet_01v8 w=103 l=0.15 nf=22 ad=14.93 as=14.93 pd=109.38 ps=109.38
-XRCN0 lc_n rc_n0 vss sky130_fd_pr__res_high_po_2p85 l=5.659
-XRCN1 lc_n rc_n1 vss sky130_fd_pr__res_high_po_2p85 l=2.151
-XRCN2 lc_n rc_n2 vss sky130_fd_pr__res_high_po_5p73 l=2.069
-XRCN3A lc_n rc_n3 vss sky130_fd_pr__res_high_po_5p73 l=2.102
-XRCN3B lc_n rc_n3 vss sky130_fd_pr__res_high_po_5p73 l=2.102
+XRCN0 lc_n rc_n0 vss sky130_fd_pr__res_high_po_2p85 l=6.302
+XRCN1 lc_n rc_n1 vss sky130_fd_pr__res_high_po_2p85 l=2.465
+XRCN2 lc_n rc_n2 vss sky130_fd_pr__res_high_po_5p73 l=2.380
+XRCN3A lc_n rc_n3 vss sky130_fd_pr__res_high_po_5p73 l=2.417
+XRCN3B lc_n rc_n3 vss sky130_fd_pr__res_high_po_5p73 l=2.417
 XMCN0 rc_n0 rc_t0 vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=4 ad=1.81 as=1.81 pd=13.66 ps=13.66
 XMCN1 rc_n1 rc_t1 vss vss sky130_fd_pr__nfet_01v8 w=25.4 l=0.15 nf=6 ad=3.68 as=3.68 pd=27.14 ps=27.14
 XMCN2 rc_n2 rc_t2 vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=10 ad=7.54 as=7.54 pd=54.90 ps=54.90
