@@ -25,8 +25,9 @@ XRS1NC a_n lc_n vss sky130_fd_pr__res_high_po_5p73 l=1.152
 
 * RS1 GAIN LEGS
 * The phase trim is the MIM bank on the I output below. Each of its bits also closes a
-* leg beside RS1, which raises the I gain by as much as the bank's MIM lowers it, so the
-* I/Q gain stays within 0.3 dB over the phase trim and RC's null no longer follows RS1's.
+* leg beside RS1, which raises the I gain by about as much as the bank's MIM lowers it,
+* so the I/Q gain moves by 0.7 dB or less over the phase trim and RC's null no longer
+* follows RS1's.
 * The switches float at 0 V DC with the signal on both sides.
 XRS1P0 a_p rs1_p0 vss sky130_fd_pr__res_high_po_2p85 l=35.575 $ 4.56 kohm with the switch
 XRS1P1 a_p rs1_p1 vss sky130_fd_pr__res_high_po_2p85 l=13.411
@@ -88,9 +89,9 @@ XRCIND li_n vss vss sky130_fd_pr__res_high_po_2p85 l=1.22
 * RC TRIM LEGS
 * The legs load the coil's input (lc), not the I output, where legs turned the I/Q angle
 * by 4.5 deg against RS1 at the hot high-passive crossing. Switches sit at the vss end,
-* where the signal is small. The legs are binary from 911 ohm with the
-* switch, for at most 0.25 dB a code at the low-passive corners, and the top leg is 5%
-* weaker than binary, because it took 0.26 dB at its step at ss_hot.
+* where the signal is small. The legs are binary from 911 ohm with the switch, for at
+* most 0.25 dB a code at the low-passive corners, and the top leg is 5% weaker than
+* binary, because it took 0.26 dB at its step at ss_hot.
 XRCP0 lc_p rc_p0 vss sky130_fd_pr__res_high_po_2p85 l=6.302
 XRCP1 lc_p rc_p1 vss sky130_fd_pr__res_high_po_2p85 l=2.465
 XRCP2 lc_p rc_p2 vss sky130_fd_pr__res_high_po_5p73 l=2.380

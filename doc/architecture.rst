@@ -81,25 +81,30 @@ RS1 and the 3.3 nH coil (``lc`` to ``li``) to the I output, and the capacitor br
 through RS2 and Cc to the Q output. Resistors return each output to vss, so the filter
 sits at 0 V DC and every trim switch has the whole supply as gate drive. The gm gates
 take the filter's outputs through 6 pF MIM capacitors and their bias from vcm through
-20 kohm. A 0.3 pF MIM shunt on the I output makes the I path track the on-chip R and C
-as the Q path does, and the coil's 130 fF pins add to it.
+20 kohm. The switched MIM shunts of the phase trim and the coarse range on the I output
+make the I path track the on-chip R and C as the Q path does, and the coil's 130 fF pins
+add to them. At reset they put 0.68 pF on each I output.
 
 Three controls act on the filter:
 
 =======  ==============  =======================================  ==========================
 Trim     Lines           Element                                  Moves
 =======  ==============  =======================================  ==========================
-RS1      rs1_t0..3       binary res_high_po legs beside RS1,      I/Q angle up with the
-                         nfet_01v8 switches at 0 V DC              code, and the gain down
+RS1      rs1_t0..3       binary MIM shunts (32 to 256 fF) on the  I/Q angle up with the
+                         I output, switches at vss, and binary    code, the gain held
+                         res_high_po gain legs beside RS1
+                         (4.56 to 0.42 kohm), switches at 0 V DC
 RC       rc_t0..3        binary res_high_po legs from the coil's  I/Q gain up with the code
                          input (lc) to vss, switches at vss
-coarse   cp_t0, cp_t1    binary MIM shunts (75 and 150 fF) on     I/Q angle up with the
-                         the I output, switches at vss            code, reset code 2
+coarse   cp_t0, cp_t1    binary MIM shunts (211 and 422 fF) on    I/Q angle up with the
+                         the I output and gain legs beside RS1    code, reset code 2
+                         (1.3 and 0.65 kohm)
 =======  ==============  =======================================  ==========================
 
-The coarse code is cp = 2 cp_t1 + cp_t0. RC's legs sit on ``lc`` rather than on the I
-output, because there they leave the angle alone (see below), and a coarse step moves
-the gain by 0.01 to 0.04 dB per deg.
+The coarse code is cp = 2 cp_t1 + cp_t0. The trim keeps the name RS1 for its lines,
+although its angle now comes from the MIM shunts and its legs beside RS1 only hold the
+gain. RC's legs sit on ``lc`` rather than on the I output, because there they turn the
+angle far less (see below).
 
 Codes
 -----
@@ -116,9 +121,10 @@ Trims
 
 The trim tables are taken on the whole shifter (block bench qaf_trim, at every coarse
 code), and the joint nulls of both trims by the block bench reach. The calibration first
-picks the coarse code with RS1 and RC at 8, from sum against difference decisions on
-bits 1 and 0, then searches RS1 and RC as before. The search sets the phase trim first,
-because RS1 also moves the gain, then the gain trim, then both again within two steps.
+picks the coarse code with RS1 at 4 (``COARSE_PHASE`` of vmps_cal) and RC at 8, from sum
+against difference decisions on bits 1 and 0, then searches RS1 and RC as before. The
+search sets the phase trim first, then the gain trim, then both again within three codes,
+so that each second pass takes up what the other trim's first pass turned.
 
 The b0 commutator moves one gm cell's drain between x_p and x_n. Each gm drain follows
 its x node through a triode switch, so without care the gate sees a Miller load that
@@ -176,14 +182,18 @@ the angle at mid codes by +7.7 deg at tt, and the review read +1.9 and -2.0 deg 
 +5% and -5% at ss_hot.
 
 A coarse range picked in a first pass only helps as far as the first pass can place
-the null. The first pass decides at RS1 = 8 and RC = 8 and keeps the highest coarse code
-whose angle there is still below zero. The phase null then lies between RS1 code 8 and
-the code where the angle has risen by one coarse step, and it must stay two codes from
-code 15. RS1's legs add conductance, so its steps shrink as the code rises: on trial
-netlists its steps fell from about 1.0 deg at code 0 to 0.4 deg at code 15, and RS1
-rose by only 2.4 to 2.6 deg from code 8 to 13. A coarse step can be no larger than
-that, so the four coarse ranges reach about four times RS1's rise from 8 to 13 plus its
-rise from 2 to 8, some 14 deg on those netlists, or 1.5 times RS1's span.
+the null. The first pass decides at RS1 code c with RC at 8 and keeps the highest coarse
+code whose angle there is still below zero, so the phase null of a range between the end
+ranges lies between code c and c plus one coarse step in RS1 codes. Two codes to each
+end need c of at least 2 and a coarse step of at most 13 - c codes, and the four ranges
+then reach 11 RS1 codes plus three coarse steps. The first QAF decided at c = 8 with
+RS1 as res_high_po legs beside RS1. Those legs add conductance, so on trial netlists their
+steps fell from about 1.0 deg at code 0 to 0.4 deg at code 15, a coarse step could be no
+larger than
+RS1's rise from code 8 to 13 (2.4 to 2.6 deg), and the ranges reached about 14 deg. The
+legs also moved the I/Q gain by 0.17 to 0.3 dB a code, so the gain null followed the
+phase null over some 2.8 dB, against the 1.7 dB that RC covered two codes inside its
+ends.
 
 We compared switched elements on trial netlists at tt (schematic array, no mismatch),
 each added at mid codes:
@@ -198,72 +208,88 @@ Element                     I/Q angle    I/Q gain
 700 ohm from lc to vss      +0.4 deg     +0.29 dB
 ==========================  ===========  ===========
 
-A MIM shunt on the I output is nearly a pure phase step, so the coarse bank is two
-binary MIM capacitors from li to vss, each through an nfet_01v8 switch at vss.
+A MIM shunt on the I output is nearly a pure phase step, and binary MIM shunts add equal
+steps of capacitance, which turn the angle in nearly equal steps. The phase trim is
+therefore a binary MIM bank on li (32, 64, 128 and 256 fF), switched at vss by the RS1
+lines, and the coarse bank is 6.6 of its codes (211 and 422 fF). Both banks scale with
+the same C, so a coarse step stays at six to seven RS1 codes at every corner. The first pass
+decides at RS1 code 4 (``COARSE_PHASE`` in vmps_cal, ``COARSE_PHASE_CODE`` in
+``vmps/trim.py`` and in the logic bench's ideal QAF), and the null of a range between the
+end ranges then lies between codes 4 and about 11, and the ranges reach 26.7 to 36.0 deg from RS1 code 2 of range 0 to code 13 of range 3.
 
-The gain trim sat on the I output, where a leg also turns the angle: RC turned it by
-3 to 5 deg over its range, partly through its switches' capacitance, while RS1 moved the
-gain by 3 to 4 dB (3.3 nH trials). Together the two trims formed a loop whose gain reached 0.65 at
-(ff, 1.7 V, 125 C, high passives) on one trial, so a joint null moved about three times
-as far as any offset that caused it, and no joint null lay within the codes there. With
-RC's legs on the coil's input (lc) instead, RC turned the angle by +0.5 deg over its range
-at tt and by less than 0.1 deg at that crossing, and the trims became orthogonal. RS1
-still moves the gain by 0.17 to 0.3 dB per code, so the gain null follows the phase
-null, and RC must take up whatever span of RS1 the phase null uses.
+On the I output a MIM also lowers the I gain a little. Without further parts the bank
+moved the I/Q gain by 1.26 dB over its codes at tt (0.08 dB a code) and a coarse step
+by about 0.3 dB, enough to move RC's null by six codes over the phase trim (attempt 6
+under "Trims' reach short of the spread of the I/Q angle" in the design failures). Each bank
+bit therefore also closes a res_high_po leg beside RS1 (4.56 to 0.42 kohm with the
+switch for RS1, 1.3 and 0.65 kohm for the coarse bits), which raises the I gain by as
+much, and adds a little lag of its own. RS1 is fixed at 46 ohm. RC's null then depends
+on the corner, not on where the phase null lands.
+
+The gain trim sat on the I output at first, where a leg also turns the angle: RC turned
+it by 3 to 5 deg over its range, partly through its switches' capacitance, while RS1
+moved the gain by 3 to 4 dB (3.3 nH trials). Together the two trims formed a loop whose
+gain reached 0.65 at (ff, 1.7 V, 125 C, high passives) on one trial, so a joint null
+moved about three times as far as any offset that caused it. RC's legs therefore load
+the coil's input (lc). With the MIM banks on li, RC still turns the angle by
+0.4 to 2.4 deg over its range, and the calibration's second passes take that up. RC's legs
+are binary from 911 ohm with the switch, about 0.2 dB a code at tt, with the top leg
+5% weaker than binary.
 
 Lowering L and raising the I-side MIM makes the I path track R C, and the spread of the
 angle at mid codes between the two extreme crossings fell from 16.1 deg (3.9 nH,
-0.1 pF) to 13.7 deg (3.3 nH, 0.3 pF) and 11.5 deg (2.7 nH, 0.5 pF). RS1 acts through the
-coil's lag, though, so its span at tt fell with L in about the same ratio (12.5, 11.3
-and 9.3 deg), and its span stayed near 0.7 of the spread in all three. We take 3.3 nH with 0.3 pF, and the 130 fF pins are absorbed in the
-choice of L.
+0.1 pF) to 13.7 deg (3.3 nH, 0.3 pF) and 11.5 deg (2.7 nH, 0.5 pF) on trial netlists
+with the resistive RS1. We keep 3.3 nH. The banks now hold the I-side MIM, 0.68 pF at
+reset, and Cc (1.05 pF) and the I-side load (71 ohm) centre tt on coarse code 1 with
+both nulls near mid code.
 
 The reach bench (``benches/blocks/reach.py``) picks the coarse code as the first pass
 does, then finds the fractional RS1 and RC codes where the I/Q angle and gain are both
-zero. Its rows ask for two codes to each end. On commit 2a7375d (extracted array, no
-mismatch) it reads:
+zero. Its rows ask for two codes to each end, and every point meets them on commit
+6c5776e (``make reach``, extracted array, no mismatch):
 
-==================================  ======  ========  ========  =========
-Point                               Coarse  RS1 null  RC null   Rows
-==================================  ======  ========  ========  =========
-tt                                  1       10.02     13.81     RC missed
-ss_hot                              0       2.15      1.56      RC missed
-ss_cold                             2       14.77     19.51     missed
-ff_cold                             0       2.30      2.68      met
-ss, 1.7 V, -40 C, low passives      0       1.37      0.98      missed
-ss, 1.7 V, 125 C, high passives     3       9.78      7.91      met
-ff, 1.7 V, 125 C, high passives     3       12.00     13.51     RC missed
-ff, 1.7 V, 125 C, low passives      0       3.77      4.80      met
-ff, 1.9 V, -40 C, high passives     3       8.90      8.55      met
-coil_low_ff_hot_lowv                3       23.67     33.09     missed
-coil_high_ss_cold_lowres            0       -0.81     -2.00     missed
-==================================  ======  ========  ========  =========
+==================================  ======  ========  ========  ==========
+Point                               Coarse  RS1 null  RC null   Least gap
+==================================  ======  ========  ========  ==========
+tt                                  1       8.50      9.52      5.49
+ss_hot                              0       10.30     12.68     2.32
+ss_cold                             2       5.02      4.54      4.54
+ff_cold                             0       9.22      12.20     2.80
+ss, 1.7 V, -40 C, low passives      0       8.49      12.09     2.91
+ss, 1.7 V, 125 C, high passives     2       6.65      2.70      2.70
+ff, 1.7 V, 125 C, high passives     2       7.24      2.78      2.78
+ff, 1.7 V, 125 C, low passives      0       10.80     12.92     2.08
+ff, 1.9 V, -40 C, high passives     2       5.28      5.18      5.18
+coil_low_ff_hot_lowv                2       10.47     3.19      3.19
+coil_high_ss_cold_lowres            0       5.30      10.43     4.57
+==================================  ======  ========  ========  ==========
 
-The trim tables of qaf_trim on the same commit, at the four locked corners and the
-seven crossings and coil corners:
+The trim tables of qaf_trim from the same run, at the four locked corners and the seven
+crossings and coil corners:
 
 =======================================  ====================  ============
 Figure                                   Range                 Budget
 =======================================  ====================  ============
-RS1 span at the picked coarse code       8.0 to 9.4 deg
-RS1 largest step, every coarse code      0.78 to 0.98 deg      1.6 deg
-RC span                                  1.6 to 2.2 dB
-RC largest step                          0.13 to 0.19 dB       0.25 dB
-coarse step                              1.6 to 2.6 deg
-I/Q gain moved by the coarse range       0.04 to 0.31 dB
-overlap of adjacent coarse ranges        11.0 to 13.3 codes    2 codes
-RS1, RC and coarse switch ratio          0.14, 0.11 and 0.11   0.2
+RS1 span at the picked coarse code       14.1 to 18.0 deg
+RS1 steps, every coarse code             0.54 to 1.59 deg      1.6 deg
+I/Q gain moved by RS1                    0.20 to 0.68 dB
+RC span                                  2.08 to 3.03 dB
+RC steps                                 0.12 to 0.24 dB       0.25 dB
+I/Q angle moved by RC                    0.4 to 2.4 deg
+coarse step                              5.5 to 8.6 deg
+I/Q gain moved by the coarse range       0.02 to 1.02 dB
+overlap of adjacent coarse ranges        8.7 to 8.9 codes      2 codes
+ranges, code 2 of 0 to code 13 of 3      26.7 to 36.0 deg
+RS1, RC and coarse switch ratio          0.16, 0.11 and 0.15   0.2
 =======================================  ====================  ============
 
-Every trim is monotonic at every coarse code, and the rows of qaf_trim hold at the
-locked corners and crossings. At the coil corners the phase null lies 1.8 and 2.0 deg
-beyond RS1 with RC at 8. RC's largest step through the joint null reads 0.265 dB at the
-high coil corner (reach), over the budget.
-
-The RC null follows the RS1 null, because RS1 moves the gain, and the two coil corners
-lie well outside both trims. The gain null needs a coarse range of its own, and the
-phase null a first pass at a lower RS1 code; the figures are under "Trims' reach short
-of the spread of the I/Q angle" in the design failures.
+Every trim is monotonic at every coarse code, and every row of qaf_trim holds. RS1's
+largest step is that of its LSB at coarse code 0 (1.58 deg at (ff, 1.9 V, -40 C, high
+passives)), so the bank's LSB leaves little to spare against the budget. The nearest
+approach to an end is RC's
+2.08 codes from code 15 at (ff, 1.7 V, 125 C, low passives), and the phase nulls stay
+between RS1 codes 5.0 and 10.8. A mismatch sample moves both nulls by its own share, and
+the calibration record of the model predates this QAF.
 
 Detector and comparator
 -----------------------
@@ -348,7 +374,7 @@ The sequence is:
 
 1. the tone check, tone strong against tone weak (23 and 21 units of I, 0.79 dB apart),
    which must name tone strong in both orders;
-2. the coarse pass at RS1 8 and RC 8, sum against difference, bit 1 then bit 0 from code 0;
+2. the coarse pass at RS1 4 and RC 8, sum against difference, bit 1 then bit 0 from code 0;
 3. the phase trim from code 0 over bits 8, 4, 2 and 1 (sum against difference);
 4. the gain trim the same way (I-only against Q-only);
 5. a second phase pass within three codes of the first result, which takes up what the
@@ -395,8 +421,8 @@ The plan differs in these places, each found on the way:
 - The plan compared the tone against the detector's reset level. Our held level falls
   with the tone and the reset pulls it above every level, so the reset level is not the
   no-tone level. The tone check compares two tones instead.
-- RS1 moves the I/Q gain by 2 to 3 dB over its range, so the phase trim goes first and
-  a second pass of each trim takes up what the other trim turned. The coarse pass and
+- RS1 moved the I/Q gain by 2 to 3 dB over its range in the first QAF, so the phase
+  trim goes first and a second pass of each trim takes up what the other trim turned. The coarse pass and
   the limit decisions took the time of the earlier third passes, and the second passes
   widened from two codes to three either side at no cost in decisions.
 - A trim that ended at code 0 or 15 raised ``cal_error`` in the plan, and later the

@@ -110,8 +110,8 @@ Placeholder comparator resolution failed parts near their nulls
 - The coarse phase bank and RC's legs on the coil's input followed, under "Trims' reach
   short of the spread of the I/Q angle".
 
-Trims' reach short of the spread of the I/Q angle (open)
---------------------------------------------------------
+Trims' reach short of the spread of the I/Q angle
+-------------------------------------------------
 
 - Symptom: the calibration ended with both trims at one corner of the code square at
   ss_hot, and the phase null lay beyond RS1 at (ff, 1.7 V, 125 C, high passives). With
@@ -122,10 +122,16 @@ Trims' reach short of the spread of the I/Q angle (open)
   code 8 to 13, and RS1's conductance legs make that rise only 2.4 to 2.6 deg. RS1 also
   moves the I/Q gain by 0.17 to 0.3 dB per code, so the gain null follows wherever the
   phase null lands, and RC's 11 usable codes cannot take up both.
-- Fix so far: a 2-bit coarse bank of MIM shunts on the I output, RC's legs moved to the
+- First fixes: a 2-bit coarse bank of MIM shunts on the I output, RC's legs moved to the
   coil's input so that RC leaves the angle alone, a 3.3 nH coil with a 0.3 pF I-side
-  shunt for tracking, and the pins absorbed in that choice. The reach rows still miss at
-  seven of eleven points.
+  shunt for tracking, and the pins absorbed in that choice. The reach rows still missed
+  at seven of eleven points.
+- Fix: the phase trim is a binary MIM bank on the I output, whose steps stay nearly
+  equal, and the coarse bank is about seven of its codes, decided at RS1 code 4. Legs
+  beside RS1 on the same lines give back the banks' I gain, so RC's null no longer
+  follows the phase null, and RC's legs were re-proportioned for at most 0.25 dB a code.
+  The reach rows hold at all eleven points (attempt 8 below, and "Spread and reach of
+  the trims" in the architecture).
 
 Each attempt below ran ``benches/blocks/reach.py`` (``signoff sim CONFIG reach --corner
 CORNER --samples 0``, extracted array, no mismatch) at the four locked corners and the
@@ -165,6 +171,45 @@ corners add as much again. The gain null therefore needs a coarse range of its o
 (two bits of about 0.6 dB on the I side, decided in the first pass with I-only against
 Q-only), or a phase trim whose gain effect is cancelled. The phase null needs the first
 pass at a lower RS1 code, or an RS1 whose upper codes step as far as its lower ones.
+
+Commit e952f6a brought the element-match changes of the gm cells and the bias to the same
+QAF, and the reach bench then read tt (0, 15.5, 25.3), ss_hot (0, 2.8, 4.6) and ss_cold
+(2, 10.2, 14.3) (``signoff sim benches/blocks/blocks.toml reach``, commit e952f6a). The
+next attempts ran on trial netlists: copies of that QAF in the reach bench's small-signal
+session of the whole shifter (extracted array, no mismatch), at tt unless named, with the
+tables at RC 8 and coarse code 2.
+
+4. A leg from lc to vss beside every RS1 leg, switched by the same rs1_t line at vss.
+   With each leg's conductance equal to its RS1 leg's, the gain moved 1.57 dB over RS1's
+   codes instead of 4.16 dB, and with twice that conductance 0.42 dB. RS1's span fell
+   from 9.5 deg to 7.7 and 5.5 deg, though, its top steps to 0.12 deg, and the off
+   switches' capacitance on lc turned code 0 by +3.0 and +5.8 deg, which the codes then
+   gave back. A shunt on lc lowers the I gain but, at these sizes, also takes back RS1's
+   lag, so the coarse step, which cannot exceed RS1's rise above the first pass's code,
+   would have shrunk with it.
+5. Legs beside RS2 on the same lines, which raise the Q gain and turn the angle the same
+   way as RS1. Alone, with legs from 380 to 47 ohm, they moved the gain by +0.85 dB and
+   the angle by +4.0 deg, in steps falling from 0.53 to 0.12 deg, and their off switches
+   on the capacitor branch turned code 0 by -7 deg. RS1's legs at a third of their
+   conductance gave -2.2 dB for +4.5 deg. At 0.21 dB a degree against RS1's 0.49, RS2
+   would need 2.3 times RS1's angle to cancel its gain, and the two together still lost
+   1.34 dB over 8.5 deg.
+6. The phase trim as a binary MIM bank on the I output (36 fF a code), RS1 fixed at
+   42 ohm, a coarse bank of about seven bank codes decided at RS1 code 4, and RC's legs
+   from 838 to 97 ohm with their switches (1.3 to 1.6 times the conductance of attempt
+   3's). The angle moved in nearly equal steps of 0.8 to 1.3 deg, but the bank lowered
+   the I gain by 1.26 dB over its codes (0.08 dB a code), so RC's null still followed: tt (1, 6.7, 10.1) and ss_cold (1, 9.4, 5.4) met, ss_hot (0, 9.4, 14.3)
+   missed, and RC's top leg took 0.26 dB at its step at ss_hot.
+7. As 6, with 32 fF a code, RS1 at 46 ohm, legs beside RS1 on the rs1_t and cp_t lines
+   that give back the banks' gain, and RC's top leg 5% weaker (commit ca5c861, reach
+   bench at all eleven points). Met at ten points, with tt (1, 8.6, 8.0), ss_hot
+   (0, 10.4, 10.9), ss_cold (2, 5.3, 3.6) and ff_cold (0, 9.2, 10.5). Missed at (ss, 1.7 V, 125 C, high passives) (2, 6.9, 1.8). RC's
+   largest step through the null read 0.258, 0.252 and 0.266 dB at ff_cold, (ss, 1.7 V,
+   -40 C, low passives) and the high coil corner, over the 0.25 dB budget.
+8. As 7, with RC's legs at 0.92 of their conductance and the I-side load from 69 to
+   71 ohm (commit 6c5776e, the design). Met at all eleven points, the nearest at RC
+   12.92 at (ff, 1.7 V, 125 C, low passives). RC's largest step through the null reads
+   0.156 to 0.245 dB and RS1's 1.02 to 1.40 deg.
 
 b0 commutator turned its path
 -----------------------------

@@ -158,10 +158,9 @@ def trim_search(shifter):
 
     phase_above = phase_decision(shifter, trims, PHASE_TRIM)
 
-    # The phase trim moves the I/Q gain by 2 to 3 dB over its range, more than a second pass
-    # of the gain trim can take up, so the phase trim is found first and the gain trim then
-    # sees its final code. The gain trim moves the angle by only 3 to 5 deg over its range,
-    # which the phase trim's second pass takes up.
+    # The phase trim moves the I/Q gain by 0.2 to 0.7 dB over its range and the gain trim
+    # the angle by 0.4 to 2.4 deg over its. The phase trim is found first, so that the gain
+    # trim sees its final code, and each second pass takes up what the other trim turned.
     trims[PHASE_TRIM] = search(phase_above)
     trims[GAIN_TRIM] = search(gain_above)
     for name, decide in ((PHASE_TRIM, phase_above), (GAIN_TRIM, gain_above)):

@@ -108,7 +108,7 @@ its pass on the code it is trying.
 | Step | A against B | Trim | Decisions |
 |---|---|---|---|
 | Tone check | I at 23 against I at 21 | | 1 |
-| Coarse | I+Q against I-Q, both at weight 23, RS1 and RC at 8 | cp, binary from code 0 | 2 |
+| Coarse | I+Q against I-Q, both at weight 23, RS1 at 4 and RC at 8 | cp, binary from code 0 | 2 |
 | Phase | I+Q against I-Q, both at weight 23 | RS1, binary from code 0 | 4 |
 | Gain | I-only against Q-only | RC, binary from code 0 | 4 |
 | Second pass | the same, within 3 codes of the first result, clamped to 0..15 | RS1, then RC | up to 3 + 3 |
@@ -120,15 +120,15 @@ not fire keeps the state of its last decision. The tone check needs both orders 
 I at 23 units, the weakest drive that the search compares near its nulls and so its
 highest held level. No tone or a weak tone gives cal_error with the trims at 8 and 8.
 The second passes take up what the other trim's first pass turned: RC moves the angle by
-3 to 5 deg and RS1 the gain by 2 to 3 dB over their ranges. The search keeps the largest
-code whose decision asks for more, so the residual is up to one step of each trim (RS1
-0.5 to 1.4 deg, RC 0.15 to 0.23 dB). A trim that ends at code 0 or 15 gets one more
+0.4 to 2.4 deg and RS1 the gain by 0.2 to 0.7 dB over their ranges. The search keeps the
+largest code whose decision asks for more, so the residual is up to one step of each trim
+(RS1 0.54 to 1.59 deg, RC 0.12 to 0.24 dB). A trim that ends at code 0 or 15 gets one more
 decision on a vector pair that balances at an I/Q angle of 91.85 or 88.15 deg, or at Q
 0.378 dB above or below I, and the vector on the passing side must win in both orders,
 so only a residual past the rows' limits raises cal_error.
 
-The phase step comes before the gain step because RS1 moves the I/Q gain by 2 to 3 dB
-over its range. The tone check compares two tones rather than a tone against the reset
+The phase step comes before the gain step, so that the gain trim's first pass sees the
+phase trim's code. The tone check compares two tones rather than a tone against the reset
 level, because the held level falls as the tone rises and the reset sits above every
 held level, with or without a tone.
 
