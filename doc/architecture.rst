@@ -49,9 +49,11 @@ Every leaf block is one subcircuit in one file under ``cells/``. The top level
 ===========  ==========================================================  =================================================
 Cell         Ports                                                       Contents
 ===========  ==========================================================  =================================================
-vmps_coil    a b                                                         lumped off-core coil, Q = 10 at 2.45 GHz
+vmps_coil    a b vss                                                     lumped off-core coil, Q = 10 at 2.45 GHz, with its
+                                                                         self-capacitance and pin capacitance
 vmps_qaf     in_p in_n lc_p lc_n li_p li_n i_p i_n q_p q_n vcm           DC blocks, RS1 and RS2, Cc, RC, both 4-bit trims,
-             rs1_t0 .. rs1_t3 rc_t0 .. rc_t3 vss                         coupling to the gm gates
+             rs1_t0 .. rs1_t3 rc_t0 .. rc_t3 cp_t0 cp_t1 vss             the 2-bit coarse phase bank, coupling to the gm
+                                                                         gates
 vmps_gm      in_p in_n x_p x_n b0 b0b vdd vss                            four equal gm cells, one commutated by b0
 vmps_steer   xi_p xi_n xq_p xq_n out_p out_n i_s0 .. i_s9                2 x 31 steering units with segment drivers
              i_sb0 .. i_sb9 q_s0 .. q_s9 q_sb0 .. q_sb9 vsteer vss
@@ -75,14 +77,34 @@ QAF
 ---
 
 Each side has two branches from the DC-blocked input. The coil branch runs through
-RS1 and the 4.7 nH coil (``lc`` to ``li``) to the I output, and the capacitor branch
-through RS2 and Cc to the Q output. RC returns each output to vss, so the filter sits
-at 0 V DC and every trim switch has the whole supply as gate drive. The gm gates take
-the filter's outputs through 6 pF MIM capacitors and their bias from vcm through
-20 kohm. A 0.3 pF shunt on the I side makes the I path track the on-chip R and C as
-the Q path does, which keeps the I/Q angle at mid code within 11.2 deg over the four
-corners. The RC trim acts on the I-side RC resistors and the RS1 trim on RS1 of both
-sides.
+RS1 and the 3.3 nH coil (``lc`` to ``li``) to the I output, and the capacitor branch
+through RS2 and Cc to the Q output. Resistors return each output to vss, so the filter
+sits at 0 V DC and every trim switch has the whole supply as gate drive. The gm gates
+take the filter's outputs through 6 pF MIM capacitors and their bias from vcm through
+20 kohm. The switched MIM shunts of the phase trim and the coarse range on the I output
+make the I path track the on-chip R and C as the Q path does, and the coil's 130 fF pins
+add to them. At reset they put 0.68 pF on each I output.
+
+Three controls act on the filter:
+
+=======  ==============  =======================================  ==========================
+Trim     Lines           Element                                  Moves
+=======  ==============  =======================================  ==========================
+RS1      rs1_t0..3       binary MIM shunts (32 to 256 fF) on the  I/Q angle up with the
+                         I output, switches at vss, and binary    code, the gain held
+                         res_high_po gain legs beside RS1
+                         (4.56 to 0.42 kohm), switches at 0 V DC
+RC       rc_t0..3        binary res_high_po legs from the coil's  I/Q gain up with the code
+                         input (lc) to vss, switches at vss
+coarse   cp_t0, cp_t1    binary MIM shunts (211 and 422 fF) on    I/Q angle up with the
+                         the I output and gain legs beside RS1    code, reset code 2
+                         (1.3 and 0.65 kohm)
+=======  ==============  =======================================  ==========================
+
+The coarse code is cp = 2 cp_t1 + cp_t0. The trim keeps the name RS1 for its lines,
+although its angle now comes from the MIM shunts and its legs beside RS1 only hold the
+gain. RC's legs sit on ``lc`` rather than on the I output, because there they turn the
+angle far less (see below).
 
 Codes
 -----
@@ -97,12 +119,12 @@ unit, so +G and -G use the same units.
 Trims
 -----
 
-The trim tables are taken on the whole shifter (block bench qaf_trim). RS1 is the phase
-trim: it spans 13.8 to 14.8 deg in steps of 1.53 deg or less, and a higher code raises
-the angle of Q from I. RC is the gain trim: it spans 2.4 to 2.9 dB in steps of 0.23 dB
-or less. Each trim also moves the other figure (RS1 the gain by 2 to 3 dB, RC the angle
-by 3 to 5 deg), so the search sets the phase trim first, then the gain trim, then both
-again within two steps.
+The trim tables are taken on the whole shifter (block bench qaf_trim, at every coarse
+code), and the joint nulls of both trims by the block bench reach. The calibration first
+picks the coarse code with RS1 at 4 (``COARSE_PHASE`` of vmps_cal) and RC at 8, from sum
+against difference decisions on bits 1 and 0, then searches RS1 and RC as before. The
+search sets the phase trim first, then the gain trim, then both again within three codes,
+so that each second pass takes up what the other trim's first pass turned.
 
 The b0 commutator moves one gm cell's drain between x_p and x_n. Each gm drain follows
 its x node through a triode switch, so without care the gate sees a Miller load that
@@ -113,6 +135,169 @@ the gm device's own gate-drain bias, so it follows the gm device's Cgd over proc
 supply and temperature where a MIM capacitor followed the passive corner. The two b0
 states of each path stay within 0.34 deg and 0.10 dB of an exact half at the locked
 corners and the crossings (block bench vga_b0).
+
+Coil
+----
+
+The coil is never drawn. vmps_coil stands for a chip coil off the core with Q = 10 at
+2.45 GHz and sees the filter through a pad on each of its two pins, so the two coils
+bring four pins.
+
+=====================  ===========  =============  ==========================================
+Element                Nominal      Integrator     Source
+                                    must hold
+=====================  ===========  =============  ==========================================
+inductance             L            +/- 5%         ``coil_l_scale``, the part's tolerance
+self-capacitance       50 fF        resonance at   a chip coil of a few nH resonates near
+                                    10 GHz or      10 GHz or above; the model keeps 50 fF
+                                    above
+pin capacitance        130 fF       +/- 20 fF      ``coil_pin_c``: 79 fF from the two
+                                                   diodes of the kit's minimal-ESD analog
+                                                   pad (sky130_fd_io, read as 50 um2 and
+                                                   102 um each) at 0 V and tt, and about
+                                                   50 fF for a 75 um square met5 pad from
+                                                   the kit's area and fringe capacitance
+=====================  ===========  =============  ==========================================
+
+The loss follows L (R = wL/10). ``coil_l_scale`` and ``coil_pin_c`` are global
+parameters. The top level sets them to their nominal values, and a corner that moves
+the coil sets them in its header, which the shifter's decks repeat after the top level.
+The crossings add two coil corners, each at the crossing that already puts the I/Q
+angle nearest one end, to keep their count at two:
+
+- coil_low_ff_hot_lowv: ff, 1.7 V, 125 C, high passives, L at -5% and 110 fF a pin
+  (the least I lag).
+- coil_high_ss_cold_lowres: ss, 1.7 V, -40 C, low passives, L at +5% and 150 fF a pin
+  (the most I lag).
+
+Spread and reach of the trims
+-----------------------------
+
+The I path takes its lag from the coil's L against on-chip R, and the Q path its lead
+from on-chip R against Cc. The kit's passive corners move R and C together (about 26% in
+R C) while L stays, so the I/Q angle at mid codes spread from -6.0 to +8.4 deg over the
+crossings (qaf_trim, commit 1cd0186), against RS1's 14.2 deg. The coil adds its own
+share. On a copy of commit 2afd78f with the coil model above, 130 fF on each pin turned
+the angle at mid codes by +7.7 deg at tt, and the review read +1.9 and -2.0 deg for L at
++5% and -5% at ss_hot.
+
+A coarse range picked in a first pass only helps as far as the first pass can place
+the null. The first pass decides at RS1 code c with RC at 8 and keeps the highest coarse
+code whose angle there is still below zero, so the phase null of a range between the end
+ranges lies between code c and c plus one coarse step in RS1 codes. Two codes to each
+end need c of at least 2 and a coarse step of at most 13 - c codes, and the four ranges
+then reach 11 RS1 codes plus three coarse steps. The first QAF decided at c = 8 with
+RS1 as res_high_po legs beside RS1. Those legs add conductance, so on trial netlists their
+steps fell from about 1.0 deg at code 0 to 0.4 deg at code 15, a coarse step could be no
+larger than
+RS1's rise from code 8 to 13 (2.4 to 2.6 deg), and the ranges reached about 14 deg. The
+legs also moved the I/Q gain by 0.17 to 0.3 dB a code, so the gain null followed the
+phase null over some 2.8 dB, against the 1.7 dB that RC covered two codes inside its
+ends.
+
+We compared switched elements on trial netlists at tt (schematic array, no mismatch),
+each added at mid codes:
+
+==========================  ===========  ===========
+Element                     I/Q angle    I/Q gain
+==========================  ===========  ===========
+100 fF from li to vss       +3.4 deg     +0.06 dB
+100 fF from lc to vss       +2.5 deg     -0.06 dB
+700 ohm from fq to vss      +2.0 deg     -0.35 dB
+700 ohm from li to vss      -0.3 deg     +0.47 dB
+700 ohm from lc to vss      +0.4 deg     +0.29 dB
+==========================  ===========  ===========
+
+A MIM shunt on the I output is nearly a pure phase step, and binary MIM shunts add equal
+steps of capacitance, which turn the angle in nearly equal steps. The phase trim is
+therefore a binary MIM bank on li (32, 64, 128 and 256 fF), switched at vss by the RS1
+lines, and the coarse bank is 6.6 of its codes (211 and 422 fF). Both banks scale with
+the same C, so a coarse step stays at six to seven RS1 codes at every corner. The first pass
+decides at RS1 code 4 (``COARSE_PHASE`` in vmps_cal, ``COARSE_PHASE_CODE`` in
+``vmps/trim.py`` and in the logic bench's ideal QAF), and the null of a range between the
+end ranges then lies between codes 4 and about 11, and the ranges reach 26.7 to 36.0 deg from RS1 code 2 of range 0 to code 13 of range 3.
+
+On the I output a MIM also lowers the I gain a little. Without further parts the bank
+moved the I/Q gain by 1.26 dB over its codes at tt (0.08 dB a code) and a coarse step
+by about 0.3 dB, enough to move RC's null by six codes over the phase trim (attempt 6
+under "Trims' reach short of the spread of the I/Q angle" in the design failures). Each bank
+bit therefore also closes a res_high_po leg beside RS1 (4.56 to 0.42 kohm with the
+switch for RS1, 1.3 and 0.65 kohm for the coarse bits), which raises the I gain by as
+much, and adds a little lag of its own. RS1 is fixed at 46 ohm. RC's null then depends
+on the corner, not on where the phase null lands.
+
+The gain trim sat on the I output at first, where a leg also turns the angle: RC turned
+it by 3 to 5 deg over its range, partly through its switches' capacitance, while RS1
+moved the gain by 3 to 4 dB (3.3 nH trials). Together the two trims formed a loop whose
+gain reached 0.65 at (ff, 1.7 V, 125 C, high passives) on one trial, so a joint null
+moved about three times as far as any offset that caused it. RC's legs therefore load
+the coil's input (lc). With the MIM banks on li, RC still turns the angle by
+0.4 to 2.4 deg over its range, and the calibration's second passes take that up. RC's legs
+are binary from 911 ohm with the switch, about 0.2 dB a code at tt, with the top leg
+5% weaker than binary.
+
+Lowering L and raising the I-side MIM makes the I path track R C, and the spread of the
+angle at mid codes between the two extreme crossings fell from 16.1 deg (3.9 nH,
+0.1 pF) to 13.7 deg (3.3 nH, 0.3 pF) and 11.5 deg (2.7 nH, 0.5 pF) on trial netlists
+with the resistive RS1. We keep 3.3 nH. The banks now hold the I-side MIM, 0.68 pF at
+reset, and Cc (1.05 pF) and the I-side load (71 ohm) centre tt on coarse code 1 with
+both nulls near mid code.
+
+The reach bench (``benches/blocks/reach.py``) picks the coarse code as the first pass
+does, then finds the fractional RS1 and RC codes where the I/Q angle and gain are both
+zero. Its rows ask for two codes to each end, and every point meets them on commit
+6c5776e (``make reach``, extracted array, no mismatch):
+
+==================================  ======  ========  ========  ==========
+Point                               Coarse  RS1 null  RC null   Least gap
+==================================  ======  ========  ========  ==========
+tt                                  1       8.50      9.52      5.49
+ss_hot                              0       10.30     12.68     2.32
+ss_cold                             2       5.02      4.54      4.54
+ff_cold                             0       9.22      12.20     2.80
+ss, 1.7 V, -40 C, low passives      0       8.49      12.09     2.91
+ss, 1.7 V, 125 C, high passives     2       6.65      2.70      2.70
+ff, 1.7 V, 125 C, high passives     2       7.24      2.78      2.78
+ff, 1.7 V, 125 C, low passives      0       10.80     12.92     2.08
+ff, 1.9 V, -40 C, high passives     2       5.28      5.18      5.18
+coil_low_ff_hot_lowv                2       10.47     3.19      3.19
+coil_high_ss_cold_lowres            0       5.30      10.43     4.57
+==================================  ======  ========  ========  ==========
+
+The trim tables of qaf_trim from the same run, at the four locked corners and the seven
+crossings and coil corners:
+
+=======================================  ====================  ============
+Figure                                   Range                 Budget
+=======================================  ====================  ============
+RS1 span at the picked coarse code       14.1 to 18.0 deg
+RS1 steps, every coarse code             0.54 to 1.59 deg      1.6 deg
+I/Q gain moved by RS1                    0.20 to 0.68 dB
+RC span                                  2.08 to 3.03 dB
+RC steps                                 0.12 to 0.24 dB       0.25 dB
+I/Q angle moved by RC                    0.4 to 2.4 deg
+coarse step                              5.5 to 8.6 deg
+I/Q gain moved by the coarse range       0.02 to 1.02 dB
+overlap of adjacent coarse ranges        8.7 to 8.9 codes      2 codes
+ranges, code 2 of 0 to code 13 of 3      26.7 to 36.0 deg
+RS1, RC and coarse switch ratio          0.16, 0.11 and 0.15   0.2
+=======================================  ====================  ============
+
+Every trim is monotonic at every coarse code, and every row of qaf_trim holds. RS1's
+largest step is that of its LSB at coarse code 0 (1.58 deg at (ff, 1.9 V, -40 C, high
+passives)), so the bank's LSB leaves little to spare against the budget. The nearest
+approach to an end is RC's
+2.08 codes from code 15 at (ff, 1.7 V, 125 C, low passives), and the phase nulls stay
+between RS1 codes 5.0 and 10.8. A mismatch sample moves both nulls by its own share, and
+the calibration record of the model predates this QAF.
+
+The model's parameters hold no coarse table yet (``qaf_cp`` is absent), so in the model
+the coarse code moves nothing and its pass ends at code 0. With a coarse step of 6 to
+8 deg that now costs two steps at tt: the model bench ended with cal_done at RS1 2, RC 8
+and coarse code 0, where the transistors read an I/Q angle of -14.6 deg (model bench,
+tt, commit bda3e9d), against -3.9 deg on the previous QAF (cal_done at RS1 5, RC 5 and
+coarse code 0, commit e952f6a). The model's characterisation must record the coarse
+table before the phase and function benches can take their trims from it.
 
 Detector and comparator
 -----------------------
@@ -281,7 +466,7 @@ The sequence is:
 
 1. the tone check, tone strong against tone weak (23 and 21 units of I, 0.79 dB apart),
    which must name tone strong in both orders;
-2. the coarse pass at RS1 8 and RC 8, sum against difference, bit 1 then bit 0 from code 0;
+2. the coarse pass at RS1 4 and RC 8, sum against difference, bit 1 then bit 0 from code 0;
 3. the phase trim from code 0 over bits 8, 4, 2 and 1 (sum against difference);
 4. the gain trim the same way (I-only against Q-only);
 5. a second phase pass within three codes of the first result, which takes up what the
@@ -328,8 +513,8 @@ The plan differs in these places, each found on the way:
 - The plan compared the tone against the detector's reset level. Our held level falls
   with the tone and the reset pulls it above every level, so the reset level is not the
   no-tone level. The tone check compares two tones instead.
-- RS1 moves the I/Q gain by 2 to 3 dB over its range, so the phase trim goes first and
-  a second pass of each trim takes up what the other trim turned. The coarse pass and
+- RS1 moved the I/Q gain by 2 to 3 dB over its range in the first QAF, so the phase
+  trim goes first and a second pass of each trim takes up what the other trim turned. The coarse pass and
   the limit decisions took the time of the earlier third passes, and the second passes
   widened from two codes to three either side at no cost in decisions.
 - A trim that ended at code 0 or 15 raised ``cal_error`` in the plan, and later the

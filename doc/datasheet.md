@@ -45,16 +45,22 @@ serve the calibration and are powered down after it.
 | i_s0..9, i_sb0..9, q_s0..9, q_sb0..9 | in | steering segments of each path (0..2 LSB units, 3..9 MSB cells of four), straight and crossed |
 | bi0, bi0b, bq0, bq0b | in | b0 of each path and its complement |
 | rs1_t0..3, rc_t0..3 | in | QAF trims, binary, RS1 sets the I/Q angle and RC the I/Q gain |
-| cp_t0..1 | in | coarse phase range of the QAF, binary; a higher code raises the I/Q angle |
+| cp_t0, cp_t1 | in | QAF coarse phase range, cp = 2 cp_t1 + cp_t0, a higher code raises the I/Q angle; reset code 2 |
 | hold_a, hold_b, det_reset, det_en | in | detector holds, reset of the held level, detector enable |
 | cmp_clk | in | comparator clock, a decision on each rising edge |
 | cmp_out | out | 1 when the code held on hold_a drove the larger tone |
 | cmp_valid | out | 1 once the comparator has decided while cmp_clk is high, 0 while cmp_clk is low |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
-The QAF coil (4.7 nH, Q = 10 at 2.45 GHz) sits outside the core between lc_p/li_p and
+The QAF coil (3.3 nH, Q = 10 at 2.45 GHz) sits outside the core between lc_p/li_p and
 lc_n/li_n of the QAF; the benches use the lumped model `vmps_coil`. Every control pin is
-driven by a sky130_fd_sc_hd cell on vdd.
+driven by a sky130_fd_sc_hd cell on vdd. The integrator must hold:
+
+| Coil figure | Nominal | Tolerance |
+|---|---|---|
+| Inductance | 3.3 nH | +/-5% |
+| Self-resonance | 12 GHz (50 fF in the model) | 10 GHz or above |
+| Capacitance of each of the four coil pins to ground (pad, ESD, board) | 130 fF | +/-20 fF |
 
 ### Control logic (vmps_ctrl)
 
@@ -102,7 +108,7 @@ its pass on the code it is trying.
 | Step | A against B | Trim | Decisions |
 |---|---|---|---|
 | Tone check | I at 23 against I at 21 | | 1 |
-| Coarse | I+Q against I-Q, both at weight 23, RS1 and RC at 8 | cp, binary from code 0 | 2 |
+| Coarse | I+Q against I-Q, both at weight 23, RS1 at 4 and RC at 8 | cp, binary from code 0 | 2 |
 | Phase | I+Q against I-Q, both at weight 23 | RS1, binary from code 0 | 4 |
 | Gain | I-only against Q-only | RC, binary from code 0 | 4 |
 | Second pass | the same, within 3 codes of the first result, clamped to 0..15 | RS1, then RC | up to 3 + 3 |
@@ -114,15 +120,15 @@ not fire keeps the state of its last decision. The tone check needs both orders 
 I at 23 units, the weakest drive that the search compares near its nulls and so its
 highest held level. No tone or a weak tone gives cal_error with the trims at 8 and 8.
 The second passes take up what the other trim's first pass turned: RC moves the angle by
-3 to 5 deg and RS1 the gain by 2 to 3 dB over their ranges. The search keeps the largest
-code whose decision asks for more, so the residual is up to one step of each trim (RS1
-0.5 to 1.4 deg, RC 0.15 to 0.23 dB). A trim that ends at code 0 or 15 gets one more
+0.4 to 2.4 deg and RS1 the gain by 0.2 to 0.7 dB over their ranges. The search keeps the
+largest code whose decision asks for more, so the residual is up to one step of each trim
+(RS1 0.54 to 1.59 deg, RC 0.12 to 0.24 dB). A trim that ends at code 0 or 15 gets one more
 decision on a vector pair that balances at an I/Q angle of 91.85 or 88.15 deg, or at Q
 0.378 dB above or below I, and the vector on the passing side must win in both orders,
 so only a residual past the rows' limits raises cal_error.
 
-The phase step comes before the gain step because RS1 moves the I/Q gain by 2 to 3 dB
-over its range. The tone check compares two tones rather than a tone against the reset
+The phase step comes before the gain step, so that the gain trim's first pass sees the
+phase trim's code. The tone check compares two tones rather than a tone against the reset
 level, because the held level falls as the tone rises and the reset sits above every
 held level, with or without a tone.
 
