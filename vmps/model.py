@@ -127,6 +127,15 @@ def session_parameters(shifter):
         found = source_transfers(shifter, *codes.I_ONLY, {"rs1": rs1, "rc": rc})
         records["qaf_corner"].append((rs1, rc, found["i"], found["q"]))
 
+    # COARSE RANGE
+    # Each coarse code's I and Q nodes over those of the reset code, at mid trims. The trim
+    # tables above are taken at the reset code, and the model adds a code's ratio to them.
+    records["qaf_cp"] = []
+    for coarse in range(4):               # two coarse bits
+        found = at_mid if coarse == bench.COARSE_RESET else \
+            source_transfers(shifter, *codes.I_ONLY, dict(mid, cp=coarse))
+        records["qaf_cp"].append((coarse, found["i"] / at_mid["i"], found["q"] / at_mid["q"]))
+
     # SEGMENTS, B0 AND BUFFER
     # A segment's weight is half the change when it alone is crossed. The other path stays
     # at +0.5 in both runs, so its share drops out of the difference.
