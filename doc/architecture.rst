@@ -291,13 +291,14 @@ approach to an end is RC's
 between RS1 codes 5.0 and 10.8. A mismatch sample moves both nulls by its own share, and
 the calibration record of the model predates this QAF.
 
-The model's parameters hold no coarse table yet (``qaf_cp`` is absent), so in the model
-the coarse code moves nothing and its pass ends at code 0. With a coarse step of 6 to
-8 deg that now costs two steps at tt: the model bench ended with cal_done at RS1 2, RC 8
-and coarse code 0, where the transistors read an I/Q angle of -14.6 deg (model bench,
-tt, commit bda3e9d), against -3.9 deg on the previous QAF (cal_done at RS1 5, RC 5 and
-coarse code 0, commit e952f6a). The model's characterisation must record the coarse
-table before the phase and function benches can take their trims from it.
+The model's characterisation records each coarse code's I and Q ratio over the reset
+code at mid trims (``qaf_cp``), and adds it to the trim tables. Without it the coarse code
+moved nothing in the model, and at tt its calibration ended at coarse code 0 with the
+transistors 14.6 deg off (model bench, tt, commit bda3e9d). With it the calibration ends
+with cal_done at all four locked corners, and the transistors read an I/Q angle of
+-0.67, +0.06, -0.07 and -0.23 deg and an I/Q gain of -0.08, +0.10, -0.09 and -0.02 dB at
+the found codes at tt, ss_hot, ss_cold and ff_cold (model bench, no mismatch, commit
+f0512b3).
 
 Detector and comparator
 -----------------------
