@@ -238,9 +238,10 @@ found in the first version of ``vmps_cal`` and what became of them.
        0.42 deg left, and at ss_hot and ff_cold the nulls lie within RS1's first step,
        so a mismatch sample can raise cal_error at those corners.
      - moderate
-     - None in the logic. The trims' centring is an open item (trim_centre in
-       ``signoff/pending``), with its attempts in ``doc/failures.rst``.
-     - The 100-sample record counts cal_error at each corner.
+     - None in the logic at first. R18 below later gave the logic limit decisions on the
+       row's own margins, so cal_error now follows the residual.
+     - The logic bench's beyond and gain_limit cases; the 100-sample record counts
+       cal_error at each corner.
    * - C5
      - A hold opened on the edge where the other closed, with the reset and the codes,
        and cmp_clk rose on the edge where the second hold closed.
@@ -267,3 +268,103 @@ found in the first version of ``vmps_cal`` and what became of them.
      - minor
      - The datasheet gives the count of the steps and the sweep's worst case.
      - Row cal_clocks.
+
+Review of the finished specification
+------------------------------------
+
+Once every row of the specification was met, the design was reviewed again by a reviewer
+who read the documents, the cells, the logic and the model's characterisation, ran block
+benches at the crossings and the model's calibration on seeded samples, and ran ``.ci/run``
+on a clean clone. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The trims' reach was used up before mismatch: the mid-code I/Q angle spanned -6.0
+       to +8.4 deg over the crossings against RS1's 14.2 deg, RS1 moved the I/Q gain by
+       2.4 dB, and 9 of 100 ss_hot samples ended with cal_error though their residuals
+       met the rows.
+     - serious
+     - A 2-bit coarse phase bank picked in a first pass, a phase trim (MIM shunts with
+       gain legs beside RS1 on the same lines) that leaves the I/Q gain, RC's legs on the
+       coil's input, and limit decisions that raise cal_error from the residual.
+     - Block bench reach at the four locked corners and the seven crossings (rows of two
+       codes to each end); the logic bench's limit cases; rows cal_phase, cal_gain and
+       cal_clocks. The 100-sample record and the crossing samples on these cells are not
+       run yet (``signoff/pending``).
+   * - R19
+     - The coil model had no pin or self-capacitance and no tolerance; 150 fF a pin turned
+       the angle by 8.2 deg at ss_hot.
+     - serious
+     - vmps_coil has 50 fF of self-capacitance and 130 fF on each pin, absorbed in a
+       3.3 nH coil, with L and the pin capacitance as corner parameters; the datasheet
+       gives what the integrator must hold.
+     - Two coil corners in ``benches/crossings/crossings.toml`` (L at -5% with 110 fF and
+       +5% with 150 fF), run by reach and qaf_trim.
+   * - R20
+     - The PMOS comparator did not decide at (ss, 1.7 V, -40 C, low passives) on the
+       extracted array, and its pair kicked the floating holds by 0.128 V.
+     - serious
+     - An NMOS StrongARM of 64/0.3 um with the detector's levels moved to 1.0 to 1.56 V
+       (rectifier base one low-threshold drop above vss).
+     - Block bench cmp_decision at every locked corner and crossing (rows
+       cmp_decision_margin and cmp_decision_right); det_slope. The common kick on the
+       holds is still 89 to 168 mV (``signoff/pending``).
+   * - R21
+     - The logic could not tell a missing decision from a tie, and the tone check asked
+       for the easiest compare.
+     - serious
+     - A decision flag from the latch, sampled with cmp_out; a compare without it is
+       repeated once, then cal_error; the tone check at the weakest drive.
+     - The logic bench's no_decision and one_order cases and the planted fault
+       cal_ignores_valid; the function bench counts a decision without its flag as wrong.
+   * - R22
+     - The model's comparator had no input range or decision time, was characterised
+       through 1 kohm, drew its own mismatch, and the benches used their own hold timing.
+     - serious
+     - The model's comparator takes its trip point, no-decision band and decision time
+       over the held levels from the floating-hold deck with the logic's phases; every
+       bench takes its hold and reset times from the RTL (``vmps/timing.py``).
+     - The model bench's parameter file; ``tests/test_timing.py``. The detector and
+       comparator decks still draw their own mismatch for the seed
+       (``signoff/pending``).
+   * - R23
+     - The b0 neutralisation was a MIM that followed the passive corner: 0.109 dB at
+       (ss, 1.7 V, 125 C, high passives).
+     - moderate
+     - Off gm-kind dummies with their source tied to the gate.
+     - Block bench vga_b0 at the four locked corners and five crossings: 0.34 deg and
+       0.097 dB at most.
+   * - R24
+     - Power-up was never simulated, and the datasheet let cal_start follow rst_n by
+       three clocks.
+     - moderate
+     - A power-up count of 64 clocks in vmps_ctrl, with an early cal_start kept.
+     - Block bench powerup at tt and ss_cold (36 and 46 clocks); the logic bench's early
+       start check.
+   * - R25
+     - Nothing recalibrates a part whose temperature moved after calibration.
+     - moderate
+     - A record of calibration at one temperature and operation at another.
+     - ``make drift`` into ``doc/drift_record.rst``.
+   * - R26
+     - The cal rows passed on calibrations that ended with cal_error.
+     - serious
+     - The model bench gives no calibration figure for such a sample, and the phase,
+       function and drift benches stop on it.
+     - ``tests/test_model_bench.py``; rows cal_phase, cal_gain, cal_clocks.
+   * - R27
+     - The gain of state 0 spread by 0.75 dB between parts, because one small replica
+       biased every gm cell.
+     - moderate
+     - A replica of 54 gm fingers, a 16-finger buffer reference and an 80 uA reference
+       mirror.
+     - Rows element_gain_sigma and element_phase_sigma over the phase bench's six samples
+       at tt: 0.16 dB and 0.35 deg.
