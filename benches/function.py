@@ -120,12 +120,13 @@ def pick(candidates, key, limit):
 
 
 def settings_near(trims, moved):
-    """Trim settings within SEARCH_SPAN codes of the found ones on the moved trims."""
+    """Trim settings within SEARCH_SPAN codes of the found ones on the moved trims; the
+    coarse code and any other setting stay as found."""
     spans = [range(max(0, trims[name] - SEARCH_SPAN), min(15, trims[name] + SEARCH_SPAN) + 1)
              if name in moved else [trims[name]] for name in (GAIN_TRIM, PHASE_TRIM)]
     for gain_code in spans[0]:
         for phase_code in spans[1]:
-            setting = {GAIN_TRIM: gain_code, PHASE_TRIM: phase_code}
+            setting = dict(trims, **{GAIN_TRIM: gain_code, PHASE_TRIM: phase_code})
             if setting != trims:
                 yield setting
 

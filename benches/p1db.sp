@@ -22,7 +22,7 @@ Cvalid cmp_valid 0 5f
 Xdut rfin_p rfin_n rfout_p rfout_n iref
 + i_s0 i_s1 i_s2 i_s3 i_s4 i_s5 i_s6 i_s7 i_s8 i_s9 i_sb0 i_sb1 i_sb2 i_sb3 i_sb4 i_sb5 i_sb6 i_sb7 i_sb8 i_sb9
 + q_s0 q_s1 q_s2 q_s3 q_s4 q_s5 q_s6 q_s7 q_s8 q_s9 q_sb0 q_sb1 q_sb2 q_sb3 q_sb4 q_sb5 q_sb6 q_sb7 q_sb8 q_sb9
-+ bi0 bi0b bq0 bq0b rs1_t0 rs1_t1 rs1_t2 rs1_t3 rc_t0 rc_t1 rc_t2 rc_t3
++ bi0 bi0b bq0 bq0b rs1_t0 rs1_t1 rs1_t2 rs1_t3 rc_t0 rc_t1 rc_t2 rc_t3 cp_t0 cp_t1
 + hold_a hold_b det_reset det_en cmp_clk cmp_out cmp_valid vdd 0 vmps
 
 .save v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n)

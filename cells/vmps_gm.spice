@@ -12,18 +12,20 @@ XGN3 d3_n in_n vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=8.7 as=9.28 
 
 * NEUTRALISATION
 * Each gm drain follows its x node through the triode switch, so the gates saw a Miller
-* load that changed with b0 and turned the path between the b0 states. An off dummy of
-* the gm device's own kind on every drain, gated from the opposite input, cancels it: its
-* source is tied to its gate, so it carries no current and its drain overlap sits at the
-* gm device's own Vgd, and the two track over process, supply and temperature.
-XNP0 d0_p in_n in_n vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12 $ 52 um balances tt against the hot crossings
-XNN0 d0_n in_p in_p vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
-XNP1 d1_p in_n in_n vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
-XNN1 d1_n in_p in_p vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
-XNP2 d2_p in_n in_n vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
-XNN2 d2_n in_p in_p vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
-XNP3 d3_p in_n in_n vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
-XNN3 d3_n in_p in_p vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=26 ad=7.54 as=8.12 pd=59.54 ps=64.12
+* load that changed with b0 and turned the path between the b0 states. A dummy nfet_01v8
+* of the gm cell's finger on every drain cancels it, with its gate on the drain and both
+* diffusions on the opposite input. The gate sits about 0.4 V under the diffusions, so the
+* dummy stays accumulated, carries no current, and its overlaps track the gm device's Cgd
+* over process, supply and temperature. A dummy gated from the input with its source on
+* its gate conducted once hot, because its drain sat 0.4 V under its gate.
+XNP0 in_n d0_p in_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.93 $ two overlaps of 32 um against one of 60 um
+XNN0 in_p d0_n in_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.93
+XNP1 in_n d1_p in_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.93
+XNN1 in_p d1_n in_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.93
+XNP2 in_n d2_p in_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.93
+XNN2 in_p d2_n in_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.93
+XNP3 in_n d3_p in_n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.93
+XNN3 in_p d3_n in_p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.93
 
 * FIXED CELL SWITCHES
 * Each fixed cell also carries an off switch to the opposite x node, so every

@@ -195,3 +195,8 @@ def test_settings_near_a_limit_stay_in_range_and_leave_the_found_one_out():
     gain = list(function.settings_near(found, ("rc",)))
     assert [s["rc"] for s in gain] == [1, 2, 4, 5]
     assert all(s["rs1"] == 0 for s in gain)
+
+
+def test_settings_near_keep_the_coarse_code():
+    found = {"rc": 8, "rs1": 8, "cp": 1}
+    assert all(setting["cp"] == 1 for setting in function.settings_near(found, ("rc", "rs1")))
