@@ -128,13 +128,13 @@ so that each second pass takes up what the other trim's first pass turned.
 
 The b0 commutator moves one gm cell's drain between x_p and x_n. Each gm drain follows
 its x node through a triode switch, so without care the gate sees a Miller load that
-changes with b0 and turns the path. Every gm drain therefore carries an off dummy of
-the gm device's own kind (nfet_01v8, 2 um fingers, 52 um), gated from the opposite input
-with its source tied to its gate. It carries no current, and its drain overlap sits at
-the gm device's own gate-drain bias, so it follows the gm device's Cgd over process,
-supply and temperature where a MIM capacitor followed the passive corner. The two b0
-states of each path stay within 0.34 deg and 0.10 dB of an exact half at the locked
-corners and the crossings (block bench vga_b0).
+changes with b0 and turns the path. Every gm drain therefore carries a dummy nfet_01v8 of
+the gm cell's finger (32 um), with its gate on the drain and both diffusions on the
+opposite input. Its gate sits about 0.4 V under its diffusions, so it stays accumulated and
+carries no current, and its overlaps follow the gm device's Cgd over process, supply and
+temperature, where a MIM capacitor followed the passive corner. The two b0 states of each
+path stay within 0.33 deg and 0.061 dB of an exact half at the locked corners and the
+crossings (block bench vga_b0).
 
 Coil
 ----

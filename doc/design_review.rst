@@ -339,9 +339,10 @@ on a clean clone. The findings and what became of them:
      - The b0 neutralisation was a MIM that followed the passive corner: 0.109 dB at
        (ss, 1.7 V, 125 C, high passives).
      - moderate
-     - Off gm-kind dummies with their source tied to the gate.
-     - Block bench vga_b0 at the four locked corners and five crossings: 0.34 deg and
-       0.097 dB at most.
+     - Accumulated gm-kind dummies, gate on the gm drain and diffusions on the opposite
+       input.
+     - Block bench vga_b0 at the four locked corners and five crossings: 0.33 deg and
+       0.061 dB at most.
    * - R24
      - Power-up was never simulated, and the datasheet let cal_start follow rst_n by
        three clocks.

@@ -701,20 +701,22 @@ b0 neutralisation followed the passive corner
   13.4 fF MIM neutralisation only moved the miss to the I path at another crossing.
 - Cause: the MIM capacitor follows the passive corner (+/-11.5%), while the gm device's
   Cgd (14.3 to 15.4 fF) follows the MOS corner and its bias.
-- Fix: the MIMs are replaced by off nfet_01v8 dummies of the gm cell's own finger, one on
-  every gm drain, gated from the opposite input with the source tied to the gate, so
-  their drain overlap sees the gm device's own Vgd. We tried 54, 50 and 52 um (vga_b0
-  at the four locked corners and five crossings, uncommitted cells on commit 2afd78f):
-  54 um gave 0.43 deg at (ff, 1.7 V, 125 C, high passives), 50 um 0.080 dB at (ff,
-  1.9 V, -40 C, high passives), and 52 um, which we keep, gives at most 0.34 deg and
-  0.097 dB over all nine points. The tied sources add about 8 fF of junction to each gm
-  gate per cell.
-- Open: at (ff, 1.7 V, 125 C, high passives) the I path at N_P 31 alone reads 0.097 dB
-  and -0.15 deg, where N_P 25 and 21 read 0.056 and 0.060 dB and +0.23 deg, and its gm
-  gate turns 0.39 deg between the b0 states for that code only. The figure repeats
-  within one session and is 0.060 dB with the dummies' source area 0.58 um2 smaller, so
-  it looks like an ill-conditioned operating point rather than a circuit effect. It was
-  not investigated further.
+- First fix, taken back: nfet_01v8 dummies of the gm cell's finger on every gm drain,
+  gated from the opposite input with the source tied to the gate. At 52 um they held the
+  b0 states within 0.34 deg and 0.097 dB at the four locked corners and five crossings
+  (vga_b0, commit f662dc5), but the shifter's gain at ss_hot fell from -4.62 to -7.20 dB
+  (phase bench, merged design of commit f0512b3). The dummy's drain sits at the gm
+  drain, about 0.4 V under its gate, so the drain acts as its source and the dummy
+  conducts from the gate bias into the gm drain once the threshold falls when hot.
+- Fix: the dummy is turned round, with its gate on the gm drain and both diffusions on the
+  opposite input. Its gate then sits 0.4 V under its diffusions, so it stays accumulated
+  and carries no current, and its two overlaps track the gm device's Cgd. With the
+  present QAF we tried 26, 20 and 32 um (vga_b0 at the nine points): 26 um left the
+  I path at 0.08 to 0.098 dB everywhere, 20 um at 0.12 to 0.145 dB, and 32 um, which we
+  keep, holds both paths within 0.33 deg and 0.061 dB. The MIM neutralisation on the
+  present QAF read 0.100 dB at ss_cold and 0.104 dB at (ff, 1.7 V, 125 C, low passives).
+  The accumulated dummies cost 0.6 dB of VGA gain at ss_hot against the MIMs (vga bench,
+  g31), and the shifter's lowest gain at ss_hot reads -5.28 dB (phase bench).
 
 Elements of an array did not match
 ----------------------------------

@@ -23,5 +23,5 @@ export PLACE_DENSITY = 0.55
 # Ports are budgeted from the mean clock arrival, so the SDC is read again once the tree exists.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(VMPS_ROOT)/benches/flow/post_cts.tcl
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.2
 export OR_SEED = 1
