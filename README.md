@@ -151,12 +151,12 @@ stands in `signoff/pending` (CI prints it first):
 | `benches/model/`, `benches/logic/`, `benches/flow/` | the calibration testbench, the logic's self-checking bench, and the OpenROAD flow of `vmps_ctrl` |
 | `benches/blocks/` | block benches used in design, with their configuration `blocks.toml` |
 | `benches/steer/` | the DNL bench of the drawn steering array |
-| `benches/crossings/`, `benches/r16/` | configurations of the records kept outside CI |
+| `benches/crossings/`, `benches/r16/`, `benches/drift/` | configurations of the records kept outside CI |
 | `codes/` | the generated code tables of the phase states |
 | `vmps/` | the code-table generator, the model's characterisation, the trim search, the phase and gain error measurement, bench helpers, the records' and datasheet's writers |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`cases/`, with the logic bench's parameter files) and planted faults (`faults/`) |
-| `doc/` | datasheet, architecture, design review, design failures, and the calibration, crossings and feed-resistance records |
+| `doc/` | datasheet, architecture, design review, design failures, and the calibration, crossings, drift and feed-resistance records |
 
 ## Tools
 
@@ -183,8 +183,12 @@ make calrecord  # the calibration of 100 mismatch samples at each corner, into d
 make crossings  # each block's shortest bench at the crossings, into doc/crossings.rst
 make reach      # the QAF trims' joint nulls and tables at the locked corners, crossings and coil corners
 make r16        # DNL and phase with the drawn feeds' resistance, into doc/feed_resistance.rst
+make drift      # calibration at one temperature, the 32 states at others, into doc/drift_record.rst
+make logic_sweep  # the calibration logic over a grid of nulls on ideal blocks
 make datasheet  # the datasheet's results table and curves from a signoff run (RUN, RUN_NAME)
 ```
 
-`make` keeps the exit status of `signoff sim`. `.ci/run` installs what the tests use and
-runs `make test`. The records are not part of CI.
+`make` keeps the exit status of `signoff sim`. The Makefile puts the first Icarus Verilog
+of version 13 or newer on PATH into `build/tools` and puts that first, and stops with an
+error where there is none. `.ci/run` installs what the tests use and runs `make test`. The
+records are not part of CI.
