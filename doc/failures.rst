@@ -849,3 +849,15 @@ Detector slope under 30 mV/dB at ss_hot under mismatch (open)
 - Fix: not done yet. The pull-up's current trades the ss_hot headroom against the
   settling at ss_cold (Held levels against vdd at ss_hot), so the way out is a
   detector gain that spreads less over the corners, or a base that sits lower hot.
+
+Reset removal check short at the slow corner
+--------------------------------------------
+
+- Symptom: with the power-up count in vmps_ctrl the flow bench read -0.0088 ns of slack on
+  the removal check from rst_n to the reset synchroniser at the slow corner (signoff run
+  of commit f0512b3), where the logic before it had read +0.0097 ns.
+- Cause: the hold repair aimed at 0.1 ns of margin, which the 5% derate of the sign-off
+  timing ate on that one path.
+- Fix: the flow's hold repair aims at 0.2 ns (HOLD_SLACK_MARGIN). The flow bench reads
+  0.161 ns of hold slack and 2.12 ns of setup slack over both corners, with no routing
+  violation (flow bench, commit 16e079d with the margin changed).
