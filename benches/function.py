@@ -184,13 +184,7 @@ def main():
     env = bench.signoff_env()
     workdir = Path(env["SIGNOFF_DIR"])
     try:
-        calibration = model.calibrate(env)[0]
-        trims = calibration.trims
-        if calibration.done != 1 or calibration.error != 0:
-            # a part whose calibration fails is rejected, so it has no figure of the design
-            print(f"error: the calibration ended without cal_done (cal_done {calibration.done},"
-                  f" cal_error {calibration.error}, RS1 {trims['rs1']}, RC {trims['rc']})", file=sys.stderr)
-            return 1
+        trims = model.converged_calibration(env)[0].trims
         shifter = Shifter(env, name="function_ac")
         try:
             pairs = decision_pairs(shifter, trims)

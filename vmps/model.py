@@ -606,6 +606,21 @@ def calibrate(env, seed=None):
     return run_calibration(workdir, params, seed), records
 
 
+class CalibrationFailed(ModelError):
+    pass
+
+
+def converged_calibration(env, seed=None):
+    """The model's calibration of this corner and sample, for benches that take its trims.
+    A part whose calibration ends without cal_done is rejected, so it gives no figure."""
+    result, records = calibrate(env, seed)
+    if result.done != 1 or result.error != 0:
+        raise CalibrationFailed(
+            f"the calibration ended without cal_done (cal_done {result.done}, cal_error "
+            f"{result.error}, RS1 {result.trims['rs1']}, RC {result.trims['rc']}, coarse {result.coarse})")
+    return result, records
+
+
 def agreement_deg(model_states, transistor_states):
     """RMS of the wrapped phase difference between two sets of 32 states, less its mean."""
     model_values = measure.check_transfers(model_states)
