@@ -411,7 +411,7 @@ sequencer and ``vmps_ctrl`` the top, which synchronises ``cal_start`` and the re
 ``rst_n`` and registers every code line, so that the codes change on the same clock
 edge as the holds open. After the release of ``rst_n``, ``vmps_ctrl`` counts 64 clocks
 (``POWER_UP_CLOCKS``) before a calibration may start, so that the gm gates' bias has
-settled (block bench powerup: 36 clocks at tt and 46 at ss_cold after a 100 ns supply
+settled (block bench powerup: 38 clocks at tt and 46 at ss_cold after a 100 ns supply
 ramp), and keeps a ``cal_start`` edge that comes earlier.
 
 =================  =======  ====================================================

@@ -348,7 +348,7 @@ on a clean clone. The findings and what became of them:
        three clocks.
      - moderate
      - A power-up count of 64 clocks in vmps_ctrl, with an early cal_start kept.
-     - Block bench powerup at tt and ss_cold (36 and 46 clocks); the logic bench's early
+     - Block bench powerup at tt and ss_cold (38 and 46 clocks); the logic bench's early
        start check.
    * - R25
      - Nothing recalibrates a part whose temperature moved after calibration.

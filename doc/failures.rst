@@ -732,7 +732,8 @@ Elements of an array did not match
   80 uA. A first step (27 replica fingers, 8 buffer fingers, PMOS reference unchanged)
   gave 0.29 dB and 0.54 deg. The final sizes give 0.16 dB and 0.35 deg over the same six
   samples (phase bench ``--samples 6`` at tt, uncommitted cells on commit f662dc5), for
-  1.8 mA more from the supply: the idle power at tt reads 41.9 mW (block bench powerup).
+  1.8 mA more from the supply: the idle power at tt reads 41.9 mW (block bench powerup,
+  commit ab3766f).
 
 PMOS comparator out of its input range cold
 -------------------------------------------

@@ -144,8 +144,8 @@ After rst_n is released the logic counts 64 clocks (1.6 us) before it lets a cal
 start, because the gm gates take their bias through 20 kohm behind 6 pF. A cal_start edge
 within the count is kept and acted on when the count ends. The block bench powerup ramps
 the supply and the reference from 0 in 100 ns with the logic held in reset, and reads the
-gm gates within 1 mV of their final level 888 ns after the ramp at tt and 1145 ns at
-ss_cold (36 and 46 clocks, commit ab3766f's cells). The calibration clock counts below are taken from the
+gm gates within 1 mV of their final level 941 ns after the ramp at tt and 1145 ns at
+ss_cold (38 and 46 clocks, commit c50ede9). The calibration clock counts below are taken from the
 cal_start edge after the count. With two wake-up clocks for the detector after det_en, a calibration
 takes at most 194 clocks (4.9 us at 40 MHz) from the edge of cal_start to cal_done or
 cal_error by the count of its 19 decisions, and two more for each repeated compare. det_en is low again at the end.
