@@ -152,6 +152,29 @@ cal_error by the count of its 19 decisions, and two more for each repeated compa
 
 ![calibration trace](datasheet_calibration.png)
 
+## Drift with temperature
+
+A part calibrated at one temperature and run at another keeps its phase accuracy over the
+whole range. The record below calibrates the model at -40, 27 or 125 C, with its
+parameters from the transistors at that temperature, and runs the 32 states of the
+shifter with those trims at all three temperatures, at 1.7 V with nominal passives and no
+mismatch (`make drift`, runs on commit da96bd3, whose cells are those of commit c50ede9;
+`doc/drift_record.rst`). The RMS phase error stays at or under 1.14 deg against 2.5 deg,
+so no temperature change within -40 to 125 C needs a new cal_start. Mismatch samples and
+the passive corners were not run in this record.
+
+| Process | Calibrated at | Run at -40 C | Run at 27 C | Run at 125 C |
+|---|---|---|---|---|
+| tt | -40 C | 0.75 | 0.82 | 1.09 |
+| tt | 27 C | 0.92 | 0.86 | 0.91 |
+| tt | 125 C | 0.96 | 0.80 | 0.69 |
+| ss | -40 C | 0.67 | 0.73 | 0.98 |
+| ss | 27 C | 0.92 | 0.92 | 1.07 |
+| ss | 125 C | 0.90 | 0.80 | 0.80 |
+| ff | -40 C | 0.86 | 0.94 | 1.14 |
+| ff | 27 C | 0.72 | 0.70 | 0.81 |
+| ff | 125 C | 0.97 | 0.83 | 0.71 |
+
 ## Results
 
 Each figure names its source: the model, the whole circuit with the steering array as
