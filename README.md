@@ -28,83 +28,81 @@ The steering array vmps_steer is drawn and simulated as extracted from its layou
 `signoff/vmps.toml` runs the shifter's rows on that netlist (signoff's row lines call
 such a run "on the schematic"), and the model's rows on the real-number model, whose
 parameters are characterised from that netlist at the same corner and sample. Every
-figure below comes from the CI run of commit 8804c48 (`.ci/run` on a clean clone, which
-runs `signoff run` on both configurations inside `make test`), unless it names another
-run. That run ended SIGNOFF PASS for both configurations, with the three planted faults
-of `signoff/vmps.toml` and the layout fault of `signoff/steer.toml` caught, and took 31
-minutes on the 8 cores of this machine (spec check 1064 s, faults check 633 s).
-`doc/datasheet.md` gives every row of the specification per corner with its source, and
-the main curves.
+figure below comes from the CI run of commit c50ede9 (`.ci/run` on a clean clone with the
+distribution's directories first on PATH and an empty HOME, which runs `signoff run` on
+both configurations inside `make test`), unless it names another run. In that run both
+configurations passed their spec checks: `signoff/steer.toml` ended SIGNOFF PASS, and all
+22 rows of `signoff/vmps.toml` passed (spec check 2232 s, with a record running beside
+it). `doc/datasheet.md` gives every row of the specification per corner with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| RMS phase error, 32 states, extracted array | 2.5 deg | 0.57 | 0.59 | 0.74 | 0.56 |
-| RMS gain error, the same states | 0.5 dB | 0.20 | 0.20 | 0.20 | 0.21 |
-| Worst RMS phase error, 2.2 to 2.7 GHz, codes and trims fixed | 3.5 deg | 2.04 | 1.94 | 2.52 | 1.82 |
-| Lowest gain of the 32 states, input pins to the 50 ohm loads | -6 dB at ss_hot | | -5.12 | | |
+| RMS phase error, 32 states, extracted array | 2.5 deg | 0.62 | 0.64 | 0.74 | 0.81 |
+| RMS gain error, the same states | 0.5 dB | 0.20 | 0.20 | 0.19 | 0.20 |
+| Worst RMS phase error, 2.2 to 2.7 GHz, codes and trims fixed | 3.5 deg | 2.79 | 2.57 | 3.05 | 2.69 |
+| Lowest gain of the 32 states, input pins to the 50 ohm loads | -6 dB at ss_hot | | -5.28 | | |
 | States within 5.625 deg in the transient sweep | 32 | 32 | 32 | 32 | 32 |
-| Swapped decisions wrong or without a transition | 0 | 0 | 0 | 0 | 0 |
-| Power of core and buffer | 45 mW at tt | 38.96 | | | |
-| I/Q phase left by the calibration, model, worst sample | 2 deg | 0.45 | 0.40 | 0.39 | 0.59 |
-| I/Q gain left by the calibration, model, worst sample | 0.4 dB | 0.076 | 0.050 | 0.087 | 0.164 |
-| Calibration clocks, model, worst sample | 200 | 154 | 174 | 184 | 154 |
-| RMS phase error at 9 dB back-off, model, worst sample | 3 deg | 1.67 | 1.59 | 1.62 | 1.69 |
+| Swapped decisions wrong, without a transition or without the decision flag | 0 | 0 | 0 | 0 | 0 |
+| Power of core and buffer | 45 mW at tt | 42.16 | | | |
+| I/Q phase left by the calibration, model, worst of four samples | 2 deg | 0.33 | 0.65 | 0.73 | 0.72 |
+| I/Q gain left by the calibration, model, worst of four samples | 0.4 dB | 0.105 | 0.043 | 0.168 | 0.090 |
+| Calibration clocks, model, worst of four samples | 200 | 174 | 134 | 174 | 174 |
+| RMS phase error at 9 dB back-off, model, worst of four samples | 3 deg | 1.58 | 1.57 | 1.63 | 1.61 |
 
 The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 125 C, low
 passives), ss_cold (ss, 1.7 V, -40 C, high passives) and ff_cold (ff, 1.9 V, -40 C, low
-passives). The model rows run four seeded mismatch samples at each corner and give the
-worst. The phase and function benches take their trims from the model's calibration of
-their own corner: RS1 8, 0, 14, 1 and RC 10, 1, 13, 3 at tt, ss_hot, ss_cold and ff_cold.
+passives). All 16 model samples ended with cal_done, so every calibration figure above
+belongs to a part that calibrated; a sample that ends with cal_error gives no figure and
+fails its rows. The phase and function benches take their trims from the model's
+calibration of their own corner: coarse code 1, 1, 2 and 0, RS1 9, 4, 5 and 9, RC 9, 11,
+4 and 11 at tt, ss_hot, ss_cold and ff_cold.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | Model against transistors, RMS phase difference over the 32 states, tt | 1 deg | 0.34 deg | phase bench |
-| RMS phase error, worst of six mismatch samples, tt | 2.5 deg | 0.86 deg | phase bench |
-| RMS gain error, worst of six mismatch samples, tt | 0.5 dB | 0.21 dB | phase bench |
-| Input P1dB, tt (stretch) | -10 dBm | -4.27 dBm | p1db bench |
+| RMS phase error, worst of six mismatch samples, tt | 2.5 deg | 0.68 deg | phase bench |
+| RMS gain error, worst of six mismatch samples, tt | 0.5 dB | 0.20 dB | phase bench |
+| Gain of state 0, sigma over six mismatch samples, tt | 0.25 dB | 0.18 dB | phase bench |
+| Insertion phase of state 0, sigma over six mismatch samples, tt | 0.5 deg | 0.27 deg | phase bench |
+| Input P1dB, tt (stretch) | -10 dBm | -2.41 dBm | p1db bench |
 | Logic bench failures, in Icarus | 0 | 0 | logic bench |
 | Outputs unknown after reset, in Icarus | 0 | 0 | logic bench |
 | Routing violations, OpenROAD flow on sky130hd | 0 | 0 | flow bench |
-| Worst setup and hold slack, slow and fast corners, 5% derate | 0 ns | 5.07 ns, 0.067 ns | flow bench |
+| Worst setup and hold slack, slow and fast corners, 5% derate | 0 ns | 2.12 ns, 0.161 ns | flow bench |
 
 The function bench takes its code lines from `rtl/vmps_codes.sv` in ngspice's d_cosim
 (Icarus), through bridges and kit inverters, and steps the 32 states every 6 ns from a
-50 ohm source at 0 V DC with -10 dBm of tone. Its two swapped-order decision pairs apply
-at most 0.3 dB of I/Q gain and 1.5 deg of quadrature error around the calibrated trims.
+50 ohm source at 0 V DC with -10 dBm of tone. Its holds, reset and compares follow the
+logic's timing, and it reads cmp_out and cmp_valid where the logic samples them. Its two
+swapped-order decision pairs apply at most 0.3 dB of I/Q gain and 1.5 deg of quadrature
+error around the calibrated trims.
 
-### Calibration over 100 mismatch samples
+### Calibration
 
-`make calrecord` runs the model's calibration on 100 seeded mismatch samples at each
-corner, each characterised from its own transistors (`doc/calibration_record.rst`, runs
-on commit 1cd0186, which has the same cells, logic and model as the CI run):
-
-| Corner | Samples run | cal_done | Within the cal rows | Worst phase | Worst gain | Most clocks |
-|---|---|---|---|---|---|---|
-| tt | 100 | 100 | 100 | 0.49 deg | 0.14 dB | 164 |
-| ss_hot | 100 | 91 | 91 | 1.08 deg | 0.18 dB | 174 |
-| ss_cold | 100 | 99 | 99 | 0.80 deg | 0.14 dB | 194 |
-| ff_cold | 100 | 100 | 100 | 1.71 deg | 0.20 dB | 154 |
-
-At ss_hot nine samples end with cal_error at codes 0 and 0 (a null beyond code 0), and
-at ss_cold one sample ends with cal_error at codes 15 and 15 (trim_centre, below). Every
-run gave a figure.
+The calibration picks a 2-bit coarse phase range, then searches the phase trim (RS1
+lines) and the gain trim (RC), checks each compare's decision flag, and raises cal_error
+only where the residual cannot meet the calibration rows (doc/architecture.rst). The
+block bench reach finds both trims' nulls together at least two codes from every end at
+the four locked corners, the five crossings and two corners of the coil's tolerance
+(`make reach` on commit 6c5776e, whose QAF is the present one). The 100-sample record of
+`doc/calibration_record.rst` was made on commit 1cd0186, before this QAF, the comparator
+and the logic changed, and has not been rerun (`signoff/pending`).
 
 ### Block figures
 
-Block figures, each from `signoff sim benches/blocks/blocks.toml BENCH` on commit
-e61f0ff, before the RC base was re-centred:
-
-| Figure | Target | Figure | Bench |
+| Figure | Target | Figure | Bench, run |
 |---|---|---|---|
-| b0 split against an exact half, worst path and code | 0.5 deg, 0.1 dB | 0.25 deg, 0.07 dB (ss_cold) | vga_b0, four corners |
-| Detector slope at both code pairs' drive | 30 mV/dB | 33.1 mV/dB (ss_cold) to 44.8 | det_slope, four corners |
-| Detector's held levels at both code pairs' drive | under about 0.8 V at ss_cold | 0.54 to 0.57 V (ss_cold), 0.50 to 1.01 V at the four corners | det_slope, four corners |
-| Comparator offset, one sigma of eight samples | 1 mV | 0.93 mV (tt) | cmp_offset |
-| Current mismatch of one steering unit, six samples | 0.06 LSB | 0.044 to 0.056 LSB | unit_sigma |
+| b0 split against an exact half, worst path and code | 0.5 deg, 0.1 dB | 0.33 deg, 0.061 dB | vga_b0 at the four corners and five crossings, commit 16e079d's cells |
+| Trims' joint nulls, distance to the nearest end | 2 codes | 2.08 codes | reach at eleven points, commit 6c5776e |
+| Detector slope at both code pairs' drive, no mismatch | 30 mV/dB | 30.6 (ss_cold) to 55.6 mV/dB | det_slope at nine corners, commit fc28e3c |
+| Comparator, time left before cmp_clk falls after a 2 mV decision | 2 ns | 23.9 ns or more | cmp_decision at nine corners, commit fc28e3c |
+| Comparator offset on its deck, one sigma of eight samples, 1.2 V | 1 mV | 0.71 mV (tt) | cmp_offset, commit fc28e3c |
+| gm bias settled within 1 mV after a 100 ns supply ramp | 64 clocks | 38 (tt), 46 (ss_cold) | powerup, commit c50ede9 |
+| Current mismatch of one steering unit, six samples | 0.06 LSB | 0.044 to 0.056 LSB | unit_sigma, commit e61f0ff |
 
-The detector figures come from the runs of commit 1cd0186, which has the same detector
-and bias. The comparator's offset at ss_cold (0.94 mV over eight samples) was read on the
-detector's own branch before it was merged, with the same comparator.
+The drift record (`make drift`, `doc/drift_record.rst`) calibrates at -40, 27 or 125 C and
+runs the 32 states at all three: the RMS phase error stays at or under 1.14 deg at tt, ss
+and ff and 1.7 V, so a temperature change needs no new calibration.
 
 ### Drawn steering array
 
@@ -120,23 +118,11 @@ base was re-centred (`doc/feed_resistance.rst`).
 ### Open items
 
 Every row of the specification is met in CI. What stays open is the project's own, and
-stands in `signoff/pending` (CI prints it first):
-
-- The trims' nulls sit near their ends at ss_hot, ss_cold and ff_cold (trim_centre), so
-  mismatch can put a null beyond a trim: cal_error ends nine of 100 samples at ss_hot
-  and one at ss_cold in the calibration record. Its attempts are in `doc/failures.rst`.
-  The QAF now has a 2-bit coarse phase range and its gain trim on the coil's input, and
-  the reach bench (`make reach`) finds both nulls at least two codes from the trims'
-  ends at four of eleven points on commit 2a7375d. The gain null follows the phase null
-  through RS1 and needs a coarse range of its own (Architecture, Spread and reach of the
-  trims). The figures above come from the design before that change.
-- At the crossings outside the locked corners (`doc/crossings.rst`, `make crossings`,
-  runs on commit 1cd0186) the phase null lies 0.91 deg beyond RS1 at (ff, 1.7 V, 125 C,
-  high passives), the Q path's b0 gain error reads 0.109 dB against 0.1 dB at (ss, 1.7 V,
-  125 C, high passives), and at (ss, 1.7 V, -40 C, low passives) the held levels sit at
-  0.82 to 0.87 V, where the comparator does not decide, so the phase bench has no figure
-  there. Each of these has three recorded attempts in `doc/failures.rst` (Crossings
-  outside the locked corners); none met its row without missing another figure.
+stands in `signoff/pending` (CI prints it first): the 100-sample calibration record and
+20 seeded samples at each crossing on the present cells, the detector's slope under
+mismatch at ss_hot (one of four samples at 28.2 mV/dB), the comparator's common kick on
+the floating holds (89 to 168 mV), the model's detector and comparator drawing their own
+mismatch, and the crossings record, which predates the present cells.
 
 ## Layout of the repository
 
