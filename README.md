@@ -54,8 +54,8 @@ passives), ss_cold (ss, 1.7 V, -40 C, high passives) and ff_cold (ff, 1.9 V, -40
 passives). All 16 model samples ended with cal_done, so every calibration figure above
 belongs to a part that calibrated; a sample that ends with cal_error gives no figure and
 fails its rows. The phase and function benches take their trims from the model's
-calibration of their own corner: coarse code 1, 1, 2 and 0, RS1 9, 4, 5 and 9, RC 9, 11,
-4 and 11 at tt, ss_hot, ss_cold and ff_cold.
+calibration of their own corner: RS1 9, 4, 5 and 9 and RC 9, 11, 4 and 11 at tt,
+ss_hot, ss_cold and ff_cold (the phase bench does not print the coarse code).
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
