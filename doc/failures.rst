@@ -733,7 +733,8 @@ Elements of an array did not match
   gave 0.29 dB and 0.54 deg. The final sizes give 0.16 dB and 0.35 deg over the same six
   samples (phase bench ``--samples 6`` at tt, uncommitted cells on commit f662dc5), for
   1.8 mA more from the supply: the idle power at tt reads 41.9 mW (block bench powerup,
-  commit ab3766f).
+  commit ab3766f). With the present QAF and gm cells the CI run of commit c50ede9 reads
+  0.18 dB and 0.27 deg, and 42.16 mW at tt in the function bench.
 
 PMOS comparator out of its input range cold
 -------------------------------------------
