@@ -31,9 +31,9 @@ parameters are characterised from that netlist at the same corner and sample. Ev
 figure below comes from the CI run of commit c50ede9 (`.ci/run` on a clean clone with the
 distribution's directories first on PATH and an empty HOME, which runs `signoff run` on
 both configurations inside `make test`), unless it names another run. In that run both
-configurations passed their spec checks: `signoff/steer.toml` ended SIGNOFF PASS, and all
-22 rows of `signoff/vmps.toml` passed (spec check 2232 s, with a record running beside
-it). `doc/datasheet.md` gives every row of the specification per corner with its source.
+configurations ended SIGNOFF PASS with exit 0: all 22 rows of `signoff/vmps.toml` passed
+and its four planted faults were caught (spec check 2232 s, faults check 1876 s, 74
+minutes in all on 8 cores, with the drift record running beside it). `doc/datasheet.md` gives every row of the specification per corner with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
