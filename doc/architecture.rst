@@ -208,6 +208,13 @@ single codes' drive and 30.6 to 38.0 mV/dB at the code pairs' (commit fc28e3c), 
 30 mV/dB of the plan is not yet held under mismatch there (Design failures, Detector
 slope under 30 mV/dB at ss_hot under mismatch).
 
+On the floating holds the comparator's offset is larger than on driven inputs. Over four
+seeded samples at tt, cmp_decision found the smallest difference that decides both signs
+in time at 0.15, 1.40 and 1.24 mV, and in sample 3 a difference of +2 mV decided the
+wrong way at every held level (commit fc28e3c). The swapped order cancels such an
+offset, but it widens the band in which the calibration reads a tie (Design failures,
+Comparator offset on the floating holds).
+
 Calibration logic
 -----------------
 

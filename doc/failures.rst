@@ -650,3 +650,20 @@ Detector slope under 30 mV/dB at ss_hot under mismatch (open)
 - Fix: not done yet. The pull-up's current trades the ss_hot headroom against the
   settling at ss_cold (Held levels against vdd at ss_hot), so the way out is a
   detector gain that spreads less over the corners, or a base that sits lower hot.
+
+Comparator offset on the floating holds (open)
+----------------------------------------------
+
+- Symptom: over four seeded mismatch samples at tt the block bench cmp_decision found
+  the smallest difference that decides both signs within the phase at 0.15, 1.40 and
+  1.24 mV, and in sample 3 a held difference of +2 mV decided the wrong way at every
+  held level (commit fc28e3c). The same comparator reads 0.71 mV of offset at one sigma
+  with its inputs driven through 1 kohm (cmp_offset).
+- Cause: on floating holds the pair's kick is not returned by a source, so the part of
+  it that differs between the two inputs (mismatch of the pair's charge and of the
+  hold switches) adds to the offset. In sample 3 the held difference moved by 0.4 to
+  1.0 mV before the latch committed.
+- Fix: not done yet. The swapped order of the calibration's compares cancels it, but
+  the tie band grows. A smaller kick (a pair with less channel charge, or a preamplifier
+  between the holds and the latch) would shrink it, and the comparator's offset row
+  should be judged on the floating holds.
