@@ -121,8 +121,9 @@ Every row of the specification is met in CI. What stays open is the project's ow
 stands in `signoff/pending` (CI prints it first): the 100-sample calibration record and
 20 seeded samples at each crossing on the present cells, the detector's slope under
 mismatch at ss_hot (one of four samples at 28.2 mV/dB), the comparator's common kick on
-the floating holds (89 to 168 mV), the model's detector and comparator drawing their own
-mismatch, and the crossings record, which predates the present cells.
+the floating holds (89 to 168 mV) and its offset there under mismatch, the model's
+detector and comparator drawing their own mismatch, and the crossings record, which
+predates the present cells.
 
 ## Layout of the repository
 
