@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings reach r16 calrecord drift datasheet logic logic_sweep cases clean icarus
+.PHONY: all phase tables test unit signoff blocks function p1db model flow layout crossings reach r16 calrecord calcross drift datasheet logic logic_sweep cases clean icarus
 
 all: phase
 
@@ -155,6 +155,18 @@ calrecord: tables layout icarus
 	  echo "$$corner exit $$?"; done
 	$(PYTHON) -m vmps.records cal build/calrecord --commit "$$(git rev-parse --short HEAD)" \
 	  > build/calrecord/table.rst && mv build/calrecord/table.rst $(CAL_RECORD)
+
+# The same calibration on 20 seeded samples at every crossing and coil corner, a corner a job.
+CALCROSS_CORNERS ?= $(REACH_CROSSINGS)
+CALCROSS_SAMPLES ?= 20
+
+calcross: tables layout icarus
+	@mkdir -p build/calcross
+	@for corner in $(CALCROSS_CORNERS); do echo $$corner; done | xargs -P $(JOBS) -I{} sh -c \
+	  'signoff sim benches/crossings/crossings.toml model --corner {} --samples $(CALCROSS_SAMPLES) \
+	   --out build/calcross/{} > build/calcross/{}.log 2>&1; echo "{} exit $$?"'
+	$(PYTHON) -m vmps.records calcross build/calcross --commit "$$(git rev-parse --short HEAD)" \
+	  > build/calcross/table.rst && mv build/calcross/table.rst doc/crossing_calibration.rst
 
 # The model calibrates at one temperature and the transistors run at another, at 1.7 V,
 # for each process: the trims' drift with temperature, into doc/drift_record.rst.

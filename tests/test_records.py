@@ -79,3 +79,31 @@ def test_r16_needs_every_run(tmp_path):
     (tmp_path / "feeds.txt").write_text("xi_p 4.38 4.89\n")
     with pytest.raises(records.RecordError):
         records.r16(tmp_path)
+
+
+def write_sample(folder, corner, seed, text):
+    run = folder / corner / "spec" / "model" / f"{corner}_sample_{seed}"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(text)
+
+
+CONVERGED = ("cal_done = 1\ncal_error = 0\ntrim_rs1_code = 7\ntrim_rc_code = 9\n"
+             "cal_phase_deg = 0.4\ncal_gain_db = 0.1\ncal_clocks = 174\n")
+NOT_CONVERGED = "cal_done = 0\ncal_error = 1\ntrim_rs1_code = 0\ntrim_rc_code = 0\n"
+
+
+def test_calcross_counts_a_cal_error_as_a_failure_and_names_corners_not_run(tmp_path):
+    write_sample(tmp_path, "ss_cold_lowres", 1, CONVERGED)
+    write_sample(tmp_path, "ss_cold_lowres", 2, NOT_CONVERGED)
+    text = records.calcross(tmp_path, "abc1234")
+    row = next(line for line in text.splitlines() if line.startswith("ss_cold_lowres"))
+    assert row.split()[:3] == ["ss_cold_lowres", "2", "1"]
+    assert row.split()[6] == "1"
+    assert "- ss_cold_lowres, sample 2 at RS1 0, RC 0: cal_done 0, cal_error 1" in text
+    assert "No runs at ss_hot_highres" in text and "coil_high_ss_cold_lowres" in text
+    assert text.startswith("Calibration at the crossings\n")
+
+
+def test_cal_without_any_corner_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.cal(tmp_path)
