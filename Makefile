@@ -156,15 +156,18 @@ calrecord: tables layout icarus
 	$(PYTHON) -m vmps.records cal build/calrecord --commit "$$(git rev-parse --short HEAD)" \
 	  > build/calrecord/table.rst && mv build/calrecord/table.rst $(CAL_RECORD)
 
-# The same calibration on 20 seeded samples at every crossing and coil corner, a corner a job.
+# The same calibration on 20 seeded samples at every crossing and coil corner, in one run
+# whose jobs are the samples of all the corners.
 CALCROSS_CORNERS ?= $(REACH_CROSSINGS)
 CALCROSS_SAMPLES ?= 20
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 calcross: tables layout icarus
 	@mkdir -p build/calcross
-	@for corner in $(CALCROSS_CORNERS); do echo $$corner; done | xargs -P $(JOBS) -I{} sh -c \
-	  'signoff sim benches/crossings/crossings.toml model --corner {} --samples $(CALCROSS_SAMPLES) \
-	   --out build/calcross/{} > build/calcross/{}.log 2>&1; echo "{} exit $$?"'
+	-signoff sim benches/crossings/crossings.toml model --corner $(subst $(space),$(comma),$(strip $(CALCROSS_CORNERS))) \
+	  --samples $(CALCROSS_SAMPLES) -j $(JOBS) --out build/calcross/run > build/calcross/run.log 2>&1
 	$(PYTHON) -m vmps.records calcross build/calcross --commit "$$(git rev-parse --short HEAD)" \
 	  > build/calcross/table.rst && mv build/calcross/table.rst doc/crossing_calibration.rst
 

@@ -81,8 +81,8 @@ def test_r16_needs_every_run(tmp_path):
         records.r16(tmp_path)
 
 
-def write_sample(folder, corner, seed, text):
-    run = folder / corner / "spec" / "model" / f"{corner}_sample_{seed}"
+def write_sample(folder, corner, seed, text, run_name=None):
+    run = folder / (run_name or corner) / "spec" / "model" / f"{corner}_sample_{seed}"
     run.mkdir(parents=True)
     (run / "command.log").write_text(text)
 
@@ -107,3 +107,14 @@ def test_calcross_counts_a_cal_error_as_a_failure_and_names_corners_not_run(tmp_
 def test_cal_without_any_corner_fails(tmp_path):
     with pytest.raises(records.RecordError):
         records.cal(tmp_path)
+
+
+def test_cal_reads_a_run_of_several_corners_and_refuses_a_sample_run_twice(tmp_path):
+    write_sample(tmp_path, "ss_hot_highres", 1, CONVERGED, run_name="run")
+    write_sample(tmp_path, "ff_hot_lowv", 1, CONVERGED, run_name="run")
+    text = records.calcross(tmp_path)
+    assert any(line.startswith("ss_hot_highres  1") for line in text.splitlines())
+    assert any(line.startswith("ff_hot_lowv") for line in text.splitlines())
+    write_sample(tmp_path, "ff_hot_lowv", 1, CONVERGED, run_name="again")
+    with pytest.raises(records.RecordError):
+        records.calcross(tmp_path)

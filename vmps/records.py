@@ -183,6 +183,24 @@ CAL_FIGURES = CAL_OUTCOME + ("cal_phase_deg", "cal_gain_db", "cal_clocks")
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 
 
+def sample_runs(folder, corner):
+    """The model bench's sample folders of one corner, from a run of that corner alone
+    (FOLDER/CORNER/spec/model) or of several corners at once (FOLDER/RUN/spec/model)."""
+    folder = Path(folder)
+    runs = [run for pattern in ("spec/model/*", "*/spec/model/*")
+            for run in sorted(folder.glob(pattern)) if run.is_dir()]
+    found = {}
+    for run in runs:
+        match = SAMPLE.match(run.name)
+        if not match or match.group(1) != corner:
+            continue
+        seed = int(match.group(2))
+        if seed in found:
+            raise RecordError(f"{corner} sample {seed}: run twice, in {found[seed]} and {run}")
+        found[seed] = run
+    return found
+
+
 def cal_samples(folder, corner):
     """Figures of every sample run of the model bench at one corner, by seed.
 
@@ -190,14 +208,11 @@ def cal_samples(folder, corner):
     line of its log, so the record can list it as a failure with its cause. A calibration
     that ended without cal_done prints no calibration figure.
     """
-    runs = Path(folder) / corner / "spec" / "model"
-    if not runs.is_dir():
-        raise RecordError(f"{runs}: missing")
+    runs = sample_runs(folder, corner)
+    if not runs:
+        raise RecordError(f"{folder}: no sample runs at {corner}")
     samples = {}
-    for run in sorted(runs.iterdir()):
-        match = SAMPLE.match(run.name)
-        if not match or match.group(1) != corner:
-            continue
+    for seed, run in sorted(runs.items()):
         log = run / "command.log"
         text = log.read_text() if log.is_file() else ""
         values = figures(text)
@@ -206,9 +221,7 @@ def cal_samples(folder, corner):
         if missing:
             lines = [line.strip() for line in text.splitlines() if line.strip()]
             values = {"fault": lines[-1] if lines else "no output"}
-        samples[int(match.group(2))] = values
-    if not samples:
-        raise RecordError(f"{runs}: no sample runs")
+        samples[seed] = values
     return samples
 
 
@@ -233,16 +246,16 @@ CAL_INTRO = [
     "The start-up calibration runs on the real-number model, with parameters characterised",
     "from the transistors of each mismatch sample at each locked corner. `make calrecord`",
     "runs ``signoff sim signoff/vmps.toml model --corner CORNER --samples N -j JOBS`` at",
-    "every corner into ``build/calrecord/CORNER`` and this table is written from those runs",
+    "every corner into ``build/calrecord/CORNER``, and this table is written from those runs",
     "by ``python3 -m vmps.records cal build/calrecord``."]
 CALCROSS_INTRO = [
     "The start-up calibration runs on the real-number model, with parameters characterised",
     "from the transistors of each mismatch sample at each crossing of the specification's",
     "ranges and at the two coil corners, where the coil's inductance and pin capacitance sit",
     "at the ends of their tolerance. `make calcross` runs ``signoff sim",
-    "benches/crossings/crossings.toml model --corner CORNER --samples N -j JOBS`` at every",
-    "such corner into ``build/calcross/CORNER`` and this table is written from those runs by",
-    "``python3 -m vmps.records calcross build/calcross``."]
+    "benches/crossings/crossings.toml model --corner CORNERS --samples N -j JOBS`` over all",
+    "of them at once into ``build/calcross/run``, and this table is written from that run",
+    "by ``python3 -m vmps.records calcross build/calcross``."]
 CAL_RULES = [
     "A sample passes when it ends with",
     "cal_done and no cal_error, with cal_phase at most 2 deg, cal_gain at most 0.4 dB and",
@@ -260,7 +273,7 @@ def cal(folder, commit=None, corners=CAL_CORNERS, title="Calibration record", ma
         intro=CAL_INTRO):
     folder = Path(folder)
     wanted = corners
-    corners = [corner for corner in wanted if (folder / corner).is_dir()]
+    corners = [corner for corner in wanted if sample_runs(folder, corner)]
     if not corners:
         raise RecordError(f"{folder}: no corner of {', '.join(wanted)}")
     body, failed = [], []
