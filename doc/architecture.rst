@@ -288,8 +288,36 @@ largest step is that of its LSB at coarse code 0 (1.58 deg at (ff, 1.9 V, -40 C,
 passives)), so the bank's LSB leaves little to spare against the budget. The nearest
 approach to an end is RC's
 2.08 codes from code 15 at (ff, 1.7 V, 125 C, low passives), and the phase nulls stay
-between RS1 codes 5.0 and 10.8. A mismatch sample moves both nulls by its own share, and
-the calibration record of the model predates this QAF.
+between RS1 codes 5.0 and 10.8. A mismatch sample moves both nulls by its own share,
+which the calibration records on the final cells show (doc/calibration_record.rst at the
+locked corners, doc/crossing_calibration.rst at the crossings and coil corners).
+
+The gm cells' neutralisation and bias changed after that run, and they load the filter,
+so ``make reach`` ran again on commit 6fd2ef3, whose cells are those of the CI run of
+commit c50ede9 (extracted array, no mismatch). Every row of reach and qaf_trim holds at
+all eleven points:
+
+==================================  ======  ========  ========  ==========
+Point                               Coarse  RS1 null  RC null   Least gap
+==================================  ======  ========  ========  ==========
+tt                                  1       9.03      9.05      5.95
+ss_hot                              0       10.78     12.09     2.91
+ss_cold                             2       5.43      4.25      4.25
+ff_cold                             0       9.89      11.77     3.23
+ss, 1.7 V, -40 C, low passives      0       9.07      11.64     3.36
+ss, 1.7 V, 125 C, high passives     2       6.93      2.33      2.33
+ff, 1.7 V, 125 C, high passives     2       7.72      2.56      2.56
+ff, 1.7 V, 125 C, low passives      1       5.07      11.01     3.99
+ff, 1.9 V, -40 C, high passives     2       5.74      4.87      4.87
+coil_low_ff_hot_lowv                2       10.76     2.78      2.78
+coil_high_ss_cold_lowres            0       5.89      10.03     4.97
+==================================  ======  ========  ========  ==========
+
+The nearest approach to an end is now RC's 2.33 codes from code 0 at (ss, 1.7 V, 125 C,
+high passives). From qaf_trim in the same run: RS1 steps 1.00 to 1.60 deg over every
+coarse code (budget 1.6 deg), RC steps 0.16 to 0.24 dB (budget 0.25 dB), adjacent coarse
+ranges overlapping by 8.7 to 8.9 codes, and switch ratios of at most 0.16 (RS1), 0.11 (RC)
+and 0.15 (coarse).
 
 The model's characterisation records each coarse code's I and Q ratio over the reset
 code at mid trims (``qaf_cp``), and adds it to the trim tables. Without it the coarse code

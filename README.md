@@ -84,7 +84,7 @@ lines) and the gain trim (RC), checks each compare's decision flag, and raises c
 only where the residual cannot meet the calibration rows (doc/architecture.rst). The
 block bench reach finds both trims' nulls together at least two codes from every end at
 the four locked corners, the five crossings and two corners of the coil's tolerance
-(`make reach` on commit 6c5776e, whose QAF is the present one). The 100-sample record of
+(`make reach` on commit 6fd2ef3, whose cells are the present ones). The 100-sample record of
 `doc/calibration_record.rst` was made on commit 1cd0186, before this QAF, the comparator
 and the logic changed, and has not been rerun (`signoff/pending`).
 
@@ -93,7 +93,7 @@ and the logic changed, and has not been rerun (`signoff/pending`).
 | Figure | Target | Figure | Bench, run |
 |---|---|---|---|
 | b0 split against an exact half, worst path and code | 0.5 deg, 0.1 dB | 0.33 deg, 0.061 dB | vga_b0 at the four corners and five crossings, commit 16e079d's cells |
-| Trims' joint nulls, distance to the nearest end | 2 codes | 2.08 codes | reach at eleven points, commit 6c5776e |
+| Trims' joint nulls, distance to the nearest end | 2 codes | 2.33 codes | reach at eleven points, commit 6fd2ef3 (the cells of c50ede9) |
 | Detector slope at both code pairs' drive, no mismatch | 30 mV/dB | 30.6 (ss_cold) to 55.6 mV/dB | det_slope at nine corners, commit fc28e3c |
 | Comparator, time left before cmp_clk falls after a 2 mV decision | 2 ns | 23.9 ns or more | cmp_decision at nine corners, commit fc28e3c |
 | Comparator offset on its deck, one sigma of eight samples, 1.2 V | 1 mV | 0.71 mV (tt) | cmp_offset, commit fc28e3c |
