@@ -296,9 +296,13 @@ on a clean clone. The findings and what became of them:
        gain legs beside RS1 on the same lines) that leaves the I/Q gain, RC's legs on the
        coil's input, and limit decisions that raise cal_error from the residual.
      - Block bench reach at the four locked corners and the seven crossings (rows of two
-       codes to each end); the logic bench's limit cases; rows cal_phase, cal_gain and
-       cal_clocks. The 100-sample record and the crossing samples on these cells are not
-       run yet (``signoff/pending``).
+       codes to each end; ``make reach`` on commit 6fd2ef3, 2.33 codes at the nearest);
+       the logic bench's limit cases; rows cal_phase, cal_gain and cal_clocks. The
+       calibration record on these cells: 100 of 100 ss_hot samples with cal_done
+       within the rows, and 6, 6 and 4 at tt, ss_cold and ff_cold
+       (``doc/calibration_record.rst``); 64 samples over the crossings and coil corners,
+       all with cal_done within the rows (``doc/crossing_calibration.rst``). The rest of
+       the 100 and 20 samples is not run yet (``signoff/pending``).
    * - R19
      - The coil model had no pin or self-capacitance and no tolerance; 150 fF a pin turned
        the angle by 8.2 deg at ss_hot.

@@ -79,6 +79,9 @@ cal_error on parts whose residual met the rows
   or below I), and only a residual past it raises cal_error. A coarse phase pass ahead
   of the trims lets the filter bring the phase null inside RS1's reach once it has its
   coarse range.
+- Result: on the present cells all 100 ss_hot samples of the record end with cal_done
+  within the rows, the worst at 0.78 deg and 0.23 dB (``make calrecord`` on commit
+  5bed09f).
 
 First gain limit pair could not resolve its limit
 -------------------------------------------------

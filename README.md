@@ -84,9 +84,15 @@ lines) and the gain trim (RC), checks each compare's decision flag, and raises c
 only where the residual cannot meet the calibration rows (doc/architecture.rst). The
 block bench reach finds both trims' nulls together at least two codes from every end at
 the four locked corners, the five crossings and two corners of the coil's tolerance
-(`make reach` on commit 6fd2ef3, whose cells are the present ones). The 100-sample record of
-`doc/calibration_record.rst` was made on commit 1cd0186, before this QAF, the comparator
-and the logic changed, and has not been rerun (`signoff/pending`).
+(`make reach` on commit 6fd2ef3, whose cells are the present ones). On these cells all 100
+seeded mismatch samples at ss_hot end with cal_done within the calibration rows (worst
+0.78 deg, 0.23 dB, 174 clocks; `make calrecord` on commit 5bed09f), where 9 of 100 ended
+with cal_error before; tt, ss_cold and ff_cold hold 6, 6 and 4 samples so far, all within
+the rows (`doc/calibration_record.rst`). At the five crossings and the two coil corners,
+16 samples at (ss, 1.7 V, -40 C, low passives) and 8 at each other point all end with
+cal_done within the rows, the worst at 1.18 deg and 0.16 dB (`make calcross`, commit
+6fd2ef3, `doc/crossing_calibration.rst`). The record's 100 samples at every locked corner
+and 20 at every crossing are not all run yet (`signoff/pending`).
 
 ### Block figures
 
@@ -118,12 +124,13 @@ base was re-centred (`doc/feed_resistance.rst`).
 ### Open items
 
 Every row of the specification is met in CI. What stays open is the project's own, and
-stands in `signoff/pending` (CI prints it first): the 100-sample calibration record and
-20 seeded samples at each crossing on the present cells, the detector's slope under
+stands in `signoff/pending` (CI prints it first): the rest of the 100-sample calibration
+record at tt, ss_cold and ff_cold and of the 20 seeded samples at each crossing, the detector's slope under
 mismatch at ss_hot (one of four samples at 28.2 mV/dB), the comparator's common kick on
 the floating holds (89 to 168 mV) and its offset there under mismatch, the model's
-detector and comparator drawing their own mismatch, and the crossings record, which
-predates the present cells.
+detector and comparator drawing their own mismatch, the comparator's characterisation
+driven from the detector's filter node rather than its rectifier, and the crossings
+record, which predates the present cells.
 
 ## Layout of the repository
 
@@ -143,7 +150,7 @@ predates the present cells.
 | `vmps/` | the code-table generator, the model's characterisation, the trim search, the phase and gain error measurement, bench helpers, the records' and datasheet's writers |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`cases/`, with the logic bench's parameter files) and planted faults (`faults/`) |
-| `doc/` | datasheet, architecture, design review, design failures, and the calibration, crossings, drift and feed-resistance records |
+| `doc/` | datasheet, architecture, design review, design failures, and the calibration (locked corners and crossings), crossings, drift and feed-resistance records |
 
 ## Tools
 
@@ -167,6 +174,7 @@ make flow       # vmps_ctrl through the OpenROAD flow, with its slack at the slo
 make layout     # draws the steering array into build/gds/vmps_steer.gds
 make blocks     # the block benches at one corner
 make calrecord  # the calibration of 100 mismatch samples at each corner, into doc/calibration_record.rst
+make calcross   # the same calibration on 20 samples at each crossing and coil corner, into doc/crossing_calibration.rst
 make crossings  # each block's shortest bench at the crossings, into doc/crossings.rst
 make reach      # the QAF trims' joint nulls and tables at the locked corners, crossings and coil corners
 make r16        # DNL and phase with the drawn feeds' resistance, into doc/feed_resistance.rst
