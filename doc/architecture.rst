@@ -293,7 +293,7 @@ which the calibration records on the final cells show (doc/calibration_record.rs
 locked corners, doc/crossing_calibration.rst at the crossings and coil corners).
 
 The gm cells' neutralisation and bias changed after that run, and they load the filter,
-so ``make reach`` ran again on commit 6fd2ef3, whose cells are those of the CI run of
+so ``make reach`` ran again on commit 81de86a, whose cells are those of the CI run of
 commit c50ede9 (extracted array, no mismatch). Every row of reach and qaf_trim holds at
 all eleven points:
 

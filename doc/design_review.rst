@@ -296,7 +296,7 @@ on a clean clone. The findings and what became of them:
        gain legs beside RS1 on the same lines) that leaves the I/Q gain, RC's legs on the
        coil's input, and limit decisions that raise cal_error from the residual.
      - Block bench reach at the four locked corners and the seven crossings (rows of two
-       codes to each end; ``make reach`` on commit 6fd2ef3, 2.33 codes at the nearest);
+       codes to each end; ``make reach`` on commit 81de86a, 2.33 codes at the nearest);
        the logic bench's limit cases; rows cal_phase, cal_gain and cal_clocks. The
        calibration record on these cells: 100 of 100 ss_hot samples with cal_done
        within the rows, and 6, 6 and 4 at tt, ss_cold and ff_cold

@@ -84,14 +84,14 @@ lines) and the gain trim (RC), checks each compare's decision flag, and raises c
 only where the residual cannot meet the calibration rows (doc/architecture.rst). The
 block bench reach finds both trims' nulls together at least two codes from every end at
 the four locked corners, the five crossings and two corners of the coil's tolerance
-(`make reach` on commit 6fd2ef3, whose cells are the present ones). On these cells all 100
+(`make reach` on commit 81de86a, whose cells are the present ones). On these cells all 100
 seeded mismatch samples at ss_hot end with cal_done within the calibration rows (worst
 0.78 deg, 0.23 dB, 174 clocks; `make calrecord` on commit 5bed09f), where 9 of 100 ended
 with cal_error before; tt, ss_cold and ff_cold hold 6, 6 and 4 samples so far, all within
 the rows (`doc/calibration_record.rst`). At the five crossings and the two coil corners,
 16 samples at (ss, 1.7 V, -40 C, low passives) and 8 at each other point all end with
-cal_done within the rows, the worst at 1.18 deg and 0.16 dB (`make calcross`, commit
-6fd2ef3, `doc/crossing_calibration.rst`). The record's 100 samples at every locked corner
+cal_done within the rows, the worst at 1.18 deg and 0.16 dB (`make calcross`, commits
+6fd2ef3 and 2b1b05b, `doc/crossing_calibration.rst`). The record's 100 samples at every locked corner
 and 20 at every crossing are not all run yet (`signoff/pending`).
 
 ### Block figures
@@ -99,7 +99,7 @@ and 20 at every crossing are not all run yet (`signoff/pending`).
 | Figure | Target | Figure | Bench, run |
 |---|---|---|---|
 | b0 split against an exact half, worst path and code | 0.5 deg, 0.1 dB | 0.33 deg, 0.061 dB | vga_b0 at the four corners and five crossings, commit 16e079d's cells |
-| Trims' joint nulls, distance to the nearest end | 2 codes | 2.33 codes | reach at eleven points, commit 6fd2ef3 (the cells of c50ede9) |
+| Trims' joint nulls, distance to the nearest end | 2 codes | 2.33 codes | reach at eleven points, commit 81de86a (the cells of c50ede9) |
 | Detector slope at both code pairs' drive, no mismatch | 30 mV/dB | 30.6 (ss_cold) to 55.6 mV/dB | det_slope at nine corners, commit fc28e3c |
 | Comparator, time left before cmp_clk falls after a 2 mV decision | 2 ns | 23.9 ns or more | cmp_decision at nine corners, commit fc28e3c |
 | Comparator offset on its deck, one sigma of eight samples, 1.2 V | 1 mV | 0.71 mV (tt) | cmp_offset, commit fc28e3c |

@@ -220,11 +220,11 @@ noise analysis. Rows with seeded mismatch give the worst of their samples.
   on commit 5bed09f), and tt, ss_cold and ff_cold hold 6, 6 and 4 samples, all within the
   rows (`doc/calibration_record.rst`). At the crossings and the two coil corners, 16
   samples at (ss, 1.7 V, -40 C, low passives) and 8 at each other point end with cal_done
-  within the rows (`make calcross`, commit 6fd2ef3, `doc/crossing_calibration.rst`),
+  within the rows (`make calcross`, commits 6fd2ef3 and 2b1b05b, `doc/crossing_calibration.rst`),
   against 20 asked for. The crossings record of each block's shortest bench
   (`doc/crossings.rst`) was made on commit 1cd0186 and has not been rerun; the trims'
   joint nulls were found without mismatch at the locked corners, the crossings and the
-  two coil corners on the present cells (`make reach`, commit 6fd2ef3).
+  two coil corners on the present cells (`make reach`, commit 81de86a).
 - The detector slope at the single codes' drive falls to 28.2 mV/dB in one of four
   seeded samples at ss_hot, under the plan's 30 mV/dB.
 - The comparator's input pair moves both floating holds by 89 to 168 mV in common while it
