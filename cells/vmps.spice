@@ -9,6 +9,23 @@
 + bi0 bi0b bq0 bq0b rs1_t0 rs1_t1 rs1_t2 rs1_t3 rc_t0 rc_t1 rc_t2 rc_t3 cp_t0 cp_t1
 + hold_a hold_b det_reset det_en cmp_clk cmp_out cmp_valid vdd vss
 
+* DRAW ORDER
+* ngspice draws mismatch in the order it expands instances. The detector, comparator, bias
+* and buffer come first, as they do in the model's own decks, so that a sample's decks all
+* draw the same mismatch for them.
+
+* CALIBRATION DETECTOR
+* The held level falls as the drive rises, so the comparator takes vb on its plus input
+* and cmp_out is high when the code held on va drives the larger tone.
+Xdet out_p out_n hold_a hold_b det_reset det_en va vb vdet vdd vss vmps_det
+Xcmp vb va cmp_clk cmp_out cmp_valid vdd vss vmps_cmp
+
+* BIAS
+Xbias iref vcm vsteer vbuf vdet vdd vss vmps_bias
+
+* OUTPUT
+Xbuf out_p out_n rfout_p rfout_n vbuf vdd vss vmps_buf
+
 * INPUT FILTER
 Xqaf rfin_p rfin_n lc_p lc_n li_p li_n i_p i_n q_p q_n vcm rs1_t0 rs1_t1 rs1_t2 rs1_t3
 + rc_t0 rc_t1 rc_t2 rc_t3 cp_t0 cp_t1 vss vmps_qaf
@@ -25,18 +42,6 @@ Xsteer xi_p xi_n xq_p xq_n out_p out_n
 + q_s0 q_s1 q_s2 q_s3 q_s4 q_s5 q_s6 q_s7 q_s8 q_s9 q_sb0 q_sb1 q_sb2 q_sb3 q_sb4 q_sb5 q_sb6 q_sb7 q_sb8 q_sb9
 + vsteer vss vmps_steer
 Xload out_p out_n vdd vmps_load
-
-* OUTPUT
-Xbuf out_p out_n rfout_p rfout_n vbuf vdd vss vmps_buf
-
-* CALIBRATION DETECTOR
-* The held level falls as the drive rises, so the comparator takes vb on its plus input
-* and cmp_out is high when the code held on va drives the larger tone.
-Xdet out_p out_n hold_a hold_b det_reset det_en va vb vdet vdd vss vmps_det
-Xcmp vb va cmp_clk cmp_out cmp_valid vdd vss vmps_cmp
-
-* BIAS
-Xbias iref vcm vsteer vbuf vdet vdd vss vmps_bias
 
 * FEED WIRES
 * estimated wire loads of the QAF outputs routed to the two gm stages

@@ -247,7 +247,11 @@ def detector_parameters(env, drive, dc_out):
 # COMPARATOR DECK
 
 def comparator_noise(env, common):
-    """Input noise estimate of the comparator from .noise at one input common mode."""
+    """Input noise estimate of the comparator from .noise at one input common mode.
+
+    The estimate comes from the deck's replica of the input pair, which draws its own
+    mismatch. A threshold shift of a few millivolts on some 0.3 V of overdrive moves its
+    gm, and so the noise, by about one percent."""
     workdir = Path(env["SIGNOFF_DIR"])
     tag = f"{round(common * 100):03d}"
     text = CMP_DECK.read_text().replace("{vdd}", env["SIGNOFF_VDD"])
@@ -345,6 +349,94 @@ def measure_lines(text):
     return found
 
 
+# MISMATCH DRAW
+# ngspice draws each device's mismatch in the order the deck expands it, so a deck gives these
+# cells the shifter session's draw only where they are its first PDK instances, in this order,
+# as they are in the top level.
+DRAWN = ("Xdet", "Xcmp", "Xbias", "Xbuf")
+DRAWN_PRINT = re.compile(r"^@(m\.\S+)\[delvto\]\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def cell_transistors(netlist):
+    """Transistors of each subcircuit: cell -> [(instance, model)]."""
+    found, cell = {}, None
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            cell = fields[1]
+            found[cell] = []
+        elif fields[0].lower() == ".ends":
+            cell = None
+        elif cell and fields[0][0] in "xX":
+            model = next((f for f in fields if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", f)), None)
+            if model:
+                found[cell].append((fields[0], model))
+    return found
+
+
+def drawn_instances(deck_text):
+    """The drawn cells that a deck places, as {instance: cell}, in the deck's order."""
+    found = {}
+    for line in deck_text.splitlines():
+        fields = line.split()
+        if fields and fields[0] in DRAWN:
+            found[fields[0]] = next(f for f in reversed(fields) if "=" not in f)
+    return found
+
+
+def delvto_prints(instances, transistors, prefix=""):
+    lines = []
+    for instance, cell in instances.items():
+        for device, model in transistors[cell]:
+            lines.append(f"print @m.{prefix}{instance}.{device}.m{model}[delvto]".lower())
+    return lines
+
+
+def deck_draws(deck, prints):
+    """Each transistor's threshold shift as the deck draws it, from a parse of the deck alone."""
+    text = re.sub(r"^\.control.*?^\.endc\s*$", "", deck.read_text(), flags=re.S | re.M)
+    text = re.sub(r"^\.end\s*$", "", text, flags=re.M)
+    probe = deck.with_name(deck.stem + "_draws.sp")
+    probe.write_text(text + "\n.control\n" + "\n".join(prints) + "\n.endc\n.end\n")
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", probe.name], cwd=deck.parent, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    probe.with_suffix(".log").write_text(output)
+    draws = {name.split(".", 1)[1]: float(value) for name, value in DRAWN_PRINT.findall(output)}
+    if len(draws) != len(prints):
+        raise ModelError(f"{probe.name}: {len(draws)} of {len(prints)} threshold shifts printed")
+    return draws
+
+
+def check_draws(session_deck, decks, netlist):
+    """Every drawn transistor of each deck has the shifter session's threshold shift."""
+    transistors = cell_transistors(netlist)
+    reference = {}
+    for deck in decks:
+        instances = drawn_instances(deck.read_text())
+        order = list(instances)
+        if order != list(DRAWN[:len(order)]):
+            raise ModelError(f"{deck.name}: drawn cells in the order {order}, not {list(DRAWN)}")
+        wanted = [k for k in instances if k not in reference]
+        if wanted:
+            shifted = deck_draws(session_deck, delvto_prints(
+                {k: instances[k] for k in wanted}, transistors, prefix="xdut."))
+            for k in wanted:
+                reference[k] = {name.split(".", 1)[1]: value for name, value in shifted.items()
+                                if name.startswith(f"xdut.{k.lower()}.")}
+                if not reference[k]:
+                    raise ModelError(f"{session_deck.name}: no transistor of {k} to compare")
+        own = deck_draws(deck, delvto_prints(instances, transistors))
+        for instance in instances:
+            for name, value in reference[instance].items():
+                if own.get(name) != value:
+                    raise ModelError(f"{deck.name}: {name} draws a threshold shift of {own.get(name)}"
+                                     f" V, the shifter session {value} V")
+    return reference
+
+
 # PARAMETER FILE
 
 def characterise(env):
@@ -355,15 +447,18 @@ def characterise(env):
     finally:
         shifter.close()
 
-    # The detector and comparator decks include the same header and netlist as the session,
-    # so they draw mismatch for this seed, but in their own instance order: their devices
-    # get their own draws, not the session's. The swapped-order decisions cancel the offset.
+    # The detector and comparator decks start with the drawn cells, as the top level does, so
+    # their transistors take the session's mismatch, which check_draws confirms.
     records.update(detector_parameters(env, drive, dc_out))
     # the held levels of the drives that the search compares, from 0.7 of the I-only drive up
     searched = [level for amplitude, level in records["det_held_a"] + records["det_held_b"]
                 if amplitude > 0.6 * drive]
     records.update(comparator_parameters(env, searched))
     records["drive"] = drive
+
+    workdir = Path(env["SIGNOFF_DIR"])
+    check_draws(workdir / "characterise.sp", [workdir / "det_levels.sp", workdir / "cmp_resolve.sp"],
+                Path(env["SIGNOFF_NETLIST"]).read_text())
     return records
 
 

@@ -44,6 +44,7 @@ Vrf rf 0 0
 Vdet vdet 0 0
 Ven en 0 0
 Xdet rf rf hold_a hold_b reset en va vb vdet vdd 0 vmps_det
+Xcmp vb va clk out valid vdd 0 vmps_cmp
 Vlevel xdet.filt 0 pwl({level})
 
 * CONTROL LINES
@@ -56,8 +57,7 @@ Xbhb hold_b_src 0 0 vdd vdd hold_b sky130_fd_sc_hd__buf_2
 Xbrs reset_src 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 Xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* COMPARATOR AND THE LOGIC'S INPUTS
-Xcmp vb va clk out valid vdd 0 vmps_cmp
+* THE LOGIC'S INPUTS
 Xbout out 0 0 vdd vdd out_q sky130_fd_sc_hd__buf_2
 Xbvalid valid 0 0 vdd vdd valid_q sky130_fd_sc_hd__buf_2
 

@@ -37,12 +37,18 @@ DECK = """* det_slope: vmps_det held levels at the shifter's drive
 .include {cells}
 .include {netlist}
 
+* DETECTOR, COMPARATOR, BIAS AND BUFFER
+* first, in the top level's order, so that they draw the shifter session's mismatch
+Xdet det_p det_n hold_a hold_b reset en va vb vdet vdd_det 0 vmps_det
+Xcmp va vb clk cmp_out cmp_valid vdd 0 vmps_cmp
+Xbias iref vcm vsteer vbuf vdet vdd 0 vmps_bias
+Xbuf out_p out_n rfout_p rfout_n vbuf vdd 0 vmps_buf
+
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vdet_meter vdd vdd_det 0
 Vref vdd_ref 0 {vdd}
 Iref vdd_ref iref 20u
-Xbias iref vcm vsteer vbuf vdet vdd 0 vmps_bias
 Ccm vcm 0 1p
 
 * DRIVE
@@ -72,14 +78,11 @@ Xbrs reset_src 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 Xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 Xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* DETECTOR, BUFFER AND COMPARATOR
+* PROBES AND LOADS
 Vprobe_p out_p det_p 0
 Vprobe_n out_n det_n 0
-Xdet det_p det_n hold_a hold_b reset en va vb vdet vdd_det 0 vmps_det
-Xbuf out_p out_n rfout_p rfout_n vbuf vdd 0 vmps_buf
 Rlp vdd rfout_p 50
 Rln vdd rfout_n 50
-Xcmp va vb clk cmp_out cmp_valid vdd 0 vmps_cmp
 Cload cmp_out 0 5f
 Cvalid cmp_valid 0 5f
 
