@@ -335,10 +335,12 @@ on a clean clone. The findings and what became of them:
      - serious
      - The model's comparator takes its trip point, no-decision band and decision time
        over the held levels from the floating-hold deck with the logic's phases; every
-       bench takes its hold and reset times from the RTL (``vmps/timing.py``).
+       bench takes its hold and reset times from the RTL (``vmps/timing.py``); the top
+       level and the model's decks place the detector and comparator first, so one
+       sample draws one mismatch.
      - The model bench's parameter file; ``tests/test_timing.py``. The detector and
-       comparator decks still draw their own mismatch for the seed
-       (``signoff/pending``).
+       comparator decks draw the session's mismatch, which the model bench checks for
+       every sample (``tests/test_draws.py``).
    * - R23
      - The b0 neutralisation was a MIM that followed the passive corner: 0.109 dB at
        (ss, 1.7 V, 125 C, high passives).

@@ -883,3 +883,21 @@ Comparator offset on the floating holds (open)
   the tie band grows. A smaller kick (a pair with less channel charge, or a preamplifier
   between the holds and the latch) would shrink it, and the comparator's offset row
   should be judged on the floating holds.
+
+Model's detector and comparator drew their own mismatch
+-------------------------------------------------------
+
+- Symptom: for one seed, the model's detector and comparator decks drew other threshold
+  shifts for their transistors than the shifter session of the same sample. At
+  (ss, 1.7 V, -40 C, low passives), sample 1, the comparator's XM10 read 18.2 mV in the
+  session and 17.3 mV in the comparator deck (a parse of each deck of that sample's run
+  on commit 6fd2ef3).
+- Cause: ngspice draws mismatch in the order in which it expands instances. The top
+  level placed the detector and comparator after the shifter, and the decks placed the
+  bias and the standard-cell drivers ahead of them.
+- Fix: the top level and the model's decks place the detector, comparator, bias and
+  buffer first, in one order. For every sample the model bench parses each deck and
+  stops where a transistor's threshold shift differs from the session's. The shifter's
+  own transistors take other draws for a seed than before, so every mismatch figure is
+  drawn anew. At tt both mismatch samples calibrate with the check in place (model bench,
+  samples 1 and 2, commit d8cb9b1).

@@ -127,8 +127,7 @@ Every row of the specification is met in CI. What stays open is the project's ow
 stands in `signoff/pending` (CI prints it first): the rest of the 100-sample calibration
 record at tt, ss_cold and ff_cold and of the 20 seeded samples at each crossing, the detector's slope under
 mismatch at ss_hot (one of four samples at 28.2 mV/dB), the comparator's common kick on
-the floating holds (89 to 168 mV) and its offset there under mismatch, the model's
-detector and comparator drawing their own mismatch, the comparator's characterisation
+the floating holds (89 to 168 mV) and its offset there under mismatch, the comparator's characterisation
 driven from the detector's filter node rather than its rectifier, and the crossings
 record, which predates the present cells.
 
