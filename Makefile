@@ -153,7 +153,7 @@ calrecord: tables layout icarus
 	  signoff sim $(CONFIG) model --corner $$corner --samples $(CAL_SAMPLES) -j $(JOBS) \
 	  --out build/calrecord/$$corner > build/calrecord/$$corner.log 2>&1; \
 	  echo "$$corner exit $$?"; done
-	$(PYTHON) -m vmps.records cal build/calrecord --commit "$$(git rev-parse --short HEAD)" \
+	$(PYTHON) -m vmps.records cal build/calrecord --commit "$$(git rev-parse --short HEAD)" --samples $(CAL_SAMPLES) \
 	  > build/calrecord/table.rst && mv build/calrecord/table.rst $(CAL_RECORD)
 
 # The same calibration on 20 seeded samples at every crossing and coil corner, in one run
@@ -168,7 +168,7 @@ calcross: tables layout icarus
 	@mkdir -p build/calcross
 	-signoff sim benches/crossings/crossings.toml model --corner $(subst $(space),$(comma),$(strip $(CALCROSS_CORNERS))) \
 	  --samples $(CALCROSS_SAMPLES) -j $(JOBS) --out build/calcross/run > build/calcross/run.log 2>&1
-	$(PYTHON) -m vmps.records calcross build/calcross --commit "$$(git rev-parse --short HEAD)" \
+	$(PYTHON) -m vmps.records calcross build/calcross --commit "$$(git rev-parse --short HEAD)" --samples $(CALCROSS_SAMPLES) \
 	  > build/calcross/table.rst && mv build/calcross/table.rst doc/crossing_calibration.rst
 
 # The model calibrates at one temperature and the transistors run at another, at 1.7 V,

@@ -118,3 +118,19 @@ def test_cal_reads_a_run_of_several_corners_and_refuses_a_sample_run_twice(tmp_p
     write_sample(tmp_path, "ff_hot_lowv", 1, CONVERGED, run_name="again")
     with pytest.raises(records.RecordError):
         records.calcross(tmp_path)
+
+
+def test_cal_lists_the_asked_samples_that_have_no_run(tmp_path):
+    for seed in (1, 2, 4):
+        write_sample(tmp_path, "tt", seed, CONVERGED)
+    text = records.cal(tmp_path, "abc1234", asked=6)
+    row = next(line for line in text.splitlines() if line.startswith("tt "))
+    assert row.split()[:4] == ["tt", "3", "of", "6"]
+    assert "- tt: samples 3, 5-6" in text
+    assert "- No runs at ss_hot, ss_cold, ff_cold." in text
+
+
+def test_cal_without_asked_samples_lists_only_corners_not_run(tmp_path):
+    write_sample(tmp_path, "tt", 2, CONVERGED)
+    text = records.cal(tmp_path)
+    assert "samples" not in text.split("Not run")[1]

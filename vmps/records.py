@@ -264,21 +264,37 @@ CAL_RULES = [
     "worst figures count converged samples only."]
 
 
-def calcross(folder, commit=None):
+def seed_ranges(seeds):
+    """Seeds as runs of consecutive numbers: 3, 5-9."""
+    spans = []
+    for seed in sorted(seeds):
+        if spans and seed == spans[-1][1] + 1:
+            spans[-1][1] = seed
+        else:
+            spans.append([seed, seed])
+    return ", ".join(str(a) if a == b else f"{a}-{b}" for a, b in spans)
+
+
+def calcross(folder, commit=None, asked=None):
     return cal(folder, commit, corners=CALCROSS_CORNERS, title="Calibration at the crossings",
-               make="calcross", intro=CALCROSS_INTRO)
+               make="calcross", intro=CALCROSS_INTRO, asked=asked)
 
 
 def cal(folder, commit=None, corners=CAL_CORNERS, title="Calibration record", make="calrecord",
-        intro=CAL_INTRO):
+        intro=CAL_INTRO, asked=None):
+    """The record of the calibration rows per corner. With asked, the samples 1 to asked
+    that have no run are listed as not run."""
     folder = Path(folder)
     wanted = corners
     corners = [corner for corner in wanted if sample_runs(folder, corner)]
     if not corners:
         raise RecordError(f"{folder}: no corner of {', '.join(wanted)}")
-    body, failed = [], []
+    body, failed, short = [], [], []
     for corner in corners:
         samples = cal_samples(folder, corner)
+        absent = [seed for seed in range(1, (asked or 0) + 1) if seed not in samples]
+        if absent:
+            short.append(f"- {corner}: samples {seed_ranges(absent)}")
         ran = [values for values in samples.values() if converged(values)]
 
         def count(test):
@@ -286,7 +302,7 @@ def cal(folder, commit=None, corners=CAL_CORNERS, title="Calibration record", ma
 
         worst = [format_value(max(values[name] for values in ran)) if ran else "none"
                  for name in CAL_LIMITS]
-        body.append([corner, str(len(samples)), str(len(ran)),
+        body.append([corner, f"{len(samples)} of {asked}" if asked else str(len(samples)), str(len(ran)),
                      count(lambda v: v["cal_phase_deg"] <= CAL_LIMITS["cal_phase_deg"]),
                      count(lambda v: v["cal_gain_db"] <= CAL_LIMITS["cal_gain_db"]),
                      count(lambda v: v["cal_clocks"] <= CAL_LIMITS["cal_clocks"]),
@@ -308,8 +324,13 @@ def cal(folder, commit=None, corners=CAL_CORNERS, title="Calibration record", ma
     lines += ["", "Failures", "--------", ""]
     lines += failed or ["None."]
     missing = [corner for corner in wanted if corner not in corners]
-    if missing:
-        lines += ["", "Not run", "-------", "", f"No runs at {', '.join(missing)}."]
+    if missing or short:
+        lines += ["", "Not run", "-------", ""]
+        if asked:
+            lines += [f"Each corner asks for samples 1 to {asked}. These have no run:", ""]
+        lines += short
+        if missing:
+            lines += [f"- No runs at {', '.join(missing)}."]
     return "\n".join(lines) + "\n"
 
 
@@ -375,10 +396,13 @@ def main(argv=None):
     parser.add_argument("record", choices=("crossings", "r16", "cal", "calcross", "drift"))
     parser.add_argument("folder")
     parser.add_argument("--commit", help="the commit whose runs the record holds (cal, calcross, crossings, drift)")
+    parser.add_argument("--samples", type=int, help="samples asked at each corner (cal, calcross)")
     args = parser.parse_args(argv)
     try:
         if args.record == "r16":
             text = r16(args.folder)
+        elif args.record in ("cal", "calcross"):
+            text = {"cal": cal, "calcross": calcross}[args.record](args.folder, args.commit, asked=args.samples)
         else:
             text = {"crossings": crossings, "cal": cal, "calcross": calcross, "drift": drift}[args.record](args.folder, args.commit)
     except (RecordError, OSError) as error:
