@@ -15,11 +15,14 @@ XMB8 pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * SOURCE FOLLOWERS
 * Each hold drives only its own follower, whose current is fixed, so nothing on the hold
 * moves when the latch fires, and a level on one hold cannot pull the other through a
-* shared tail. The followers and the preamplifier stay on while en is high.
-XMF1 vdd in_p f_p vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7 $ 256 um2, 0.3 mV at one sigma
-XMF2 vdd in_n f_n vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7
-XMF3 f_p nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=3.48 pd=30.96 ps=30.96 $ long, a sink's mismatch moves its follower's level
-XMF4 f_n nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=3.48 pd=30.96 ps=30.96
+* shared tail. A step on one hold still reaches the other follower's source through the
+* preamplifier's gate capacitance, and the floating hold, bootstrapped by the follower,
+* halves the follower's pull back. The followers carry 120 uA each, so that this settles
+* within a few ns. They and the preamplifier stay on while en is high.
+XMF1 vdd in_p f_p vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=16 ad=18.56 as=18.56 pd=143 ps=143 $ 256 um2, 0.3 mV at one sigma
+XMF2 vdd in_n f_n vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=16 ad=18.56 as=18.56 pd=143 ps=143
+XMF3 f_p nb vss vss sky130_fd_pr__nfet_01v8 w=96 l=8 nf=8 ad=13.92 as=13.92 pd=107.5 ps=107.5 $ long, a sink's mismatch moves its follower's level
+XMF4 f_n nb vss vss sky130_fd_pr__nfet_01v8 w=96 l=8 nf=8 ad=13.92 as=13.92 pd=107.5 ps=107.5
 
 * PREAMPLIFIER
 * The followers leave 0.35 to 0.85 V, so the pair is PMOS, with its bulk on the tail
