@@ -33,7 +33,7 @@ Xbuf out_p out_n rfout_p rfout_n vbuf vdd vss vmps_buf
 * The held level falls as the drive rises, so the comparator takes vb on its plus input
 * and cmp_out is high when the code held on va drives the larger tone.
 Xdet out_p out_n hold_a hold_b det_reset det_en va vb vdet vdd vss vmps_det
-Xcmp vb va cmp_clk det_en cmp_out cmp_valid vdd vss vmps_cmp
+Xcmp vb va cmp_clk cmp_out cmp_valid vdd vss vmps_cmp
 
 * BIAS
 Xbias iref vcm vsteer vbuf vdet vdd vss vmps_bias

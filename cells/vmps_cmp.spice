@@ -1,47 +1,4 @@
-.subckt vmps_cmp in_p in_n clk en out valid vdd vss
-
-* BIAS
-XMB1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2 en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB3 nr en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRB1 nr nb vss sky130_fd_pr__res_high_po_0p35 l=36.4 $ 35 kohm, 30 uA at tt
-XMB4 nb nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=2 ad=3.48 as=3.48 pd=30.96 ps=30.96
-XMB5 nb en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB6 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=11.6 pd=89.6 ps=89.6
-XRB2 pb pr vss sky130_fd_pr__res_high_po_0p35 l=38.5 $ 37 kohm, 30 uA at tt
-XMB7 pr en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB8 pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* SOURCE FOLLOWERS
-* Each hold drives only its own follower, whose current is fixed, so nothing on the hold
-* moves when the latch fires, and a level on one hold cannot pull the other through a
-* shared tail. A step on one hold still reaches the other follower's source through the
-* preamplifier's gate capacitance, and the floating hold, bootstrapped by the follower,
-* halves the follower's pull back. The followers carry 120 uA each, so that this settles
-* within a few ns. They and the preamplifier stay on while en is high.
-XMF1 vdd in_p f_p vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=16 ad=18.56 as=18.56 pd=143 ps=143 $ 256 um2, 0.3 mV at one sigma
-XMF2 vdd in_n f_n vss sky130_fd_pr__nfet_01v8 w=128 l=2 nf=16 ad=18.56 as=18.56 pd=143 ps=143
-XMF3 f_p nb vss vss sky130_fd_pr__nfet_01v8 w=96 l=8 nf=8 ad=13.92 as=13.92 pd=107.5 ps=107.5 $ long, a sink's mismatch moves its follower's level
-XMF4 f_n nb vss vss sky130_fd_pr__nfet_01v8 w=96 l=8 nf=8 ad=13.92 as=13.92 pd=107.5 ps=107.5
-
-* PREAMPLIFIER
-* The followers leave 0.35 to 0.85 V, so the pair is PMOS, with its bulk on the tail
-* for headroom at ss_hot. Gain near 5.
-XMA1 t1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=16 ad=23.2 as=23.2 pd=179 ps=179 $ 60 uA
-XMA2 y_n f_p t1 t1 sky130_fd_pr__pfet_01v8 w=192 l=3 nf=12 ad=27.84 as=27.84 pd=215 ps=215 $ 576 um2, 0.35 mV at one sigma
-XMA3 y_p f_n t1 t1 sky130_fd_pr__pfet_01v8 w=192 l=3 nf=12 ad=27.84 as=27.84 pd=215 ps=215
-XRA1 y_n vss vss sky130_fd_pr__res_high_po_2p85 l=130 $ 15 kohm, wide for matching
-XRA2 y_p vss vss sky130_fd_pr__res_high_po_2p85 l=130
-
-* LEVEL SHIFT
-* PMOS followers lift the preamplifier's outputs back to 1.1 to 1.3 V for the latch's
-* NMOS pair. The capacitors take the pair's channel charge as the tail turns on.
-XML1 vss y_p g_p vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=4.64 pd=35.8 ps=35.8
-XML2 vss y_n g_n vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=4.64 pd=35.8 ps=35.8
-XML3 g_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=11.6 pd=89.6 ps=89.6 $ 30 uA
-XML4 g_n pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=11.6 pd=89.6 ps=89.6
-XCL1 g_p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1 $ 0.5 pF
-XCL2 g_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 mf=1
+.subckt vmps_cmp in_p in_n clk out valid vdd vss
 
 * CLOCK INVERTERS
 * The tail gate is driven two inverters after the reset switches, so the switches are open
@@ -59,9 +16,13 @@ XM8 clk_tail clk_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * TAIL
 XM9 tail clk_tail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 
-* LATCH INPUT PAIR
-XM10 d_p g_p tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7 $ 1.1 mV at one sigma, 0.2 mV behind the preamplifier
-XM11 d_n g_n tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7
+* INPUT PAIR
+* nfet_01v8 matches 1.7 times better than pfet_01v8, so the pair needs a fifth of the
+* earlier PMOS pair's area for its offset. It still pulls both floating holds down by 0.09
+* to 0.17 V as the tail turns on, and with the held levels at 1 V or more it decides within
+* 1 ns all the same.
+XM10 d_p in_p tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7 $ 19 um2 for 0.7 mV of offset at one sigma
+XM11 d_n in_n tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=9.28 pd=71.7 ps=71.7
 
 * CROSS-COUPLED LATCH
 XM12 on op d_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32

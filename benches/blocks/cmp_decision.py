@@ -57,7 +57,7 @@ Xbrs reset_src 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 Xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * COMPARATOR AND THE LOGIC'S INPUTS
-Xcmp vb va clk vdd out valid vdd 0 vmps_cmp
+Xcmp vb va clk out valid vdd 0 vmps_cmp
 Xbout out 0 0 vdd vdd out_q sky130_fd_sc_hd__buf_2
 Xbvalid valid 0 0 vdd vdd valid_q sky130_fd_sc_hd__buf_2
 

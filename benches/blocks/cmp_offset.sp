@@ -25,7 +25,7 @@ chp in_p 0 0.5p
 chn in_n 0 0.5p
 
 * COMPARATOR
-xcmp in_p in_n clk vdd out valid vdd 0 vmps_cmp
+xcmp in_p in_n clk out valid vdd 0 vmps_cmp
 cload out 0 5f
 cvalid valid 0 5f
 

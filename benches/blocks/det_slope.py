@@ -79,7 +79,7 @@ Xdet det_p det_n hold_a hold_b reset en va vb vdet vdd_det 0 vmps_det
 Xbuf out_p out_n rfout_p rfout_n vbuf vdd 0 vmps_buf
 Rlp vdd rfout_p 50
 Rln vdd rfout_n 50
-Xcmp va vb clk en cmp_out cmp_valid vdd 0 vmps_cmp
+Xcmp va vb clk cmp_out cmp_valid vdd 0 vmps_cmp
 Cload cmp_out 0 5f
 Cvalid cmp_valid 0 5f
 
