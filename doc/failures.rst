@@ -789,8 +789,8 @@ the two clamps to the base only. That took the ss_cold_lowres levels from 1.55 t
 (25.6 mV/dB) to 1.50 to 1.54 V (33.8 mV/dB), with 30.8 mV/dB at ss_cold. The clamps must
 be drawn in an isolated p-well.
 
-Comparator kick on the floating holds
--------------------------------------
+Comparator kick on the floating holds (open)
+--------------------------------------------
 
 - Symptom: with the first NMOS pair (192/0.15 um) both floating holds fell by 150 to
   196 mV at tt before the latch committed, more than the 128 mV of the PMOS pair.
@@ -807,11 +807,74 @@ Comparator kick on the floating holds
   mismatch of the two capacitors adds a differential kick, and the offset over eight
   samples at tt and 1.2 V rose to 1.31 mV at one sigma (block bench cmp_offset, commit
   eb5ceb7).
-- Fix: a 64/0.3 um pair with no neutralisation, 0.71 mV of offset at one sigma over
-  eight samples at tt (cmp_offset, commit fc28e3c). The common kick stays, and the
-  NMOS pair keeps more than 0.3 V of overdrive under it at every corner. The swapped
-  order of the calibration's compares cancels a kick that differs between the two
-  inputs, as it cancels the offset.
+- Present design: a 64/0.3 um pair with no neutralisation, 0.71 mV of offset at one
+  sigma over eight samples at tt (cmp_offset, commit fc28e3c). The NMOS pair keeps more
+  than 0.3 V of overdrive under the common kick at every corner, and the swapped order
+  of the calibration's compares cancels a kick that differs between the two inputs, as
+  it cancels the offset. On commit 6ab95fe cmp_decision reads a common kick of
+  -117.8 mV and a differential kick of -0.34 mV at tt. Over four seeded samples at tt
+  it finds the smallest difference that decides both signs in time at 0.05, 1.32 and
+  1.42 mV, and in sample 3 a difference of +2 mV decides the wrong way at every held
+  level.
+
+We aimed at a common kick of 10 mV and a differential kick of 0.2 mV at most, with the
+decision rows and the offset row kept. Each attempt below was committed and run with
+cmp_decision without mismatch.
+
+- Attempt 1 (commit b37db00): the pair conducts whenever ``en`` is high, with 4/16 um
+  devices each on its own source switch and ``en`` taken from det_en, so that no channel
+  forms at the clock edge and no tail is shared between the holds. At tt the common
+  kick read -24.6 to -26.2 mV and the differential kick +4.70 to +4.76 mV, with the sign
+  of the held difference, and the decisions took 6.0 to 6.2 ns. The narrow devices
+  carry the latch's current, so the latch is starved, the drains fall below the
+  overdrive before it commits, and the charge that the devices take on in triode comes
+  from the holds.
+- Attempt 2 (commit a69f10b): an nfet source follower of 64/4 um at 30 uA on each hold,
+  a PMOS preamplifier (192/3 um pair, 15 kohm loads, gain near 5) and PMOS followers
+  with 0.5 pF that lift its outputs to the StrongARM's 64/0.3 um pair, all biased while
+  ``en`` is high. At tt the common kick read -6.8 to -7.1 mV and the differential kick
+  +0.03 mV, but the holds read 1.21 to 1.32 mV for a difference of +2 mV, and every
+  +2 mV compare decided the wrong way. A step on one hold reaches the other follower's
+  source through the preamplifier's gate capacitance, and a follower whose gate floats
+  pulls back with only part of its transconductance. It settled in about 12 ns, which
+  is close to the time from hold B closing to the compare.
+- Attempt 3 (commit 0dc2e3e): the followers at 120 uA (128/2 um, sinks of 96/8 um).
+  Results below, from cmp_decision at the nine corners.
+
+==================  ===============  ================  ======================  ====================
+Corner              Held levels (V)  Common kick (mV)  Differential kick (mV)  +2 mV compares right
+==================  ===============  ================  ======================  ====================
+tt                  1.20-1.23        -5.0 to -5.6      0.01                    4 of 5
+ss_hot              1.52-1.54        -2.5 to -2.6      0.02 to 0.03            0 of 5
+ss_cold             1.26-1.32        -1.3 to -2.0      0.00 to 0.01            1 of 5
+ff_cold             1.11-1.15        -6.9 to -7.2      0.00 to 0.01            5 of 5
+ss_cold_lowres      1.54-1.56        -2.1 to -2.2      0.00                    0 of 5
+ss_hot_highres      1.39-1.44        -2.3 to -2.6      0.02                    0 of 5
+ff_hot_lowv         1.18-1.22        -4.4 to -4.6      0.01 to 0.02            0 of 5
+ff_hot_lowv_lowres  1.24-1.25        -5.7              0.02                    0 of 5
+ff_cold_highres     1.60-1.63        -2.1 to -2.2      0.00                    0 of 5
+==================  ===============  ================  ======================  ====================
+
+Every -2 mV compare decided right, the margin to cmp_clk falling was at least 23.5 ns,
+and at ff_cold the smallest difference that decides both signs in time was 0.34 mV. At
+tt the one wrong compare read 0.45 mV on the holds for +2 mV, after the holds had
+drifted by up to 10 mV over the first 200 ns. Each +2 mV compare follows a -2 mV one, and
+every wrong decision kept the state that the compare before had left. The corners that fail hold within about 0.5 V
+of vdd, where the nfet follower drops about as much as the PMOS pair's gate-source voltage
+lifts the level again, and the preamplifier's tail is left with little headroom. The
+offset bench cmp_offset at tt over eight samples printed trip points of -2.71 to
++0.39 mV, but in every sample its decision-time run found no rising ``out`` 0.2 mV past
+the trip point after a low decision, so the offset row was not measured. That too
+points at a memory of the previous decision. The bench saves only the holds and the
+latch nodes, so neither cause was seen on the preamplifier's own nodes.
+
+- Fix: not done yet. Commit 3f5e7d9 returns to the present design. Attempt 3 shows that
+  a follower on each hold, with a fixed current and on while ``en`` is high, takes the
+  kick off the holds at every corner. The next design keeps that and needs a
+  preamplifier that keeps its headroom with the held level 0.1 V under vdd, a memory of
+  the previous decision well under 0.2 mV at the input, and a follower bias that settles
+  within a clock. The shared gate of the follower sinks in attempt 3 carried a large
+  capacitance on a 30 uA diode.
 
 Stale decisions read as ties
 ----------------------------
