@@ -424,7 +424,7 @@ Output node above its capacitance budget
 VGA gain about 1 dB under its budget (open)
 -------------------------------------------
 
-- Symptom: gate to output at |G| near 27.6 gives about 5 dB at tt against 6 dB planned,
+- Symptom: gate to output at a path weight near 27.6 gives about 5 dB at tt against 6 dB planned,
   and the phase spread over the codes of one sign is 0.78 to 0.80 deg at tt and up to
   1.21 deg at ff_hot_lowv against 0.8 deg.
 - Cause: about 20% of the gm current is lost between the gm drains and the x node,
@@ -748,7 +748,7 @@ PMOS comparator out of its input range cold
 - Cause: the held levels sat two low-threshold drops above vss (0.77 to 0.87 V there),
   and they rise when cold, while the PMOS pair's input ceiling falls when cold and at
   1.7 V. The 576/0.15 um pair also lifted both floating 0.8 pF holds by 0.128 V as the
-  tail turned on, which left 0.77 V of |Vgs| against a threshold near 0.85 V. Over the
+  tail turned on, which left 0.77 V of gate-source voltage against a threshold near 0.85 V. Over the
   four locked corners the held levels spanned 0.50 to 1.01 V, wider than the range of
   either kind of input pair at ss_cold.
 - Fix: an NMOS-input StrongARM (nfet_01v8, 64/0.3 um), whose threshold rises cold as the
