@@ -18,13 +18,12 @@ XR2 vgb g1_n vss sky130_fd_pr__res_high_po_0p35 l=22
 * the detector's gain over the corners.
 XM1 d1_n g1_p t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.6 ps=23.2
 XM2 d1_p g1_n t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.6 ps=23.2
-* Each load is a pfet in triode in series with poly. The pfet's resistance rises with
-* temperature and on slow silicon, where the gain stages fall short, and drops on fast
-* cold silicon, where they have gain to spare.
-XMP3 l1_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ the larger share of the load
-XMP4 l1_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-XR3 l1_n d1_n vss sky130_fd_pr__res_high_po_5p73 l=3.4 $ 260 ohm
-XR4 l1_p d1_p vss sky130_fd_pr__res_high_po_5p73 l=3.4
+* The loads are pfets in triode, alone here and in series with poly in the second stage.
+* A pfet's resistance rises with temperature and on slow silicon, where the gain stages
+* fall short, and drops on fast cold silicon, where they have gain to spare. It does not
+* follow the poly corners, which also move the shifter's drive.
+XMP3 d1_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XMP4 d1_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 XRT1 t1 s1 vss sky130_fd_pr__res_high_po_5p73 l=5.8 $ 330 ohm tail, 1.2 mA at tt
 XM4 s1 en vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=57.9 ps=57.9 $ power-down switch
 
@@ -49,8 +48,8 @@ XM9 d3_p g3_n t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 p
 XM10 d3_n g3_p t3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.8 ps=32.5
 XR9 vdd d3_p vss sky130_fd_pr__res_high_po_5p73 l=9.8 $ 570 ohm, the drains sit midway in their swing at ss_cold
 XR10 vdd d3_n vss sky130_fd_pr__res_high_po_5p73 l=9.8
-XM11 t3 vdet s3 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=29 pd=231 ps=231 $ 1.7 mA tail at tt
-XM12 s3 en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=115.8 ps=115.8
+XM11 t3 vdet s3 vss sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 ad=36.25 as=36.25 pd=288.75 ps=288.75 $ 2.1 mA tail at tt, so the swing on the rectifier stays linear where the drive is largest
+XM12 s3 en vss vss sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=25 ad=18.13 as=18.13 pd=144.75 ps=144.75
 
 * PULL-UP BIAS
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ low density, so the pull-up saturates close to vdd
