@@ -18,22 +18,22 @@ XR2 vgb g1_n vss sky130_fd_pr__res_high_po_0p35 l=22
 * the detector's gain over the corners.
 XM1 d1_n g1_p t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.6 ps=23.2
 XM2 d1_p g1_n t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.6 ps=23.2
-* The loads are pfets in triode, alone here and in series with poly in the second stage.
-* A pfet's resistance rises with temperature and on slow silicon, where the gain stages
-* fall short, and drops on fast cold silicon, where they have gain to spare. It does not
-* follow the poly corners, which also move the shifter's drive.
-XMP3 d1_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-XMP4 d1_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* Each load is a pfet in triode in series with poly. The pfet's resistance rises with
+* temperature and on slow silicon, where the detector's gain falls short, and drops on
+* fast cold silicon, where it has gain to spare. The poly keeps the drains low enough
+* for the second pair's headroom at the fast corners.
+XMP3 l1_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ the larger share of the load
+XMP4 l1_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+XR3 l1_n d1_n vss sky130_fd_pr__res_high_po_5p73 l=3.4 $ 200 ohm
+XR4 l1_p d1_p vss sky130_fd_pr__res_high_po_5p73 l=3.4
 XRT1 t1 s1 vss sky130_fd_pr__res_high_po_5p73 l=5.8 $ 330 ohm tail, 1.2 mA at tt
 XM4 s1 en vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=57.9 ps=57.9 $ power-down switch
 
 * SECOND GAIN STAGE
 XM5 d2_p d1_n t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
 XM6 d2_n d1_p t2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=23.16 ps=27.72
-XMP5 l2_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ the smaller share, for the drains' headroom at ss_hot
-XMP6 l2_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XR5 l2_p d2_p vss sky130_fd_pr__res_high_po_5p73 l=10.3 $ 650 ohm
-XR6 l2_n d2_n vss sky130_fd_pr__res_high_po_5p73 l=10.3
+XR5 vdd d2_p vss sky130_fd_pr__res_high_po_5p73 l=13.9 $ 800 ohm, poly only, so the pair keeps its drain voltage at the hot high-resistance corners
+XR6 vdd d2_n vss sky130_fd_pr__res_high_po_5p73 l=13.9
 XM7 t2 vdet s2 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=17.4 pd=139 ps=139 $ 1.55 mA tail at tt
 XM8 s2 en vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=69.5 ps=69.5
 
