@@ -842,18 +842,53 @@ Held levels against vdd at ss_hot
   architecture notes.
 
 Detector slope under 30 mV/dB at ss_hot under mismatch (open)
--------------------------------------------------------------
+--------------------------------------------------------------
 
 - Symptom: over four seeded mismatch samples at ss_hot the block bench det_slope reads
   28.2 to 36.3 mV/dB at the single codes' drive and 30.6 to 38.0 mV/dB at the code
   pairs' (commit fc28e3c). Sample 3 misses the plan's 30 mV/dB with held levels of 1.46
   to 1.49 V, and sample 1 reads 30.2 mV/dB at 1.45 to 1.48 V.
+- On commit 6ab95fe the shifter drives the detector with 38 mV a side at ss_hot against
+  59 mV at tt and 73 mV at ss_cold, and the slope at ss_hot falls to 16.4 mV/dB with no
+  mismatch (held levels 1.52 to 1.54 V). Over the four samples it reads 15.4 to
+  20.1 mV/dB at the single codes' drive and 17.0 to 22.5 mV/dB at the code pairs', with
+  the levels at 1.49 to 1.54 V. ff_cold_highres also misses, with 26.4 mV/dB at 1.69 to
+  1.72 V. Every other corner and crossing holds 30 mV/dB (det_slope, commit 6ab95fe).
 - Cause: the detector's gain is lowest at ss_hot, so the held levels sit highest there,
   and a sample with less gain brings them close enough to vdd that the pull-up leaves
-  saturation and the slope compresses. The nominal ss_hot levels sit 0.24 V under vdd.
-- Fix: not done yet. The pull-up's current trades the ss_hot headroom against the
-  settling at ss_cold (Held levels against vdd at ss_hot), so the way out is a
-  detector gain that spreads less over the corners, or a base that sits lower hot.
+  saturation and the slope compresses. The drive itself spreads from 38 to 86 mV a side
+  over the corners (ss_hot to ff_cold_highres), so a gain raised at every corner drives
+  the third stage into compression where the drive is largest.
+- Attempts, each run with det_slope at the four locked corners and the five crossings
+  with no mismatch, and over the four samples at ss_hot:
+
+  * A pfet in triode (gate on vss) in series with poly as the load of the first two
+    stages, and the rectifier pull-up and its mirror at a quarter of their current
+    density (commit 66a3902). ss_hot read 49.3 mV/dB, and 48.4 to 50.6 mV/dB (single
+    codes) and 47.9 to 50.6 mV/dB (pairs) over the samples at 1.22 to 1.34 V. The gain
+    rose elsewhere too, and the third stage compressed at tt (31.6 mV/dB at 0.99 to
+    1.03 V) and at ss_cold_lowres (25.7 mV/dB at 1.20 to 1.22 V). ff_cold_highres read
+    the same as on commit 6ab95fe.
+  * The first load as a pfet alone, and the third stage's tail 25% wider (commit
+    ec731bb). tt read 50.8 mV/dB, ss_cold_lowres 32.4 mV/dB and ss_hot 56.6 mV/dB, but
+    ff_hot_lowv fell to 23.7 mV/dB at 1.35 to 1.37 V and ff_cold_highres to 3.6 mV/dB.
+    We read this as the second pair losing its drain voltage once the first load drops
+    less at the fast corners. The internal nodes were not probed.
+  * The first load as in the first attempt, the second load back to 800 ohm of poly,
+    and the wider third tail (commit e95a81c). Eight of the nine corners held, with
+    ff_cold_highres at 79.2 mV/dB. ss_hot read 51.6 mV/dB, and 50.4 to 51.8 mV/dB
+    (single codes) and 51.9 to 53.3 mV/dB (pairs) over the samples at 1.31 to 1.40 V.
+    ss_cold compressed to 14.1 mV/dB at 1.01 to 1.03 V, and the levels fell to 0.67 to
+    0.72 V at ff_cold and 0.85 to 0.91 V at tt. At ff_cold the block bench cmp_decision
+    still decided every 2 mV difference, at 0.69 V and in 5.2 ns, with 19.7 ns of
+    margin against 0.6 ns on commit fc28e3c.
+
+- Fix: not done yet, and the cell is back at commit 6ab95fe. The mixed second load of
+  the first attempt held ss_cold and ff_hot_lowv, and the wider third tail cured the
+  compression at tt and ss_cold_lowres and the loss at ff_cold_highres. Their
+  combination, the first attempt with the wider third tail, has not been run. Its held
+  levels must be checked against the comparator's range at tt and ff_cold. The wider
+  third tail raised the detector's current at tt from 3.92 to 4.15 mA.
 
 Reset removal check short at the slow corner
 --------------------------------------------
