@@ -842,7 +842,7 @@ Held levels against vdd at ss_hot
   architecture notes.
 
 Detector slope under 30 mV/dB at ss_hot under mismatch (open)
---------------------------------------------------------------
+-------------------------------------------------------------
 
 - Symptom: over four seeded mismatch samples at ss_hot the block bench det_slope reads
   28.2 to 36.3 mV/dB at the single codes' drive and 30.6 to 38.0 mV/dB at the code
