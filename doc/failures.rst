@@ -923,7 +923,7 @@ Detector slope under 30 mV/dB at ss_hot under mismatch (open)
   over the corners (ss_hot to ff_cold_highres), so a gain raised at every corner drives
   the third stage into compression where the drive is largest.
 - Attempts, each run with det_slope at the four locked corners and the five crossings
-  with no mismatch, and over the four samples at ss_hot:
+  with no mismatch, and the first and third also over the four samples at ss_hot:
 
   * A pfet in triode (gate on vss) in series with poly as the load of the first two
     stages, and the rectifier pull-up and its mirror at a quarter of their current
@@ -946,12 +946,21 @@ Detector slope under 30 mV/dB at ss_hot under mismatch (open)
     still decided every 2 mV difference, at 0.69 V and in 5.2 ns, with 19.7 ns of
     margin against 0.6 ns on commit fc28e3c.
 
-- Fix: not done yet, and the cell is back at commit 6ab95fe. The mixed second load of
-  the first attempt held ss_cold and ff_hot_lowv, and the wider third tail cured the
-  compression at tt and ss_cold_lowres and the loss at ff_cold_highres. Their
-  combination, the first attempt with the wider third tail, has not been run. Its held
-  levels must be checked against the comparator's range at tt and ff_cold. The wider
-  third tail raised the detector's current at tt from 3.92 to 4.15 mA.
+  * The loads and pull-up of the first attempt with the wider third tail (commit
+    41786a8, a branch of commit 26b9cae). ss_hot read 59.0 mV/dB at 1.20 to
+    1.25 V, tt 42.3 mV/dB at 0.86 to 0.90 V, and ss_cold, ff_cold, ss_hot_highres,
+    ff_hot_lowv and ff_hot_lowv_lowres held 45 mV/dB or more. ss_cold_lowres compressed
+    to 24.5 mV/dB at 1.06 to 1.08 V, and ff_cold_highres read 28.3 mV/dB at 1.68 to
+    1.71 V, so the samples at ss_hot were not run.
+
+- Fix: not done, and the cell stays as on commit 6ab95fe. Each of the four attempts
+  moves the miss to another corner, because a gain that holds the slope at the smallest
+  drive (38 mV a side, ss_hot) compresses the rectifier's swing at the largest ones, and
+  a load that follows the process and temperature cannot also follow the passive corner
+  that sets the drive. A detector whose slope does not rest on one fixed gain, such as a
+  limiting chain with a rectifier at each stage whose outputs are summed, would cover the
+  7 dB of drive spread with the gain spread on top. That is a new detector and has not
+  been drawn.
 
 Reset removal check short at the slow corner
 --------------------------------------------
