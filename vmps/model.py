@@ -268,49 +268,85 @@ def comparator_noise(env, common):
     return noise_mv * 1e-3
 
 
-def resolution(rungs):
+def amplitude_for(points, level):
+    """Tone amplitude at which a hold's table of (amplitude, held level) gives a held level.
+
+    The table is interpolated on log amplitude between its nonzero points, and extrapolated
+    from its end segments past them.
+    """
+    table = sorted((amplitude, held) for amplitude, held in points if amplitude > 0)
+    if len(table) < 2:
+        raise ModelError("a hold's table needs two nonzero amplitudes or more")
+    if any(b[1] >= a[1] for a, b in zip(table, table[1:])):
+        raise ModelError("a hold's held level does not fall as its drive rises")
+    k = next((k for k in range(len(table) - 2) if level >= table[k + 1][1]), len(table) - 2)
+    (low, above), (high, below) = table[k], table[k + 1]
+    return low * math.exp((level - above) / (below - above) * math.log(high / low))
+
+
+def resolution(decisions):
     """Trip point, half-width of the band without a decision about it, and the slowest
-    decision, from one held level's ladder: rung -> (decision at +rung, decision at -rung).
-    A decision counts where the flag rose before cmp_clk fell, whichever way it went; a
-    trip point past the ladder is taken at its last rung. None where nothing decides."""
-    points = sorted([(rung, pair[0]) for rung, pair in rungs.items()] +
-                    [(-rung, pair[1]) for rung, pair in rungs.items()], key=lambda item: item[0])
+    decision, from one held level's compares, each placed at the difference held as
+    cmp_clk rises. A decision counts where the flag rose before cmp_clk fell, whichever way
+    it went; a trip point past the held differences is taken at the outermost one. None
+    where nothing decides."""
+    points = sorted(((found.held, found) for found in decisions), key=lambda item: item[0])
     decided = [(difference, found) for difference, found in points
                if found.valid and found.decision < CLOCK]
     if not decided:
         return None
     lows = [difference for difference, found in decided if not found.out]
     highs = [difference for difference, found in decided if found.out]
-    edge = max(rungs)
     if lows and highs:
         trip = (max(lows) + min(highs)) / 2 if max(lows) < min(highs) else \
             sorted(lows + highs)[len(lows + highs) // 2]
     else:
-        trip = edge if lows else -edge
+        trip = points[-1][0] if lows else points[0][0]
     undecided = [abs(difference - trip) for difference, found in points
                  if not (found.valid and found.decision < CLOCK)]
     return trip, max(undecided, default=0.0), max(found.decision for _, found in decided)
 
 
-def comparator_parameters(env, levels):
-    """The comparator on the detector's floating holds, with the logic's clock phases:
-    trip point and resolution over the held levels, and its noise estimate."""
+def ladder(levels):
+    """Held levels of the ladder over the range of levels, and its (level, difference)
+    pairs, led by one that leaves out low."""
     low, high = min(levels), max(levels)
     points = [low + (high - low) * k / (RESOLVE_LEVELS - 1) for k in range(RESOLVE_LEVELS)]
     pairs = [(points[0], -cmp_decision.PRIME)]
     for level in points:
         for rung in RESOLVE_LADDER:
             pairs += [(level, rung), (level, -rung)]
+    return points, pairs
+
+
+def hold_amplitudes(pairs, tables):
+    """Tone amplitudes (hold A, hold B) that give each pair's held levels, from each hold's
+    own table of the detector's deck."""
+    return [(amplitude_for(tables["a"], level - difference / 2),
+             amplitude_for(tables["b"], level + difference / 2)) for level, difference in pairs]
+
+
+def comparator_parameters(env, levels, tables, dc_out):
+    """The comparator on the detector's floating holds, each set by the tone through the
+    detector's own chain, with the logic's clock phases: trip point and resolution over the
+    held levels, and its noise estimate."""
+    workdir = Path(env["SIGNOFF_DIR"])
+    points, pairs = ladder(levels)
+    tone = cmp_decision.Tone(hold_amplitudes(pairs, tables), dc_out)
     try:
-        found = cmp_decision.compares(env, pairs, name="cmp_resolve")[1:]
+        found = cmp_decision.compares(env, pairs, name="cmp_resolve", tone=tone)
     except MeasureError as error:
         raise ModelError(f"comparator ladder: {error}") from None
+    (workdir / "cmp_resolve_held.txt").write_text(
+        "# level_v asked_mv held_mv out valid decision_ns\n" + "".join(
+            f"{d.level:.4f} {d.difference * 1e3:.3f} {d.held * 1e3:.4f} {int(d.out)} {int(d.valid)} "
+            f"{d.decision * 1e9:.3f}\n" for d in found))
+
+    found = found[1:]
     width = 2 * len(RESOLVE_LADDER)
     table, trips = [], []
     for index, level in enumerate(points):
-        rows = found[index * width:(index + 1) * width]
-        rungs = {rung: rows[2 * k:2 * k + 2] for k, rung in enumerate(RESOLVE_LADDER)}
-        resolved = resolution(rungs)
+        resolved = resolution(found[index * width:(index + 1) * width])
         if resolved is None:
             table.append((level, NO_DECISION, CLOCK))
             continue
@@ -318,7 +354,7 @@ def comparator_parameters(env, levels):
         trips.append(trip)
         table.append((level, difference, decision))
     if not trips:
-        raise ModelError(f"the comparator decides at no held level from {low:.3f} to {high:.3f} V")
+        raise ModelError(f"the comparator decides at no held level from {points[0]:.3f} to {points[-1]:.3f} V")
     middle = points[len(points) // 2]
     decided = [decision for level, difference, decision in table if difference < NO_DECISION]
     return {"cmp_trip": sum(trips) / len(trips), "cmp_noise": comparator_noise(env, middle),
@@ -362,7 +398,8 @@ def characterise(env):
     # the held levels of the drives that the search compares, from 0.7 of the I-only drive up
     searched = [level for amplitude, level in records["det_held_a"] + records["det_held_b"]
                 if amplitude > 0.6 * drive]
-    records.update(comparator_parameters(env, searched))
+    records.update(comparator_parameters(
+        env, searched, {"a": records["det_held_a"], "b": records["det_held_b"]}, dc_out))
     records["drive"] = drive
     return records
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Comparator decisions on the detector's floating holds, with the calibration's clock phases."""
 
+import bisect
 import math
 import re
 import subprocess
@@ -11,16 +12,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from vmps import bench, measure                               # noqa: E402
+from vmps import bench, measure, timing                       # noqa: E402
 from vmps.measure import MeasureError                         # noqa: E402
 from vmps.trim import Shifter, trim_search                    # noqa: E402
 
 import det_slope                                              # noqa: E402
 
 NS = 1e-9
-CLOCK = 25 * NS
+# holds, reset and cmp_clk as the logic drives them
+LOGIC = timing.calibration_timing()
+CLOCK = LOGIC.clock
 WAKE = 2 * CLOCK
 EDGE = 80e-12
+LEAD = 1 * NS             # a tone's amplitude steps this far ahead of its hold, as in the detector's deck
 DIFFERENCE = 2e-3
 PRIME = 20e-3             # opposite difference ahead of a lone compare, so that out must switch
 POINTS = 5
@@ -28,46 +32,83 @@ SMALLEST_STOP = 0.05e-3   # the search for the smallest difference ends here
 SMALLEST_STEPS = 8
 REGENERATION = 0.1        # latch nodes apart by this fraction of vdd: the latch has committed
 
-DECK = """* cmp_decision: vmps_cmp on the detector's floating holds
+DECK = """* {name}: vmps_cmp on the detector's floating holds
 .include {header}
 .include {cells}
 .include {netlist}
 
-* SUPPLY
-Vdd vdd 0 {vdd}
-
-* DETECTOR HOLDS
-* The detector's gain stages are off, and a source on its filter node stands in for the
-* rectifier, so each hold takes an exact level. The hold switches, hold capacitors and
-* comparator are the cells' own, and the holds float while the comparator decides.
-Vrf rf 0 0
-Vdet vdet 0 0
-Ven en 0 0
-Xdet rf rf hold_a hold_b reset en va vb vdet vdd 0 vmps_det
-Vlevel xdet.filt 0 pwl({level})
-
-* CONTROL LINES
-Vhold_a hold_a_src 0 pwl({hold_a})
-Vhold_b hold_b_src 0 pwl({hold_b})
-Vreset reset_src 0 pwl({reset})
-Vclk clk_src 0 pwl({clock})
+* DETECTOR, COMPARATOR AND BIAS
+* Keep these first and in this order in every deck of the model, so that a sample's
+* detector and comparator draw the same mismatch in each.
+Xdet {inputs} hold_a hold_b reset en va vb vdet vdd 0 vmps_det
+Xcmp vb va clk out valid vdd 0 vmps_cmp
+{bias}
+* CONTROL LINES AND THE LOGIC'S INPUTS
 Xbha hold_a_src 0 0 vdd vdd hold_a sky130_fd_sc_hd__buf_2
 Xbhb hold_b_src 0 0 vdd vdd hold_b sky130_fd_sc_hd__buf_2
 Xbrs reset_src 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 Xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-
-* COMPARATOR AND THE LOGIC'S INPUTS
-Xcmp vb va clk out valid vdd 0 vmps_cmp
 Xbout out 0 0 vdd vdd out_q sky130_fd_sc_hd__buf_2
 Xbvalid valid 0 0 vdd vdd valid_q sky130_fd_sc_hd__buf_2
+Vhold_a hold_a_src 0 pwl({hold_a})
+Vhold_b hold_b_src 0 pwl({hold_b})
+Vreset reset_src 0 pwl({reset})
+Vclk clk_src 0 pwl({clock})
 
+* SUPPLY
+Vdd vdd 0 {vdd}
+{drive}
 .control
 set num_threads=1
-save v(va) v(vb) v(clk) v(out) v(valid) v(xcmp.op) v(xcmp.on)
+{setup}save v(va) v(vb) v(clk) v(out) v(valid) v(xcmp.op) v(xcmp.on)
 tran 5p {stop_ns:.2f}n 0 20p
 wrdata {name}.txt v(va) v(vb) v(clk) v(out) v(valid) v(xcmp.op) v(xcmp.on)
 .endc
 .end
+"""
+
+# DRIVES
+SOURCE_DRIVE = """
+* LEVEL SOURCE
+* The detector's gain stages are off, and a source on its filter node stands in for the
+* rectifier, so each hold takes an exact level.
+Vrf rf 0 0
+Vdet vdet 0 0
+Ven en 0 0
+Vlevel xdet.filt 0 pwl({level})
+"""
+
+TONE_BIAS = """Xbias iref vcm vsteer vbuf vdet vdd 0 vmps_bias
+Xbuf out_p out_n rfout_p rfout_n vbuf vdd 0 vmps_buf
+"""
+
+TONE_DRIVE = """
+* BIAS AND TONE
+* The loads' 100 ohm, the steering array's output capacitance and the output buffer load
+* the detector's input as in the detector's own deck. The level line holds each hold's
+* amplitude a side at out_p/out_n, scaled by the .ac ratio.
+Ven en 0 {vdd}
+Vref vdd_ref 0 {vdd}
+Iref vdd_ref iref 20u
+Ccm vcm 0 1p
+Rlp vdd rfout_p 50
+Rln vdd rfout_n 50
+Vscale scale 0 1
+Vlevel level 0 pwl({level})
+Bsp mid_p 0 v = {dc} + v(scale)*v(level)*sin(2*pi*{frequency}*time)
+Bsn mid_n 0 v = {dc} - v(scale)*v(level)*sin(2*pi*{frequency}*time)
+Vacp mid_p src_p dc 0 ac 1
+Vacn mid_n src_n dc 0 ac 1 180
+Rsp src_p out_p 100
+Rsn src_n out_n 100
+Cop out_p 0 130f
+Con out_n 0 130f
+"""
+
+TONE_SETUP = """ac lin 1 {frequency} {frequency}
+let ratio = abs(v(out_p) - v(out_n)) / 2
+let gain = 1 / ratio
+alter vscale dc = gain
 """
 
 
@@ -85,36 +126,46 @@ class Decision:
     kick_common: float        # change of the holds' mean over the same time, V
 
 
-def schedule(pairs, vdd):
-    """Hold A, hold B and a compare for each (level, difference), ten clocks a pair of compares.
+@dataclass(frozen=True)
+class Tone:
+    amplitudes: list          # (hold A, hold B) amplitude a side at out_p/out_n for each pair, V
+    dc: float                 # the shifter's output DC level, V
+
+
+def schedule(pairs, vdd, amplitudes=None):
+    """Hold A, hold B and a compare for each (level, difference), with the logic's phases.
 
     A hold opens with det_reset on a rising edge, the reset ends on the falling edge, the
-    hold closes on the falling edge of its second clock, and cmp_clk is high for the fifth
-    clock. The level source steps as its hold opens, as the codes do.
+    hold closes on the falling edge of its last clock, and cmp_clk is high for the clock
+    after hold B. The level line steps to each hold's level as its hold opens, as the codes
+    do. Given amplitudes, one (hold A, hold B) a pair, it carries the tone's amplitude
+    instead and steps LEAD ahead of the hold.
     """
     level, hold_a, hold_b, reset, clock = (det_slope.Line() for _ in range(5))
     time = WAKE
     edges = []
-    for mean, difference in pairs:
-        for hold, value in ((hold_a, mean - difference / 2), (hold_b, mean + difference / 2)):
-            level.set(time, value, EDGE)
+    for index, (mean, difference) in enumerate(pairs):
+        if amplitudes is None:
+            values, lead = (mean - difference / 2, mean + difference / 2), 0.0
+        else:
+            values, lead = amplitudes[index], LEAD
+        for hold, value in zip((hold_a, hold_b), values):
+            level.set(time - lead, value, EDGE)
             hold.set(time, vdd, EDGE)
             reset.set(time, vdd, EDGE)
-            reset.set(time + CLOCK / 2, 0, EDGE)
-            hold.set(time + 1.5 * CLOCK, 0, EDGE)
-            time += 2 * CLOCK
+            reset.set(time + LOGIC.reset, 0, EDGE)
+            hold.set(time + LOGIC.hold, 0, EDGE)
+            time += LOGIC.hold_period
         clock.set(time, vdd, EDGE)
-        clock.set(time + CLOCK, 0, EDGE)
+        clock.set(time + LOGIC.compare, 0, EDGE)
         edges.append(time)
-        time += CLOCK
+        time += LOGIC.compare
     lines = {"level": level, "hold_a": hold_a, "hold_b": hold_b, "reset": reset, "clock": clock}
     return {k: v.text() for k, v in lines.items()}, edges, time + CLOCK
 
 
 def crossing(times, values, threshold, start, stop, rising=True):
-    for k in range(1, len(times)):
-        if times[k] <= start:
-            continue
+    for k in range(max(1, bisect.bisect_right(times, start)), len(times)):
         if times[k - 1] >= stop:
             break
         a, b = values[k - 1], values[k]
@@ -124,22 +175,42 @@ def crossing(times, values, threshold, start, stop, rising=True):
 
 
 def value_at(times, values, time):
-    for k in range(1, len(times)):
-        if times[k] >= time:
-            span = times[k] - times[k - 1]
-            return values[k - 1] + (values[k] - values[k - 1]) * (time - times[k - 1]) / span if span else values[k]
-    raise MeasureError(f"waveform ends before {time:.3e} s")
+    k = max(1, bisect.bisect_left(times, time))
+    if k >= len(times):
+        raise MeasureError(f"waveform ends before {time:.3e} s")
+    span = times[k] - times[k - 1]
+    return values[k - 1] + (values[k] - values[k - 1]) * (time - times[k - 1]) / span if span else values[k]
 
 
-def compares(env, pairs, name="cmp_decision"):
-    """Run one deck over the (level, difference) pairs in order and read each decision."""
+def deck_text(env, pairs, name, tone=None):
+    """The deck of one run of compares, with its edges of cmp_clk."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines, edges, stop = schedule(pairs, vdd, None if tone is None else tone.amplitudes)
+    if tone is None:
+        parts = {"inputs": "rf rf", "bias": "", "setup": "",
+                 "drive": SOURCE_DRIVE.format(level=lines["level"])}
+    else:
+        frequency = f"{bench.FREQUENCY:g}"
+        parts = {"inputs": "out_p out_n", "bias": TONE_BIAS,
+                 "setup": TONE_SETUP.format(frequency=frequency),
+                 "drive": TONE_DRIVE.format(vdd=vdd, level=lines["level"], dc=f"{tone.dc:.4f}",
+                                            frequency=frequency)}
+    text = DECK.format(
+        header=env["SIGNOFF_HEADER"], cells=det_slope.STANDARD_CELLS, netlist=env["SIGNOFF_NETLIST"],
+        vdd=vdd, stop_ns=stop * 1e9, name=name, hold_a=lines["hold_a"], hold_b=lines["hold_b"],
+        reset=lines["reset"], clock=lines["clock"], **parts)
+    return text, edges
+
+
+def compares(env, pairs, name="cmp_decision", tone=None):
+    """Run one deck over the (level, difference) pairs in order and read each decision.
+    Given a Tone, the detector's own chain sets each hold, and the difference it holds can
+    differ from the one asked."""
     workdir = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    lines, edges, stop = schedule(pairs, vdd)
+    text, edges = deck_text(env, pairs, name, tone)
     deck = workdir / f"{name}.sp"
-    deck.write_text(DECK.format(
-        header=env["SIGNOFF_HEADER"], cells=det_slope.STANDARD_CELLS, netlist=env["SIGNOFF_NETLIST"],
-        vdd=vdd, stop_ns=stop * 1e9, name=name, **lines))
+    deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(text)
@@ -149,10 +220,11 @@ def compares(env, pairs, name="cmp_decision"):
 
     times, (va, vb, clk, out, valid, op, on) = measure.read_wrdata(workdir / f"{name}.txt", 7)
     half = vdd / 2
+    apart = [abs(p - n) for p, n in zip(op, on)]
     found = []
     for (mean, difference), edge in zip(pairs, edges):
-        sample = edge + CLOCK
-        rise = crossing(times, clk, half, edge - 1 * NS, edge + CLOCK / 2)
+        sample = edge + LOGIC.compare
+        rise = crossing(times, clk, half, edge - 1 * NS, edge + LOGIC.compare / 2)
         if rise is None:
             raise MeasureError(f"cmp_clk does not rise near {edge * 1e9:.1f} ns")
         before = rise - 0.2 * NS
@@ -169,13 +241,13 @@ def compares(env, pairs, name="cmp_decision"):
             settled = None if switched is None else max(settled, switched)
         decision = math.inf if settled is None else settled - rise
 
-        apart = [abs(p - n) for p, n in zip(op, on)]
         commit = crossing(times, apart, REGENERATION * vdd, rise, sample)
         probe = commit if commit is not None else sample
         kick = value_at(times, vb, probe) - value_at(times, va, probe) - held
         kick_common = (value_at(times, vb, probe) + value_at(times, va, probe)) / 2 - common
 
-        right = out_value == (difference > 0)
+        # a tone-set hold can hold a small difference of the other sign
+        right = out_value == ((difference if tone is None else held) > 0)
         found.append(Decision(level=mean, difference=difference, held=held,
                               decided=valid_value and right and decision < sample - rise,
                               out=out_value, valid=valid_value, decision=decision,
@@ -214,10 +286,10 @@ def detector_range(env):
         level.set(time - 1 * NS, amplitudes[code])
         reset.set(time, vdd)
         hold.set(time, vdd)
-        reset.set(time + CLOCK / 2, 0)
-        hold.set(time + 1.5 * CLOCK, 0)
-        windows[code] = time + 1.5 * CLOCK
-        time += 2 * CLOCK
+        reset.set(time + LOGIC.reset, 0)
+        hold.set(time + LOGIC.hold, 0)
+        windows[code] = time + LOGIC.hold
+        time += LOGIC.hold_period
     stop = time + 2 * NS
     lines = {"level": level, "hold_a": hold_a, "hold_b": hold_b, "reset": reset,
              "en": enable, "clock": clock}
