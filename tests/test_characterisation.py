@@ -127,17 +127,19 @@ def test_parameter_file_bad_comparator_or_coarse_fails(change, message):
 
 
 class Decision:
-    def __init__(self, valid, out, decision=5e-9):
+    def __init__(self, held, valid, out, decision=5e-9):
+        self.held = held
         self.valid = valid
         self.out = out
         self.decision = decision
 
 
-def ladder(trip, band):
-    """Decisions of an ideal comparator on the ladder: a flag where the difference lies
-    the band or more from the trip point, and out high above it."""
-    return {rung: [Decision(abs(rung - trip) >= band, rung > trip),
-                   Decision(abs(-rung - trip) >= band, -rung > trip)] for rung in model.RESOLVE_LADDER}
+def ladder(trip, band, shift=0.0):
+    """Decisions of an ideal comparator on the ladder, each rung in both signs and held
+    shifted by shift: a flag where the held difference lies the band or more from the trip
+    point, and out high above it."""
+    helds = [sign * rung + shift for rung in model.RESOLVE_LADDER for sign in (1, -1)]
+    return [Decision(held, abs(held - trip) >= band, held > trip) for held in helds]
 
 
 def test_resolution_known_answer():
@@ -161,20 +163,98 @@ def test_resolution_offset_past_the_ladder_still_decides():
 
 
 def test_resolution_takes_the_slowest_decision():
-    rungs = ladder(0.0, 0.01e-3)
-    rungs[0.5e-3][1].decision = 9e-9
-    assert model.resolution(rungs)[2] == pytest.approx(9e-9)
+    decisions = ladder(0.0, 0.01e-3)
+    decisions[7].decision = 9e-9
+    assert model.resolution(decisions)[2] == pytest.approx(9e-9)
 
 
 def test_resolution_late_flag_is_no_decision():
-    rungs = ladder(0.0, 0.01e-3)
-    rungs[2e-3][0].decision = 30e-9
-    assert model.resolution(rungs)[1] == pytest.approx(2e-3)
+    decisions = ladder(0.0, 0.01e-3)
+    late = next(found for found in decisions if found.held == pytest.approx(2e-3))
+    late.decision = 30e-9
+    assert model.resolution(decisions)[1] == pytest.approx(2e-3)
 
 
 def test_resolution_without_any_decision():
-    rungs = {rung: [Decision(False, False), Decision(False, False)] for rung in model.RESOLVE_LADDER}
-    assert model.resolution(rungs) is None
+    decisions = [Decision(held, False, False) for held in (-1e-3, 1e-3)]
+    assert model.resolution(decisions) is None
+
+
+def test_resolution_reads_the_held_differences():
+    # Every hold lands 0.3 mV above the asked difference, so a comparator that trips at
+    # +0.45 mV held switches between the rungs asked at +0.1 and +0.2 mV.
+    trip, band, _ = model.resolution(ladder(0.45e-3, 0.01e-3, shift=0.3e-3))
+    assert trip == pytest.approx(0.45e-3)
+    assert band == 0.0
+
+
+def test_resolution_in_the_order_held_not_asked():
+    # the asked +0.05 and -0.1 mV rungs held at -0.02 and +0.07 mV
+    helds = [-0.02e-3, -0.08e-3, 0.07e-3, 0.12e-3, 0.26e-3, -0.15e-3, 0.45e-3, -0.55e-3]
+    decisions = [Decision(held, True, held > 0.1e-3) for held in helds]
+    trip, band, _ = model.resolution(decisions)
+    assert trip == pytest.approx(0.095e-3) and band == 0.0
+
+
+def test_resolution_band_about_the_held_trip():
+    trip, band, _ = model.resolution(ladder(0.0, 0.15e-3, shift=-0.2e-3))
+    # the last decided points each way are held at -0.15 and +0.3 mV, and the undecided
+    # ones at -0.1 and 0 mV
+    assert trip == pytest.approx(0.075e-3)
+    assert band == pytest.approx(0.175e-3)
+
+
+# AMPLITUDE CHOICE
+
+TABLE = [(0.0, 1.40), (0.06, 0.90), (0.08, 0.85), (0.10, 0.82), (0.12, 0.80)]
+
+
+@pytest.mark.parametrize("amplitude, level", TABLE[1:])
+def test_amplitude_at_a_table_point(amplitude, level):
+    assert model.amplitude_for(TABLE, level) == pytest.approx(amplitude, rel=1e-12)
+
+
+def test_amplitude_interpolates_on_log_amplitude():
+    # a third of the way down from 0.85 to 0.82 V is a third of the way on log amplitude
+    expected = 0.08 * (0.10 / 0.08) ** (1 / 3)
+    assert model.amplitude_for(TABLE, 0.84) == pytest.approx(expected, rel=1e-12)
+
+
+def test_amplitude_of_a_log_linear_detector_is_exact():
+    slope = 0.035 / math.log(10 ** (1 / 20))          # 35 mV/dB
+    table = [(0.0, 1.4)] + [(a, 1.0 - slope * math.log(a / 0.08)) for a in (0.056, 0.072, 0.088, 0.104)]
+    for amplitude in (0.06, 0.0801, 0.0802, 0.1):
+        level = 1.0 - slope * math.log(amplitude / 0.08)
+        assert model.amplitude_for(table, level) == pytest.approx(amplitude, rel=1e-12)
+
+
+def test_amplitude_past_the_ends_extends_the_end_segments():
+    above = model.amplitude_for(TABLE, 0.91)
+    assert above == pytest.approx(0.06 * (0.08 / 0.06) ** (-0.01 / 0.05), rel=1e-12)
+    below = model.amplitude_for(TABLE, 0.79)
+    assert below == pytest.approx(0.12 * (0.12 / 0.10) ** (0.01 / 0.02), rel=1e-12)
+
+
+def test_amplitude_of_a_table_that_does_not_fall_fails():
+    with pytest.raises(model.ModelError, match="fall"):
+        model.amplitude_for([(0.0, 1.4), (0.06, 0.9), (0.08, 0.9)], 0.9)
+    with pytest.raises(model.ModelError, match="two"):
+        model.amplitude_for([(0.0, 1.4), (0.06, 0.9)], 0.9)
+
+
+def test_hold_amplitudes_give_each_hold_its_own_level():
+    tables = {"a": TABLE, "b": [(amplitude, level + 0.002) for amplitude, level in TABLE]}
+    (a, b), = model.hold_amplitudes([(0.851, 0.002)], tables)
+    # hold A asks 0.850 V and hold B 0.852 V, which its own table gives at 0.08
+    assert a == pytest.approx(0.08) and b == pytest.approx(0.08)
+
+
+def test_ladder_pairs_span_the_levels():
+    points, pairs = model.ladder([0.9, 0.8, 0.85])
+    assert points == pytest.approx([0.8, 0.85, 0.9])
+    assert pairs[0] == (0.8, -model.cmp_decision.PRIME)
+    assert len(pairs) == 1 + model.RESOLVE_LEVELS * 2 * len(model.RESOLVE_LADDER)
+    assert pairs[1:3] == [(0.8, 0.05e-3), (0.8, -0.05e-3)]
 
 
 def test_parameter_file_short_table_fails():
