@@ -338,9 +338,9 @@ def comparator_parameters(env, levels, tables, dc_out):
     except MeasureError as error:
         raise ModelError(f"comparator ladder: {error}") from None
     (workdir / "cmp_resolve_held.txt").write_text(
-        "# level_v asked_mv held_mv out valid decision_ns\n" + "".join(
-            f"{d.level:.4f} {d.difference * 1e3:.3f} {d.held * 1e3:.4f} {int(d.out)} {int(d.valid)} "
-            f"{d.decision * 1e9:.3f}\n" for d in found))
+        "# level_v common_v asked_mv held_mv out valid decision_ns\n" + "".join(
+            f"{d.level:.4f} {d.common:.4f} {d.difference * 1e3:.3f} {d.held * 1e3:.4f} {int(d.out)} "
+            f"{int(d.valid)} {d.decision * 1e9:.3f}\n" for d in found))
 
     found = found[1:]
     width = 2 * len(RESOLVE_LADDER)

@@ -114,9 +114,10 @@ alter vscale dc = gain
 
 @dataclass
 class Decision:
-    level: float              # mean of the two held levels, V
+    level: float              # mean of the two held levels asked for, V
     difference: float         # vb - va asked for, V
     held: float               # vb - va on the holds just before cmp_clk rises, V
+    common: float             # mean of the holds at the same time, V
     decided: bool             # valid high and out right at the sampling edge
     out: bool                 # out at the sampling edge
     valid: bool               # valid at the sampling edge
@@ -248,7 +249,7 @@ def compares(env, pairs, name="cmp_decision", tone=None):
 
         # a tone-set hold can hold a small difference of the other sign
         right = out_value == ((difference if tone is None else held) > 0)
-        found.append(Decision(level=mean, difference=difference, held=held,
+        found.append(Decision(level=mean, difference=difference, held=held, common=common,
                               decided=valid_value and right and decision < sample - rise,
                               out=out_value, valid=valid_value, decision=decision,
                               margin=sample - rise - decision, kick=kick, kick_common=kick_common))
