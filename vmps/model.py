@@ -414,9 +414,11 @@ def parameter_text(records):
              "# det_a, det_b: final levels, from which det_reset and det_tau give the transistors'"
              f" level after {RESET * 1e9:g} ns of reset and {TRACK * 1e9:g} ns of tracking",
              "# cmp_resolve: held level, half-width of the band about the trip point where the comparator"
-             " on the floating holds gives no decision within cmp_clk's high phase (a ladder of "
+             " on the floating holds gives no decision within cmp_clk's high phase (from the differences"
+             " held on a ladder of "
              + ", ".join(f"{rung * 1e3:g}" for rung in RESOLVE_LADDER)
-             + f" mV), and the decision time there; {NO_DECISION:g} V where no rung decides"]
+             + f" mV set through the rectifier), and the decision time there; {NO_DECISION:g} V"
+             " where no rung decides"]
     for trim in ("rs1", "rc"):
         for code, h_i, h_q in records[f"qaf_{trim}"]:
             lines.append(f"qaf_{trim} {code} " + " ".join(number(v) for v in (h_i.real, h_i.imag, h_q.real, h_q.imag)))
