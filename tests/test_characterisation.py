@@ -204,42 +204,9 @@ def test_resolution_band_about_the_held_trip():
     assert band == pytest.approx(0.175e-3)
 
 
-# AMPLITUDE CHOICE
+# LADDER
 
 TABLE = [(0.0, 1.40), (0.06, 0.90), (0.08, 0.85), (0.10, 0.82), (0.12, 0.80)]
-
-
-@pytest.mark.parametrize("amplitude, level", TABLE[1:])
-def test_amplitude_at_a_table_point(amplitude, level):
-    assert model.amplitude_for(TABLE, level) == pytest.approx(amplitude, rel=1e-12)
-
-
-def test_amplitude_interpolates_on_log_amplitude():
-    # a third of the way down from 0.85 to 0.82 V is a third of the way on log amplitude
-    expected = 0.08 * (0.10 / 0.08) ** (1 / 3)
-    assert model.amplitude_for(TABLE, 0.84) == pytest.approx(expected, rel=1e-12)
-
-
-def test_amplitude_of_a_log_linear_detector_is_exact():
-    slope = 0.035 / math.log(10 ** (1 / 20))          # 35 mV/dB
-    table = [(0.0, 1.4)] + [(a, 1.0 - slope * math.log(a / 0.08)) for a in (0.056, 0.072, 0.088, 0.104)]
-    for amplitude in (0.06, 0.0801, 0.0802, 0.1):
-        level = 1.0 - slope * math.log(amplitude / 0.08)
-        assert model.amplitude_for(table, level) == pytest.approx(amplitude, rel=1e-12)
-
-
-def test_amplitude_past_the_ends_extends_the_end_segments():
-    above = model.amplitude_for(TABLE, 0.91)
-    assert above == pytest.approx(0.06 * (0.08 / 0.06) ** (-0.01 / 0.05), rel=1e-12)
-    below = model.amplitude_for(TABLE, 0.79)
-    assert below == pytest.approx(0.12 * (0.12 / 0.10) ** (0.01 / 0.02), rel=1e-12)
-
-
-def test_amplitude_of_a_table_that_does_not_fall_fails():
-    with pytest.raises(model.ModelError, match="fall"):
-        model.amplitude_for([(0.0, 1.4), (0.06, 0.9), (0.08, 0.9)], 0.9)
-    with pytest.raises(model.ModelError, match="two"):
-        model.amplitude_for([(0.0, 1.4), (0.06, 0.9)], 0.9)
 
 
 def test_hold_amplitudes_give_each_hold_its_own_level():

@@ -1,9 +1,12 @@
 import importlib.util
+import math
 import re
 import sys
 from pathlib import Path
 
 import pytest
+
+from vmps.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
@@ -69,3 +72,91 @@ def test_source_deck_keeps_the_gain_stages_off():
     text, _ = cmp_decision.deck_text(ENV, PAIRS, "cmp_decision")
     assert instances(text)[:2] == ["Xdet", "Xcmp"] and "Xbias" not in text
     assert "Vlevel xdet.filt 0 pwl(" in text and re.search(r"^Ven en 0 0$", text, re.M)
+
+
+# AMPLITUDE CHOICE
+
+TABLE = [(0.0, 1.40), (0.06, 0.90), (0.08, 0.85), (0.10, 0.82), (0.12, 0.80)]
+
+
+@pytest.mark.parametrize("amplitude, level", TABLE[1:])
+def test_amplitude_at_a_table_point(amplitude, level):
+    assert cmp_decision.amplitude_for(TABLE, level) == pytest.approx(amplitude, rel=1e-12)
+
+
+def test_amplitude_interpolates_on_log_amplitude():
+    # a third of the way down from 0.85 to 0.82 V is a third of the way on log amplitude
+    expected = 0.08 * (0.10 / 0.08) ** (1 / 3)
+    assert cmp_decision.amplitude_for(TABLE, 0.84) == pytest.approx(expected, rel=1e-12)
+
+
+def test_amplitude_of_a_log_linear_detector_is_exact():
+    slope = 0.035 / math.log(10 ** (1 / 20))          # 35 mV/dB
+    table = [(0.0, 1.4)] + [(a, 1.0 - slope * math.log(a / 0.08)) for a in (0.056, 0.072, 0.088, 0.104)]
+    for amplitude in (0.06, 0.0801, 0.0802, 0.1):
+        level = 1.0 - slope * math.log(amplitude / 0.08)
+        assert cmp_decision.amplitude_for(table, level) == pytest.approx(amplitude, rel=1e-12)
+
+
+def test_amplitude_past_the_ends_extends_the_end_segments():
+    above = cmp_decision.amplitude_for(TABLE, 0.91)
+    assert above == pytest.approx(0.06 * (0.08 / 0.06) ** (-0.01 / 0.05), rel=1e-12)
+    below = cmp_decision.amplitude_for(TABLE, 0.79)
+    assert below == pytest.approx(0.12 * (0.12 / 0.10) ** (0.01 / 0.02), rel=1e-12)
+
+
+def test_amplitude_of_a_table_that_does_not_fall_fails():
+    with pytest.raises(MeasureError, match="fall"):
+        cmp_decision.amplitude_for([(0.0, 1.4), (0.06, 0.9), (0.08, 0.9)], 0.9)
+    with pytest.raises(MeasureError, match="two"):
+        cmp_decision.amplitude_for([(0.0, 1.4), (0.06, 0.9)], 0.9)
+
+
+def test_hold_amplitudes_take_each_hold_from_its_own_table():
+    tables = {"a": TABLE, "b": [(amplitude, level - 0.03) for amplitude, level in TABLE]}
+    assert cmp_decision.hold_amplitudes([(0.85, 0.82)], tables) == [pytest.approx((0.08, 0.08))]
+
+
+# CORRECTION RUN
+
+SLOPE = 0.035 / math.log(10 ** (1 / 20))       # 35 mV/dB
+
+
+def detector(amplitude):
+    return 1.0 - SLOPE * math.log(amplitude / 0.08)
+
+
+def fake_compares(offsets):
+    """compares() of a detector that holds each side's offset above its table, which
+    changes from one run to the next as the offsets list gives them."""
+    runs = iter(offsets)
+
+    def run(env, pairs, name="cmp_decision", tone=None):
+        offset_a, offset_b = next(runs)
+        found = []
+        for (level, difference), (amplitude_a, amplitude_b) in zip(pairs, tone.amplitudes):
+            va, vb = detector(amplitude_a) + offset_a, detector(amplitude_b) + offset_b
+            found.append(cmp_decision.Decision(
+                level=level, difference=difference, held=vb - va, common=(va + vb) / 2, decided=True,
+                out=vb > va, valid=True, decision=1e-9, margin=24e-9, kick=0.0, kick_common=0.0))
+        return found
+    return run
+
+
+def log_linear_tables():
+    return {side: [(0.0, 1.7)] + [(a, detector(a)) for a in (0.06, 0.07, 0.09, 0.1)] for side in ("a", "b")}
+
+
+def test_correction_run_sets_the_asked_difference(monkeypatch):
+    monkeypatch.setattr(cmp_decision, "compares", fake_compares([(0.003, -0.002)] * 2))
+    pairs = [(1.0, -0.02), (0.99, 0.002), (1.01, -0.002)]
+    found = cmp_decision.tone_compares({}, pairs, log_linear_tables(), 0.9)
+    # the first run held 5 mV too little, the second holds what was asked
+    assert [d.held for d in found] == pytest.approx([d for _, d in pairs], abs=1e-9)
+    assert [d.common for d in found] == pytest.approx([level for level, _ in pairs], abs=1e-9)
+
+
+def test_correction_run_that_misses_fails(monkeypatch):
+    monkeypatch.setattr(cmp_decision, "compares", fake_compares([(0.003, -0.002), (0.0, 0.0003)]))
+    with pytest.raises(MeasureError, match="after the correction"):
+        cmp_decision.tone_compares({}, [(1.0, -0.02), (0.99, 0.002)], log_linear_tables(), 0.9)

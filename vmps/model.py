@@ -268,22 +268,6 @@ def comparator_noise(env, common):
     return noise_mv * 1e-3
 
 
-def amplitude_for(points, level):
-    """Tone amplitude at which a hold's table of (amplitude, held level) gives a held level.
-
-    The table is interpolated on log amplitude between its nonzero points, and extrapolated
-    from its end segments past them.
-    """
-    table = sorted((amplitude, held) for amplitude, held in points if amplitude > 0)
-    if len(table) < 2:
-        raise ModelError("a hold's table needs two nonzero amplitudes or more")
-    if any(b[1] >= a[1] for a, b in zip(table, table[1:])):
-        raise ModelError("a hold's held level does not fall as its drive rises")
-    k = next((k for k in range(len(table) - 2) if level >= table[k + 1][1]), len(table) - 2)
-    (low, above), (high, below) = table[k], table[k + 1]
-    return low * math.exp((level - above) / (below - above) * math.log(high / low))
-
-
 def resolution(decisions):
     """Trip point, half-width of the band without a decision about it, and the slowest
     decision, from one held level's compares, each placed at the difference held as
@@ -322,8 +306,8 @@ def ladder(levels):
 def hold_amplitudes(pairs, tables):
     """Tone amplitudes (hold A, hold B) that give each pair's held levels, from each hold's
     own table of the detector's deck."""
-    return [(amplitude_for(tables["a"], level - difference / 2),
-             amplitude_for(tables["b"], level + difference / 2)) for level, difference in pairs]
+    targets = [(level - difference / 2, level + difference / 2) for level, difference in pairs]
+    return cmp_decision.hold_amplitudes(targets, tables)
 
 
 def comparator_parameters(env, levels, tables, dc_out):
@@ -332,8 +316,8 @@ def comparator_parameters(env, levels, tables, dc_out):
     held levels, and its noise estimate."""
     workdir = Path(env["SIGNOFF_DIR"])
     points, pairs = ladder(levels)
-    tone = cmp_decision.Tone(hold_amplitudes(pairs, tables), dc_out)
     try:
+        tone = cmp_decision.Tone(hold_amplitudes(pairs, tables), dc_out)
         found = cmp_decision.compares(env, pairs, name="cmp_resolve", tone=tone)
     except MeasureError as error:
         raise ModelError(f"comparator ladder: {error}") from None

@@ -28,6 +28,9 @@ LEAD = 1 * NS             # a tone's amplitude steps this far ahead of its hold,
 DIFFERENCE = 2e-3
 PRIME = 20e-3             # opposite difference ahead of a lone compare, so that out must switch
 POINTS = 5
+TABLE_POINTS = 4          # drives of each hold's table, from 0.5 dB below the lower drive to 0.5 dB above the higher
+TABLE_SPAN_DB = 0.5
+TOLERANCE = 0.1e-3        # the held difference after the correction is within this of the one asked
 SMALLEST_STOP = 0.05e-3   # the search for the smallest difference ends here
 SMALLEST_STEPS = 8
 REGENERATION = 0.1        # latch nodes apart by this fraction of vdd: the latch has committed
@@ -131,6 +134,27 @@ class Decision:
 class Tone:
     amplitudes: list          # (hold A, hold B) amplitude a side at out_p/out_n for each pair, V
     dc: float                 # the shifter's output DC level, V
+
+
+def amplitude_for(points, level):
+    """Tone amplitude at which a hold's table of (amplitude, held level) gives a held level.
+
+    The table is interpolated on log amplitude between its nonzero points, and extrapolated
+    from its end segments past them.
+    """
+    table = sorted((amplitude, held) for amplitude, held in points if amplitude > 0)
+    if len(table) < 2:
+        raise MeasureError("a hold's table needs two nonzero amplitudes or more")
+    if any(b[1] >= a[1] for a, b in zip(table, table[1:])):
+        raise MeasureError("a hold's held level does not fall as its drive rises")
+    k = next((k for k in range(len(table) - 2) if level >= table[k + 1][1]), len(table) - 2)
+    (low, above), (high, below) = table[k], table[k + 1]
+    return low * math.exp((level - above) / (below - above) * math.log(high / low))
+
+
+def hold_amplitudes(targets, tables):
+    """Tone amplitudes (hold A, hold B) for each pair of held levels asked, from each hold's own table."""
+    return [(amplitude_for(tables["a"], a), amplitude_for(tables["b"], b)) for a, b in targets]
 
 
 def schedule(pairs, vdd, amplitudes=None):
@@ -269,7 +293,9 @@ def both_signs(env, level, difference, name):
 
 
 def detector_range(env):
-    """Held levels that the detector gives at the I-only and sum drives, with the logic's phases."""
+    """Held levels that the detector gives at the I-only and sum drives, with the logic's
+    phases, each hold's table of held level against drive from a little below both to a
+    little above, and the shifter's output DC level."""
     workdir = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     shifter = Shifter(env, name="drive")
@@ -279,20 +305,27 @@ def detector_range(env):
     finally:
         shifter.close()
 
+    low, high = sorted((amplitudes["single_i"], amplitudes["pair_sum"]))
+    first, last = low * 10 ** (-TABLE_SPAN_DB / 20), high * 10 ** (TABLE_SPAN_DB / 20)
+    drives = [first * (last / first) ** (k / (TABLE_POINTS - 1)) for k in range(TABLE_POINTS)]
+    holds = [("a", amplitudes["single_i"]), ("b", amplitudes["pair_sum"])]
+    holds += [(side, drive) for drive in drives for side in ("a", "b")]
+
     level, hold_a, hold_b, reset, enable, clock = (det_slope.Line() for _ in range(6))
+    lines = {"a": hold_a, "b": hold_b}
     enable.set(0.0, vdd)
     time = det_slope.WAKE
-    windows = {}
-    for hold, code in ((hold_a, "single_i"), (hold_b, "pair_sum")):
-        level.set(time - 1 * NS, amplitudes[code])
+    closes = []
+    for side, drive in holds:
+        level.set(time - LEAD, drive)
         reset.set(time, vdd)
-        hold.set(time, vdd)
+        lines[side].set(time, vdd)
         reset.set(time + LOGIC.reset, 0)
-        hold.set(time + LOGIC.hold, 0)
-        windows[code] = time + LOGIC.hold
+        lines[side].set(time + LOGIC.hold, 0)
+        closes.append(time + LOGIC.hold)
         time += LOGIC.hold_period
     stop = time + 2 * NS
-    lines = {"level": level, "hold_a": hold_a, "hold_b": hold_b, "reset": reset,
+    texts = {"level": level, "hold_a": hold_a, "hold_b": hold_b, "reset": reset,
              "en": enable, "clock": clock}
     transient = (f"save v(va) v(vb)\ntran 5p {stop * 1e9:.1f}n 0 10p\n"
                  "wrdata det_range.txt v(va) v(vb)\n")
@@ -300,7 +333,7 @@ def detector_range(env):
     deck.write_text(det_slope.DECK.format(
         header=env["SIGNOFF_HEADER"], cells=det_slope.STANDARD_CELLS, netlist=env["SIGNOFF_NETLIST"],
         vdd=vdd, dc=f"{dc_out:.4f}", frequency=f"{bench.FREQUENCY:g}", transient=transient,
-        **{k: v.text() for k, v in lines.items()}))
+        **{k: v.text() for k, v in texts.items()}))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (workdir / "det_range.log").write_text(text)
@@ -308,14 +341,37 @@ def detector_range(env):
     if result.returncode or failed:
         raise MeasureError(f"det_range: transient failed: {failed[0] if failed else result.returncode}")
     times, (va, vb) = measure.read_wrdata(workdir / "det_range.txt", 2)
+
     # the hold has closed; the level a clock after stands for the held one
-    single = det_slope.cycle_mean(times, va, windows["single_i"] + 1 * NS + det_slope.PERIOD)
-    summed = det_slope.cycle_mean(times, vb, windows["pair_sum"] + 1 * NS + det_slope.PERIOD)
-    return single, summed
+    waves = {"a": va, "b": vb}
+    held = [det_slope.cycle_mean(times, waves[side], close + 1 * NS + det_slope.PERIOD)
+            for (side, _), close in zip(holds, closes)]
+    tables = {"a": [], "b": []}
+    for (side, drive), level in list(zip(holds, held))[2:]:
+        tables[side].append((drive, level))
+    return held[0], held[1], tables, dc_out
+
+
+def tone_compares(env, pairs, tables, dc_out):
+    """Compares with each hold set by the tone, after a first run whose held levels correct
+    each hold's target by its own error."""
+    targets = [(level - difference / 2, level + difference / 2) for level, difference in pairs]
+    first = compares(env, pairs, name="cmp_decision_first",
+                     tone=Tone(hold_amplitudes(targets, tables), dc_out))
+    corrected = [(2 * a - (found.common - found.held / 2), 2 * b - (found.common + found.held / 2))
+                 for (a, b), found in zip(targets, first)]
+    found = compares(env, pairs, tone=Tone(hold_amplitudes(corrected, tables), dc_out))
+    worst = max(found[1:], key=lambda d: abs(d.held - d.difference))
+    if abs(worst.held - worst.difference) > TOLERANCE:
+        raise MeasureError(f"{worst.difference * 1e3:.3f} mV asked at {worst.level:.4f} V held "
+                           f"{worst.held * 1e3:.3f} mV after the correction")
+    return found
 
 
 def smallest(env, level):
-    """Smallest difference, on a log scale from 2 mV down, that decides both signs in time."""
+    """Smallest difference, on a log scale from 2 mV down, that decides both signs in time.
+    The source on the filter node sets each difference exactly, which the tone would need a
+    correction run at every step to do."""
     high, low = DIFFERENCE, SMALLEST_STOP
     if not all(d.decided for d in both_signs(env, level, high, "cmp_smallest")):
         return math.inf
@@ -333,13 +389,13 @@ def smallest(env, level):
 def main():
     env = bench.signoff_env()
     try:
-        single, summed = detector_range(env)
+        single, summed, tables, dc_out = detector_range(env)
         low, high = min(single, summed), max(single, summed)
         levels = [low + (high - low) * k / (POINTS - 1) for k in range(POINTS)]
         pairs = [(levels[0], -PRIME)]
         for level in levels:
             pairs += [(level, DIFFERENCE), (level, -DIFFERENCE)]
-        decisions = compares(env, pairs)[1:]
+        decisions = tone_compares(env, pairs, tables, dc_out)[1:]
         by_level = [decisions[2 * k:2 * k + 2] for k in range(POINTS)]
         for level, (positive, negative) in zip(levels, by_level):
             print(f"level {level:.4f} V: decision {positive.decision * 1e9:.2f} ns and "
