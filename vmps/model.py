@@ -329,8 +329,14 @@ def comparator_parameters(env, levels, tables, dc_out):
     found = found[1:]
     width = 2 * len(RESOLVE_LADDER)
     table, trips = [], []
-    for index, level in enumerate(points):
-        resolved = resolution(found[index * width:(index + 1) * width])
+    # Each level is the mean that its holds reached as cmp_clk rose, not the one asked,
+    # because the amplitudes come from a table read in the detector's own deck.
+    means = []
+    for index in range(len(points)):
+        rows = found[index * width:(index + 1) * width]
+        level = sum(d.common for d in rows) / len(rows)
+        means.append(level)
+        resolved = resolution(rows)
         if resolved is None:
             table.append((level, NO_DECISION, CLOCK))
             continue
@@ -338,8 +344,8 @@ def comparator_parameters(env, levels, tables, dc_out):
         trips.append(trip)
         table.append((level, difference, decision))
     if not trips:
-        raise ModelError(f"the comparator decides at no held level from {points[0]:.3f} to {points[-1]:.3f} V")
-    middle = points[len(points) // 2]
+        raise ModelError(f"the comparator decides at no held level from {means[0]:.3f} to {means[-1]:.3f} V")
+    middle = means[len(means) // 2]
     decided = [decision for level, difference, decision in table if difference < NO_DECISION]
     return {"cmp_trip": sum(trips) / len(trips), "cmp_noise": comparator_noise(env, middle),
             "cmp_common": middle, "cmp_decision": max(decided), "cmp_resolve": table}
