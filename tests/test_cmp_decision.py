@@ -126,16 +126,17 @@ def detector(amplitude):
     return 1.0 - SLOPE * math.log(amplitude / 0.08)
 
 
-def fake_compares(offsets):
-    """compares() of a detector that holds each side's offset above its table, which
-    changes from one run to the next as the offsets list gives them."""
+def fake_compares(offsets, gain=1.0):
+    """compares() of a detector whose slope is gain times its table's and which holds each
+    side's offset above it, the offsets changing from one run to the next as given."""
     runs = iter(offsets)
 
     def run(env, pairs, name="cmp_decision", tone=None):
         offset_a, offset_b = next(runs)
         found = []
         for (level, difference), (amplitude_a, amplitude_b) in zip(pairs, tone.amplitudes):
-            va, vb = detector(amplitude_a) + offset_a, detector(amplitude_b) + offset_b
+            va = 1.0 + gain * (detector(amplitude_a) - 1.0) + offset_a
+            vb = 1.0 + gain * (detector(amplitude_b) - 1.0) + offset_b
             found.append(cmp_decision.Decision(
                 level=level, difference=difference, held=vb - va, common=(va + vb) / 2, decided=True,
                 out=vb > va, valid=True, decision=1e-9, margin=24e-9, kick=0.0, kick_common=0.0))
@@ -147,16 +148,34 @@ def log_linear_tables():
     return {side: [(0.0, 1.7)] + [(a, detector(a)) for a in (0.06, 0.07, 0.09, 0.1)] for side in ("a", "b")}
 
 
+PAIRS_BOTH_SIGNS = [(1.0, -0.02), (0.99, 0.002), (0.99, -0.002), (1.01, 0.002), (1.01, -0.002)]
+
+
 def test_correction_run_sets_the_asked_difference(monkeypatch):
     monkeypatch.setattr(cmp_decision, "compares", fake_compares([(0.003, -0.002)] * 2))
-    pairs = [(1.0, -0.02), (0.99, 0.002), (1.01, -0.002)]
-    found = cmp_decision.tone_compares({}, pairs, log_linear_tables(), 0.9)
+    found = cmp_decision.tone_compares({}, PAIRS_BOTH_SIGNS, log_linear_tables(), 0.9)
     # the first run held 5 mV too little, the second holds what was asked
-    assert [d.held for d in found] == pytest.approx([d for _, d in pairs], abs=1e-9)
-    assert [d.common for d in found] == pytest.approx([level for level, _ in pairs], abs=1e-9)
+    assert [d.held for d in found] == pytest.approx([d for _, d in PAIRS_BOTH_SIGNS], abs=1e-9)
+    assert [d.common for d in found] == pytest.approx([level for level, _ in PAIRS_BOTH_SIGNS], abs=1e-9)
+
+
+def test_correction_run_with_a_steeper_detector(monkeypatch):
+    # 1.5 times the table's slope: the opposite pairs give the gain, and the differences
+    # land on the asked ones although the levels do not
+    monkeypatch.setattr(cmp_decision, "compares", fake_compares([(0.003, -0.002)] * 2, gain=1.5))
+    found = cmp_decision.tone_compares({}, PAIRS_BOTH_SIGNS, log_linear_tables(), 0.9)
+    assert [d.held for d in found[1:]] == pytest.approx([d for _, d in PAIRS_BOTH_SIGNS[1:]], abs=1e-9)
+
+
+def test_correction_without_an_opposite_pair_moves_back_its_error():
+    first = [cmp_decision.Decision(level=1.0, difference=-0.02, held=-0.019, common=1.004, decided=True,
+                                   out=False, valid=True, decision=1e-9, margin=24e-9, kick=0.0,
+                                   kick_common=0.0)]
+    (a, b), = cmp_decision.corrected_targets([(1.0, -0.02)], first)
+    assert b - a == pytest.approx(-0.021) and (a + b) / 2 == pytest.approx(0.996)
 
 
 def test_correction_run_that_misses_fails(monkeypatch):
     monkeypatch.setattr(cmp_decision, "compares", fake_compares([(0.003, -0.002), (0.0, 0.0003)]))
     with pytest.raises(MeasureError, match="after the correction"):
-        cmp_decision.tone_compares({}, [(1.0, -0.02), (0.99, 0.002)], log_linear_tables(), 0.9)
+        cmp_decision.tone_compares({}, PAIRS_BOTH_SIGNS, log_linear_tables(), 0.9)

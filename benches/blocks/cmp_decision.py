@@ -352,14 +352,39 @@ def detector_range(env):
     return held[0], held[1], tables, dc_out
 
 
+def corrected_targets(pairs, found):
+    """Held levels (hold A, hold B) to ask for in a second run, from the first run's holds.
+
+    Each hold's mean is moved back by its error. The difference held is the one asked
+    times a gain plus an offset, both set by the tables against the detector in this deck,
+    and a pair of opposite differences at one level gives both. A pair without its
+    opposite has its difference moved back by its error alone.
+    """
+    opposite = {(level, difference): held for (level, difference), held in
+                zip(pairs, (d.held for d in found))}
+    targets = []
+    for (level, difference), first in zip(pairs, found):
+        other = opposite.get((level, -difference))
+        if other is None:
+            target = 2 * difference - first.held
+        else:
+            gain = (first.held - other) / (2 * difference)
+            if gain < 0.2:
+                raise MeasureError(f"the holds at {level:.4f} V follow the asked difference "
+                                   f"with a gain of {gain:.2f}")
+            target = (difference - (first.held + other) / 2) / gain
+        common = 2 * level - first.common
+        targets.append((common - target / 2, common + target / 2))
+    return targets
+
+
 def tone_compares(env, pairs, tables, dc_out):
     """Compares with each hold set by the tone, after a first run whose held levels correct
-    each hold's target by its own error."""
+    the levels asked of the tables."""
     targets = [(level - difference / 2, level + difference / 2) for level, difference in pairs]
     first = compares(env, pairs, name="cmp_decision_first",
                      tone=Tone(hold_amplitudes(targets, tables), dc_out))
-    corrected = [(2 * a - (found.common - found.held / 2), 2 * b - (found.common + found.held / 2))
-                 for (a, b), found in zip(targets, first)]
+    corrected = corrected_targets(pairs, first)
     found = compares(env, pairs, tone=Tone(hold_amplitudes(corrected, tables), dc_out))
     worst = max(found[1:], key=lambda d: abs(d.held - d.difference))
     if abs(worst.held - worst.difference) > TOLERANCE:
