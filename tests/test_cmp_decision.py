@@ -179,3 +179,15 @@ def test_correction_run_that_misses_fails(monkeypatch):
     monkeypatch.setattr(cmp_decision, "compares", fake_compares([(0.003, -0.002), (0.0, 0.0003)]))
     with pytest.raises(MeasureError, match="after the correction"):
         cmp_decision.tone_compares({}, PAIRS_BOTH_SIGNS, log_linear_tables(), 0.9)
+
+
+def test_no_correction_run_where_the_first_one_holds(monkeypatch):
+    runs = []
+
+    def run(env, pairs, name="cmp_decision", tone=None):
+        runs.append(name)
+        return fake_compares([(0.001, 0.001)])(env, pairs, name, tone)
+    monkeypatch.setattr(cmp_decision, "compares", run)
+    found = cmp_decision.tone_compares({}, PAIRS_BOTH_SIGNS, log_linear_tables(), 0.9)
+    assert runs == ["cmp_decision"]
+    assert [d.held for d in found] == pytest.approx([d for _, d in PAIRS_BOTH_SIGNS], abs=1e-9)

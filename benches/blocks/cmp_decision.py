@@ -28,7 +28,7 @@ LEAD = 1 * NS             # a tone's amplitude steps this far ahead of its hold,
 DIFFERENCE = 2e-3
 PRIME = 20e-3             # opposite difference ahead of a lone compare, so that out must switch
 POINTS = 5
-TABLE_POINTS = 4          # drives of each hold's table
+TABLE_POINTS = 4          # drives of each hold's table, besides the I-only and sum drives
 TABLE_SPAN_DB = 0.5       # the table reaches this far past the I-only and sum drives
 TOLERANCE = 0.1e-3        # the held difference after the correction is within this of the one asked
 SMALLEST_STOP = 0.05e-3   # the search for the smallest difference ends here
@@ -293,11 +293,13 @@ def both_signs(env, level, difference, name):
 
 
 def detector_range(env):
-    """Held levels that the detector gives at the I-only and sum drives, with the logic's
-    phases, each hold's table of held level against drive from a little below both to a
-    little above, and the shifter's output DC level."""
-    workdir = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
+    """Held levels at the I-only and sum drives, each hold's table of held level against
+    drive, and the shifter's output DC level.
+
+    The holds are read in the compares' own deck, as a compare reads them, so that the
+    tables hold the detector that the compares use, mismatch and all. The table reaches
+    from a little below both drives to a little above.
+    """
     shifter = Shifter(env, name="drive")
     try:
         trims = trim_search(shifter)
@@ -308,48 +310,16 @@ def detector_range(env):
     low, high = sorted((amplitudes["single_i"], amplitudes["pair_sum"]))
     first, last = low * 10 ** (-TABLE_SPAN_DB / 20), high * 10 ** (TABLE_SPAN_DB / 20)
     drives = [first * (last / first) ** (k / (TABLE_POINTS - 1)) for k in range(TABLE_POINTS)]
-    holds = [("a", amplitudes["single_i"]), ("b", amplitudes["pair_sum"])]
-    holds += [(side, drive) for drive in drives for side in ("a", "b")]
-
-    level, hold_a, hold_b, reset, enable, clock = (det_slope.Line() for _ in range(6))
-    lines = {"a": hold_a, "b": hold_b}
-    enable.set(0.0, vdd)
-    time = det_slope.WAKE
-    closes = []
-    for side, drive in holds:
-        level.set(time - LEAD, drive)
-        reset.set(time, vdd)
-        lines[side].set(time, vdd)
-        reset.set(time + LOGIC.reset, 0)
-        lines[side].set(time + LOGIC.hold, 0)
-        closes.append(time + LOGIC.hold)
-        time += LOGIC.hold_period
-    stop = time + 2 * NS
-    texts = {"level": level, "hold_a": hold_a, "hold_b": hold_b, "reset": reset,
-             "en": enable, "clock": clock}
-    transient = (f"save v(va) v(vb)\ntran 5p {stop * 1e9:.1f}n 0 10p\n"
-                 "wrdata det_range.txt v(va) v(vb)\n")
-    deck = workdir / "det_range.sp"
-    deck.write_text(det_slope.DECK.format(
-        header=env["SIGNOFF_HEADER"], cells=det_slope.STANDARD_CELLS, netlist=env["SIGNOFF_NETLIST"],
-        vdd=vdd, dc=f"{dc_out:.4f}", frequency=f"{bench.FREQUENCY:g}", transient=transient,
-        **{k: v.text() for k, v in texts.items()}))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (workdir / "det_range.log").write_text(text)
-    failed = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if result.returncode or failed:
-        raise MeasureError(f"det_range: transient failed: {failed[0] if failed else result.returncode}")
-    times, (va, vb) = measure.read_wrdata(workdir / "det_range.txt", 2)
-
-    # the hold has closed; the level a clock after stands for the held one
-    waves = {"a": va, "b": vb}
-    held = [det_slope.cycle_mean(times, waves[side], close + 1 * NS + det_slope.PERIOD)
-            for (side, _), close in zip(holds, closes)]
+    both = [amplitudes["single_i"], amplitudes["pair_sum"]] + drives
+    found = compares(env, [(0.0, 0.0)] * len(both), name="cmp_decision_table",
+                     tone=Tone([(drive, drive) for drive in both], dc_out))
     tables = {"a": [], "b": []}
-    for (side, drive), level in list(zip(holds, held))[2:]:
-        tables[side].append((drive, level))
-    return held[0], held[1], tables, dc_out
+    for drive, held in zip(drives, found[2:]):
+        tables["a"].append((drive, held.common - held.held / 2))
+        tables["b"].append((drive, held.common + held.held / 2))
+    single = found[0].common - found[0].held / 2
+    summed = found[1].common + found[1].held / 2
+    return single, summed, tables, dc_out
 
 
 def corrected_targets(pairs, found):
@@ -379,18 +349,24 @@ def corrected_targets(pairs, found):
 
 
 def tone_compares(env, pairs, tables, dc_out):
-    """Compares with each hold set by the tone, after a first run whose held levels correct
-    the levels asked of the tables."""
+    """Compares with each hold set by the tone from the tables, run a second time with the
+    levels asked corrected by the first run's holds where a held difference missed."""
     targets = [(level - difference / 2, level + difference / 2) for level, difference in pairs]
-    first = compares(env, pairs, name="cmp_decision_first",
-                     tone=Tone(hold_amplitudes(targets, tables), dc_out))
-    corrected = corrected_targets(pairs, first)
-    found = compares(env, pairs, tone=Tone(hold_amplitudes(corrected, tables), dc_out))
-    worst = max(found[1:], key=lambda d: abs(d.held - d.difference))
-    if abs(worst.held - worst.difference) > TOLERANCE:
+    found = compares(env, pairs, tone=Tone(hold_amplitudes(targets, tables), dc_out))
+    if missed(found) > TOLERANCE:
+        corrected = corrected_targets(pairs, found)
+        found = compares(env, pairs, name="cmp_decision_corrected",
+                         tone=Tone(hold_amplitudes(corrected, tables), dc_out))
+    if missed(found) > TOLERANCE:
+        worst = max(found[1:], key=lambda d: abs(d.held - d.difference))
         raise MeasureError(f"{worst.difference * 1e3:.3f} mV asked at {worst.level:.4f} V held "
                            f"{worst.held * 1e3:.3f} mV after the correction")
     return found
+
+
+def missed(found):
+    """Largest miss of a held difference, leaving out the first compare, which only sets out."""
+    return max(abs(d.held - d.difference) for d in found[1:])
 
 
 def smallest(env, level):
