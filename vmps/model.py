@@ -272,49 +272,75 @@ def comparator_noise(env, common):
     return noise_mv * 1e-3
 
 
-def resolution(rungs):
+def resolution(decisions):
     """Trip point, half-width of the band without a decision about it, and the slowest
-    decision, from one held level's ladder: rung -> (decision at +rung, decision at -rung).
-    A decision counts where the flag rose before cmp_clk fell, whichever way it went; a
-    trip point past the ladder is taken at its last rung. None where nothing decides."""
-    points = sorted([(rung, pair[0]) for rung, pair in rungs.items()] +
-                    [(-rung, pair[1]) for rung, pair in rungs.items()], key=lambda item: item[0])
+    decision, from one held level's compares, each placed at the difference held as
+    cmp_clk rises. A decision counts where the flag rose before cmp_clk fell, whichever way
+    it went; a trip point past the held differences is taken at the outermost one. None
+    where nothing decides."""
+    points = sorted(((found.held, found) for found in decisions), key=lambda item: item[0])
     decided = [(difference, found) for difference, found in points
                if found.valid and found.decision < CLOCK]
     if not decided:
         return None
     lows = [difference for difference, found in decided if not found.out]
     highs = [difference for difference, found in decided if found.out]
-    edge = max(rungs)
     if lows and highs:
         trip = (max(lows) + min(highs)) / 2 if max(lows) < min(highs) else \
             sorted(lows + highs)[len(lows + highs) // 2]
     else:
-        trip = edge if lows else -edge
+        trip = points[-1][0] if lows else points[0][0]
     undecided = [abs(difference - trip) for difference, found in points
                  if not (found.valid and found.decision < CLOCK)]
     return trip, max(undecided, default=0.0), max(found.decision for _, found in decided)
 
 
-def comparator_parameters(env, levels):
-    """The comparator on the detector's floating holds, with the logic's clock phases:
-    trip point and resolution over the held levels, and its noise estimate."""
+def ladder(levels):
+    """Held levels of the ladder over the range of levels, and its (level, difference)
+    pairs, led by one that leaves out low."""
     low, high = min(levels), max(levels)
     points = [low + (high - low) * k / (RESOLVE_LEVELS - 1) for k in range(RESOLVE_LEVELS)]
     pairs = [(points[0], -cmp_decision.PRIME)]
     for level in points:
         for rung in RESOLVE_LADDER:
             pairs += [(level, rung), (level, -rung)]
+    return points, pairs
+
+
+def hold_amplitudes(pairs, tables):
+    """Tone amplitudes (hold A, hold B) that give each pair's held levels, from each hold's
+    own table of the detector's deck."""
+    targets = [(level - difference / 2, level + difference / 2) for level, difference in pairs]
+    return cmp_decision.hold_amplitudes(targets, tables)
+
+
+def comparator_parameters(env, levels, tables, dc_out):
+    """The comparator on the detector's floating holds, each set by the tone through the
+    detector's own chain, with the logic's clock phases: trip point and resolution over the
+    held levels, and its noise estimate."""
+    workdir = Path(env["SIGNOFF_DIR"])
+    points, pairs = ladder(levels)
     try:
-        found = cmp_decision.compares(env, pairs, name="cmp_resolve")[1:]
+        tone = cmp_decision.Tone(hold_amplitudes(pairs, tables), dc_out)
+        found = cmp_decision.compares(env, pairs, name="cmp_resolve", tone=tone)
     except MeasureError as error:
         raise ModelError(f"comparator ladder: {error}") from None
+    (workdir / "cmp_resolve_held.txt").write_text(
+        "# level_v common_v asked_mv held_mv out valid decision_ns\n" + "".join(
+            f"{d.level:.4f} {d.common:.4f} {d.difference * 1e3:.3f} {d.held * 1e3:.4f} {int(d.out)} "
+            f"{int(d.valid)} {d.decision * 1e9:.3f}\n" for d in found))
+
+    found = found[1:]
     width = 2 * len(RESOLVE_LADDER)
     table, trips = [], []
-    for index, level in enumerate(points):
+    # Each level is the mean that its holds reached as cmp_clk rose, not the one asked,
+    # because the amplitudes come from a table read in the detector's own deck.
+    means = []
+    for index in range(len(points)):
         rows = found[index * width:(index + 1) * width]
-        rungs = {rung: rows[2 * k:2 * k + 2] for k, rung in enumerate(RESOLVE_LADDER)}
-        resolved = resolution(rungs)
+        level = sum(d.common for d in rows) / len(rows)
+        means.append(level)
+        resolved = resolution(rows)
         if resolved is None:
             table.append((level, NO_DECISION, CLOCK))
             continue
@@ -322,8 +348,8 @@ def comparator_parameters(env, levels):
         trips.append(trip)
         table.append((level, difference, decision))
     if not trips:
-        raise ModelError(f"the comparator decides at no held level from {low:.3f} to {high:.3f} V")
-    middle = points[len(points) // 2]
+        raise ModelError(f"the comparator decides at no held level from {means[0]:.3f} to {means[-1]:.3f} V")
+    middle = means[len(means) // 2]
     decided = [decision for level, difference, decision in table if difference < NO_DECISION]
     return {"cmp_trip": sum(trips) / len(trips), "cmp_noise": comparator_noise(env, middle),
             "cmp_common": middle, "cmp_decision": max(decided), "cmp_resolve": table}
@@ -453,7 +479,8 @@ def characterise(env):
     # the held levels of the drives that the search compares, from 0.7 of the I-only drive up
     searched = [level for amplitude, level in records["det_held_a"] + records["det_held_b"]
                 if amplitude > 0.6 * drive]
-    records.update(comparator_parameters(env, searched))
+    records.update(comparator_parameters(
+        env, searched, {"a": records["det_held_a"], "b": records["det_held_b"]}, dc_out))
     records["drive"] = drive
 
     workdir = Path(env["SIGNOFF_DIR"])
@@ -472,9 +499,11 @@ def parameter_text(records):
              "# det_a, det_b: final levels, from which det_reset and det_tau give the transistors'"
              f" level after {RESET * 1e9:g} ns of reset and {TRACK * 1e9:g} ns of tracking",
              "# cmp_resolve: held level, half-width of the band about the trip point where the comparator"
-             " on the floating holds gives no decision within cmp_clk's high phase (a ladder of "
+             " on the floating holds gives no decision within cmp_clk's high phase (from the differences"
+             " held on a ladder of "
              + ", ".join(f"{rung * 1e3:g}" for rung in RESOLVE_LADDER)
-             + f" mV), and the decision time there; {NO_DECISION:g} V where no rung decides"]
+             + f" mV set through the rectifier), and the decision time there; {NO_DECISION:g} V"
+             " where no rung decides"]
     for trim in ("rs1", "rc"):
         for code, h_i, h_q in records[f"qaf_{trim}"]:
             lines.append(f"qaf_{trim} {code} " + " ".join(number(v) for v in (h_i.real, h_i.imag, h_q.real, h_q.imag)))
