@@ -105,7 +105,7 @@ blocks: tables layout
 # resistance, which capacitance-only extraction cannot see. Both write their tables to doc/.
 # The vga bench probes steering devices by their schematic names, so it runs on the
 # schematic array; its figures are DC levels and margins.
-CROSSING_BENCHES := qaf_trim vga_b0 vga buf det_slope cmp_range dnl phase
+CROSSING_BENCHES := qaf_trim vga_b0 vga buf det_slope cmp_decision cmp_range dnl phase
 CROSSING_CORNERS := ss_cold_lowres ss_hot_highres ff_hot_lowv ff_hot_lowv_lowres ff_cold_highres
 JOBS ?= 3
 
