@@ -377,9 +377,15 @@ valid  out        1 once the latch has decided while clk is high, 0 while clk is
                   full swing, drives one sky130_fd_sc_hd__buf_2
 =====  =========  ==========================================================================
 
-The block bench cmp_decision drives the comparator from the detector's own hold
-switches and capacitors, with the detector's gain stages off and a source on its filter
-node, so each hold takes an exact level and then floats. The control lines come through
+The block bench cmp_decision drives the comparator from the detector's own chain: a
+tone at its input behind the stand-in for the shifter's output, its gain stages,
+rectifier, ripple filter, hold switches and hold capacitors, so each hold tracks as in
+the system and then floats. The tone's amplitude for each hold comes from a table of held
+level against amplitude that the same deck reads first, interpolated on log amplitude.
+Where a held difference misses the 2 mV asked by more than 0.1 mV, a second run corrects
+the amplitudes, and the bench fails if one still misses. The search for the smallest
+difference that decides in time steps down to 0.05 mV, finer than the tone can set, so
+it alone keeps a source on the filter node with the gain stages off. The control lines come through
 sky130_fd_sc_hd__buf_2 cells with the logic's phases: a hold opens with ``det_reset`` on
 a rising edge of the 40 MHz clock, the reset ends on the falling edge and the hold
 closes 25 ns later, B follows A, and cmp_clk is high for the fifth clock. ``out`` and
@@ -583,14 +589,18 @@ parameter comes from block simulations of the same corner and mismatch sample, m
   with the logic's hold timing. ``vmps/timing.py`` reads that timing (a 12.5 ns reset,
   25 ns of tracking, a hold every two clocks) from the slot masks of ``vmps_cal`` and the
   clock of the flow's constraints, so the deck follows the RTL.
-- The comparator's trip point and an estimate of its input noise from .noise, from the
-  comparator block deck. The block decks draw their own devices' mismatch for the seed.
-- The comparator's resolution (``cmp_resolve``): over held level, the smallest
-  difference past the trip point that decides within the high phase of ``cmp_clk``, and
-  the decision time. For now this is a placeholder of one level, the I-only drive's held
-  level: a fixed 20 uV as the smallest difference, which nothing has characterised, and
-  the comparator deck's decision time at its step of 0.2 mV past the trip point. A bench
-  of the comparator on its floating holds over the held-level range is to replace it.
+- The comparator's trip point and resolution (``cmp_resolve``) from a ladder of 43
+  compares in the deck of cmp_decision with the logic's phases: at three held levels
+  over the range that the search compares, differences of 0.05 to 5 mV of both signs,
+  set by the tone through the detector's own chain. The ladder works on the differences
+  held just before ``cmp_clk`` rises, and gives per level the half-width of the band
+  about the trip point where no decision comes within the high phase, and the slowest
+  decision. The input noise comes from .noise on a replica of the input pair in the
+  comparator block deck.
+- The top level and the detector and comparator decks place the detector, comparator,
+  bias and buffer first, in one order, so that they take the shifter session's
+  mismatch. The model bench compares every transistor's threshold shift between the
+  decks for each sample and stops where one differs.
 - The coarse code's ratio of the I and Q nodes over code 2 (``qaf_cp``), one record a
   code. A code without a record takes a ratio of 1, which is what the characterisation
   writes until the QAF has a coarse range.

@@ -1008,3 +1008,14 @@ Model's detector and comparator drew their own mismatch
   own transistors take other draws for a seed than before, so every mismatch figure is
   drawn anew. At tt both mismatch samples calibrate with the check in place (model bench,
   samples 1 and 2, commit d8cb9b1).
+
+Shifter sessions ran out of memory beside other benches
+-------------------------------------------------------
+
+- Symptom: with six crossing benches running at once, qaf_trim stopped at ff_hot_lowv
+  and ff_hot_lowv_lowres with "ngspice ended early", after ngspice had warned that its
+  data approached 4.8 GB (make crossings on commit 7928c5a).
+- Cause: each .ac run of a shifter session leaves a plot of every vector of the whole
+  netlist, and qaf_trim runs several hundred of them in one session.
+- Fix: the session destroys its plots once it has read a run's transfers. qaf_trim at
+  ff_hot_lowv then passes in 75 s beside the model bench (commit 9f0d1b4's tree).

@@ -90,6 +90,7 @@ def source_transfers(shifter, code_i, code_q, trims):
                    f"let re_{name} = real(h_{name})", f"let im_{name} = imag(h_{name})",
                    f"echo re_{name} $&re_{name}", f"echo im_{name} $&im_{name}"]
         names += [f"re_{name}", f"im_{name}"]
+    script.append("destroy all")
     found = shifter.session.values("\n".join(script), names)
     result = {}
     for name in NODES:

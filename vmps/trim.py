@@ -80,6 +80,9 @@ class Shifter:
                        f"let re_{name} = real(h_{name})", f"let im_{name} = imag(h_{name})",
                        f"echo re_{name} $&re_{name}", f"echo im_{name} $&im_{name}"]
             names += [f"re_{name}", f"im_{name}"]
+        # Every .ac keeps a plot of the whole netlist, and a few hundred of them filled
+        # the memory of a session with several benches running beside it.
+        script.append("destroy all")
         found = self.session.values("\n".join(script), names)
         result = {}
         for name, _, _ in pairs:
