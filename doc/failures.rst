@@ -1018,4 +1018,4 @@ Shifter sessions ran out of memory beside other benches
 - Cause: each .ac run of a shifter session leaves a plot of every vector of the whole
   netlist, and qaf_trim runs several hundred of them in one session.
 - Fix: the session destroys its plots once it has read a run's transfers. qaf_trim at
-  ff_hot_lowv then passes in 75 s beside the model bench (commit 9f0d1b4's tree).
+  ff_hot_lowv then passes in 75 s beside the model bench (the tree of commit 10ba510).
