@@ -396,13 +396,13 @@ range. A decision must switch ``out`` from the state the compare before it left.
 functions ``compares`` and ``compare`` take a held level and a difference and return the
 decision, its time, ``out`` and ``valid``, for the model's characterisation.
 
-The figures below come from the block benches det_slope and cmp_decision at the four
-locked corners and the five crossings, with no mismatch, on commit fc28e3c (crossings
-as in the Crossings record: ss_cold_lr is ss, 1.7 V, -40 C with low passives, ss_hot_hr
-ss, 1.7 V, 125 C with high passives, ff_hot_lv ff, 1.7 V, 125 C with high passives,
-ff_hot_lv_lr the same with low passives, ff_cold_hr ff, 1.9 V, -40 C with high
+The figures below come from the block benches det_slope and cmp_decision with no
+mismatch: at the four locked corners on commit 65aa124, and at the five crossings from the
+Crossings record of the same commit (ss_cold_lr is ss, 1.7 V, -40 C with low passives,
+ss_hot_hr ss, 1.7 V, 125 C with high passives, ff_hot_lv ff, 1.7 V, 125 C with high
+passives, ff_hot_lv_lr the same with low passives, ff_cold_hr ff, 1.9 V, -40 C with high
 passives). det_slope holds each level for 48 ns after a 2 ns reset, and cmp_decision
-holds with the logic's phases, which leave the levels up to 0.05 V higher. The figures of
+holds with the logic's phases, which leave the levels up to 0.04 V higher. The figures of
 cmp_decision are those at the held level with the least margin. The common kick is
 the move of both holds from before the edge to the latch's commit, and the differential
 kick the change of their difference over the same time with 2 mV held.
@@ -410,33 +410,35 @@ kick the change of their difference over the same time with 2 mV held.
 ==============================  =========  =========  =========  =========  ==========  =========  =========  ============  ==========
 Figure                          tt         ss_hot     ss_cold    ff_cold    ss_cold_lr  ss_hot_hr  ff_hot_lv  ff_hot_lv_lr  ff_cold_hr
 ==============================  =========  =========  =========  =========  ==========  =========  =========  ============  ==========
-Held levels, det_slope (V)      1.02-1.06  1.43-1.46  1.14-1.17  1.01-1.06  1.42-1.47   1.29-1.33  1.11-1.15  1.17-1.21     1.50-1.56
-Slope, single codes (mV/dB)     40.9       33.6       32.3       43.2       47.8        47.4       38.1       38.0          53.0
-Slope, code pairs (mV/dB)       38.2       35.9       30.6       42.0       46.6        48.2       38.5       39.2          55.6
-Settling (ns)                   42.7       36.1       44.0       36.3       34.0        43.9       43.3       35.5          38.4
-Droop, five clocks (mV)         0.000      0.008      0.000      0.000      0.000       0.006      0.005      0.007         0.000
-Detector current (mA)           3.92       3.66       3.31       5.55       3.89        3.13       3.40       3.91          4.76
-Held levels, logic phases (V)   1.06-1.08  1.47-1.48  1.18-1.19  1.04-1.06  1.47-1.48   1.34-1.36  1.15-1.17  1.21-1.22     1.55-1.57
-Decision, +2 mV (ns)            0.74       0.93       0.89       0.59       0.90        0.93       0.71       0.71          0.57
-Decision, -2 mV (ns)            0.72       0.92       0.88       0.58       0.88        0.92       0.70       0.70          0.55
-Margin to cmp_clk falling (ns)  24.1       23.9       24.0       24.3       24.0        23.9       24.2       24.2          24.3
-Common kick on the holds (mV)   -102       -168       -89        -113       -149        -124       -110       -143          -149
-Differential kick (mV)          -0.73      -0.16      0.41       -1.21      0.09        -0.17      -0.38      -0.41         0.02
+Held levels, det_slope (V)      1.17-1.22  1.52-1.54  1.27-1.31  1.12-1.17  1.51-1.55   1.37-1.41  1.16-1.20  1.22-1.26     1.57-1.62
+Slope, single codes (mV/dB)     53.4       16.4       44.6       48.9       40.0        39.8       34.1       32.9          42.8
+Slope, code pairs (mV/dB)       52.0       18.0       42.9       48.0       43.3        41.5       35.3       34.5          46.5
+Settling (ns)                   36.9       34.2       36.9       36.4       34.9        36.8       36.9       36.2          36.4
+Droop, five clocks (mV)         0.000      0.016      0.000      0.000      0.000       0.006      0.005      0.007         0.000
+Detector current (mA)           3.92       3.66       3.32       5.56       3.90        3.13       3.40       3.91          4.76
+Held levels, logic phases (V)   1.20-1.22  1.55-1.56  1.29-1.31  1.15-1.17  1.55-1.56   1.41-1.42  1.19-1.21  1.25-1.27     1.60-1.62
+Decision, +2 mV (ns)            0.72       0.94       0.90       0.57       0.94        0.94       0.71       0.71          0.56
+Decision, -2 mV (ns)            0.70       0.93       0.88       0.56       0.92        0.92       0.70       0.70          0.55
+Margin to cmp_clk falling (ns)  24.2       23.9       24.0       24.3       23.9        23.9       24.2       24.2          24.3
+Common kick on the holds (mV)   -117       -176       -102       -128       -163        -130       -114       -149          -152
+Differential kick (mV)          -0.35      0.13       -0.19      -0.50      0.00        0.15       0.34       -0.36         0.04
 ==============================  =========  =========  =========  =========  ==========  =========  =========  ============  ==========
 
 Every 2 mV decision over the held levels was valid and right at the sampling edge, and
 the search for the smallest difference that decides in time reached its end at 0.05 mV
 at every corner. The comparator's offset is 0.71 mV at one sigma over eight seeded
 samples at tt and 0.70 mV at ss_cold (block bench cmp_offset at 1.2 V, commit
-fc28e3c). Over four seeded samples at ss_hot, det_slope reads 28.2 to 36.3 mV/dB at the
-single codes' drive and 30.6 to 38.0 mV/dB at the code pairs' (commit fc28e3c), so the
-30 mV/dB of the plan is not yet held under mismatch there (Design failures, Detector
-slope under 30 mV/dB at ss_hot under mismatch).
+fc28e3c). The slope misses the plan's 30 mV/dB at ss_hot, where the shifter drives the
+detector with 38 mV a side, the least of any corner, and the held levels sit 0.16 V under
+vdd. Over four seeded samples there det_slope reads 15.4 to 20.1 mV/dB at the single
+codes' drive (commit 6ab95fe). Four attempts moved the miss to other corners (Design
+failures, Detector slope under 30 mV/dB at ss_hot under mismatch).
 
 On the floating holds the comparator's offset is larger than on driven inputs. Over four
 seeded samples at tt, cmp_decision found the smallest difference that decides both signs
-in time at 0.15, 1.40 and 1.24 mV, and in sample 3 a difference of +2 mV decided the
-wrong way at every held level (commit fc28e3c). The swapped order cancels such an
+in time at 0.05, 1.32 and 1.42 mV, and in sample 3 a difference of +2 mV decided the
+wrong way at every held level (commit 6ab95fe, with the source drive and the earlier
+instance order, so other draws than today's). The swapped order cancels such an
 offset, but it widens the band in which the calibration reads a tie (Design failures,
 Comparator offset on the floating holds).
 

@@ -915,8 +915,10 @@ Detector slope under 30 mV/dB at ss_hot under mismatch (open)
   59 mV at tt and 73 mV at ss_cold, and the slope at ss_hot falls to 16.4 mV/dB with no
   mismatch (held levels 1.52 to 1.54 V). Over the four samples it reads 15.4 to
   20.1 mV/dB at the single codes' drive and 17.0 to 22.5 mV/dB at the code pairs', with
-  the levels at 1.49 to 1.54 V. ff_cold_highres also misses, with 26.4 mV/dB at 1.69 to
-  1.72 V. Every other corner and crossing holds 30 mV/dB (det_slope, commit 6ab95fe).
+  the levels at 1.49 to 1.54 V. Every other corner and crossing holds 30 mV/dB, the
+  lowest being ff_hot_lowv_lowres at 32.9 mV/dB (det_slope, commit 6ab95fe; the
+  ff_cold_highres figure, 42.8 mV/dB, comes from make crossings on commit 65aa124, whose
+  detector is the same).
 - Cause: the detector's gain is lowest at ss_hot, so the held levels sit highest there,
   and a sample with less gain brings them close enough to vdd that the pull-up leaves
   saturation and the slope compresses. The drive itself spreads from 38 to 86 mV a side
@@ -930,8 +932,8 @@ Detector slope under 30 mV/dB at ss_hot under mismatch (open)
     density (commit 66a3902). ss_hot read 49.3 mV/dB, and 48.4 to 50.6 mV/dB (single
     codes) and 47.9 to 50.6 mV/dB (pairs) over the samples at 1.22 to 1.34 V. The gain
     rose elsewhere too, and the third stage compressed at tt (31.6 mV/dB at 0.99 to
-    1.03 V) and at ss_cold_lowres (25.7 mV/dB at 1.20 to 1.22 V). ff_cold_highres read
-    the same as on commit 6ab95fe.
+    1.03 V), at ss_cold_lowres (25.7 mV/dB at 1.20 to 1.22 V) and at ff_cold_highres
+    (26.4 mV/dB at 1.69 to 1.72 V).
   * The first load as a pfet alone, and the third stage's tail 25% wider (commit
     ec731bb). tt read 50.8 mV/dB, ss_cold_lowres 32.4 mV/dB and ss_hot 56.6 mV/dB, but
     ff_hot_lowv fell to 23.7 mV/dB at 1.35 to 1.37 V and ff_cold_highres to 3.6 mV/dB.
