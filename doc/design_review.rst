@@ -298,11 +298,12 @@ on a clean clone. The findings and what became of them:
      - Block bench reach at the four locked corners and the seven crossings (rows of two
        codes to each end; ``make reach`` on commit 81de86a, 2.33 codes at the nearest);
        the logic bench's limit cases; rows cal_phase, cal_gain and cal_clocks. The
-       calibration record on these cells: 100 of 100 ss_hot samples with cal_done
-       within the rows, and 6, 6 and 4 at tt, ss_cold and ff_cold
-       (``doc/calibration_record.rst``); 64 samples over the crossings and coil corners,
-       all with cal_done within the rows (``doc/crossing_calibration.rst``). The rest of
-       the 100 and 20 samples is not run yet (``signoff/pending``).
+       calibration record on these cells, before the model's mismatch draw and comparator
+       drive changed: 100 of 100 ss_hot samples with cal_done within the rows, and 6, 6
+       and 4 at tt, ss_cold and ff_cold (``doc/calibration_record.rst``); 64 samples over
+       the crossings and coil corners, all with cal_done within the rows
+       (``doc/crossing_calibration.rst``). Both are to be run again on the present model,
+       with 100 and 20 samples (``signoff/pending``).
    * - R19
      - The coil model had no pin or self-capacitance and no tolerance; 150 fF a pin turned
        the angle by 8.2 deg at ss_hot.
@@ -316,11 +317,12 @@ on a clean clone. The findings and what became of them:
      - The PMOS comparator did not decide at (ss, 1.7 V, -40 C, low passives) on the
        extracted array, and its pair kicked the floating holds by 0.128 V.
      - serious
-     - An NMOS StrongARM of 64/0.3 um with the detector's levels moved to 1.0 to 1.56 V
+     - An NMOS StrongARM of 64/0.3 um with the detector's levels moved to 1.1 to 1.6 V
        (rectifier base one low-threshold drop above vss).
-     - Block bench cmp_decision at every locked corner and crossing (rows
-       cmp_decision_margin and cmp_decision_right); det_slope. The common kick on the
-       holds is still 89 to 168 mV (``signoff/pending``).
+     - Block bench cmp_decision at every locked corner and crossing, driven through the
+       detector's rectifier (rows cmp_decision_margin and cmp_decision_right, 23.9 ns
+       of margin at least on commit 65aa124); det_slope. The common kick on the holds is
+       still 102 to 176 mV, after three attempts on it (``signoff/pending``).
    * - R21
      - The logic could not tell a missing decision from a tie, and the tone check asked
        for the easiest compare.

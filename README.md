@@ -84,15 +84,14 @@ lines) and the gain trim (RC), checks each compare's decision flag, and raises c
 only where the residual cannot meet the calibration rows (doc/architecture.rst). The
 block bench reach finds both trims' nulls together at least two codes from every end at
 the four locked corners, the five crossings and two corners of the coil's tolerance
-(`make reach` on commit 81de86a, whose cells are the present ones). On these cells all 100
-seeded mismatch samples at ss_hot end with cal_done within the calibration rows (worst
-0.78 deg, 0.23 dB, 174 clocks; `make calrecord` on commit 5bed09f), where 9 of 100 ended
-with cal_error before; tt, ss_cold and ff_cold hold 6, 6 and 4 samples so far, all within
-the rows (`doc/calibration_record.rst`). At the five crossings and the two coil corners,
-16 samples at (ss, 1.7 V, -40 C, low passives) and 8 at each other point all end with
-cal_done within the rows, the worst at 1.18 deg and 0.16 dB (`make calcross`, commits
-6fd2ef3 and 2b1b05b, `doc/crossing_calibration.rst`). The record's 100 samples at every locked corner
-and 20 at every crossing are not all run yet (`signoff/pending`).
+(`make reach` on commit 81de86a, whose cells are the present ones). The calibration
+record (`doc/calibration_record.rst`) and the crossing samples
+(`doc/crossing_calibration.rst`) were made before the detector and comparator took the
+shifter's mismatch draw and before the comparator's characterisation went through the
+rectifier. On those runs all 100 seeded samples at ss_hot, 6, 6 and 4 at tt, ss_cold and
+ff_cold, and 64 over the crossings and coil corners ended with cal_done within the
+calibration rows (commits 5bed09f, 6fd2ef3 and 2b1b05b). Both records are to be run
+again on the present cells and model (`signoff/pending`).
 
 ### Block figures
 
@@ -100,8 +99,8 @@ and 20 at every crossing are not all run yet (`signoff/pending`).
 |---|---|---|---|
 | b0 split against an exact half, worst path and code | 0.5 deg, 0.1 dB | 0.33 deg, 0.061 dB | vga_b0 at the four corners and five crossings, commit 16e079d's cells |
 | Trims' joint nulls, distance to the nearest end | 2 codes | 2.33 codes | reach at eleven points, commit 81de86a (the cells of c50ede9) |
-| Detector slope at both code pairs' drive, no mismatch | 30 mV/dB | 30.6 (ss_cold) to 55.6 mV/dB | det_slope at nine corners, commit fc28e3c |
-| Comparator, time left before cmp_clk falls after a 2 mV decision | 2 ns | 23.9 ns or more | cmp_decision at nine corners, commit fc28e3c |
+| Detector slope at both code pairs' drive, no mismatch | 30 mV/dB | 18.0 (ss_hot, missed) and 34.5 to 52.0 mV/dB elsewhere | det_slope at nine corners, commit 65aa124 |
+| Comparator, time left before cmp_clk falls after a 2 mV decision through the rectifier | 2 ns | 23.9 ns or more | cmp_decision at nine corners, commit 65aa124 |
 | Comparator offset on its deck, one sigma of eight samples, 1.2 V | 1 mV | 0.71 mV (tt) | cmp_offset, commit fc28e3c |
 | gm bias settled within 1 mV after a 100 ns supply ramp | 64 clocks | 38 (tt), 46 (ss_cold) | powerup, commit c50ede9 |
 | Current mismatch of one steering unit, six samples | 0.06 LSB | 0.044 to 0.056 LSB | unit_sigma, commit e61f0ff |
@@ -124,12 +123,11 @@ base was re-centred (`doc/feed_resistance.rst`).
 ### Open items
 
 Every row of the specification is met in CI. What stays open is the project's own, and
-stands in `signoff/pending` (CI prints it first): the rest of the 100-sample calibration
-record at tt, ss_cold and ff_cold and of the 20 seeded samples at each crossing, the detector's slope under
-mismatch at ss_hot (one of four samples at 28.2 mV/dB), the comparator's common kick on
-the floating holds (89 to 168 mV) and its offset there under mismatch, the comparator's characterisation
-driven from the detector's filter node rather than its rectifier, and the crossings
-record, which predates the present cells.
+stands in `signoff/pending` (CI prints it first): the calibration record's 100 samples at
+each locked corner and 20 at each crossing on the present cells and model, the
+detector's slope at ss_hot (16.4 mV/dB with no mismatch, after four attempts), the
+comparator's common kick on the floating holds (102 to 176 mV, after three attempts)
+and its offset there under mismatch, and two consistency items of the block decks.
 
 ## Layout of the repository
 

@@ -215,20 +215,24 @@ noise analysis. Rows with seeded mismatch give the worst of their samples.
 
 ### Known limitations
 
-- The calibration record on the present cells is complete at ss_hot only: all 100 seeded
-  mismatch samples end with cal_done within the calibration rows there (`make calrecord`
-  on commit 5bed09f), and tt, ss_cold and ff_cold hold 6, 6 and 4 samples, all within the
-  rows (`doc/calibration_record.rst`). At the crossings and the two coil corners, 16
-  samples at (ss, 1.7 V, -40 C, low passives) and 8 at each other point end with cal_done
-  within the rows (`make calcross`, commits 6fd2ef3 and 2b1b05b, `doc/crossing_calibration.rst`),
-  against 20 asked for. The crossings record of each block's shortest bench
-  (`doc/crossings.rst`) was made on commit 1cd0186 and has not been rerun; the trims'
-  joint nulls were found without mismatch at the locked corners, the crossings and the
-  two coil corners on the present cells (`make reach`, commit 81de86a).
-- The detector slope at the single codes' drive falls to 28.2 mV/dB in one of four
-  seeded samples at ss_hot, under the plan's 30 mV/dB.
-- The comparator's input pair moves both floating holds by 89 to 168 mV in common while it
-  decides; the differential part is 1.2 mV or less.
+- The calibration record and the crossing samples were made before the detector and
+  comparator took the shifter's mismatch draw and before the comparator's
+  characterisation went through the rectifier. On those runs all 100 seeded samples at
+  ss_hot, 6, 6 and 4 at tt, ss_cold and ff_cold, and 64 over the crossings and the two
+  coil corners ended with cal_done within the calibration rows (`make calrecord` and
+  `make calcross`, commits 5bed09f, 6fd2ef3 and 2b1b05b). The record of 100 samples at
+  each locked corner and 20 at each crossing is to be run on the present model. The
+  trims' joint nulls were found without mismatch at the locked corners, the crossings
+  and the two coil corners on the present cells (`make reach`, commit 81de86a), and the
+  crossings record of each block's shortest bench is from commit 65aa124.
+- The detector's slope misses the plan's 30 mV/dB at ss_hot, where the shifter drives it
+  with the least amplitude: 16.4 mV/dB at the single codes' drive with no mismatch, and
+  15.4 to 20.1 mV/dB over four seeded samples. Every other corner and crossing holds
+  32.9 mV/dB or more. The model's calibration still ends with cal_done within the rows
+  there (mismatch samples 1 and 2 of the model bench, commit ff8df24), because the
+  comparator resolves 0.05 mV on the floating holds.
+- The comparator's input pair moves both floating holds by 102 to 176 mV in common while
+  it decides; the differential part is 0.5 mV or less.
 - With no tone at all, the tone check passes by chance in about 6% of parts (an estimate
   made for the earlier logic, not rerun).
 
