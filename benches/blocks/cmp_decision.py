@@ -96,17 +96,7 @@ Iref vdd_ref iref 20u
 Ccm vcm 0 1p
 Rlp vdd rfout_p 50
 Rln vdd rfout_n 50
-Vscale scale 0 1
-Vlevel level 0 pwl({level})
-Bsp mid_p 0 v = {dc} + v(scale)*v(level)*sin(2*pi*{frequency}*time)
-Bsn mid_n 0 v = {dc} - v(scale)*v(level)*sin(2*pi*{frequency}*time)
-Vacp mid_p src_p dc 0 ac 1
-Vacn mid_n src_n dc 0 ac 1 180
-Rsp src_p out_p 100
-Rsn src_n out_n 100
-Cop out_p 0 130f
-Con out_n 0 130f
-"""
+""" + det_slope.STAND_IN
 
 TONE_SETUP = """ac lin 1 {frequency} {frequency}
 let ratio = abs(v(out_p) - v(out_n)) / 2

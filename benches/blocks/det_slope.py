@@ -32,6 +32,19 @@ wrdata det_slope.txt v(va) v(vb) v(cmp_out) i(vdet_meter) v(out_p) v(out_n)
 """
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+# the shifter's output node, as the detector's decks drive it
+STAND_IN = """Vscale scale 0 1
+Vlevel level 0 pwl({level})
+Bsp mid_p 0 v = {dc} + v(scale)*v(level)*sin(2*pi*{frequency}*time)
+Bsn mid_n 0 v = {dc} - v(scale)*v(level)*sin(2*pi*{frequency}*time)
+Vacp mid_p src_p dc 0 ac 1
+Vacn mid_n src_n dc 0 ac 1 180
+Rsp src_p out_p 100
+Rsn src_n out_n 100
+Cop out_p 0 130f
+Con out_n 0 130f
+"""
+
 DECK = """* det_slope: vmps_det held levels at the shifter's drive
 .include {header}
 .include {cells}
@@ -55,17 +68,7 @@ Ccm vcm 0 1p
 * The loads' 100 ohm and the steering array's output capacitance stand in for the
 * shifter's output node. The amplitude at out_p/out_n follows the level line, which
 * holds the shifter's amplitude for each code in turn, scaled by the .ac ratio.
-Vscale scale 0 1
-Vlevel level 0 pwl({level})
-Bsp mid_p 0 v = {dc} + v(scale)*v(level)*sin(2*pi*{frequency}*time)
-Bsn mid_n 0 v = {dc} - v(scale)*v(level)*sin(2*pi*{frequency}*time)
-Vacp mid_p src_p dc 0 ac 1
-Vacn mid_n src_n dc 0 ac 1 180
-Rsp src_p out_p 100
-Rsn src_n out_n 100
-Cop out_p 0 130f
-Con out_n 0 130f
-
+""" + STAND_IN + """
 * CONTROL LINES
 Vhold_a hold_a_src 0 pwl({hold_a})
 Vhold_b hold_b_src 0 pwl({hold_b})
