@@ -158,7 +158,7 @@ A part calibrated at one temperature and run at another keeps its phase accuracy
 whole range. The record below calibrates the model at -40, 27 or 125 C, with its
 parameters from the transistors at that temperature, and runs the 32 states of the
 shifter with those trims at all three temperatures, at 1.7 V with nominal passives and no
-mismatch (`make drift`, runs on commit da96bd3, whose cells are those of commit c50ede9;
+mismatch (`make drift` on commit b5f29e5, with the present cells and model;
 `doc/drift_record.rst`). The RMS phase error stays at or under 1.14 deg against 2.5 deg,
 so no temperature change within -40 to 125 C needs a new cal_start. Mismatch samples and
 the passive corners were not run in this record.
