@@ -28,42 +28,46 @@ The steering array vmps_steer is drawn and simulated as extracted from its layou
 `signoff/vmps.toml` runs the shifter's rows on that netlist (signoff's row lines call
 such a run "on the schematic"), and the model's rows on the real-number model, whose
 parameters are characterised from that netlist at the same corner and sample. Every
-figure below comes from the CI run of commit c50ede9 (`.ci/run` on a clean clone with the
+figure below comes from the CI run of commit dd22311 (`.ci/run` on a clean clone with the
 distribution's directories first on PATH and an empty HOME, which runs `signoff run` on
 both configurations inside `make test`), unless it names another run. In that run both
 configurations ended SIGNOFF PASS with exit 0: all 22 rows of `signoff/vmps.toml` passed
-and its four planted faults were caught (spec check 2232 s, faults check 1876 s, 74
-minutes in all on 8 cores, with the drift record running beside it). `doc/datasheet.md` gives every row of the specification per corner with its source.
+and its four planted faults were caught (spec check 1569 s, faults check 2255 s, 66
+minutes in all on 8 cores, with nothing else running). `doc/datasheet.md` gives every row of the specification per corner with its source.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| RMS phase error, 32 states, extracted array | 2.5 deg | 0.62 | 0.64 | 0.74 | 0.81 |
+| RMS phase error, 32 states, extracted array | 2.5 deg | 0.81 | 0.64 | 0.74 | 0.81 |
 | RMS gain error, the same states | 0.5 dB | 0.20 | 0.20 | 0.19 | 0.20 |
-| Worst RMS phase error, 2.2 to 2.7 GHz, codes and trims fixed | 3.5 deg | 2.79 | 2.57 | 3.05 | 2.69 |
+| Worst RMS phase error, 2.2 to 2.7 GHz, codes and trims fixed | 3.5 deg | 3.09 | 2.57 | 3.05 | 2.69 |
 | Lowest gain of the 32 states, input pins to the 50 ohm loads | -6 dB at ss_hot | | -5.28 | | |
 | States within 5.625 deg in the transient sweep | 32 | 32 | 32 | 32 | 32 |
 | Swapped decisions wrong, without a transition or without the decision flag | 0 | 0 | 0 | 0 | 0 |
 | Power of core and buffer | 45 mW at tt | 42.16 | | | |
-| I/Q phase left by the calibration, model, worst of four samples | 2 deg | 0.33 | 0.65 | 0.73 | 0.72 |
-| I/Q gain left by the calibration, model, worst of four samples | 0.4 dB | 0.105 | 0.043 | 0.168 | 0.090 |
-| Calibration clocks, model, worst of four samples | 200 | 174 | 134 | 174 | 174 |
-| RMS phase error at 9 dB back-off, model, worst of four samples | 3 deg | 1.58 | 1.57 | 1.63 | 1.61 |
+| I/Q phase left by the calibration, model, worst of four samples | 2 deg | 0.32 | 0.18 | 0.71 | 0.65 |
+| I/Q gain left by the calibration, model, worst of four samples | 0.4 dB | 0.116 | 0.056 | 0.165 | 0.111 |
+| Calibration clocks, model, worst of four samples | 200 | 174 | 174 | 174 | 174 |
+| RMS phase error at 9 dB back-off, model, worst of four samples | 3 deg | 1.60 | 1.60 | 1.72 | 1.60 |
 
 The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 125 C, low
 passives), ss_cold (ss, 1.7 V, -40 C, high passives) and ff_cold (ff, 1.9 V, -40 C, low
 passives). All 16 model samples ended with cal_done, so every calibration figure above
 belongs to a part that calibrated; a sample that ends with cal_error gives no figure and
 fails its rows. The phase and function benches take their trims from the model's
-calibration of their own corner: RS1 9, 4, 5 and 9 and RC 9, 11, 4 and 11 at tt,
-ss_hot, ss_cold and ff_cold (the phase bench does not print the coarse code).
+calibration of their own corner: RS1 8, 4, 5 and 9 and RC 9, 11, 4 and 11 at tt,
+ss_hot, ss_cold and ff_cold (the phase bench does not print the coarse code). At tt
+the RS1 null lies between codes 8 and 9: the CI run of commit f99b0f1 picked 9 and read
+0.62 deg. Since the top level's instance order changed (Design failures, Model's
+detector and comparator drew their own mismatch), the .ac results at tt move by about
+0.02 deg, 8 is picked and the error reads 0.81 deg.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | Model against transistors, RMS phase difference over the 32 states, tt | 1 deg | 0.34 deg | phase bench |
-| RMS phase error, worst of six mismatch samples, tt | 2.5 deg | 0.68 deg | phase bench |
+| RMS phase error, worst of six mismatch samples, tt | 2.5 deg | 0.94 deg | phase bench |
 | RMS gain error, worst of six mismatch samples, tt | 0.5 dB | 0.20 dB | phase bench |
 | Gain of state 0, sigma over six mismatch samples, tt | 0.25 dB | 0.18 dB | phase bench |
-| Insertion phase of state 0, sigma over six mismatch samples, tt | 0.5 deg | 0.27 deg | phase bench |
+| Insertion phase of state 0, sigma over six mismatch samples, tt | 0.5 deg | 0.41 deg | phase bench |
 | Input P1dB, tt (stretch) | -10 dBm | -2.41 dBm | p1db bench |
 | Logic bench failures, in Icarus | 0 | 0 | logic bench |
 | Outputs unknown after reset, in Icarus | 0 | 0 | logic bench |
