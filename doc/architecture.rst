@@ -633,9 +633,10 @@ gm fingers, a switch and a steering device whose top drain is tied to vcm. This 
 local loop whose one pole is the vcm decoupling capacitor. The replica's threshold draw
 moves every gm cell of both paths together, so the replica has 54 gm fingers at the gm
 cells' density, and the buffer's reference 16 of the buffer's fingers. With the reference
-mirror at 80 uA, the gain and insertion phase of state 0 spread by 0.18 dB and 0.27 deg
+mirror at 80 uA, the gain and insertion phase of state 0 spread by 0.18 dB and 0.41 deg
 over six mismatch samples at tt (rows element_gain_sigma and element_phase_sigma, CI run
-of commit c50ede9). The vga block bench ramps the supply from 0 V and checks that vcm and
+of commit dd22311; the same cells read 0.27 deg on the draws of commit c50ede9, before
+the top level's instance order moved). The vga block bench ramps the supply from 0 V and checks that vcm and
 vsteer reach their operating point.
 
 Layout

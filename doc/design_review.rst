@@ -376,4 +376,5 @@ on a clean clone. The findings and what became of them:
      - A replica of 54 gm fingers, a 16-finger buffer reference and an 80 uA reference
        mirror.
      - Rows element_gain_sigma and element_phase_sigma over the phase bench's six samples
-       at tt: 0.18 dB and 0.27 deg (CI run of commit c50ede9).
+       at tt: 0.18 dB and 0.41 deg (CI run of commit dd22311, whose draws differ from
+       the earlier 0.18 dB and 0.27 deg of commit c50ede9 since the instance order moved).
