@@ -298,12 +298,12 @@ on a clean clone. The findings and what became of them:
      - Block bench reach at the four locked corners and the seven crossings (rows of two
        codes to each end; ``make reach`` on commit 81de86a, 2.33 codes at the nearest);
        the logic bench's limit cases; rows cal_phase, cal_gain and cal_clocks. The
-       calibration record on these cells, before the model's mismatch draw and comparator
-       drive changed: 100 of 100 ss_hot samples with cal_done within the rows, and 6, 6
-       and 4 at tt, ss_cold and ff_cold (``doc/calibration_record.rst``); 64 samples over
-       the crossings and coil corners, all with cal_done within the rows
-       (``doc/crossing_calibration.rst``). Both are to be run again on the present model,
-       with 100 and 20 samples (``signoff/pending``).
+       calibration record on the present model: 48 samples at tt and 40 at ss_cold so far,
+       all with cal_done within the rows (``doc/calibration_record.rst``, commit
+       dd22311). Before the model's mismatch draw and comparator drive changed, 100 of 100
+       ss_hot samples and 64 over the crossings and coil corners ended the same way
+       (``doc/crossing_calibration.rst``). The rest of the 100 and 20 samples is to be run
+       (``signoff/pending``).
    * - R19
      - The coil model had no pin or self-capacitance and no tolerance; 150 fF a pin turned
        the angle by 8.2 deg at ss_hot.

@@ -215,13 +215,14 @@ noise analysis. Rows with seeded mismatch give the worst of their samples.
 
 ### Known limitations
 
-- The calibration record and the crossing samples were made before the detector and
-  comparator took the shifter's mismatch draw and before the comparator's
-  characterisation went through the rectifier. On those runs all 100 seeded samples at
-  ss_hot, 6, 6 and 4 at tt, ss_cold and ff_cold, and 64 over the crossings and the two
-  coil corners ended with cal_done within the calibration rows (`make calrecord` and
-  `make calcross`, commits 5bed09f, 6fd2ef3 and 2b1b05b). The record of 100 samples at
-  each locked corner and 20 at each crossing is to be run on the present model. The
+- The calibration record on the present cells and model holds 48 seeded samples at tt
+  and 40 at ss_cold so far, all ending with cal_done within the calibration rows (worst
+  1.21 deg, 0.165 dB and 174 clocks; commit dd22311, `doc/calibration_record.rst`). The
+  earlier record (100 samples at ss_hot) and the crossing samples (64 over the crossings
+  and the two coil corners, `doc/crossing_calibration.rst`), all with cal_done within the
+  rows, were made before the detector and comparator took the shifter's mismatch draw
+  and before the comparator's characterisation went through the rectifier. The rest of
+  the 100 samples at each locked corner and the 20 at each crossing are to be run. The
   trims' joint nulls were found without mismatch at the locked corners, the crossings
   and the two coil corners on the present cells (`make reach`, commit 81de86a), and the
   crossings record of each block's shortest bench is from commit 65aa124.
