@@ -228,7 +228,8 @@ noise analysis. Rows with seeded mismatch give the worst of their samples.
   crossings record of each block's shortest bench is from commit 65aa124.
 - The detector's slope misses the plan's 30 mV/dB at ss_hot, where the shifter drives it
   with the least amplitude: 16.4 mV/dB at the single codes' drive with no mismatch, and
-  15.4 to 20.1 mV/dB over four seeded samples. Every other corner and crossing holds
+  15.4 to 20.1 mV/dB over four seeded samples (commit 6ab95fe, whose draws differ from
+  today's). Every other corner and crossing holds
   32.9 mV/dB or more. The model's calibration still ends with cal_done within the rows
   there (all four mismatch samples of the model bench in the CI run of commit dd22311,
   at 0.18 deg and 0.06 dB at worst), because the comparator resolves 0.05 mV on the
