@@ -526,13 +526,16 @@ and 8 and the coarse code at 2.
 
 A trim that ends at code 0 or 15 may have its null beyond its reach, and whether that
 fails the part depends on the residual, not on the direction of the last decision. The
-limit decision compares, at the found codes, a pair that balances just inside the
-calibration row's limit: the obtuse pair at an I/Q angle of 91.85 deg, the acute pair
-at 88.15 deg, and the gain pairs at Q 0.378 dB above or below I. The pairs move by less
-than 0.09 deg and 0.013 dB over the other imbalance's own row. The vector on the passing
-side must win in both orders, so a tie also gives ``cal_error``. Which pair is used
-follows from the end code and the trim's direction. ``tests/test_codes.py`` checks the
-balance points against ideal paths.
+limit decision compares a pair at the found codes. On ideal paths the pairs balance
+just inside the calibration row's limit: the obtuse pair at an I/Q angle of 91.85 deg,
+the acute pair at 88.15 deg, and the gain pairs at Q 0.378 dB above or below I, moving by
+less than 0.09 deg and 0.013 dB over the other imbalance's own row. On the circuit a
+path's gain per unit of weight moves with both paths' codes, so the pairs balance
+elsewhere: the acute and gain above pairs can pass a part whose residual lies past the
+rows' limits, and the obtuse and gain below pairs can fail one that meets them. The
+vector on the passing side must win in both orders, so a tie also gives ``cal_error``.
+Which pair is used follows from the end code and the trim's direction.
+``tests/test_codes.py`` checks the balance points against ideal paths only.
 
 A passing calibration takes at most 19 decisions (tone 1, coarse 2, first passes 4 and
 4, second passes 3 and 3, limits 2), which is 194 clocks from the ``cal_start`` clock to
@@ -563,7 +566,7 @@ The plan differs in these places, each found on the way:
   widened from two codes to three either side at no cost in decisions.
 - A trim that ended at code 0 or 15 raised ``cal_error`` in the plan, and later the
   direction of a decision at code 0 did. Both flagged parts that met the rows, so the
-  limit decision now judges the residual.
+  limit decision now judges the residual, on balance points set on ideal paths.
 - The holds close half a clock early, so the held level tracks for one clock after a
   half-clock reset instead of the plan's two clocks. The model takes the settling that
   this leaves from the detector deck, with the hold times read from this RTL.

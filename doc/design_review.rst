@@ -239,7 +239,7 @@ found in the first version of ``vmps_cal`` and what became of them.
        so a mismatch sample can raise cal_error at those corners.
      - moderate
      - None in the logic at first. R18 below later gave the logic limit decisions on the
-       row's own margins, so cal_error now follows the residual.
+       row's own margins on ideal paths, so cal_error now follows the residual there (R28).
      - The logic bench's beyond and gain_limit cases; the 100-sample record counts
        cal_error at each corner.
    * - C5
@@ -378,3 +378,9 @@ on a clean clone. The findings and what became of them:
      - Rows element_gain_sigma and element_phase_sigma over the phase bench's six samples
        at tt: 0.18 dB and 0.41 deg (CI run of commit dd22311, whose draws differ from
        the earlier 0.18 dB and 0.27 deg of commit c50ede9 since the instance order moved).
+   * - R28
+     - Documents gave the limit pairs' ideal-path balance points for the circuit, where
+       they move with both paths' codes.
+     - moderate
+     - Documents say ideal paths, and which pairs err which way.
+     - None; ``tests/test_codes.py`` checks ideal paths only.

@@ -75,8 +75,8 @@ cal_error on parts whose residual met the rows
 - Cause: cal_error came from the direction of one more decision at the end code, which
   says only that the null lies beyond the code, not how far.
 - Fix: a trim that ends at code 0 or 15 gets one decision at the found codes on a vector
-  pair that balances just inside the row's limit (91.85 or 88.15 deg, Q 0.378 dB above
-  or below I), and only a residual past it raises cal_error. A coarse phase pass ahead
+  pair that balances just inside the row's limit on ideal paths (91.85 or 88.15 deg,
+  Q 0.378 dB above or below I). A coarse phase pass ahead
   of the trims lets the filter bring the phase null inside RS1's reach once it has its
   coarse range.
 - Result: on the present cells all 100 ss_hot samples of the record end with cal_done

@@ -258,7 +258,8 @@ module vmps_cal #(
 
             // A trim that ends at code 0 or 15 may leave its null beyond reach. One more
             // decision at the found codes compares a pair that balances just inside the
-            // calibration row's limit, and only the vector on the passing side may win.
+            // calibration row's limit on ideal paths, and only the vector on the passing
+            // side may win.
             PHASE_LIMIT:
               if (!a_louder) begin
                 step_d  = IDLE;

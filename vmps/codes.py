@@ -200,10 +200,11 @@ Q_ONLY = (PathCode(1, 0, 16), PathCode(1, 1, 31))
 EQUAL = PathCode(1, 1, 27)
 LEAK = PathCode(1, 0, 16)
 
-# The limit pairs balance near the calibration rows' limits (2 deg, 0.4 dB) and on the safe
-# side of them, wherever the other imbalance lies within its own row; residual_balance gives
-# the points. The obtuse and acute pairs check the I/Q angle above and below 90 deg, the gain
-# pairs a Q path above and below the I path.
+# On ideal paths the limit pairs balance near the calibration rows' limits (2 deg, 0.4 dB)
+# and on the safe side of them, wherever the other imbalance lies within its own row;
+# residual_balance gives those points. On the circuit a path's gain per unit of weight moves
+# with both paths' codes, so the pairs balance elsewhere. The obtuse and acute pairs check
+# the I/Q angle above and below 90 deg, the gain pairs a Q path above and below the I path.
 CALIBRATION = (
     ("I-only", 1, I_ONLY),
     ("Q-only", 2, Q_ONLY),

@@ -85,19 +85,20 @@ error around the calibrated trims.
 
 The calibration picks a 2-bit coarse phase range, then searches the phase trim (RS1
 lines) and the gain trim (RC), checks each compare's decision flag, and raises cal_error
-only where the residual cannot meet the calibration rows (doc/architecture.rst). The
-block bench reach finds both trims' nulls together at least two codes from every end at
-the four locked corners, the five crossings and two corners of the coil's tolerance
-(`make reach` on commit 81de86a, whose cells are the present ones). The calibration
-record on the present cells and model (`doc/calibration_record.rst`, commit dd22311) holds
-48 seeded samples at tt and 40 at ss_cold so far, each run as `make calrecord` runs it,
-and every one ends with cal_done within the calibration rows (worst 1.21 deg, 0.165 dB,
-174 clocks). The earlier record (100 samples at ss_hot and a few at the other corners,
-commits 5bed09f and 6fd2ef3) and the crossing samples (`doc/crossing_calibration.rst`,
-64 samples on commits 6fd2ef3 and 2b1b05b), all with cal_done within the rows, predate
-the detector's and comparator's share of the shifter's mismatch draw and the
-comparator's drive through the rectifier. The rest of the 100 samples at each locked
-corner and the 20 at each crossing are to be run (`signoff/pending`).
+where the tone check fails, a compare finds no decision twice, or a trim at an end code
+fails its limit decision (doc/architecture.rst). The block bench reach finds both trims'
+nulls together at least two codes from every end at the four locked corners, the five
+crossings and two corners of the coil's tolerance (`make reach` on commit 81de86a, whose
+cells are the present ones). The calibration record on the present cells and model
+(`doc/calibration_record.rst`, commit dd22311) holds 48 seeded samples at tt and 40 at
+ss_cold so far, each run as `make calrecord` runs it, and every one ends with cal_done
+within the calibration rows (worst 1.21 deg, 0.165 dB, 174 clocks). The earlier record
+(100 samples at ss_hot and a few at the other corners, commits 5bed09f and 6fd2ef3) and
+the crossing samples (`doc/crossing_calibration.rst`, 64 samples on commits 6fd2ef3 and
+2b1b05b), all with cal_done within the rows, predate the detector's and comparator's
+share of the shifter's mismatch draw and the comparator's drive through the rectifier.
+The rest of the 100 samples at each locked corner and the 20 at each crossing are to be
+run (`signoff/pending`).
 
 ### Block figures
 
