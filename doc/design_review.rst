@@ -382,5 +382,6 @@ on a clean clone. The findings and what became of them:
      - Documents gave the limit pairs' ideal-path balance points for the circuit, where
        they move with both paths' codes.
      - moderate
-     - Documents say ideal paths, and which pairs err which way.
+     - Documents say ideal paths and which pairs err; circuit pairs stay open
+       (``signoff/pending``).
      - None; ``tests/test_codes.py`` checks ideal paths only.
